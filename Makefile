@@ -1,0 +1,40 @@
+# nahcascode-pa
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+LEAVES := pa_imatch pa_driver pa_stage pa_omatch pa_bias
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+
+.PHONY: all netlist test signoff clean
+
+all: netlist
+	signoff sim signoff/pa.toml pa --corner tt
+
+netlist: $(NETLISTS)
+
+# Create ~/.xschem first, because xschem exits 1 without a netlist where HOME has none.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff: netlist
+	@echo "== signoff/pending"; cat signoff/pending
+	@for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "== signoff run $$config"; \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+* pdedge: device stress across pd edges under rated drive
+.include ../spice/pa_coil.spice
+.include ../spice/pa_core.spice
+.include ../spice/pa_top.spice
+
+* supplies, each from its own source
+vdd vdd 0 {vdd}
+vdd_pa vdd_pa 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* pd asserted at 40 ns and released at 200 ns, 100 ps edges; code 7 for the most swing
+vpd_in pd_in 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 200n 0 200.1n {vdd})
+xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
+vcode0_in code0_in 0 0
+xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
+vcode1_in code1_in 0 0
+xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
+vcode2_in code2_in 0 0
+xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
+
+* 50 ohm source, -7 dBm available from 10 ns on
+vsrc src 0 dc 0 sin(0 0.2825 2.45e9 10n)
+rsrc src pad_in 50
+
+* 80 um TopMetal2 pads: 60 fF to substrate, 0.3 ohm to the core
+cpad_in pad_in 0 60f
+rpad_in pad_in rfin 0.3
+xdut rfin rfout vdd vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+rpad_out rfout pad_out 0.3
+cpad_out pad_out 0 60f
+rload pad_out 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* run through both edges and 120 ns past the release
+save v(xdut.xcore.xstage.d1) v(xdut.xcore.xstage.g1) v(xdut.core_vss) v(xdut.core_lc) v(xdut.xcore.vcas)
++ v(xdut.xcore.xdriver.d3) v(xdut.lg2) v(xdut.ld) v(xdut.xcore.gclamp)
+tran 2p 320n 10n 4p
+wrdata pdedge_wave.txt v(xdut.xcore.xstage.d1) v(xdut.xcore.xstage.g1) v(xdut.core_vss) v(xdut.core_lc)
++ v(xdut.xcore.vcas) v(xdut.xcore.xdriver.d3) v(xdut.lg2) v(xdut.ld) v(xdut.xcore.gclamp)
+.endc
+.end

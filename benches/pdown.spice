@@ -1,0 +1,39 @@
+* pdown: supply current with pd held high, RF off
+.include ../spice/pa_coil.spice
+.include ../spice/pa_core.spice
+.include ../spice/pa_top.spice
+
+* supplies, each from its own source
+vdd vdd 0 {vdd}
+vdd_pa vdd_pa 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* enabled at first, pd asserted at 20 ns with a 100 ps edge; code 7 for the most leakage
+vpd_in pd_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
+vcode0_in code0_in 0 0
+xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
+vcode1_in code1_in 0 0
+xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
+vcode2_in code2_in 0 0
+xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
+
+* quiet 50 ohm source and load, with the pads
+rsrc 0 pad_in 50
+cpad_in pad_in 0 60f
+rpad_in pad_in rfin 0.3
+xdut rfin rfout vdd vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+rpad_out rfout pad_out 0.3
+cpad_out pad_out 0 60f
+rload pad_out 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* hold pd for 1 us
+save v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
+tran 1n 1020n 0 2n
+wrdata pdown_wave.txt v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
+.endc
+.end

@@ -1,0 +1,159 @@
+"""Bench figures from the waveforms in SIGNOFF_DIR"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+F0 = 2.45e9
+PERIOD = 1 / F0
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+AVAILABLE_DBM = -7.0
+RF_START = 10e-9
+WINDOW_PERIODS = 40
+
+# Quiescent current of M1 and M2 at code 4, set by the 80:1 replica
+DESIGN_IQ = 3e-3
+
+# Bias points outside this window print no mu
+IQ_WINDOW = (0.5 * DESIGN_IQ, 2.0 * DESIGN_IQ)
+
+ENABLE_TIME = 50e-9
+SETTLE_BAND = 0.05
+SETTLE_FLOOR = 0.25
+SETTLE_RUN_NS = 400.0
+GATE_ERROR_AT = 200e-9
+
+PDOWN_WINDOW = 200e-9
+
+# Device terminals (drain, gate, source) in the pa_top instance xdut
+DEVICES = {
+    "m1": ("xdut.xcore.xstage.d1", "xdut.xcore.xstage.g1", "xdut.core_vss"),
+    "m2": ("xdut.core_lc", "xdut.xcore.vcas", "xdut.xcore.xstage.d1"),
+    "m3": ("xdut.xcore.xdriver.d3", "xdut.lg2", "xdut.core_vss"),
+    "m4": ("xdut.ld", "xdut.xcore.vcas", "xdut.xcore.xdriver.d3"),
+}
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def stress_peaks(time, vectors, start):
+    """Print the peak |Vds|, |Vgs| and |Vgd| of M1 to M4 from start on."""
+    for device, (drain, gate, source) in DEVICES.items():
+        d, g, s = (vectors[f"v({node})"] for node in (drain, gate, source))
+        for label, trace in (("vds", d - s), ("vgs", g - s), ("vgd", g - d)):
+            report(f"{device}_{label}_peak", measure.peak_abs(time, trace, start, time[-1]))
+
+
+def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
+    """Output, harmonics, supply power and efficiency over the last whole periods."""
+    time, vectors = measure.read_wrdata(wave, ["v(src)", "v(pad_in)", "v(pad_out)", "v(vdd)",
+                                               "v(vdd_pa)", "i(vdd)", "i(vdd_pa)"])
+    stop = time[-1]
+    start = stop - WINDOW_PERIODS * PERIOD
+    if start <= RF_START:
+        raise ValueError(f"{wave}: the record ends before {WINDOW_PERIODS} periods of drive")
+
+    # output and its harmonics
+    out = measure.harmonics(time, vectors["v(pad_out)"], F0, WINDOW_PERIODS, 3)
+    pout = measure.load_power(out[1], LOAD_OHMS)
+    report("pout_dbm", measure.dbm(pout))
+    if above_dbm is not None:
+        report(f"above_{above_dbm:g}dbm", float(measure.dbm(pout) >= above_dbm))
+        return
+
+    # input power delivered past the source resistor
+    source = measure.harmonics(time, vectors["v(src)"], F0, WINDOW_PERIODS, 1)[1]
+    pad = measure.harmonics(time, vectors["v(pad_in)"], F0, WINDOW_PERIODS, 1)[1]
+    pin = 0.5 * np.real(pad * np.conj((source - pad) / SOURCE_OHMS))
+
+    # supply power, vdd_pa alone for drain efficiency
+    pdc_pa = measure.dc_power(time, vectors["v(vdd_pa)"], -vectors["i(vdd_pa)"], start, stop)
+    pdc_vdd = measure.dc_power(time, vectors["v(vdd)"], -vectors["i(vdd)"], start, stop)
+    iq = measure.average(time, -vectors["i(vdd_pa)"], RF_START / 2, RF_START)
+
+    report("gain_db", measure.dbm(pout) - available_dbm)
+    report("pin_dbm", measure.dbm(pin))
+    report("de_pct", 100 * pout / pdc_pa)
+    report("pae_pct", 100 * (pout - pin) / (pdc_pa + pdc_vdd))
+    report("pdc_total_mw", 1e3 * (pdc_pa + pdc_vdd))
+    report("pdc_pa_mw", 1e3 * pdc_pa)
+    report("h2_dbc", measure.dbc(measure.load_power(out[2], LOAD_OHMS), pout))
+    report("h3_dbc", measure.dbc(measure.load_power(out[3], LOAD_OHMS), pout))
+    report("iq_pa_ma", 1e3 * iq)
+    report("vdrain_peak", measure.peak_abs(time, vectors["v(xdut.core_lc)"], start, stop))
+    stress_peaks(time, vectors, RF_START)
+
+
+def stability(op_file, sp_file):
+    """Least mu over 0.1 to 10 GHz, printed only at a sane bias point."""
+    _, op = measure.read_wrdata(op_file, ["i(vdd_pa)"])
+    iq = -float(op["i(vdd_pa)"][0])
+    report("iq_pa_ma", 1e3 * iq)
+    if not IQ_WINDOW[0] <= iq <= IQ_WINDOW[1]:
+        print(f"bias point outside {IQ_WINDOW[0] * 1e3:g} to {IQ_WINDOW[1] * 1e3:g} mA: no mu")
+        return
+    freq, s = measure.read_wrdata(sp_file, ["s_1_1", "s_1_2", "s_2_1", "s_2_2"])
+    least, where = measure.mu_min(freq, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"], 0.1e9, 10e9)
+    report("mu_min", least)
+    report("mu_min_ghz", where / 1e9)
+
+
+def startup(wave):
+    """Settling of the vdd_pa current after enable, and the M1 gate error at 200 ns."""
+    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "v(xdut.xcore.xstage.g1)"])
+    current = -vectors["i(vdd_pa)"]
+    gate = vectors["v(xdut.xcore.xstage.g1)"]
+    tail = time[-1] - 20e-9
+    report("iq_final_ma", 1e3 * measure.average(time, current, tail, time[-1]))
+    report("settle_ns", measure.settle_time(time, current, ENABLE_TIME, SETTLE_BAND, DESIGN_IQ,
+                                            SETTLE_FLOOR, SETTLE_RUN_NS))
+    final_gate = measure.average(time, gate, tail, time[-1])
+    report("gate_error_mv", 1e3 * (np.interp(ENABLE_TIME + GATE_ERROR_AT, time, gate) - final_gate))
+
+
+def powerdown(wave):
+    """Supply current of vdd and vdd_pa over the last 200 ns."""
+    time, vectors = measure.read_wrdata(wave, ["i(vdd)", "i(vdd_pa)"])
+    current = -(vectors["i(vdd)"] + vectors["i(vdd_pa)"])
+    report("idd_ua", 1e6 * measure.average(time, current, time[-1] - PDOWN_WINDOW, time[-1]))
+
+
+def pd_edges(wave):
+    time, vectors = measure.read_wrdata(wave)
+    stress_peaks(time, vectors, time[0])
+
+
+def main():
+    bench = sys.argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"post: {bench} in {folder}", file=sys.stderr)
+    if bench == "pa":
+        rated_drive(folder / "pa_wave.txt")
+    elif bench == "backoff":
+        rated_drive(folder / "backoff_wave.txt", available_dbm=AVAILABLE_DBM - 6)
+    elif bench == "mc":
+        rated_drive(folder / "mc_wave.txt", above_dbm=4)
+    elif bench == "stab":
+        stability(folder / "stab_op.txt", folder / "stab_sp.txt")
+    elif bench == "startup":
+        startup(folder / "startup_wave.txt")
+    elif bench == "pdown":
+        powerdown(folder / "pdown_wave.txt")
+    elif bench == "pdedge":
+        pd_edges(folder / "pdedge_wave.txt")
+    else:
+        raise SystemExit(f"post: no bench {bench}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,40 @@
+* stab: Edwards-Sinsky mu at the quiescent point
+.include ../spice/pa_coil.spice
+.include ../spice/pa_core.spice
+.include ../spice/pa_top.spice
+
+* supplies, each from its own source
+vdd vdd 0 {vdd}
+vdd_pa vdd_pa 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* control pins from kit inverters: enabled, code 4
+vpd_in pd_in 0 {vdd}
+xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
+vcode0_in code0_in 0 {vdd}
+xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
+vcode1_in code1_in 0 {vdd}
+xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
+vcode2_in code2_in 0 0
+xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
+
+* 50 ohm ports outside the pads
+vport1 pad_in 0 dc 0 ac 1 portnum 1 z0 50
+cpad_in pad_in 0 60f
+rpad_in pad_in rfin 0.3
+xdut rfin rfout vdd vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+rpad_out rfout pad_out 0.3
+cpad_out pad_out 0 60f
+vport2 pad_out 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* check the bias point, then sweep 0.1 to 10 GHz
+op
+wrdata stab_op.txt v(vdd_pa) i(vdd_pa) v(xdut.xcore.vrep_pa) v(xdut.xcore.vcas)
+sp dec 100 0.1e9 10e9
+wrdata stab_sp.txt s_1_1 s_1_2 s_2_1 s_2_2
+.endc
+.end

@@ -1,0 +1,39 @@
+* startup: bias settling after enable, RF off
+.include ../spice/pa_coil.spice
+.include ../spice/pa_core.spice
+.include ../spice/pa_top.spice
+
+* supplies, each from its own source
+vdd vdd 0 {vdd}
+vdd_pa vdd_pa 0 {vdd}
+vlogic vlogic 0 {vdd}
+
+* pd high from the start, released at 50 ns with a 100 ps edge; code 4
+vpd_in pd_in 0 pwl(0 0 50n 0 50.1n {vdd})
+xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
+vcode0_in code0_in 0 {vdd}
+xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
+vcode1_in code1_in 0 {vdd}
+xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
+vcode2_in code2_in 0 0
+xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
+
+* quiet 50 ohm source and load, with the pads
+rsrc 0 pad_in 50
+cpad_in pad_in 0 60f
+rpad_in pad_in rfin 0.3
+xdut rfin rfout vdd vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+rpad_out rfout pad_out 0.3
+cpad_out pad_out 0 60f
+rload pad_out 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* run 400 ns past the enable edge
+save i(vdd_pa) v(xdut.xcore.xstage.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp)
+tran 0.1n 450n 0 0.5n
+wrdata startup_wave.txt i(vdd_pa) v(xdut.xcore.xstage.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp)
+.endc
+.end

@@ -1,0 +1,16 @@
+* pa_top: core, coils and high-current wiring
+
+.subckt pa_top rfin rfout vdd vdd_pa vss pd bias_code0 bias_code1 bias_code2
+xcore rfin lg1 lg2 ld core_lc lo1 core_rfout vdd core_vss pd bias_code0 bias_code1 bias_code2 pa_core
+
+* coils, off the drawn core
+xlg lg1 lg2 pa_coil l=10n
+xld vdd ld pa_coil l=9.5n
+xlc vdd_pa lc pa_coil l=2.5n
+xlo lo1 core_rfout pa_coil l=1.7n
+
+* stage source, drain and output wiring, 0.1 ohm each
+rw_vss core_vss vss 0.1
+rw_drain lc core_lc 0.1
+rw_out core_rfout rfout 0.1
+.ends pa_top

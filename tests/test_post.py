@@ -1,0 +1,188 @@
+"""Bench figures from synthetic waveforms with known answers"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import post  # noqa: E402
+
+OMEGA = 2 * np.pi * post.F0
+NODES = sorted({node for terminals in post.DEVICES.values() for node in terminals})
+
+
+def write(path, scale_name, scale, vectors):
+    names = list(vectors)
+    table = np.column_stack([scale] + [vectors[name] for name in names])
+    lines = [" ".join([scale_name] + names)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+def drive_wave(path, out_amplitude=0.9, pa_current=10e-3, stress=None):
+    # non-uniform grid over 10 ns of bias and 60 periods of drive
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.5e-12, 3e-12, 20000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= post.RF_START + 60 * post.PERIOD]
+    drive = np.where(time >= post.RF_START, 1.0, 0.0)
+    source = 0.2825 * np.sin(OMEGA * time) * drive
+    vectors = {
+        "v(src)": source,
+        "v(pad_in)": source / 2,
+        "v(pad_out)": drive * (out_amplitude * np.cos(OMEGA * time)
+                               + 0.1 * out_amplitude * np.cos(2 * OMEGA * time + 0.3)
+                               + 0.05 * out_amplitude * np.cos(3 * OMEGA * time)),
+        "v(vdd)": np.full_like(time, 1.2),
+        "v(vdd_pa)": np.full_like(time, 1.2),
+        "i(vdd)": np.full_like(time, -1e-3),
+        "i(vdd_pa)": np.where(time >= post.RF_START, -pa_current, -3e-3),
+    }
+    for node in NODES:
+        vectors[f"v({node})"] = np.zeros_like(time)
+    for node, trace in (stress or {}).items():
+        vectors[f"v({node})"] = trace(time)
+    write(path, "time", time, vectors)
+    return path
+
+
+def test_rated_drive_known_answer(tmp_path, capsys):
+    print("rated drive: 0.9 V peak into 50 ohm, 10 mA from 1.2 V")
+    post.rated_drive(drive_wave(tmp_path / "pa_wave.txt"))
+    got = figures(capsys)
+    pout = 0.9 ** 2 / 100
+    assert got["pout_dbm"] == pytest.approx(10 * np.log10(pout / 1e-3), abs=0.01)
+    assert got["pin_dbm"] == pytest.approx(-7.0, abs=0.01)
+    assert got["gain_db"] == pytest.approx(10 * np.log10(pout / 1e-3) + 7, abs=0.01)
+    assert got["de_pct"] == pytest.approx(100 * pout / 12e-3, rel=1e-3)
+    assert got["pdc_total_mw"] == pytest.approx(13.2, rel=1e-3)
+    assert got["pae_pct"] == pytest.approx(100 * (pout - 0.2e-3) / 13.2e-3, rel=2e-3)
+    assert got["h2_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert got["h3_dbc"] == pytest.approx(20 * np.log10(0.05), abs=0.01)
+    assert got["iq_pa_ma"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_rated_drive_double_current_halves_efficiency(tmp_path, capsys):
+    print("rated drive: twice the supply current")
+    post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", pa_current=20e-3))
+    assert figures(capsys)["de_pct"] == pytest.approx(100 * 0.9 ** 2 / 100 / 24e-3, rel=1e-3)
+
+
+def test_above_threshold_both_sides(tmp_path, capsys):
+    for amplitude, expected in ((0.56, 1.0), (0.50, 0.0)):
+        print(f"mc threshold: {amplitude} V peak")
+        post.rated_drive(drive_wave(tmp_path / "mc_wave.txt", out_amplitude=amplitude), above_dbm=4)
+        got = figures(capsys)
+        assert got["above_4dbm"] == expected
+        assert (got["pout_dbm"] >= 4) == bool(expected)
+
+
+def test_stress_terminals(tmp_path, capsys):
+    print("stress: M2 drain at 2.4 V peak over a 1.0 V source, M4 gate 1.3 V under its drain")
+    stress = {
+        "xdut.core_lc": lambda t: 1.2 + 1.2 * np.sin(OMEGA * t),
+        "xdut.xcore.xstage.d1": lambda t: np.full_like(t, 1.0),
+        "xdut.ld": lambda t: 1.3 + 0.2 * np.cos(OMEGA * t),
+    }
+    post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", stress=stress))
+    got = figures(capsys)
+    assert got["m2_vds_peak"] == pytest.approx(1.4, abs=2e-3)
+    assert got["m2_vgd_peak"] == pytest.approx(2.4, abs=2e-3)
+    assert got["m1_vds_peak"] == pytest.approx(1.0, abs=1e-9)
+    assert got["m2_vgs_peak"] == pytest.approx(1.0, abs=1e-9)
+    assert got["m4_vgd_peak"] == pytest.approx(1.5, abs=2e-3)
+    assert got["m3_vds_peak"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_short_record_fails(tmp_path):
+    print("rated drive: record of 20 periods must fail")
+    path = drive_wave(tmp_path / "pa_wave.txt")
+    lines = path.read_text().splitlines()
+    cut = post.RF_START + 20 * post.PERIOD
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= cut]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(ValueError):
+        post.rated_drive(path)
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(OSError):
+        post.rated_drive(tmp_path / "absent.txt")
+
+
+def stab_files(tmp_path, iq):
+    write(tmp_path / "stab_op.txt", "vdd", np.array([1.2]), {"i(vdd_pa)": np.array([-iq])})
+    freq = np.logspace(8, 10, 21)
+    s11 = np.full(freq.shape, 0.5 + 0j)
+    s22 = np.where(freq > 3e9, 0.8, 0.2) + 0j
+    s21 = np.full(freq.shape, 2.0 + 0j)
+    s12 = np.zeros(freq.shape, complex)
+    lines = [" ".join(["frequency"] + [f"{n} {n}" for n in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")])]
+    for k, f in enumerate(freq):
+        fields = [f]
+        for value in (s11[k], s12[k], s21[k], s22[k]):
+            fields += [value.real, value.imag]
+        lines.append(" ".join(f"{x:.9e}" for x in fields))
+    (tmp_path / "stab_sp.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_stability_in_window(tmp_path, capsys):
+    print("stability: unilateral, |S22| 0.8 above 3 GHz, mu = 1.25")
+    stab_files(tmp_path, 3e-3)
+    post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt")
+    got = figures(capsys)
+    assert got["mu_min"] == pytest.approx(1.25, rel=1e-6)
+    assert got["mu_min_ghz"] > 3
+
+
+def test_stability_bias_outside_window_prints_no_mu(tmp_path, capsys):
+    for iq in (0.1e-3, 10e-3):
+        print(f"stability: bias at {iq * 1e3} mA prints no mu")
+        stab_files(tmp_path, iq)
+        post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt")
+        assert "mu_min" not in figures(capsys)
+
+
+def startup_wave(path, final, tau=20e-9):
+    time = np.linspace(0, 450e-9, 9001)
+    rising = final * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))
+    gate = 0.5 * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))
+    write(path, "time", time, {"i(vdd_pa)": -rising, "v(xdut.xcore.xstage.g1)": gate})
+    return path
+
+
+def test_startup_settles(tmp_path, capsys):
+    print("startup: 20 ns time constant settles to 5% in 59.9 ns")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3))
+    got = figures(capsys)
+    assert got["settle_ns"] == pytest.approx(20 * np.log(20), abs=0.5)
+    assert got["iq_final_ma"] == pytest.approx(3.0, rel=1e-3)
+    assert got["gate_error_mv"] == pytest.approx(-500 * np.exp(-10), abs=0.01)
+
+
+def test_startup_stuck_reads_run_length(tmp_path, capsys):
+    print("startup: a cell stuck at 0.3 mA reads the run length")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 0.3e-3))
+    assert figures(capsys)["settle_ns"] == post.SETTLE_RUN_NS
+
+
+def test_powerdown_average(tmp_path, capsys):
+    print("power-down: 0.4 uA on vdd and 0.3 uA on vdd_pa after a 50 uA tail")
+    time = np.linspace(0, 1020e-9, 2041)
+    vdd = np.where(time < 600e-9, -50e-6, -0.4e-6)
+    write(tmp_path / "pdown_wave.txt", "time", time,
+          {"v(vdd)": np.full_like(time, 1.32), "v(vdd_pa)": np.full_like(time, 1.32),
+           "i(vdd)": vdd, "i(vdd_pa)": np.full_like(time, -0.3e-6)})
+    post.powerdown(tmp_path / "pdown_wave.txt")
+    assert figures(capsys)["idd_ua"] == pytest.approx(0.7, rel=1e-6)

@@ -1,0 +1,39 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pa_driver: cascode common-source driver} -460 -460 0 0 0.4 0.4 {}
+C {iopin.sym} -440 -360 0 0 {name=p1 lab=gate}
+C {iopin.sym} -440 -330 0 0 {name=p2 lab=drain}
+C {iopin.sym} -440 -300 0 0 {name=p3 lab=vcas}
+C {iopin.sym} -440 -270 0 0 {name=p4 lab=vrep_drv}
+C {iopin.sym} -440 -240 0 0 {name=p5 lab=gclamp}
+C {iopin.sym} -440 -210 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=d3}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {M3 10u/0.13u, 8 x 1.25 um: about 0.6 mA from the
+8:1 replica gives a gain near 2 into Ld} 60 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M4 l=0.13u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l5 sig_type=std_logic lab=drain}
+C {lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 -170 0 1 {name=l7 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 20 -200 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {M4 cascode, same size as M3: holds the drain
+swing above vdd off M3 and cuts its Miller C} 60 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -240 0 0 0 {name=R1 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -240 -30 0 0 {name=l9 sig_type=std_logic lab=vrep_drv}
+C {lab_pin.sym} -240 30 0 0 {name=l10 sig_type=std_logic lab=gate}
+T {Rg1 500 ohm: terminates the gate and sets
+the input match Q near 3} -420 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l11 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 380 0 0 0 {name=l12 sig_type=std_logic lab=gclamp}
+C {lab_pin.sym} 420 30 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {M5 gate clamp: 1 um discharges 0.5 pF in
+well under a nanosecond and adds little C} 460 20 0 0 0.2 0.2 {}
