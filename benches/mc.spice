@@ -30,46 +30,36 @@ rpad_out rfout pad_out 0.3
 cpad_out pad_out 0 60f
 rload pad_out 0 50
 
-* global process draws, one sigma as in the kit's statistical library
-.param sg13g2_lv_nmos_vfbo = 'gauss(1.0, 0.0050, 1)'
-.param sg13g2_lv_nmos_ctl = 'gauss(1.2080, 0.1562, 1)'
-.param sg13g2_lv_nmos_rsw1 = 'gauss(0.7200, 0.0407, 1)'
-.param sg13g2_lv_nmos_muew = 'gauss(0.8500, 0.0320, 1)'
-.param sg13g2_lv_nmos_dphibo = 'gauss(0.9915, 0.0656, 1)'
-.param sg13g2_lv_nmos_dphibl = 'gauss(0.9693, 0.1135, 1)'
-.param sg13g2_lv_nmos_dphibw = 'gauss(0.9749, 0.1197, 1)'
-.param sg13g2_lv_nmos_dphiblw = 'gauss(0.9754, 0.0135, 1)'
-.param sg13g2_lv_nmos_themuo = 'gauss(0.8757, 0.0026, 1)'
-.param sg13g2_lv_nmos_thesatl = 'gauss(0.7850, 0.0908, 1)'
-.param sg13g2_lv_nmos_thesatw = 'gauss(1.5000, 0.0272, 1)'
-.param sg13g2_lv_nmos_thesatlw = 'gauss(0.6127, 0.1503, 1)'
-.param sg13g2_lv_nmos_toxo = 'gauss(1.0, 0.0133, 1)'
-.param sg13g2_lv_nmos_toxovo = 'gauss(1.0, 0.0133, 1)'
-.param sg13g2_lv_nmos_cjorbot = 'gauss(1.0, 0.0267, 1)'
-.param sg13g2_lv_nmos_cjorsti = 'gauss(1.0, 0.0267, 1)'
-.param sg13g2_lv_nmos_cjorgat = 'gauss(1.0, 0.0267, 1)'
-.param sg13g2_lv_pmos_vfbo = 'gauss(1.0, 0.005, 1)'
-.param sg13g2_lv_pmos_ctl = 'gauss(1.9570, 0.1880, 1)'
-.param sg13g2_lv_pmos_rsw1 = 'gauss(0.7720, 0.0727, 1)'
-.param sg13g2_lv_pmos_muew = 'gauss(1.0520, 0.0235, 1)'
-.param sg13g2_lv_pmos_dphibo = 'gauss(0.9050, 0.1078, 1)'
-.param sg13g2_lv_pmos_dphibl = 'gauss(0.8550, 0.1412, 1)'
-.param sg13g2_lv_pmos_dphibw = 'gauss(-1.5800, 1.4858, 1)'
-.param sg13g2_lv_pmos_dphiblw = 'gauss(1.0, 1.0e-9, 1)'
-.param sg13g2_lv_pmos_themuo = 'gauss(0.9580, 0.0247, 1)'
-.param sg13g2_lv_pmos_thesatl = 'gauss(0.5510, 0.1718, 1)'
-.param sg13g2_lv_pmos_thesatw = 'gauss(1.0800, 0.0427, 1)'
-.param sg13g2_lv_pmos_thesatlw = 'gauss(1.0, 0.1667, 1)'
-.param sg13g2_lv_pmos_toxo = 'gauss(1.0, 0.0133, 1)'
-.param sg13g2_lv_pmos_toxovo = 'gauss(1.0, 0.0133, 1)'
-.param sg13g2_lv_pmos_cjorbot = 'gauss(1.0, 0.0267, 1)'
-.param sg13g2_lv_pmos_cjorsti = 'gauss(1.0, 0.0267, 1)'
-.param sg13g2_lv_pmos_cjorgat = 'gauss(1.0, 0.0267, 1)'
-.param rsh_rppd = 'gauss(260.0, 0.033, 1)'
-.param cap_carea = 'gauss(1.5e-15, 0.033, 1)'
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Draw each global process parameter once per sample, from the kit's
+* one-sigma statistical values, on top of signoff's mismatch sample.
+* A .param holding gauss() is drawn again at every use, which would give
+* every transistor its own process, so the draws are made here instead.
+set process_names = ( sg13g2_lv_nmos_vfbo sg13g2_lv_nmos_ctl sg13g2_lv_nmos_rsw1 sg13g2_lv_nmos_muew
++ sg13g2_lv_nmos_dphibo sg13g2_lv_nmos_dphibl sg13g2_lv_nmos_dphibw sg13g2_lv_nmos_dphiblw
++ sg13g2_lv_nmos_themuo sg13g2_lv_nmos_thesatl sg13g2_lv_nmos_thesatw sg13g2_lv_nmos_thesatlw
++ sg13g2_lv_nmos_toxo sg13g2_lv_nmos_toxovo sg13g2_lv_nmos_cjorbot sg13g2_lv_nmos_cjorsti
++ sg13g2_lv_nmos_cjorgat sg13g2_lv_pmos_vfbo sg13g2_lv_pmos_ctl sg13g2_lv_pmos_rsw1
++ sg13g2_lv_pmos_muew sg13g2_lv_pmos_dphibo sg13g2_lv_pmos_dphibl sg13g2_lv_pmos_dphibw
++ sg13g2_lv_pmos_dphiblw sg13g2_lv_pmos_themuo sg13g2_lv_pmos_thesatl sg13g2_lv_pmos_thesatw
++ sg13g2_lv_pmos_thesatlw sg13g2_lv_pmos_toxo sg13g2_lv_pmos_toxovo sg13g2_lv_pmos_cjorbot
++ sg13g2_lv_pmos_cjorsti sg13g2_lv_pmos_cjorgat rsh_rppd cap_carea )
+compose process_nominal values 1.0 1.2080 0.7200 0.8500 0.9915 0.9693 0.9749 0.9754 0.8757 0.7850
++ 1.5000 0.6127 1.0 1.0 1.0 1.0 1.0 1.0 1.9570 0.7720 1.0520 0.9050 0.8550 (-1.5800) 1.0 0.9580 0.5510
++ 1.0800 1.0 1.0 1.0 1.0 1.0 1.0 260.0 1.5e-15
+compose process_sigma values 0.0050 0.1562 0.0407 0.0320 0.0656 0.1135 0.1197 0.0135 0.0026 0.0908
++ 0.0272 0.1503 0.0133 0.0133 0.0267 0.0267 0.0267 0.005 0.1880 0.0727 0.0235 0.1078 0.1412 1.4858
++ 1.0e-9 0.0247 0.1718 0.0427 0.1667 0.0133 0.0133 0.0267 0.0267 0.0267 0.033 0.033
+let index = 0
+foreach name $process_names
+  let value = process_nominal[index] * (1 + process_sigma[index] * sgauss(0))
+  alterparam $name = $&value
+  let index = index + 1
+end
+reset
 
 * run 120 periods of drive after the 10 ns bias interval
 save v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)

@@ -83,6 +83,7 @@ def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
 
     report("gain_db", measure.dbm(pout) - available_dbm)
     report("pin_dbm", measure.dbm(pin))
+    report("mismatch_db", available_dbm - measure.dbm(pin))
     report("de_pct", 100 * pout / pdc_pa)
     report("pae_pct", 100 * (pout - pin) / (pdc_pa + pdc_vdd))
     report("pdc_total_mw", 1e3 * (pdc_pa + pdc_vdd))

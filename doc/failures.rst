@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the amplifier was designed, with its cause and the fix that went in. Figures are from ngspice on the schematic unless an entry says otherwise.
+Each entry is a failure met while the amplifier was designed, with its cause and the fix that went in. Figures are from ngspice on the schematic, from the block's own testbench or the project's benches, unless an entry says otherwise.
 
 Driver load tuned to 3.15 GHz
 -----------------------------
@@ -10,7 +10,7 @@ The first interstage used Ld = 6 nH, sized for a stage input of about 0.7 pF. An
 
 Cause: the M1 gate seen through Ccpl is smaller than the hand estimate, about 0.43 pF at the driver drain in all.
 
-Fix: Ld = 9.5 nH, from the measured resonance scaled to 2.45 GHz. The stage gate now swings 0.93 V peak to peak at tt.
+Fix: Ld = 9.5 nH, from the measured resonance scaled to 2.45 GHz. The stage gate then swung 0.93 V peak to peak at tt, with the gates still held at fixed voltages.
 
 Driver starved at a fixed 0.5 V gate
 ------------------------------------
@@ -20,3 +20,75 @@ With the M3 gate held at 0.5 V, M3 carried 58 uA and the driver had almost no ga
 Cause: the 10 um driver needs about 0.74 V at its gate for 0.6 mA at tt.
 
 Fix: the driver gate is fed from a diode-connected 8:1 replica of M3 in pa_bias, so its current is set, not its voltage.
+
+M2 over 1.5 V at ff_cold
+------------------------
+
+With Cd = 1.1 pF, which tunes Lc to 2.45 GHz, M2 reached 1.54 V drain to source in the pa bench and 1.56 V in the pdedge bench at ff_cold, over the 1.5 V rating. Neither a smaller choke nor a higher-Q tank helped, because the stage saturates at 1.32 V and its drain peak is set by the supply.
+
+Cause: the peak |Vds| of M2 comes as M1 turns on while the drain is still high, and the second harmonic across the tank adds to that peak.
+
+Fix: Cd = 1.35 pF tunes the tank a little below 2.45 GHz, which turns the H2 phase away from the drain peak. M2 falls to about 1.43 V at ff_cold, for 0.12 dB less output at ss_hot. Cin went from 0.25 to 0.35 pF at the same time, which recentres the input match at rated drive and gains 0.14 dB at ss_hot.
+
+Bias reference set too high
+---------------------------
+
+The first R_REF (rppd, 14 um long) gave a 58 uA replica current instead of 37.5 uA.
+
+Cause: the beta-multiplier current goes as 1/R squared, and the first length came from a hand value of the mobility.
+
+Fix: R_REF of 19.6 um (about 5.1 kohm).
+
+Slow reference start at ss_cold
+-------------------------------
+
+At ss_cold the reference took about 20 ns to start.
+
+Cause: a 1 um kick device slewed a heavy pgate line of 2 um by 1 um mirror fingers.
+
+Fix: 1 um by 0.5 um mirror fingers and a 2 um kick device.
+
+vrep_pa slew-limited
+--------------------
+
+The power-stage bias settled in 113 ns at tt and 134 ns at ss_cold, most of the 200 ns budget.
+
+Cause: the 37.5 uA replica current alone must charge about 3.6 pF (the vrep_pa decoupling, and Ccpl through Rg2).
+
+Fix: an NMOS follower charges vrep_pa on enable, and a detector (one M1r finger against one leg finger) ends the boost 50 to 110 mV below the final level. Settling is 74 ns at tt and 108 ns at ss_cold in the bias cell's own testbench.
+
+Leakage of the long-L reference pair
+------------------------------------
+
+In power-down the 16 um, 1 um long NMOS of the reference pair alone would have leaked about 110 nA at ff_hot.
+
+Cause: the reverse short-channel effect makes long NMOS leak more per um than minimum-length ones here (7 nA/um against 1.1 nA/um at ff_hot).
+
+Fix: a minimum-length series switch (MN_REF_EN) opens the pair's branch in power-down.
+
+M1 above 80 times its replica
+-----------------------------
+
+With the replica at 37.5 uA, M1 drew 3.36 mA at tt, 12% above 80 times the replica, and 25% above at ff_hot.
+
+Cause: DIBL. The diode connection through M2r holds M1r's drain at about 0.49 V, while M1's drain sits at about 0.62 V.
+
+Fix: the unit leg finger went from 1 um to 0.87 um, which sets M1 to 3.0 mA at tt. The ratio still moves with the corner, which the stab bench's bias window (1.5 to 6 mA) allows for.
+
+Monte Carlo drew a process for every transistor
+-----------------------------------------------
+
+The first mc bench added the kit's global process draws as ``.param NAME = 'gauss(...)'`` lines after the model library. At 1.08 V and 70 C, M1's quiescent current then spread from 0.2 to 9.3 mA over the 30 samples and only 24 of 30 gave 4 dBm, while the slow and fast corners stay within 2.1 to 5.6 mA. Mismatch alone moved it by 2.9 to 3.8 mA, and no global parameter moved it by more than 6% at one sigma on its own.
+
+Cause: ngspice evaluates a ``.param`` that holds ``gauss()`` again at every use, so every transistor got a process of its own. The reference mirror and its legs then differed by far more than any mismatch.
+
+Fix: the mc bench draws each of the 36 global parameters once per sample in its control section (``sgauss(0)``, which follows signoff's seed), sets it with ``alterparam`` and reloads the circuit with ``reset``. The same deck now gives 5.7 to 8.1 dBm over the 30 samples. A negative nominal in ``compose`` must be written in parentheses, or ngspice reads it as a subtraction.
+
+M4 near 1.5 V in power-down under drive
+---------------------------------------
+
+In the pdedge bench at ff_cold, M4 reached 1.48 V drain to source while pd was held high with rated drive still applied.
+
+Cause: the 1 um clamp left about 0.28 V of RF on the M3 gate. With M3 and M4 off, d3 floats, and the gate swing coupled through M3's gate-drain capacitance pumped d3 to -0.16 V below vss while the driver drain sat at vdd.
+
+Fix: the M3 gate clamp is 4 um. M4 then peaks at 1.30 V across the pd edges at ff_cold, and the figures at rated drive do not move.

@@ -64,6 +64,7 @@ def test_rated_drive_known_answer(tmp_path, capsys):
     pout = 0.9 ** 2 / 100
     assert got["pout_dbm"] == pytest.approx(10 * np.log10(pout / 1e-3), abs=0.01)
     assert got["pin_dbm"] == pytest.approx(-7.0, abs=0.01)
+    assert got["mismatch_db"] == pytest.approx(0.0, abs=0.01)
     assert got["gain_db"] == pytest.approx(10 * np.log10(pout / 1e-3) + 7, abs=0.01)
     assert got["de_pct"] == pytest.approx(100 * pout / 12e-3, rel=1e-3)
     assert got["pdc_total_mw"] == pytest.approx(13.2, rel=1e-3)
@@ -77,6 +78,16 @@ def test_rated_drive_double_current_halves_efficiency(tmp_path, capsys):
     print("rated drive: twice the supply current")
     post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", pa_current=20e-3))
     assert figures(capsys)["de_pct"] == pytest.approx(100 * 0.9 ** 2 / 100 / 24e-3, rel=1e-3)
+
+
+def test_mismatch_of_a_short_input(tmp_path, capsys):
+    print("rated drive: pad at a third of the source voltage delivers 8/9 of the available power")
+    path = drive_wave(tmp_path / "pa_wave.txt")
+    time, vectors = post.measure.read_wrdata(path)
+    vectors["v(pad_in)"] = vectors["v(src)"] / 3
+    write(path, "time", time, vectors)
+    post.rated_drive(path)
+    assert figures(capsys)["mismatch_db"] == pytest.approx(-10 * np.log10(8 / 9), abs=0.01)
 
 
 def test_above_threshold_both_sides(tmp_path, capsys):

@@ -105,7 +105,7 @@ C {lab_pin.sym} 1220 690 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 720 0 0 {name=l52 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 750 0 1 {name=l53 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 720 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {four fingers of the leg finger, so legs copy it by count} 1440 710 0 0 0.2 0.2 {}
+T {four 1 um fingers, the mirror input of every leg} 1440 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MP_REF2 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 960 0 0 {name=l56 sig_type=std_logic lab=pgate}
@@ -321,7 +321,7 @@ C {lab_pin.sym} 8420 -30 0 1 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8380 0 0 0 {name=l192 sig_type=std_logic lab=en}
 C {lab_pin.sym} 8420 30 0 1 {name=l193 sig_type=std_logic lab=gclamp}
 C {lab_pin.sym} 8420 0 0 1 {name=l194 sig_type=std_logic lab=vdd}
-T {raises gclamp in under 0.3 ns on pd; 5 um of clamp gates} 8640 -10 0 0 0.2 0.2 {}
+T {raises gclamp in under 0.5 ns on pd; 8 um of clamp gates} 8640 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8400 240 0 0 {name=MP_GC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 210 0 1 {name=l195 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 8380 240 0 0 {name=l196 sig_type=std_logic lab=vcas_ok}

@@ -30,10 +30,10 @@ C {lab_pin.sym} -240 -30 0 0 {name=l9 sig_type=std_logic lab=vrep_drv}
 C {lab_pin.sym} -240 30 0 0 {name=l10 sig_type=std_logic lab=gate}
 T {Rg1 500 ohm: terminates the gate and sets
 the input match Q near 3} -420 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l11 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 380 0 0 0 {name=l12 sig_type=std_logic lab=gclamp}
 C {lab_pin.sym} 420 30 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {M5 gate clamp: 1 um discharges 0.5 pF in
-well under a nanosecond and adds little C} 460 20 0 0 0.2 0.2 {}
+T {M5 gate clamp, 4 um: holds the RF at the M3 gate low in power-down,
+so d3 is not pumped below vss and M4 stays under 1.5 V} 460 20 0 0 0.2 0.2 {}
