@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 test: netlist
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 	$(MAKE) signoff
 
 signoff: netlist

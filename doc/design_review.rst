@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification. The table keeps each failing case that held, its severity, the fix that went into the design, and the bench or run in this repository that covers it. Benches are named as in ``signoff/pa.toml``, and every bench runs at all five corners.
+The faults below were found in the plan before any circuit existed, by reading and hand calculation against the specification. R11 came from a second reading of the plan. Each row gives the failing case, its severity, the fix that is in the design, and the bench or test in this repository that covers it. Benches are named as in ``signoff/pa.toml``. The pa, backoff, stab, startup and pdedge benches run at all five corners, the pdown bench at ff_hot, and the mc bench at the typical process with 1.08 V and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - R3
      - Three time constants of gate feed settle 5% of voltage, not 5% of current. Near threshold that needs about 2.5 mV, or 5.4 time constants.
      - high
-     - Every stage of the start-up is budgeted to 5% of current. Rg2 (Ccpl + Cgs1) is about 8 ns, and pa_bias drives vrep_pa hard until the replica reaches its level.
+     - Every stage of the start-up is budgeted to 5% of current. Rg2 (Ccpl + Cgs1) is about 8 ns, and on enable an NMOS follower in pa_bias charges vrep_pa and Ccpl until 50 to 110 mV short of the final level.
      - startup bench at every corner, ``settle_ns`` and ``gate_error_mv``
    * - R4
      - A settling figure passes a bias cell that never starts, because a trace stuck at leakage never leaves its own band.
