@@ -14,11 +14,32 @@ The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the li
 
 ## Results
 
-Figures from ngspice on the schematic (transistors, estimated wire loads, no layout), from the CI run of `make test` (`signoff run signoff/pa.toml`) on a clean clone on 2026-12-22. The drawn and extracted core is not built yet, so no figure below is extracted.
+Figures from ngspice on the schematic (transistors, estimated wire loads, no layout), from the CI run of `make test` (`signoff run signoff/pa.toml`, whole) on a clean clone of commit 45f8894 on 2026-12-22. The run took 3 min 33 s on 8 cores. The drawn and extracted core is not built yet, so no figure below is extracted.
 
-RESULTS_TABLE
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Supply, temperature | 1.2 V, 27 C | 1.08 V, 70 C | 1.08 V, 0 C | 1.32 V, 70 C | 1.32 V, 0 C | |
+| Output power (dBm) | 9.45 | 6.14 | 6.44 | 10.93 | 11.23 | at least 5 |
+| Drain efficiency (%) | 41.2 | 31.9 | 33.3 | 43.5 | 45.1 | at least 22 (30 at tt, stretch) |
+| Gain, transducer (dB) | 16.5 | 13.1 | 13.4 | 17.9 | 18.2 | |
+| PAE over all supply power (%) | 38.4 | 28.7 | 30.2 | 40.5 | 42.3 | |
+| Total supply power (mW) | 22.5 | 13.7 | 13.9 | 30.2 | 31.0 | at most 36 at tt |
+| Quiescent current of M1 and M2 (mA) | 3.00 | 2.51 | 1.88 | 5.01 | 3.83 | |
+| Second harmonic (dBc) | -18.6 | -13.8 | -13.5 | -22.4 | -22.3 | at most -30 (stretch) |
+| Least mu, 0.1 to 10 GHz | 1.022 | 1.022 | 1.022 | 1.022 | 1.022 | above 1 |
+| Bias settling to 5% after enable (ns) | 80.3 | 102.9 | 116.7 | 59.1 | 63.6 | at most 200 |
+| Input mismatch loss, rated / 6 dB below (dB) | 0.40 / 0.40 | 0.18 / 0.18 | 0.18 / 0.18 | 0.67 / 0.68 | 0.67 / 0.68 | at most 1 (project) |
+| Peak drain-source voltage of M2, rated / across pd edges (V) | 1.21 / 1.23 | 0.95 / 0.96 | 1.00 / 1.02 | 1.36 / 1.38 | 1.44 / 1.46 | at most 1.5 (project) |
 
-The second harmonic is a stretch row that the plan expects to miss, because a drain tank of loaded Q near 2 does not filter it. Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+| Figure | Condition | Value | Limit |
+| --- | --- | --- | --- |
+| Power-down current, vdd and vdd_pa | ff_hot, pd held 1 us | 0.053 uA | at most 1 uA |
+| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C | 30 of 30 at 4 dBm or more (5.67 to 8.14 dBm) | at least 28 of 30 |
+| Highest stress peak of any of M1 to M4 | every corner, pa and pdedge benches | 1.46 V (M2, pdedge, ff_cold) | at most 1.5 V (project) |
+
+The sign-off verdict of that run is `SIGNOFF OPEN`: every row is met except the model's agreement with the transistors, which waits for the Python model and stands in `signoff/pending`. mu stays just above 1 at both ends of the band, where the amplifier has almost no gain and behaves as a nearly lossless two-port.
+
+The second harmonic is a stretch row that is expected to be missed, because a drain tank of loaded Q near 2 does not filter it. Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Ports
 
