@@ -31,7 +31,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - A settling figure passes a bias cell that never starts, because a trace stuck at leakage never leaves its own band.
      - high
      - The startup bench reports the run length (400 ns) when the final current is below 25% of the design quiescent current (3 mA). A planted fault removes the start-up device and must fail ``bias_settling``.
-     - fault ``tests/faults/no_startup.patch``, and the settling tests in ``tests/test_measure.py`` and ``tests/test_post.py``
+     - startup bench, and the fault ``tests/faults/no_startup.patch``, which fails ``bias_settling`` at four corners (at ff_hot leakage alone starts the reference in about 95 ns). The settling tests in ``tests/test_measure.py`` and ``tests/test_post.py`` cover the stuck case.
    * - R5
      - An ungated start-up injects at least 2 uA into the pd clamp for as long as pd is high, against 1 uA at ff_hot.
      - high
@@ -66,4 +66,4 @@ The faults below were found in the plan before any circuit existed, by reading a
      - On enable, a delayed copy of pd on the vcas switch also delays vcas, so at ff_hot with RF present M1 and M3 are biased while vcas is still low, and M2 sees about 1.7 V for many cycles at each enable.
      - high
      - The gate clamps release only after an inverter in pa_bias sees vcas near vdd, so vcas is up before M1 and M3 conduct.
-     - pdedge bench, which releases pd under rated drive as well as asserting it, rows ``stress_pdedge_*``
+     - pdedge bench, which releases pd under rated drive as well as asserting it, rows ``stress_pdedge_*``. The case held: a copy of pa_bias with a symmetric vcas delay and clamps released on pd alone gave 1.99 V across M2 at ff_hot, against 1.38 V in the design. That copy is the planted fault ``tests/faults/late_vcas_on_enable.patch``, which must fail ``stress_pdedge_m2_vds``.
