@@ -14,7 +14,7 @@ The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the li
 
 ## Results
 
-Figures from ngspice on the schematic (transistors, estimated wire loads, no layout), from the CI run of `make test` (`signoff run signoff/pa.toml`, whole) on a clean clone of commit 45f8894 on 2026-12-22. The run took 3 min 33 s on 8 cores. The drawn and extracted core is not built yet, so no figure below is extracted.
+Figures from ngspice on the schematic (transistors, estimated wire loads, no layout), from the CI run of `make test` (`signoff run signoff/pa.toml`, whole) on a clean clone of commit 7fce048 on 2026-12-22. The run, both planted faults included, took 6 min 23 s on 8 cores. The drawn and extracted core is not built yet, so no figure below is extracted.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
