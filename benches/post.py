@@ -66,9 +66,10 @@ def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
     # output and its harmonics
     out = measure.harmonics(time, vectors["v(pad_out)"], F0, WINDOW_PERIODS, 3)
     pout = measure.load_power(out[1], LOAD_OHMS)
-    report("pout_dbm", measure.dbm(pout))
+    pout_dbm = measure.dbm(pout)
+    report("pout_dbm", pout_dbm)
     if above_dbm is not None:
-        report(f"above_{above_dbm:g}dbm", float(measure.dbm(pout) >= above_dbm))
+        report(f"above_{above_dbm:g}dbm", float(pout_dbm >= above_dbm))
         return
 
     # input power delivered past the source resistor
@@ -81,9 +82,10 @@ def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
     pdc_vdd = measure.dc_power(time, vectors["v(vdd)"], -vectors["i(vdd)"], start, stop)
     iq = measure.average(time, -vectors["i(vdd_pa)"], RF_START / 2, RF_START)
 
-    report("gain_db", measure.dbm(pout) - available_dbm)
-    report("pin_dbm", measure.dbm(pin))
-    report("mismatch_db", available_dbm - measure.dbm(pin))
+    pin_dbm = measure.dbm(pin)
+    report("gain_db", pout_dbm - available_dbm)
+    report("pin_dbm", pin_dbm)
+    report("mismatch_db", available_dbm - pin_dbm)
     report("de_pct", 100 * pout / pdc_pa)
     report("pae_pct", 100 * (pout - pin) / (pdc_pa + pdc_vdd))
     report("pdc_total_mw", 1e3 * (pdc_pa + pdc_vdd))

@@ -80,7 +80,7 @@ def test_rated_drive_double_current_halves_efficiency(tmp_path, capsys):
     assert figures(capsys)["de_pct"] == pytest.approx(100 * 0.9 ** 2 / 100 / 24e-3, rel=1e-3)
 
 
-def test_mismatch_of_a_short_input(tmp_path, capsys):
+def test_mismatch_of_a_25_ohm_input(tmp_path, capsys):
     print("rated drive: pad at a third of the source voltage delivers 8/9 of the available power")
     path = drive_wave(tmp_path / "pa_wave.txt")
     time, vectors = post.measure.read_wrdata(path)
