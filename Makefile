@@ -3,7 +3,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-LEAVES := pa_imatch pa_driver pa_stage pa_omatch pa_bias
+LEAVES := pa_imatch pa_driver pa_stage pa_omatch pa_bias pa_decap
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)

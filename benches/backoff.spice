@@ -2,10 +2,13 @@
 .include ../spice/pa_coil.spice
 .include ../spice/pa_core.spice
 .include ../spice/pa_top.spice
+.include supply_pin.spice
 
-* supplies, each from its own source
+* supplies, each from its own source through its pin
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
+xpin_vdd vdd pin_vdd supply_pin
+xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled, code 4
@@ -25,7 +28,7 @@ rsrc src pad_in 50
 * 80 um TopMetal2 pads: 60 fF to substrate, 0.3 ohm to the core
 cpad_in pad_in 0 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout vdd vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
 rpad_out rfout pad_out 0.3
 cpad_out pad_out 0 60f
 rload pad_out 0 50
@@ -36,11 +39,11 @@ set wr_vecnames
 
 * run 120 periods of drive after the 10 ns bias interval
 save v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
-+ v(xdut.xcore.xstage.d1) v(xdut.xcore.xstage.g1) v(xdut.core_vss) v(xdut.core_lc) v(xdut.xcore.vcas)
-+ v(xdut.xcore.xdriver.d3) v(xdut.lg2) v(xdut.ld)
++ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_lc) v(xdut.xcore.vcas)
++ v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld)
 tran 1p 58.9796e-9 0 2p
 wrdata backoff_wave.txt v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
-+ v(xdut.xcore.xstage.d1) v(xdut.xcore.xstage.g1) v(xdut.core_vss) v(xdut.core_lc) v(xdut.xcore.vcas)
-+ v(xdut.xcore.xdriver.d3) v(xdut.lg2) v(xdut.ld)
++ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_lc) v(xdut.xcore.vcas)
++ v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld)
 .endc
 .end

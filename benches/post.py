@@ -33,10 +33,10 @@ PDOWN_WINDOW = 200e-9
 
 # Device terminals (drain, gate, source) in the pa_top instance xdut
 DEVICES = {
-    "m1": ("xdut.xcore.xstage.d1", "xdut.xcore.xstage.g1", "xdut.core_vss"),
-    "m2": ("xdut.core_lc", "xdut.xcore.vcas", "xdut.xcore.xstage.d1"),
-    "m3": ("xdut.xcore.xdriver.d3", "xdut.lg2", "xdut.core_vss"),
-    "m4": ("xdut.ld", "xdut.xcore.vcas", "xdut.xcore.xdriver.d3"),
+    "m1": ("xdut.xcore.d1", "xdut.xcore.g1", "xdut.core_vss"),
+    "m2": ("xdut.core_lc", "xdut.xcore.vcas", "xdut.xcore.d1"),
+    "m3": ("xdut.xcore.d3", "xdut.lg2", "xdut.core_vss"),
+    "m4": ("xdut.ld", "xdut.xcore.vcas", "xdut.xcore.d3"),
 }
 
 
@@ -113,9 +113,9 @@ def stability(op_file, sp_file):
 
 def startup(wave):
     """Settling of the vdd_pa current after enable, and the M1 gate error at 200 ns."""
-    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "v(xdut.xcore.xstage.g1)"])
+    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "v(xdut.xcore.g1)"])
     current = -vectors["i(vdd_pa)"]
-    gate = vectors["v(xdut.xcore.xstage.g1)"]
+    gate = vectors["v(xdut.xcore.g1)"]
     tail = time[-1] - 20e-9
     report("iq_final_ma", 1e3 * measure.average(time, current, tail, time[-1]))
     report("settle_ns", measure.settle_time(time, current, ENABLE_TIME, SETTLE_BAND, DESIGN_IQ,

@@ -2,10 +2,13 @@
 .include ../spice/pa_coil.spice
 .include ../spice/pa_core.spice
 .include ../spice/pa_top.spice
+.include supply_pin.spice
 
-* supplies, each from its own source
+* supplies, each from its own source through its pin
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
+xpin_vdd vdd pin_vdd supply_pin
+xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled, code 4
@@ -22,7 +25,7 @@ xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 vport1 pad_in 0 dc 0 ac 1 portnum 1 z0 50
 cpad_in pad_in 0 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout vdd vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
 rpad_out rfout pad_out 0.3
 cpad_out pad_out 0 60f
 vport2 pad_out 0 dc 0 ac 1 portnum 2 z0 50

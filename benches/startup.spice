@@ -2,10 +2,13 @@
 .include ../spice/pa_coil.spice
 .include ../spice/pa_core.spice
 .include ../spice/pa_top.spice
+.include supply_pin.spice
 
-* supplies, each from its own source
+* supplies, each from its own source through its pin
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
+xpin_vdd vdd pin_vdd supply_pin
+xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
 vlogic vlogic 0 {vdd}
 
 * pd high from the start, released at 50 ns with a 100 ps edge; code 4
@@ -22,7 +25,7 @@ xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 rsrc 0 pad_in 50
 cpad_in pad_in 0 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout vdd vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
 rpad_out rfout pad_out 0.3
 cpad_out pad_out 0 60f
 rload pad_out 0 50
@@ -32,8 +35,8 @@ set wr_singlescale
 set wr_vecnames
 
 * run 400 ns past the enable edge
-save i(vdd_pa) v(xdut.xcore.xstage.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp)
+save i(vdd_pa) v(xdut.xcore.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp)
 tran 0.1n 450n 0 0.5n
-wrdata startup_wave.txt i(vdd_pa) v(xdut.xcore.xstage.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp)
+wrdata startup_wave.txt i(vdd_pa) v(xdut.xcore.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp)
 .endc
 .end

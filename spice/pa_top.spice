@@ -1,7 +1,7 @@
 * pa_top: core, coils and high-current wiring
 
 .subckt pa_top rfin rfout vdd vdd_pa vss pd bias_code0 bias_code1 bias_code2
-xcore rfin lg1 lg2 ld core_lc lo1 core_rfout vdd core_vss pd bias_code0 bias_code1 bias_code2 pa_core
+xcore rfin lg1 lg2 ld core_lc lo1 core_rfout vdd vdd_pa core_vss pd bias_code0 bias_code1 bias_code2 pa_core
 
 * coils, off the drawn core
 xlg lg1 lg2 pa_coil l=10n

@@ -103,7 +103,7 @@ def test_stress_terminals(tmp_path, capsys):
     print("stress: M2 drain at 2.4 V peak over a 1.0 V source, M4 gate 1.3 V under its drain")
     stress = {
         "xdut.core_lc": lambda t: 1.2 + 1.2 * np.sin(OMEGA * t),
-        "xdut.xcore.xstage.d1": lambda t: np.full_like(t, 1.0),
+        "xdut.xcore.d1": lambda t: np.full_like(t, 1.0),
         "xdut.ld": lambda t: 1.3 + 0.2 * np.cos(OMEGA * t),
     }
     post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", stress=stress))
@@ -169,7 +169,7 @@ def startup_wave(path, final, tau=20e-9):
     time = np.linspace(0, 450e-9, 9001)
     rising = final * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))
     gate = 0.5 * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))
-    write(path, "time", time, {"i(vdd_pa)": -rising, "v(xdut.xcore.xstage.g1)": gate})
+    write(path, "time", time, {"i(vdd_pa)": -rising, "v(xdut.xcore.g1)": gate})
     return path
 
 

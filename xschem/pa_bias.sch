@@ -224,20 +224,44 @@ C {lab_pin.sym} 4780 960 0 0 {name=l130 sig_type=std_logic lab=vrep_drv}
 C {lab_pin.sym} 4820 990 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 960 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {M3 / 8, one 1.25 um finger} 5040 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 1200 0 0 {name=C_REP_DRV model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4800 1170 0 1 {name=l133 sig_type=std_logic lab=vrep_drv}
-C {lab_pin.sym} 4800 1230 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {2 pF; 25 mV of RF at vrep_drv for 0.4 V at the M3 gate} 5040 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 1200 0 0 {name=C_REP_DRV1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4800 1170 0 0 {name=lxC_REP_DRV1a sig_type=std_logic lab=vrep_drv}
+C {lab_pin.sym} 4800 1230 0 0 {name=lxC_REP_DRV1b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4860 1200 0 0 {name=C_REP_DRV2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4860 1170 0 0 {name=lxC_REP_DRV2a sig_type=std_logic lab=vrep_drv}
+C {lab_pin.sym} 4860 1230 0 0 {name=lxC_REP_DRV2b sig_type=std_logic lab=vss}
+T {2 x 1 pF; 25 mV of RF at vrep_drv for 0.4 V at the M3 gate} 5040 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6000 0 0 0 {name=MP_DLY l=0.18u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 -30 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5980 0 0 0 {name=l136 sig_type=std_logic lab=en}
 C {lab_pin.sym} 6020 30 0 1 {name=l137 sig_type=std_logic lab=dly_top}
 C {lab_pin.sym} 6020 0 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {charges C_DLY through R_DLY after pd rises} 6240 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6000 240 0 0 {name=R_DLY w=0.5e-6 l=384.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6000 210 0 1 {name=l139 sig_type=std_logic lab=dly_top}
-C {lab_pin.sym} 6000 270 0 1 {name=l140 sig_type=std_logic lab=dly}
-T {200 kohm with C_DLY, 88 ns to vcas low at ff_hot} 6240 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6000 240 0 0 {name=R_DLY1 w=0.5e-6 l=48.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 210 0 1 {name=lr0a sig_type=std_logic lab=dly_top}
+C {lab_pin.sym} 6000 270 0 1 {name=lr0b sig_type=std_logic lab=dly_r1}
+C {sg13g2_pr/rppd.sym} 6080 240 0 0 {name=R_DLY2 w=0.5e-6 l=48.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6080 210 0 1 {name=lr1a sig_type=std_logic lab=dly_r1}
+C {lab_pin.sym} 6080 270 0 1 {name=lr1b sig_type=std_logic lab=dly_r2}
+C {sg13g2_pr/rppd.sym} 6160 240 0 0 {name=R_DLY3 w=0.5e-6 l=48.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6160 210 0 1 {name=lr2a sig_type=std_logic lab=dly_r2}
+C {lab_pin.sym} 6160 270 0 1 {name=lr2b sig_type=std_logic lab=dly_r3}
+C {sg13g2_pr/rppd.sym} 6240 240 0 0 {name=R_DLY4 w=0.5e-6 l=48.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6240 210 0 1 {name=lr3a sig_type=std_logic lab=dly_r3}
+C {lab_pin.sym} 6240 270 0 1 {name=lr3b sig_type=std_logic lab=dly_r4}
+C {sg13g2_pr/rppd.sym} 6320 240 0 0 {name=R_DLY5 w=0.5e-6 l=48.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6320 210 0 1 {name=lr4a sig_type=std_logic lab=dly_r4}
+C {lab_pin.sym} 6320 270 0 1 {name=lr4b sig_type=std_logic lab=dly_r5}
+C {sg13g2_pr/rppd.sym} 6400 240 0 0 {name=R_DLY6 w=0.5e-6 l=48.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6400 210 0 1 {name=lr5a sig_type=std_logic lab=dly_r5}
+C {lab_pin.sym} 6400 270 0 1 {name=lr5b sig_type=std_logic lab=dly_r6}
+C {sg13g2_pr/rppd.sym} 6480 240 0 0 {name=R_DLY7 w=0.5e-6 l=48.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6480 210 0 1 {name=lr6a sig_type=std_logic lab=dly_r6}
+C {lab_pin.sym} 6480 270 0 1 {name=lr6b sig_type=std_logic lab=dly_r7}
+C {sg13g2_pr/rppd.sym} 6560 240 0 0 {name=R_DLY8 w=0.5e-6 l=48.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6560 210 0 1 {name=lr7a sig_type=std_logic lab=dly_r7}
+C {lab_pin.sym} 6560 270 0 1 {name=lr7b sig_type=std_logic lab=dly}
+T {8 x 25 kohm in series, 48 um each so they fold into rows; with C_DLY 88 ns to vcas low at ff_hot} 6240 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6000 480 0 0 {name=C_DLY model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6000 450 0 1 {name=l141 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 6000 510 0 1 {name=l142 sig_type=std_logic lab=vss}

@@ -9,9 +9,12 @@ C {iopin.sym} -240 -160 0 0 {name=p1 lab=rfin}
 C {iopin.sym} -240 -130 0 0 {name=p2 lab=lg1}
 C {iopin.sym} -240 -100 0 0 {name=p3 lab=gate}
 C {iopin.sym} -240 -70 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=lg1}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=lxC1a sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 0 30 0 0 {name=lxC1b sig_type=std_logic lab=lg1}
+C {sg13g2_pr/cap_cmim.sym} 60 0 0 0 {name=C3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 60 -30 0 0 {name=lxC3a sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 60 30 0 0 {name=lxC3b sig_type=std_logic lab=lg1}
 T {Cdc_in 2 pF: 32 ohm at 2.45 GHz,
 folded into Lg's reactance} 20 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
