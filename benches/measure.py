@@ -268,3 +268,42 @@ def mu_min(freq, s11, s12, s21, s22, fmin, fmax):
     values = np.broadcast_to(mu(s11, s12, s21, s22), freq.shape)[inside]
     least = int(np.argmin(values))
     return float(values[least]), float(freq[inside][least])
+
+
+def resonance(freq, magnitude):
+    """Centre frequency and loaded Q of a band-pass response.
+
+    The centre is the largest sample, and the bandwidth lies between the
+    3 dB crossings on either side, interpolated on the frequency grid.
+    """
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(magnitude))
+    if freq.ndim != 1 or freq.shape != magnitude.shape or freq.size < 3:
+        raise ValueError("freq and magnitude must be 1-D and of equal length, at least 3 points")
+    if not np.all(np.diff(freq) > 0):
+        raise ValueError("frequency does not increase")
+
+    # find the peak, which must lie inside the sweep
+    top = int(np.argmax(magnitude))
+    edge = magnitude[top] / np.sqrt(2)
+    below = np.flatnonzero(magnitude[:top] < edge)
+    above = np.flatnonzero(magnitude[top:] < edge)
+    if below.size == 0 or above.size == 0:
+        raise ValueError(f"the response at {freq[top]:.6g} Hz does not fall 3 dB on both sides "
+                         "within the sweep")
+
+    # interpolate both crossings
+    low, high = below[-1], top + above[0]
+    f_low = np.interp(edge, magnitude[low:low + 2], freq[low:low + 2])
+    f_high = np.interp(edge, magnitude[high - 1:high + 1][::-1], freq[high - 1:high + 1][::-1])
+    return float(freq[top]), float(freq[top] / (f_high - f_low))
+
+
+def peak(freq, magnitude):
+    """Largest magnitude of a sweep and the frequency where it occurs."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(magnitude))
+    if freq.ndim != 1 or freq.shape != magnitude.shape or freq.size < 1:
+        raise ValueError("freq and magnitude must be 1-D and of equal length")
+    top = int(np.argmax(magnitude))
+    return float(magnitude[top]), float(freq[top])

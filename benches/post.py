@@ -111,6 +111,23 @@ def stability(op_file, sp_file):
     report("mu_min_ghz", where / 1e9)
 
 
+def driver_tank(tank_file):
+    """Centre and loaded Q of the driver tank, from the gain of M3's gate to its drain."""
+    freq, v = measure.read_wrdata(tank_file, ["v(xdut.lg2)", "v(xdut.ld)"])
+    centre, q = measure.resonance(freq, v["v(xdut.ld)"] / v["v(xdut.lg2)"])
+    report("tank_f0_ghz", centre / 1e9)
+    report("tank_q", q)
+
+
+def supply_impedance(name, z_file, node):
+    """Peak impedance of one supply at the die, from a 1 A test current."""
+    freq, v = measure.read_wrdata(z_file, [node])
+    ohms, where = measure.peak(freq, v[node])
+    report(f"z{name}_peak_ohm", ohms)
+    report(f"z{name}_peak_ghz", where / 1e9)
+    report(f"z{name}_f0_ohm", float(np.abs(np.interp(F0, freq, v[node]))))
+
+
 def startup(wave):
     """Settling of the vdd_pa current after enable, and the M1 gate error at 200 ns."""
     time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "v(xdut.xcore.g1)"])
@@ -148,6 +165,9 @@ def main():
         rated_drive(folder / "mc_wave.txt", above_dbm=4)
     elif bench == "stab":
         stability(folder / "stab_op.txt", folder / "stab_sp.txt")
+        driver_tank(folder / "stab_tank.txt")
+        supply_impedance("vdd", folder / "stab_zvdd.txt", "v(pin_vdd)")
+        supply_impedance("vdd_pa", folder / "stab_zvdd_pa.txt", "v(pin_vdd_pa)")
     elif bench == "startup":
         startup(folder / "startup_wave.txt")
     elif bench == "pdown":

@@ -9,6 +9,10 @@ vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
 xpin_vdd vdd pin_vdd supply_pin
 xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
+
+* 1 A test currents into the die side of each pin, off until their sweep
+iz_vdd 0 pin_vdd dc 0 ac 0
+iz_vdd_pa 0 pin_vdd_pa dc 0 ac 0
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled, code 4
@@ -39,5 +43,20 @@ op
 wrdata stab_op.txt v(vdd_pa) i(vdd_pa) v(xdut.xcore.vrep_pa) v(xdut.xcore.vcas)
 sp dec 100 0.1e9 10e9
 wrdata stab_sp.txt s_1_1 s_1_2 s_2_1 s_2_2
+
+* driver tank: gain from the M3 gate to the driver drain, input port alone
+alter vport2 ac = 0
+ac lin 801 1e9 5e9
+wrdata stab_tank.txt v(xdut.lg2) v(xdut.ld)
+
+* supply impedance at the die, one pin at a time
+alter vport1 ac = 0
+alter iz_vdd ac = 1
+ac dec 100 0.1e9 10e9
+wrdata stab_zvdd.txt v(pin_vdd)
+alter iz_vdd ac = 0
+alter iz_vdd_pa ac = 1
+ac dec 100 0.1e9 10e9
+wrdata stab_zvdd_pa.txt v(pin_vdd_pa)
 .endc
 .end

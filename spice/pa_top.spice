@@ -5,8 +5,8 @@ xcore rfin lg1 lg2 ld core_lc lo1 core_rfout vdd vdd_pa core_vss pd bias_code0 b
 
 * coils, off the drawn core
 xlg lg1 lg2 pa_coil l=10n
-xld vdd ld pa_coil l=9.5n
-xlc vdd_pa lc pa_coil l=2.5n
+xld vdd ld pa_coil l=7.9n
+xlc vdd_pa lc pa_coil l=2.8n
 xlo lo1 core_rfout pa_coil l=1.7n
 
 * stage source, drain and output wiring, 0.1 ohm each

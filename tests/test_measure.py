@@ -316,3 +316,64 @@ def test_read_wrdata_missing_name(tmp_path):
     assert list(vectors) == ["v(a)", "v(b)"]
     with pytest.raises(KeyError):
         measure.read_wrdata(path, ["v(a)", "v(rfout)"])
+
+
+# Tank resonance and supply impedance
+
+def parallel_rlc(freq, centre, q, resistance=400.0):
+    """Impedance of a parallel RLC with the given centre and loaded Q."""
+    x = q * (freq / centre - centre / freq)
+    return resistance / (1 + 1j * x)
+
+
+def test_resonance_of_known_tank():
+    print("parallel RLC at 2.45 GHz, Q = 3, on an uneven grid")
+    rng = np.random.default_rng(3)
+    freq = np.sort(rng.uniform(1e9, 5e9, 3000))
+    centre, q = measure.resonance(freq, parallel_rlc(freq, 2.45e9, 3.0))
+    assert centre == pytest.approx(2.45e9, rel=2e-3)
+    assert q == pytest.approx(3.0, rel=0.01)
+
+
+def test_resonance_tells_sharp_from_damped_tank():
+    print("Q = 6 and Q = 1.5 differ by a factor of 4, gain does not enter")
+    freq = np.linspace(0.5e9, 8e9, 4001)
+    _, sharp = measure.resonance(freq, 0.1 * parallel_rlc(freq, 2.0e9, 6.0))
+    _, damped = measure.resonance(freq, 10 * parallel_rlc(freq, 2.0e9, 1.5))
+    assert sharp == pytest.approx(6.0, rel=0.01)
+    assert damped == pytest.approx(1.5, rel=0.01)
+
+
+def test_resonance_fails_when_peak_is_at_sweep_edge():
+    print("a response still rising at the end of the sweep must fail")
+    freq = np.linspace(1e9, 2e9, 201)
+    with pytest.raises(ValueError, match="3 dB"):
+        measure.resonance(freq, parallel_rlc(freq, 2.45e9, 3.0))
+
+
+def test_resonance_rejects_garbled_sweep():
+    print("frequency out of order and mismatched lengths must fail")
+    freq = np.linspace(1e9, 5e9, 101)
+    with pytest.raises(ValueError, match="increase"):
+        measure.resonance(freq[::-1], parallel_rlc(freq, 2.45e9, 3.0))
+    with pytest.raises(ValueError):
+        measure.resonance(freq, parallel_rlc(freq, 2.45e9, 3.0)[:-1])
+
+
+def test_peak_finds_largest_in_either_order():
+    print("peak of two resonances, the larger first and then last")
+    freq = np.linspace(0.1e9, 10e9, 5001)
+    low = parallel_rlc(freq, 0.9e9, 4.0, resistance=30.0)
+    high = parallel_rlc(freq, 3.0e9, 4.0, resistance=20.0)
+    ohms, where = measure.peak(freq, low + high)
+    assert ohms == pytest.approx(30.0, rel=0.03)
+    assert where == pytest.approx(0.9e9, rel=0.01)
+    ohms, where = measure.peak(freq, 0.5 * low + 2 * high)
+    assert ohms == pytest.approx(40.0, rel=0.03)
+    assert where == pytest.approx(3.0e9, rel=0.01)
+
+
+def test_peak_rejects_empty_sweep():
+    print("an empty sweep must fail")
+    with pytest.raises(ValueError):
+        measure.peak(np.array([]), np.array([]))

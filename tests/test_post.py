@@ -165,6 +165,49 @@ def test_stability_bias_outside_window_prints_no_mu(tmp_path, capsys):
         assert "mu_min" not in figures(capsys)
 
 
+def write_complex(path, freq, vectors):
+    """Write complex sweeps as ngspice wrdata does, real and imaginary columns under one name."""
+    lines = [" ".join(["frequency"] + [f"{name} {name}" for name in vectors])]
+    for k, f in enumerate(freq):
+        fields = [f]
+        for values in vectors.values():
+            fields += [values[k].real, values[k].imag]
+        lines.append(" ".join(f"{x:.9e}" for x in fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_driver_tank_centre_and_q(tmp_path, capsys):
+    print("driver tank: gate 0.2 V, drain a tank of Q 2.8 at 2.45 GHz")
+    freq = np.linspace(1e9, 5e9, 801)
+    x = 2.8 * (freq / 2.45e9 - 2.45e9 / freq)
+    gate = np.full(freq.shape, 0.2 + 0.1j)
+    write_complex(tmp_path / "tank.txt", freq, {"v(xdut.lg2)": gate, "v(xdut.ld)": gate * 3 / (1 + 1j * x)})
+    post.driver_tank(tmp_path / "tank.txt")
+    got = figures(capsys)
+    assert got["tank_f0_ghz"] == pytest.approx(2.45, abs=0.005)
+    assert got["tank_q"] == pytest.approx(2.8, rel=0.02)
+
+
+def test_supply_impedance_peak(tmp_path, capsys):
+    print("supply: 25 ohm peak at 1.1 GHz, 2 ohm at 2.45 GHz from a 1 A test current")
+    freq = np.logspace(8, 10, 2001)
+    x = 3.0 * (freq / 1.1e9 - 1.1e9 / freq)
+    z = 25 / (1 + 1j * x)
+    write_complex(tmp_path / "z.txt", freq, {"v(pin_vdd)": z})
+    post.supply_impedance("vdd", tmp_path / "z.txt", "v(pin_vdd)")
+    got = figures(capsys)
+    assert got["zvdd_peak_ohm"] == pytest.approx(25, rel=0.01)
+    assert got["zvdd_peak_ghz"] == pytest.approx(1.1, rel=0.01)
+    assert got["zvdd_f0_ohm"] == pytest.approx(float(abs(25 / (1 + 3j * (2.45 / 1.1 - 1.1 / 2.45)))), rel=0.01)
+
+
+def test_supply_impedance_missing_node_fails(tmp_path):
+    freq = np.logspace(8, 10, 11)
+    write_complex(tmp_path / "z.txt", freq, {"v(pin_vdd)": np.ones(freq.shape, complex)})
+    with pytest.raises(KeyError):
+        post.supply_impedance("vdd_pa", tmp_path / "z.txt", "v(pin_vdd_pa)")
+
+
 def startup_wave(path, final, tau=20e-9):
     time = np.linspace(0, 450e-9, 9001)
     rising = final * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))

@@ -223,7 +223,7 @@ C {lab_pin.sym} 4820 930 0 1 {name=l129 sig_type=std_logic lab=vrep_drv}
 C {lab_pin.sym} 4780 960 0 0 {name=l130 sig_type=std_logic lab=vrep_drv}
 C {lab_pin.sym} 4820 990 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4820 960 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {M3 / 8, one 1.25 um finger} 5040 950 0 0 0.2 0.2 {}
+T {M3 / 20, one 1.25 um finger} 5040 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4800 1200 0 0 {name=C_REP_DRV1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4800 1170 0 0 {name=lxC_REP_DRV1a sig_type=std_logic lab=vrep_drv}
 C {lab_pin.sym} 4800 1230 0 0 {name=lxC_REP_DRV1b sig_type=std_logic lab=vss}
