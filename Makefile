@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist test signoff crossings clean
 
 all: netlist
 	signoff sim signoff/pa.toml pa --corner tt
@@ -35,6 +35,11 @@ signoff: netlist
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# Run outside CI, recorded in doc/crossings.rst
+crossings: netlist
+	signoff sim benches/crossings.toml pa startup stab pdown pdedge \
+		--corner ss_1v32_cold,ff_1v08_hot,ss_bcs_hot,ff_wcs_cold -j 3 --out build/crossings
 
 clean:
 	rm -rf build

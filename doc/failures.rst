@@ -92,3 +92,39 @@ In the pdedge bench at ff_cold, M4 reached 1.48 V drain to source while pd was h
 Cause: the 1 um clamp left about 0.28 V of RF on the M3 gate. With M3 and M4 off, d3 floats, and the gate swing coupled through M3's gate-drain capacitance pumped d3 to -0.16 V below vss while the driver drain sat at vdd.
 
 Fix: the M3 gate clamp is 4 um. M4 then peaks at 1.30 V across the pd edges at ff_cold, and the figures at rated drive do not move.
+
+MIM capacitors larger than the layout generator
+-----------------------------------------------
+
+Ccpl, the vcas capacitors, Cdc_in, Cdc_out and C_REP_DRV were drawn in the schematic as single cap_cmim of 36.5 um and 40.8 um sides. The kit's Magic generator for cap_cmim stops at 30 um (lmax and wmax in its defaults), so these could not be drawn as one device each.
+
+Cause: the first schematics were sized by capacitance alone.
+
+Fix: each is now two capacitors of 25.8 um (1 pF each) or, in Cdc_out, eight of 28.85 um, so that every schematic device has one drawn device. The 384 um delay resistor R_DLY became eight 48 um segments in series for the same reason, so that it folds into rows.
+
+Stage drive lost to the decoupling and the gate wire load
+---------------------------------------------------------
+
+With pa_decap on vdd_pa and vdd, the supply-pin model in the benches, and the new wire-load estimates on g1 (80 fF) and d1 (120 fF), the pa bench at tt fell from 9.45 dBm to 7.04 dBm before the driver tank was touched. With the pin inductance removed it gave 6.87 dBm, so the pin model was not the cause. These runs were exploration copies of the pa bench deck that signoff wrote.
+
+Cause: the first driver tank was sharp and tuned low (f0 of 2.05 GHz and loaded Q 5.3 in the stab bench's tank figures, run on the first circuit), so any capacitance added at the stage gate moved the stage drive a long way.
+
+Fix: the driver tank of the next entry.
+
+Driver gain lost to the damping resistor
+----------------------------------------
+
+A first Rd of 600 ohm across Ld, with Ld still at 9.5 nH and the 10 um driver at 0.6 mA, gave 1.9 dBm at tt. Lowering Ld to 6.5 to 8.5 nH with Rd of 600 or 1040 ohm gave 0.3 to 5.1 dBm.
+
+Cause: a loaded Q near 3 at the same driver current gives about a third of the tank impedance, and the 0.6 mA driver had no gain to spare.
+
+Fix: M3 and M4 at 25 um (20 fingers of 1.25 um) at 1.6 mA from the same 80 uA leg through a 20:1 replica ratio, Rd of 720 ohm (rppd, 2 um by 5.5 um) and Ld of 7.9 nH. The stab bench gives a tank centred at 2.44 GHz with a loaded Q of 2.84 at tt, and the pa bench gives 9.62 dBm at tt and 6.71 dBm at ss_hot on the schematic.
+
+M2 at 1.50 V at ff_cold after the driver change
+-----------------------------------------------
+
+With the stronger driver and Lc still at 2.5 nH, M2 reached 1.50 V drain to source at ff_cold in the pa bench.
+
+Cause: the vdd_pa decoupling now sits in series with Lc at f0 (about -j2 ohm), which tunes the drain tank higher, and the H2 phase turns back toward the drain peak, as in the earlier M2 entry.
+
+Fix: Lc of 2.8 nH. M2 then peaks at 1.41 V in the pa bench and 1.45 V across the pd edges at ff_cold, and the output at ss_hot falls by 0.07 dB.

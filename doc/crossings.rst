@@ -1,0 +1,120 @@
+Crossings of the ranges
+=======================
+
+The five sign-off corners pair slow process with low supply and fast process with high supply, and they take the passives from the same side as the transistors. The four runs below cross those pairings, once each, outside CI. They run the shortest bench of each block: pa for the driver, stage and matching networks, startup for the bias cell, pdown for power-down, pdedge for the enable and disable sequence, and stab for stability, the driver tank and the supply impedance.
+
+You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. The figures below are from that command on the schematic (transistors with estimated wire loads, before the core was drawn), at commit 846e854, with the supply-pin model and pa_decap in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply, temperature
+     - Resistors, capacitors
+   * - ss_1v32_cold
+     - ss
+     - 1.32 V, 0 C
+     - wcs
+   * - ff_1v08_hot
+     - ff
+     - 1.08 V, 70 C
+     - bcs
+   * - ss_bcs_hot
+     - ss
+     - 1.08 V, 70 C
+     - bcs
+   * - ff_wcs_cold
+     - ff
+     - 1.32 V, 0 C
+     - wcs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v32_cold
+     - ff_1v08_hot
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - Limit
+   * - Output power (dBm)
+     - 10.86
+     - 8.07
+     - 6.53
+     - 11.39
+     - at least 5
+   * - Drain efficiency (%)
+     - 42.6
+     - 39.5
+     - 34.3
+     - 43.5
+     - at least 22
+   * - Total supply power (mW)
+     - 31.2
+     - 18.5
+     - 15.0
+     - 34.5
+     - at most 36 at tt
+   * - Second harmonic (dBc)
+     - -20.1
+     - -18.2
+     - -13.9
+     - -27.8
+     - at most -30 (stretch)
+   * - Input mismatch loss (dB)
+     - 0.08
+     - 0.46
+     - 0.48
+     - 0.07
+     - at most 1 (project)
+   * - Highest stress peak, rated drive (V)
+     - 1.34 (M2 Vds)
+     - 1.03 (M4 Vds)
+     - 1.04 (M4 Vds)
+     - 1.32 (M1 Vgd)
+     - at most 1.5 (project)
+   * - Highest stress peak, across pd edges (V)
+     - 1.37 (M2 Vds)
+     - 1.17 (M4 Vds)
+     - 1.15 (M3 Vgs)
+     - 1.34 (M2 Vds)
+     - at most 1.5 (project)
+   * - Bias settling after enable (ns)
+     - 103.3
+     - 67.7
+     - 80.0
+     - 93.7
+     - at most 200
+   * - Quiescent current of M1 and M2 (mA)
+     - 2.42
+     - 3.95
+     - 3.23
+     - 3.09
+     -
+   * - Power-down current (uA)
+     - 0.035
+     - 0.042
+     - 0.005
+     - 0.042
+     - at most 1 at ff_hot
+   * - Least mu, 0.1 to 10 GHz
+     - 1.022
+     - 1.023
+     - 1.023
+     - 1.022
+     - above 1
+   * - Driver tank centre (GHz), loaded Q
+     - 2.44, 2.91
+     - 2.44, 2.82
+     - 2.48, 2.75
+     - 2.40, 2.98
+     -
+   * - Peak supply impedance at the die, vdd / vdd_pa (ohm)
+     - 18.1 / 32.4
+     - 21.7 / 33.8
+     - 22.3 / 33.8
+     - 17.7 / 32.4
+     -
+
+No block stopped working and no row was missed at any crossing, so no case was added as a row. The lowest output power is at slow transistors with bcs passives (6.53 dBm), 0.18 dB below ss_hot, where the bcs capacitors move the driver tank up to 2.48 GHz and the input mismatch loss up to 0.48 dB. The highest stress stays at ff_cold, 1.45 V across the pd edges.
