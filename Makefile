@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist test signoff clean layout layout-png
 
 all: netlist
 	signoff sim signoff/pa.toml pa --corner tt
@@ -22,6 +22,28 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# Core netlist for LVS: the leaves and pa_core without the estimated wire
+# loads (cw_), which are ideal capacitors that LVS refuses
+build/netlist/pa_core.spice: $(NETLISTS) spice/pa_core.spice
+	cat $(NETLISTS) > $@.tmp
+	grep -v '^cw_' spice/pa_core.spice >> $@.tmp
+	mv $@.tmp $@
+
+# Magic writes the GDS without EXTBlock on rppd; fix_gds.py adds it
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYER_PROPS := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/pa_core.gds build/netlist/pa_core.spice
+
+build/layout/pa_core.gds: layout/pa_core.tcl layout/fix_gds.py $(wildcard layout/pa_bias.tcl)
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null
+	$(PYTHON_KLAYOUT) layout/fix_gds.py build/layout/pa_core_magic.gds $@
+
+layout-png: build/layout/pa_core.gds
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/layout.png -rd size=900 -rd lyp=$(LAYER_PROPS)
 
 test: netlist
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests

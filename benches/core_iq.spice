@@ -1,0 +1,37 @@
+* core_iq: power-stage quiescent current of the core, RF off
+.include ../spice/pa_coil.spice
+.include ../spice/pa_core.spice
+.include ../spice/pa_top.spice
+.include supply_pin.spice
+
+* supplies, each from its own source through its pin
+vdd vdd 0 {vdd}
+vdd_pa vdd_pa 0 {vdd}
+xpin_vdd vdd pin_vdd supply_pin
+xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
+vlogic vlogic 0 {vdd}
+
+* pd high from the start, released at 50 ns with a 100 ps edge; code 4
+vpd_in pd_in 0 pwl(0 0 50n 0 50.1n {vdd})
+xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
+vcode0_in code0_in 0 {vdd}
+xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
+vcode1_in code1_in 0 {vdd}
+xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
+vcode2_in code2_in 0 0
+xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
+
+* quiet 50 ohm source and load
+rsrc rfin 0 50
+xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+rload rfout 0 50
+
+.control
+* average the vdd_pa current over the last 50 ns, 250 ns after enable
+save i(vdd_pa)
+tran 0.1n 350n 0 0.5n
+meas tran iq_pa avg i(vdd_pa) from=300n to=350n
+let iq_pa_ma = -1000 * iq_pa
+print iq_pa_ma
+.endc
+.end
