@@ -529,10 +529,8 @@ if {[file exists $bias_script]} {
     source $bias_script
     draw_bias_block
     load pa_core
-    box values 0 0 0 0
-    getcell bias_block
+    getcell bias_block child 0 0 parent 0 0
     identify bias
-    moveto bias 0 0
 }
 
 # Bias nets: Metal3 up from the stubs, then along the channel tracks
