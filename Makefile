@@ -9,9 +9,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff crossings clean layout layout-png
+.PHONY: all netlist test signoff crossings clean layout layout-png extract
 
-all: netlist
+all: netlist extract
 	signoff sim signoff/pa.toml pa --corner tt
 
 netlist: $(NETLISTS)
@@ -23,12 +23,9 @@ build/netlist/%.spice: xschem/%.sch
 		-o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-# Core netlist for LVS: the leaves and pa_core without the estimated wire
-# loads (cw_), which are ideal capacitors that LVS refuses
+# Core netlist for LVS: the leaves and pa_core in one file
 build/netlist/pa_core.spice: $(NETLISTS) spice/pa_core.spice
-	cat $(NETLISTS) > $@.tmp
-	grep -v '^cw_' spice/pa_core.spice >> $@.tmp
-	mv $@.tmp $@
+	cat $(NETLISTS) spice/pa_core.spice > $@
 
 # Magic writes the GDS without EXTBlock on rppd; fix_gds.py adds it
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -37,10 +34,21 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout: build/layout/pa_core.gds build/netlist/pa_core.spice
 
-build/layout/pa_core.gds: layout/pa_core.tcl layout/fix_gds.py $(wildcard layout/pa_bias.tcl)
+build/layout/pa_core.gds: layout/pa_core.tcl layout/pa_bias.tcl layout/fix_gds.py
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null
 	$(PYTHON_KLAYOUT) layout/fix_gds.py build/layout/pa_core_magic.gds $@
+
+# Magic's netlist has a device for every finger; the merged one runs the
+# transients in about the schematic's time
+extract: build/extracted/pa_core_merged.spice
+
+build/extracted/pa_core.spice: build/layout/pa_core.gds build/netlist/pa_core.spice
+	signoff extract signoff/pa_core.toml pa_core
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/extracted/pa_core_merged.spice: build/extracted/pa_core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
 
 layout-png: build/layout/pa_core.gds
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/layout.png -rd size=900 -rd lyp=$(LAYER_PROPS)
@@ -49,7 +57,7 @@ test: netlist
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 	$(MAKE) signoff
 
-signoff: netlist
+signoff: netlist extract
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
@@ -59,7 +67,7 @@ signoff: netlist
 	done
 
 # Run outside CI, recorded in doc/crossings.rst
-crossings: netlist
+crossings: netlist extract
 	signoff sim benches/crossings.toml pa startup stab pdown pdedge \
 		--corner ss_1v32_cold,ff_1v08_hot,ss_bcs_hot,ff_wcs_cold -j 3 --out build/crossings
 

@@ -6,10 +6,10 @@ set stage_fingers 160
 set stage_rows 2
 set replica_fingers 2
 set clamp_nmos {w 2.0 l 0.13 nf 2}
-set driver_nmos {w 1.25 l 0.13 nf 8}
+set driver_nmos {w 1.25 l 0.13 nf 20}
 set rg2 {w 1 l 11.3}
 set rg1 {w 1 l 1.65}
-set rd {w 2 l 4.6}
+set rd {w 2 l 5.5}
 set rdamp {w 20 l 0.5}
 set ccpl {w 25.8 l 25.8 ny 2}
 set vcas_cap {w 25.8 l 25.8 ny 2}
@@ -523,14 +523,33 @@ pin vdd m7 $vdd_x [expr {$core_top - 2}] [expr {$vdd_x + 5}] $core_top
 pin ld m7 $driver_x [expr {$core_top - 2}] $driver_right $core_top
 pin vss m7 $column_x [expr {$core_top - 2}] $column_right $core_top
 
-# Bias block, when its script is there, in its reserved area
-set bias_script [file join $layout_dir pa_bias.tcl]
-if {[file exists $bias_script]} {
-    source $bias_script
-    draw_bias_block
-    load pa_core
-    getcell bias_block child 0 0 parent 0 0
-    identify bias
+# Bias block in its reserved area
+source [file join $layout_dir pa_bias.tcl]
+set block_stubs [draw_bias_block]
+load pa_core
+getcell bias_block child 0 0 parent 0 0
+identify bias
+select cell bias
+set block_top [lindex [box values] 3]
+select clear
+
+# Bias hookup: each stub of the block climbs on Metal3 to a Metal4 jog of its
+# own, which carries it to the x where the channel routes expect it. The jog
+# order keeps every Metal3 climb clear of the other nets' climbs.
+set jog_y [expr {$block_top + 3.5}]
+foreach net {vss bias_code1 vdd pd bias_code0 bias_code2 vrep_drv gclamp vcas vrep_pa} {
+    set at [lsearch -exact $block_stubs $net]
+    lassign [lrange $block_stubs [expr {$at + 1}] [expr {$at + 2}]] block_x width
+    set route_x [dict get $bias_stubs $net]
+    set half [expr {$width / 2.0}]
+    set low [expr {$jog_y - $half}]
+    set high [expr {$jog_y + $half}]
+    rect m3 [expr {$block_x - $half}] $block_top [expr {$block_x + $half}] $high
+    rect m4 [expr {min($block_x, $route_x) - $half}] $low [expr {max($block_x, $route_x) + $half}] $high
+    rect m3 [expr {$route_x - $half}] $low [expr {$route_x + $half}] [lindex $bias_size 1]
+    stack jog_from_$net metal3 metal4 [expr {$block_x - $half}] $low [expr {$block_x + $half}] $high
+    stack jog_to_$net metal3 metal4 [expr {$route_x - $half}] $low [expr {$route_x + $half}] $high
+    set jog_y [expr {$jog_y + 5}]
 }
 
 # Bias nets: Metal3 up from the stubs, then along the channel tracks
