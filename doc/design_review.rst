@@ -1,7 +1,7 @@
 Design review
 =============
 
-The faults below were found in the plan before any circuit existed, by reading and hand calculation against the specification. R11 came from a second reading of the plan. Each row gives the failing case, its severity, the fix that is in the design, and the bench or test in this repository that covers it. Benches are named as in ``signoff/pa.toml``. The pa, backoff, stab, startup and pdedge benches run at all five corners, the pdown bench at ff_hot, and the mc bench at the typical process with 1.08 V and 70 C.
+The faults below were found in the plan before any circuit existed, by reading and hand calculation against the specification. R11 came from a second reading of the plan, and R12 to R17 from a reading of the first circuit's netlists and waveforms. Each row gives the failing case, its severity, the fix that is in the design, and the bench or test in this repository that covers it. Benches are named as in ``signoff/pa.toml``. The pa, backoff, stab, startup and pdedge benches run at all five corners, the pdown bench at ff_hot, and the mc bench at the typical process with 1.08 V and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - Capacitance-only extraction cannot see the resistance of the stage's source, vss and drain-to-rfout wiring, about 0.5 dB per ohm at ss_hot.
      - medium
      - Each of those nets is to be drawn to at most 0.1 ohm, and pa_top carries 0.1 ohm in series on each already.
-     - pa bench with the 0.1 ohm resistors in ``spice/pa_top.spice``; the drawn core and its squares count are not built yet (``core_layout`` in ``signoff/pending``)
+     - ``layout/pa_core.tcl`` prints the squares and resistance of vss, lc, lo1 and rfout (0.054, 0.096, 0.067 and 0.009 ohm), all under 0.1 ohm, so ``spice/pa_top.spice`` carries 0.1 ohm on each; pa bench on the extracted core
    * - R8
      - The kit's bondpad subcircuit is empty, so no bench would load rfin or rfout with a pad.
      - medium
@@ -55,7 +55,7 @@ The faults below were found in the plan before any circuit existed, by reading a
    * - R9
      - A 20 to 40 um driver has 15 to 25 dB more gain than needed, and its Miller capacitance exceeds the input L-section's whole shunt arm, so the input tuning moves with drive.
      - medium
-     - M3 is 10 um at about 0.6 mA with a cascode, and the input shunt arm counts the gate at its rated-drive value.
+     - M3 is cascoded and sized for the gain the stage needs, and the input shunt arm counts the gate at its rated-drive value. The first circuit used 10 um at 0.6 mA. Since the driver tank was damped (R15), M3 is 25 um at 1.6 mA.
      - pa and backoff benches: ``gain_db`` and ``pin_dbm`` at rated drive and 6 dB below
    * - R10
      - A near-50 ohm low-pass L-section does not filter H2, and a drain tank of loaded Q 2 leaves H2 near -18 dBc.
@@ -67,3 +67,33 @@ The faults below were found in the plan before any circuit existed, by reading a
      - high
      - The gate clamps release only after an inverter in pa_bias sees vcas near vdd, so vcas is up before M1 and M3 conduct.
      - pdedge bench, which releases pd under rated drive as well as asserting it, rows ``stress_pdedge_*``. The case held: a copy of pa_bias with a symmetric vcas delay and clamps released on pd alone gave 1.99 V across M2 at ff_hot, against 1.38 V in the design. That copy is the planted fault ``tests/faults/late_vcas_on_enable.patch``, which must fail ``stress_pdedge_m2_vds``.
+   * - R12
+     - The tops of Lc and Ld were ideal sources in every bench, so the drain tank's f0 current (about 24 mA peak at tt) returned through the vdd_pa pin, where a real bondwire would sit in series with Lc.
+     - medium
+     - pa_decap holds 33 pF of cap_cmim from vdd_pa to vss and 11 pF from vdd to vss in the core, with another 11 pF from vdd through R_DAMP. vdd_pa is a pin of pa_core at the top of Lc. Every bench feeds vdd and vdd_pa through 1 nH and 0.1 ohm (``benches/supply_pin.spice``). Lc went from 2.5 to 2.8 nH, because the decoupling in series with Lc tuned the drain tank up (doc/failures.rst).
+     - every bench, with the supply-pin model; the stab bench prints the supply impedance at the die (``zvdd_pa_f0_ohm``, 2.5 ohm at 2.45 GHz at tt on the schematic)
+   * - R13
+     - At ff_cold and code 7, a 3:1 load mismatch drives M2 to 1.90 V drain to source, and 3 dB of overdrive to 1.54 V. Nothing states what the macro survives.
+     - medium
+     - A recorded make target sweeps VSWR 2:1 and 3:1 over eight phases and 3 dB of overdrive, and the datasheet states what holds at 1.5 V.
+     - not run yet: ``make ruggedness`` and the datasheet come with the model, and ``ruggedness`` stands in ``signoff/pending``
+   * - R14
+     - A series 2 f0 trap at the drain would take all of Cd and remove H2 and H3 components that pull the drain peak down, so M2 would rise to about 1.55 V at ff_cold.
+     - high
+     - No trap. H2 stays a stretch row that is missed.
+     - rows ``stress_pa_m2_vds`` and ``stress_pdedge_m2_vds`` at ff_cold, and the stretch row ``second_harmonic``, on the extracted core
+   * - R15
+     - The driver tank (loaded Q about 5.6, 27 degrees off f0) was tuned by M1's gate through Ccpl, and an extracted sg13_lv MOS is simulated with pre_layout=0, which moves that gate's capacitance by about 0.2 pF.
+     - medium
+     - Rd of 720 ohm (rppd) across Ld, Ld of 7.9 nH, and the driver at 1.6 mA. The stab bench gives a tank at 2.44 GHz with a loaded Q of 2.84 at tt on the schematic (the first circuit gave 2.05 GHz and 5.3 in the same figures). g1 and d1 got wire-load estimates of 80 fF and 120 fF. pa_stage, extracted alone before the rest was drawn, gave 66.5 fF from g1 to vss, with 17 fF more to d1, against the 80 fF estimate. d1 gave 142.5 fF to vss and 136 fF to lc, far above its estimate, because the generator's source and drain strips run 0.31 um apart on every finger.
+     - stab bench ``tank_f0_ghz`` and ``tank_q`` at every corner; pa bench at ss_hot and backoff bench on the extracted core
+   * - R16
+     - Magic extracts each finger as a device, so the core's MOS become about 470 and a pa transient runs 5 to 7 times longer, which would take CI past 30 minutes.
+     - medium
+     - ``scripts/merge_fingers.py`` merges each device's parallel fingers in Magic's netlist (widths, finger counts and junction areas summed, every capacitor kept), and signoff takes that netlist through ``extracted`` after matching it with the schematic. One pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist.
+     - ``tests/test_merge_fingers.py``; CI wall time in the README
+   * - R17
+     - A damping resistor on vdd_pa would carry 37 to 63% of Lc's f0 current, while vdd, which holds the vcas switch, rings at 75 to 127 ohm near 1 GHz.
+     - low
+     - No damping on vdd_pa. On vdd, 11 pF of the decoupling sits behind R_DAMP (rppd, 20 um by 0.5 um, about 7 ohm).
+     - stab bench ``zvdd_peak_ohm`` at every corner: 19.7 ohm at 1.12 GHz at tt on the schematic, against 53 ohm with R_DAMP shorted in an exploration copy of the same deck

@@ -128,3 +128,21 @@ With the stronger driver and Lc still at 2.5 nH, M2 reached 1.50 V drain to sour
 Cause: the vdd_pa decoupling now sits in series with Lc at f0 (about -j2 ohm), which tunes the drain tank higher, and the H2 phase turns back toward the drain peak, as in the earlier M2 entry.
 
 Fix: Lc of 2.8 nH. M2 then peaks at 1.41 V in the pa bench and 1.45 V across the pd edges at ff_cold, and the output at ss_hot falls by 0.07 dB.
+
+Driver tank at 2.65 GHz on the extracted core
+---------------------------------------------
+
+On the first extraction of the whole core, the stab bench put the driver tank at 2.65 GHz at ff_cold, against about 2.44 GHz on the schematic. This is the case that the driver tank's damping was meant to soften: the output at ss_hot was 6.82 dBm, no worse than on the schematic, but the tank no longer sat on f0.
+
+Cause: the extracted MOS run with pre_layout=0, which drops the M1 gate capacitance that the schematic's model adds for layout, and g1's drawn wiring (66 fF to vss) came in under its 80 fF estimate.
+
+Fix: Ld of 9.0 nH, from 7.9 nH. In exploration copies of the stab deck on the extracted core at ff_cold, Ld of 8.6, 9.2 and 9.8 nH put the tank at 2.55, 2.46 and 2.39 GHz.
+
+M2 at 1.49 V across the pd edges on the extracted core
+------------------------------------------------------
+
+With the core extracted, M2 reached 1.49 V drain to source across the pd edges at ff_cold, and 1.53 V once the driver tank was re-centred with Ld of 9.0 nH.
+
+Cause: the stage drive rose with the re-centred tank, and the drawn drain and d1 buses add capacitance (d1 couples 136 fF to lc) that the schematic's estimates did not hold.
+
+Fix: Lc of 3.2 nH, from 2.8 nH. In exploration copies of the pdedge deck on the extracted core at ff_cold, Lc of 3.0 and 3.2 nH gave 1.48 V and 1.43 V. The pa deck at ss_hot gave 7.44 and 7.36 dBm for the same two values, against 6.82 dBm before the change.

@@ -5,8 +5,8 @@ xcore rfin lg1 lg2 ld core_lc core_lo1 core_rfout vdd vdd_pa core_vss pd bias_co
 
 * coils, off the drawn core
 xlg lg1 lg2 pa_coil l=10n
-xld vdd ld pa_coil l=7.9n
-xlc vdd_pa lc pa_coil l=2.8n
+xld vdd ld pa_coil l=9.0n
+xlc vdd_pa lc pa_coil l=3.2n
 xlo lo1 core_rfout pa_coil l=1.7n
 
 * Stage source, drain and output wiring, which capacitance-only extraction
