@@ -107,7 +107,7 @@ Stage drive lost to the decoupling and the gate wire load
 
 With pa_decap on vdd_pa and vdd, the supply-pin model in the benches, and the new wire-load estimates on g1 (80 fF) and d1 (120 fF), the pa bench at tt fell from 9.45 dBm to 7.04 dBm before the driver tank was touched. With the pin inductance removed it gave 6.87 dBm, so the pin model was not the cause. These runs were exploration copies of the pa bench deck that signoff wrote.
 
-Cause: the first driver tank was sharp and tuned low (f0 of 2.05 GHz and loaded Q 5.3 in the stab bench's tank figures, run on the first circuit), so any capacitance added at the stage gate moved the stage drive a long way.
+Cause: the first driver tank was sharp and tuned low (f0 of 2.05 GHz and loaded Q 5.3, from the gain of the M3 gate to its drain in an exploration copy of the stab deck on the first circuit's values), so any capacitance added at the stage gate moved the stage drive a long way.
 
 Fix: the driver tank of the next entry.
 

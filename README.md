@@ -1,45 +1,86 @@
 # nahcascode-pa
 
-nahcascode-pa is a 2.4 GHz class-AB power amplifier hard macro on IHP SG13G2 for the transmitter of a battery-powered implant radio. It delivers at least 5 dBm into 50 ohm at a rated drive of -7 dBm, from a rail of 1.08 to 1.32 V. The design carries the two-stage cascode amplifier of Power Amplifiers and Antennas for Implantable Biomedical Transceivers (S. M. Abdelsayed, McMaster University, 2006), Section 6.3, down from 1.4 V to a sagging cell. Every device is sg13_lv MOS, cap_cmim or rppd, and the four coils are lumped models with a Q of 10, kept off the core.
+nahcascode-pa is a 2.4 GHz class-AB power amplifier hard macro on IHP SG13G2 for the transmitter of a battery-powered implant radio. It delivers at least 5 dBm into 50 ohm at a rated drive of -7 dBm, from a rail of 1.08 to 1.32 V. The design carries the two-stage cascode amplifier of Power Amplifiers and Antennas for Implantable Biomedical Transceivers (S. M. Abdelsayed, McMaster University, 2006), Section 6.3, down from 1.4 V to a sagging cell. Every device is sg13_lv MOS, cap_cmim or rppd, and the four coils are lumped models with a Q of 10, kept off the core. The core is drawn in Magic and every sign-off row runs on its extraction.
 
 ```
                                  Ld ─ vdd                        Lc ─ vdd_pa
  rfin ─ pad ─ Cdc_in ─ Lg ─┬─ M3 ─ M4 ┴─ drv_drain ─ Ccpl ─┬─ M1 ─ M2 ┴─ pa_drain ─ Cdc_out ─ Lo ─┬─ rfout ─ pad ─ 50 ohm
                       Cin ─┤    (M4 gate: vcas)        Rg2 ─┘    (M2 gate: vcas)    Cd ─┘                     Co ─┘
-                      Rg1 ─┘ vrep_drv                     vrep_pa
+                      Rg1 ─┘ vrep_drv  (Rd across Ld)      vrep_pa
         pa_bias: beta multiplier + start-up + pd + bias_code0..2 legs → vrep_drv, vrep_pa, vcas, gclamp
 ```
 
-The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the line vcas, so no device sees more than the 1.5 V rating of sg13_lv while the drain swings above the supply. A constant-gm beta multiplier sets the stage currents through replicas of M1 (with its cascode) and M3. On power-down the gates of M1 and M3 are clamped at once and vcas falls at least 50 ns later. On enable vcas comes up first, and the clamps release only once an inverter sees it near vdd.
+The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the line vcas, so no device sees more than the 1.5 V rating of sg13_lv while the drain swings above the supply. A constant-gm beta multiplier sets the stage currents through replicas of M1 (with its cascode) and M3. An rppd across Ld (Rd) damps the driver tank to a loaded Q near 2.7, so that the stage gate capacitance no longer tunes it. On power-down the gates of M1 and M3 are clamped at once and vcas falls at least 50 ns later. On enable vcas comes up first, and the clamps release only once an inverter sees it near vdd. pa_decap decouples vdd and vdd_pa on the die, so the drain tank's RF current closes there and not through the supply pins.
 
 ## Results
 
-Figures from ngspice on the schematic (transistors, estimated wire loads, no layout), from the CI run of `make test` (`signoff run signoff/pa.toml`, whole) on a clean clone of commit 7fce048 on 2026-12-22. The run, both planted faults included, took 6 min 23 s on 8 cores. The drawn and extracted core is not built yet, so no figure below is extracted.
+The extracted figures come from the CI run of `make test` (`signoff run` on both configurations, whole) on a clean clone of commit 7caaccc on 2026-12-23, with an empty HOME. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils, the 0.1 ohm wiring resistors and the pad and supply-pin models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C` at the same commit, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates (pa_core lost its estimates when it was drawn).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
 | Supply, temperature | 1.2 V, 27 C | 1.08 V, 70 C | 1.08 V, 0 C | 1.32 V, 70 C | 1.32 V, 0 C | |
-| Output power (dBm) | 9.45 | 6.14 | 6.44 | 10.93 | 11.23 | at least 5 |
-| Drain efficiency (%) | 41.2 | 31.9 | 33.3 | 43.5 | 45.1 | at least 22 (30 at tt, stretch) |
-| Gain, transducer (dB) | 16.5 | 13.1 | 13.4 | 17.9 | 18.2 | |
-| PAE over all supply power (%) | 38.4 | 28.7 | 30.2 | 40.5 | 42.3 | |
-| Total supply power (mW) | 22.5 | 13.7 | 13.9 | 30.2 | 31.0 | at most 36 at tt |
-| Quiescent current of M1 and M2 (mA) | 3.00 | 2.51 | 1.88 | 5.01 | 3.83 | |
-| Second harmonic (dBc) | -18.6 | -13.8 | -13.5 | -22.4 | -22.3 | at most -30 (stretch) |
-| Least mu, 0.1 to 10 GHz | 1.022 | 1.022 | 1.022 | 1.022 | 1.022 | above 1 |
-| Bias settling to 5% after enable (ns) | 80.3 | 102.9 | 116.7 | 59.1 | 63.6 | at most 200 |
-| Input mismatch loss, rated / 6 dB below (dB) | 0.40 / 0.40 | 0.18 / 0.18 | 0.18 / 0.18 | 0.67 / 0.68 | 0.67 / 0.68 | at most 1 (project) |
-| Peak drain-source voltage of M2, rated / across pd edges (V) | 1.21 / 1.23 | 0.95 / 0.96 | 1.00 / 1.02 | 1.36 / 1.38 | 1.44 / 1.46 | at most 1.5 (project) |
+| Output power, extracted (dBm) | 9.98 | 7.36 | 7.70 | 11.28 | 11.53 | at least 5 |
+| Output power, schematic (dBm) | 9.78 | 6.99 | 7.31 | 11.13 | 11.40 | |
+| Drain efficiency, extracted (%) | 44.3 | 36.8 | 38.5 | 46.5 | 47.9 | at least 22 (30 at tt, stretch) |
+| Drain efficiency, schematic (%) | 42.8 | 35.0 | 36.5 | 44.9 | 46.2 | |
+| Second harmonic, extracted (dBc) | -21.7 | -15.1 | -15.0 | -31.7 | -32.8 | at most -30 (stretch) |
+| Second harmonic, schematic (dBc) | -21.1 | -14.7 | -14.5 | -25.4 | -25.9 | |
+| Peak Vds of M2 at rated drive, extracted / schematic (V) | 1.20 / 1.21 | 0.95 / 0.96 | 1.02 / 1.02 | 1.32 / 1.35 | 1.40 / 1.43 | at most 1.5 (project) |
+| Peak Vds of M2 across pd edges, extracted (V) | 1.23 | 0.98 | 1.04 | 1.35 | 1.43 | at most 1.5 (project) |
+| Gain, transducer, extracted (dB) | 16.98 | 14.36 | 14.70 | 18.28 | 18.53 | |
+| PAE over all supply power, extracted (%) | 39.3 | 31.9 | 33.8 | 40.9 | 42.7 | |
+| Total supply power, extracted (mW) | 24.8 | 16.5 | 16.8 | 32.4 | 32.9 | at most 36 at tt |
+| Quiescent current of M1 and M2, extracted (mA) | 3.00 | 2.51 | 1.88 | 5.01 | 3.83 | |
+| Least mu, 0.1 to 10 GHz, extracted | 1.022 | 1.022 | 1.022 | 1.023 | 1.023 | above 1 |
+| Bias settling to 5% after enable, extracted (ns) | 91.4 | 119.3 | 134.3 | 66.2 | 71.0 | at most 200 |
+| Input mismatch loss, rated / 6 dB below, extracted (dB) | 0.25 / 0.24 | 0.09 / 0.08 | 0.09 / 0.08 | 0.46 / 0.45 | 0.46 / 0.45 | at most 1 (project) |
+| Driver tank centre (GHz) and loaded Q, extracted | 2.50, 2.65 | 2.52, 2.70 | 2.51, 2.65 | 2.49, 2.68 | 2.49, 2.64 | |
+| Peak supply impedance at the die, vdd / vdd_pa, extracted (ohm) | 19.5 / 33.1 | 18.8 / 32.1 | 18.5 / 32.1 | 20.9 / 34.5 | 20.5 / 34.4 | |
 
 | Figure | Condition | Value | Limit |
 | --- | --- | --- | --- |
-| Power-down current, vdd and vdd_pa | ff_hot, pd held 1 us | 0.053 uA | at most 1 uA |
-| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C | 30 of 30 at 4 dBm or more (5.67 to 8.14 dBm) | at least 28 of 30 |
-| Highest stress peak of any of M1 to M4 | every corner, pa and pdedge benches | 1.46 V (M2, pdedge, ff_cold) | at most 1.5 V (project) |
+| Power-down current, vdd and vdd_pa | ff_hot, pd held 1 us, extracted | 0.110 uA | at most 1 uA |
+| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C, extracted | 30 of 30 at 4 dBm or more (7.00 to 8.81 dBm) | at least 28 of 30 |
+| Highest stress peak of any of M1 to M4 | every corner, pa and pdedge benches, extracted | 1.43 V (M2, pdedge, ff_cold) | at most 1.5 V (project) |
+| Quiescent current on pa_core alone | tt, ss_hot, ff_cold (signoff/pa_core.toml) | 2.51 to 3.83 mA | 1.5 to 6 mA (project) |
 
-The sign-off verdict of that run is `SIGNOFF OPEN`: every row is met except the model's agreement with the transistors, which waits for the Python model and stands in `signoff/pending`. mu stays just above 1 at both ends of the band, where the amplifier has almost no gain and behaves as a nearly lossless two-port.
+The verdict of `signoff/pa.toml` in that run is `SIGNOFF OPEN`: every row is met on the extracted core except the model's agreement with the transistors, which waits for the Python model and stands in `signoff/pending`. `signoff/pa_core.toml` ends `SIGNOFF PASS`, with zero DRC errors, an LVS match and the layout fault caught. The CI run took 15 min 23 s on 8 cores, 8 min 27 s of it in the rows of `signoff/pa.toml` and 5 min 39 s in its two planted faults.
 
-The second harmonic is a stretch row that is expected to be missed, because a drain tank of loaded Q near 2 does not filter it. Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The second harmonic is a stretch row that is missed at tt and the slow corners, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. mu stays just above 1 at both ends of the band, where the amplifier has almost no gain. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run once on the schematic before the core was drawn; doc/crossings.rst has their figures.
+
+## Supply, pad and wiring models
+
+The figures above assume these models, which every bench applies outside pa_top.
+
+| Model | Value | Where |
+| --- | --- | --- |
+| Supply pin, vdd and vdd_pa each | 1 nH in series with 0.1 ohm, from an ideal source | `benches/supply_pin.spice` |
+| RF pad, rfin and rfout each | 60 fF to ground and 0.3 ohm in series (80 um TopMetal2 pad) | every bench |
+| Source and load | 50 ohm, -7 dBm available at 2.45 GHz | pa bench |
+| Control pins | kit inverters (sg13g2_inv_1, with their own extracted layout) on a supply of their own | every bench |
+| Wiring of vss, lc, lo1 and rfout | 0.1 ohm each in pa_top, the larger of 0.1 ohm and the drawn value | `spice/pa_top.spice` |
+| Coils Lg, Ld, Lc, Lo | 10, 9.0, 3.2 and 1.7 nH at Q = 10, the series R kept at DC | `spice/pa_top.spice` |
+
+vss is the ideal ground of the benches.
+
+## Layout
+
+![pa_core layout](doc/layout.png)
+
+pa_core is 519.3 by 277.0 um (143,850 um2). `layout/pa_core.tcl` draws it with the kit's Magic device generators, and `layout/pa_bias.tcl` draws the bias cell that it places at the lower left. The power stage sits at the upper right, with M1 and M2 in two mirrored rows of 80 fingers around the vss bus and the M1 replica with its cascode at the end of the lower rows, in the same finger width, length and orientation. The driver and input match are at the upper left, the output match at the right, and pa_decap fills the lower right. In the bias cell, the beta-multiplier pair stands in one row as four fingers of the 4x device, the two of the 1x device and four more of the 4x device, with a dummy at each end. The pMOS mirror is interdigitated in one diffusion with a dummy at each end, and its legs sit beside it in the same orientation.
+
+The stage source, vss and the drain to rfout path run on TopMetal1 and TopMetal2. The script prints their squares and resistance from the kit's sheet resistance (TopMetal2 0.011, TopMetal1 0.018 and Metal5 0.088 ohm per square), without vias:
+
+| Net | Squares | Resistance (ohm) |
+| --- | --- | --- |
+| vss, stage source bus to the pin | 7.94 | 0.054 |
+| lc, M2 drain buses to the pin | 14.10 | 0.096 |
+| lo1 | 5.41 | 0.067 |
+| rfout | 0.84 | 0.009 |
+
+Every coil terminal (lg1, lg2, ld, lc, lo1), rfin, rfout, the supplies, pd and the code bits are labelled pins at the core edge, and the nets that the benches probe (g1, d1, d3, vcas, gclamp, vrep_pa, vrep_drv) are labelled in the top cell.
+
+Magic extracts each finger as a device, 472 MOS in all. `scripts/merge_fingers.py` merges each device's fingers (widths, finger counts and junction areas summed, every capacitor kept) into 60 MOS, and signoff matches the merged netlist with the schematic before it simulates it. One pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist. With the coils as they were before the retune for the extraction (Ld 7.9 nH, Lc 2.8 nH), the merged netlist gave 9.77 dBm and 45.0% drain efficiency at tt and Magic's 9.53 dBm and 42.1%. At ss_hot, with the 0.1 ohm on lo1 added, they gave 6.82 and 6.49 dBm, 36.2% and 33.3%. The difference is the MOS model's outer fringe capacitance, which the kit divides by the finger count, so Magic's netlist counts it on every finger and the merged netlist once per device, as the schematic does.
 
 ## Ports
 
@@ -55,9 +96,9 @@ The second harmonic is a stretch row that is expected to be missed, because a dr
 
 ## Getting started
 
-You need ngspice 45 with the kit's OSDI models, xschem, the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout with its Python module, the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the amplifier at the typical corner (netlists the schematics into `build/netlist/` and prints the pa bench's figures):
+Run the amplifier at the typical corner (netlists the schematics, draws and extracts the core, and prints the pa bench's figures on the extraction):
 
     make
 
@@ -65,18 +106,20 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 
     make test
 
-`make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER`.
+`make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. `make layout` draws the core into `build/layout/pa_core.gds`, `make layout-png` redraws `doc/layout.png` from it, and `make crossings` runs the blocks' shortest benches at the crossings of the ranges.
 
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
-| `xschem/` | the five leaf cells: pa_imatch, pa_driver, pa_stage, pa_omatch, pa_bias |
-| `spice/` | pa_core (leaves and wire loads), pa_top (core, coils, wiring resistance), pa_coil |
-| `benches/` | one ngspice deck per bench, and the measurement code that turns waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the log of design failures |
+| `xschem/` | the six leaf cells: pa_imatch, pa_driver, pa_stage, pa_omatch, pa_bias, pa_decap |
+| `spice/` | pa_core (the leaves), pa_top (core, coils, wiring resistance), pa_coil |
+| `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
+| `scripts/` | the finger merge for Magic's extracted netlist |
+| `benches/` | one ngspice deck per bench, the supply-pin model, the measurement code, and the configuration of the crossings |
+| `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
+| `tests/` | tests of the measurement code, the merge and the GDS fix-up, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the log of design failures, the crossings and the layout picture |
 
 ## Benches
 
@@ -85,9 +128,16 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 | pa | 2.45 GHz at -7 dBm available, 120 periods, figures over the last 40 | pout_dbm, de_pct, pdc_total_mw, h2_dbc, h3_dbc, gain_db, pae_pct, mismatch_db, iq_pa_ma, stress peaks of M1 to M4 |
 | backoff | the same 6 dB below rated drive | gain_db, mismatch_db |
 | mc | pa at 1.08 V and 70 C, 30 samples of mismatch plus global process draws | above_4dbm, pout_dbm |
-| stab | S-parameters from 0.1 to 10 GHz at the quiescent point, no mu outside 1.5 to 6 mA | mu_min, iq_pa_ma |
+| stab | S-parameters from 0.1 to 10 GHz at the quiescent point (no mu outside 1.5 to 6 mA); the driver tank from the M3 gate to its drain; the supply impedance at the die from a 1 A test current | mu_min, iq_pa_ma, tank_f0_ghz, tank_q, zvdd_peak_ohm, zvdd_pa_peak_ohm |
 | startup | enable at 50 ns, RF off, 400 ns | settle_ns, iq_final_ma, gate_error_mv |
 | pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
 | pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7 | stress peaks of M1 to M4 |
+| core_iq | pa_core alone in signoff/pa_core.toml: enable at 50 ns, RF off | iq_pa_ma |
 
-Every bench drives pa_top from a 50 ohm source into 50 ohm through a pad model of 60 fF and 0.3 ohm (an 80 um TopMetal2 pad), feeds vdd and vdd_pa from separate sources, and drives pd and the code bits through kit inverters on a supply of their own.
+## Planted faults
+
+| Fault | What it changes | Check that must fail |
+| --- | --- | --- |
+| `tests/faults/no_startup.patch` | removes the start-up device MN_KICK from the bias cell, in the schematic and the layout | row bias_settling |
+| `tests/faults/late_vcas_on_enable.patch` | delays vcas on enable as on disable and releases the gate clamps on pd alone, in the schematic and the layout | row stress_pdedge_m2_vds |
+| `tests/faults/stage_source_via.patch` | stops the via stack over the stage source bus at Metal5 | LVS of pa_core |
