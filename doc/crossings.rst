@@ -3,7 +3,7 @@ Crossings of the ranges
 
 The five sign-off corners pair slow process with low supply and fast process with high supply, and they take the passives from the same side as the transistors. The four runs below cross those pairings, once each, outside CI. They run the shortest bench of each block: pa for the driver, stage and matching networks, startup for the bias cell, pdown for power-down, pdedge for the enable and disable sequence, and stab for stability, the driver tank and the supply impedance.
 
-You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. The figures below are from that command on the schematic (transistors with estimated wire loads, before the core was drawn), at commit 846e854, with the supply-pin model and pa_decap in place.
+You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. They were run twice: first on the schematic (transistors with estimated wire loads) at commit 846e854, before the core was drawn, and then on the extracted core of commit 7caaccc, the circuit of the CI run in the README, after Ld and Lc were retuned for the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -28,6 +28,9 @@ You can repeat them with ``make crossings``, which runs ``signoff sim benches/cr
      - ff
      - 1.32 V, 0 C
      - wcs
+
+Schematic, before the drawing
+-----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -117,4 +120,97 @@ You can repeat them with ``make crossings``, which runs ``signoff sim benches/cr
      - 17.7 / 32.4
      -
 
-No block stopped working and no row was missed at any crossing, so no case was added as a row. The lowest output power is at slow transistors with bcs passives (6.53 dBm), 0.18 dB below ss_hot, where the bcs capacitors move the driver tank up to 2.48 GHz and the input mismatch loss up to 0.48 dB. The highest stress stays at ff_cold, 1.45 V across the pd edges.
+No block stopped working and no row was missed at any crossing on the schematic, so no case was added as a row. The lowest output power is at slow transistors with bcs passives (6.53 dBm), 0.18 dB below ss_hot, where the bcs capacitors move the driver tank up to 2.48 GHz and the input mismatch loss up to 0.48 dB. The highest stress stays at ff_cold, 1.45 V across the pd edges.
+
+Extracted core
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v32_cold
+     - ff_1v08_hot
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - Limit
+   * - Output power (dBm)
+     - 11.13
+     - 8.57
+     - 7.33
+     - 11.62
+     - at least 5
+   * - Drain efficiency (%)
+     - 44.4
+     - 42.9
+     - 38.7
+     - 44.8
+     - at least 22
+   * - Total supply power (mW)
+     - 31.7
+     - 19.0
+     - 15.8
+     - 35.2
+     - at most 36 at tt
+   * - Second harmonic (dBc)
+     - -21.6
+     - -21.3
+     - -15.8
+     - -28.7
+     - at most -30 (stretch)
+   * - Input mismatch loss (dB)
+     - 0.08
+     - 0.48
+     - 0.49
+     - 0.07
+     - at most 1 (project)
+   * - Highest stress peak, rated drive (V)
+     - 1.39 (M4 Vds)
+     - 1.07 (M4 Vds)
+     - 1.16 (M3 Vgs)
+     - 1.41 (M1 Vgd)
+     - at most 1.5 (project)
+   * - Highest stress peak, across pd edges (V)
+     - 1.39 (M4 Vds)
+     - 1.08 (M2 Vgd)
+     - 1.16 (M3 Vgs)
+     - 1.40 (M1 Vgd)
+     - at most 1.5 (project)
+   * - Bias settling after enable (ns)
+     - 109.9
+     - 73.7
+     - 91.4
+     - 96.7
+     - at most 200
+   * - Quiescent current of M1 and M2 (mA)
+     - 2.42
+     - 3.95
+     - 3.23
+     - 3.09
+     -
+   * - Power-down current (uA)
+     - 0.050
+     - 0.092
+     - 0.009
+     - 0.060
+     - at most 1 at ff_hot
+   * - Least mu, 0.1 to 10 GHz
+     - 1.022
+     - 1.023
+     - 1.023
+     - 1.022
+     - above 1
+   * - Driver tank centre (GHz), loaded Q
+     - 2.50, 2.72
+     - 2.50, 2.62
+     - 2.53, 2.55
+     - 2.46, 2.79
+     -
+   * - Peak supply impedance at the die, vdd / vdd_pa (ohm)
+     - 18.0 / 32.3
+     - 21.5 / 34.2
+     - 22.0 / 34.1
+     - 17.6 / 32.5
+     -
+
+On the extracted core too, every row holds at every crossing. The lowest output power is again at ss_bcs_hot (7.33 dBm, 0.03 dB below ss_hot in CI), and the highest stress is 1.41 V (M1 gate to drain at ff_wcs_cold), below the 1.43 V of ff_cold in CI. The supply power at ff_wcs_cold, 35.2 mW, is the highest seen anywhere; the 36 mW row holds at tt only, where it is 24.8 mW.
