@@ -46,7 +46,7 @@ The extracted figures come from the CI run of `make test` (`signoff run` on both
 
 The verdict of `signoff/pa.toml` in that run is `SIGNOFF OPEN`: every row is met on the extracted core except the model's agreement with the transistors, which waits for the Python model and stands in `signoff/pending`. `signoff/pa_core.toml` ends `SIGNOFF PASS`, with zero DRC errors, an LVS match and the layout fault caught. The CI run took 15 min 23 s on 8 cores, 8 min 27 s of it in the rows of `signoff/pa.toml` and 5 min 39 s in its two planted faults.
 
-The second harmonic is a stretch row that is missed at tt and the slow corners, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. mu stays just above 1 at both ends of the band, where the amplifier has almost no gain. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run once on the schematic before the core was drawn and once more on the extracted core of the CI run. Every row holds there too, and doc/crossings.rst has their figures.
+The second harmonic is a stretch row that is missed at tt and the slow corners, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. mu stays just above 1, with its least value at 10 GHz, the top of the sweep, where the amplifier has almost no gain. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run once on the schematic before the core was drawn and once more on the extracted core of the CI run. Every row holds there too, and doc/crossings.rst has their figures.
 
 ## Supply, pad and wiring models
 
