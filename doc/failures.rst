@@ -146,3 +146,12 @@ With the core extracted, M2 reached 1.49 V drain to source across the pd edges a
 Cause: the stage drive rose with the re-centred tank, and the drawn drain and d1 buses add capacitance (d1 couples 136 fF to lc) that the schematic's estimates did not hold.
 
 Fix: Lc of 3.2 nH, from 2.8 nH. In exploration copies of the pdedge deck on the extracted core at ff_cold, Lc of 3.0 and 3.2 nH gave 1.48 V and 1.43 V. The pa deck at ss_hot gave 7.44 and 7.36 dBm for the same two values, against 6.82 dBm before the change.
+
+DRC errors in the first drawing
+-------------------------------
+
+The first drawing of the core had DRC errors that the kit's KLayout deck found: 62 contact-bar errors (CntB) where the guard rings of R_DLY8 and R_REF were shared, 29 Metal2 minimum-area errors (M2.d) on the generator's pads of 0.5 um fingers and resistor contacts in the bias block, two spacing errors in the driver, and one TopMetal1 spacing error between the decoupling rows.
+
+Cause: the two resistors' contacts overlap at different pitches in a shared ring side, and the generator's Metal2 pads on narrow fingers and rppd contacts are smaller than the minimum area.
+
+Fix: R_REF stands 1 um apart from the R_DLY rows with a Metal1 bridge between the rings, every narrow Metal2 pad is padded out to the minimum area in the script, and the driver and decoupling rows were spaced out. The core now has no DRC error in `signoff/pa_core.toml`.

@@ -23,11 +23,11 @@ set decap_pa {w 30 l 30 nx 8 ny 3}
 set decap_vdd {w 30 l 30 nx 8 ny 1}
 set decap_damp {w 30 l 30 nx 8 ny 1}
 
-# Bias block: reserved area at the origin and the x offsets of the centres
-# of its Metal3 stubs, which end on its top edge
+# Bias block: reserved area at the origin, and the x where each bias net
+# leaves the area's top edge on Metal3 after the hookup jogs
 set bias_size {200 150}
-set bias_stubs {pd 10 bias_code0 20 bias_code1 30 bias_code2 40 vdd 60 vss 80 vrep_drv 100 gclamp 120 vcas 140 vrep_pa 160}
-set bias_stub_width {vdd 4 vss 4}
+set bias_taps {pd 10 bias_code0 20 bias_code1 30 bias_code2 40 vdd 60 vss 80 vrep_drv 100 gclamp 120 vcas 140 vrep_pa 160}
+set bias_tap_width {vdd 4 vss 4}
 
 # Typical sheet resistance in ohm per square, from the SG13G2 interconnect
 # technology file of the PDK (sg13g2_typ, CONDUCTOR RPSQ)
@@ -540,7 +540,7 @@ set jog_y [expr {$block_top + 3.5}]
 foreach net {vss bias_code1 vdd pd bias_code0 bias_code2 vrep_drv gclamp vcas vrep_pa} {
     set at [lsearch -exact $block_stubs $net]
     lassign [lrange $block_stubs [expr {$at + 1}] [expr {$at + 2}]] block_x width
-    set route_x [dict get $bias_stubs $net]
+    set route_x [dict get $bias_taps $net]
     set half [expr {$width / 2.0}]
     set low [expr {$jog_y - $half}]
     set high [expr {$jog_y + $half}]
@@ -554,9 +554,9 @@ foreach net {vss bias_code1 vdd pd bias_code0 bias_code2 vrep_drv gclamp vcas vr
 
 # Bias nets: Metal3 up from the stubs, then along the channel tracks
 set bias_top [lindex $bias_size 1]
-foreach {net offset} $bias_stubs {
-    if {[dict exists $bias_stub_width $net]} {
-        set half [expr {[dict get $bias_stub_width $net] / 2.0}]
+foreach {net offset} $bias_taps {
+    if {[dict exists $bias_tap_width $net]} {
+        set half [expr {[dict get $bias_tap_width $net] / 2.0}]
         if {$net eq "vdd"} {lassign [list $vdd_rail metal7] rail top} else {lassign [list $vss_rail metal6] rail top}
         rect m3 [expr {$offset - $half}] $bias_top [expr {$offset + $half}] [lindex $rail 1]
         stack stub_$net metal3 $top [expr {$offset - $half}] [lindex $rail 0] [expr {$offset + $half}] [lindex $rail 1]
@@ -580,7 +580,7 @@ probe d1 m3 $d1_x [expr {$d1_a + 2}] [expr {$d1_x + 0.8}] [expr {$d1_a + 3}]
 probe d3 m2 [expr {$driver_x + 1}] $d3_y [expr {$driver_x + 2}] [expr {$d3_y + 1}]
 probe vcas m2 $vcas_x $stage_y [expr {$vcas_x + 0.8}] [expr {$stage_y + 1}]
 foreach net {gclamp vrep_pa vrep_drv} {
-    set x [dict get $bias_stubs $net]
+    set x [dict get $bias_taps $net]
     set y [dict get $track $net]
     probe $net m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
 }
