@@ -73,3 +73,7 @@ crossings: netlist extract
 
 clean:
 	rm -rf build
+
+records: netlist extract
+	signoff sim signoff/pa.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 3 --out build/records
+	$(PYTHON) model/records.py build/records doc/records.rst
