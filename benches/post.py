@@ -54,8 +54,8 @@ def stress_peaks(time, vectors, start):
             report(f"{device}_{label}_peak", measure.peak_abs(time, trace, start, time[-1]))
 
 
-def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
-    """Output, harmonics, supply power and efficiency over the last whole periods."""
+def drive_figures(wave, available_dbm=AVAILABLE_DBM):
+    """Output, harmonics, phase, supply power and efficiency over the last whole periods."""
     time, vectors = measure.read_wrdata(wave, ["v(src)", "v(pad_in)", "v(pad_out)", "v(vdd)",
                                                "v(vdd_pa)", "i(vdd)", "i(vdd_pa)"])
     stop = time[-1]
@@ -67,10 +67,6 @@ def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
     out = measure.harmonics(time, vectors["v(pad_out)"], F0, WINDOW_PERIODS, 3)
     pout = measure.load_power(out[1], LOAD_OHMS)
     pout_dbm = measure.dbm(pout)
-    report("pout_dbm", pout_dbm)
-    if above_dbm is not None:
-        report(f"above_{above_dbm:g}dbm", float(pout_dbm >= above_dbm))
-        return
 
     # input power delivered past the source resistor
     source = measure.harmonics(time, vectors["v(src)"], F0, WINDOW_PERIODS, 1)[1]
@@ -83,17 +79,35 @@ def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
     iq = measure.average(time, -vectors["i(vdd_pa)"], RF_START / 2, RF_START)
 
     pin_dbm = measure.dbm(pin)
-    report("gain_db", pout_dbm - available_dbm)
-    report("pin_dbm", pin_dbm)
-    report("mismatch_db", available_dbm - pin_dbm)
-    report("de_pct", 100 * pout / pdc_pa)
-    report("pae_pct", 100 * (pout - pin) / (pdc_pa + pdc_vdd))
-    report("pdc_total_mw", 1e3 * (pdc_pa + pdc_vdd))
-    report("pdc_pa_mw", 1e3 * pdc_pa)
-    report("h2_dbc", measure.dbc(measure.load_power(out[2], LOAD_OHMS), pout))
-    report("h3_dbc", measure.dbc(measure.load_power(out[3], LOAD_OHMS), pout))
-    report("iq_pa_ma", 1e3 * iq)
-    report("vdrain_peak", measure.peak_abs(time, vectors["v(xdut.core_lc)"], start, stop))
+    return {
+        "pout_dbm": pout_dbm,
+        "gain_db": pout_dbm - available_dbm,
+        "pin_dbm": pin_dbm,
+        "mismatch_db": available_dbm - pin_dbm,
+        "de_pct": 100 * pout / pdc_pa,
+        "pae_pct": 100 * (pout - pin) / (pdc_pa + pdc_vdd),
+        "pdc_total_mw": 1e3 * (pdc_pa + pdc_vdd),
+        "pdc_pa_mw": 1e3 * pdc_pa,
+        "h2_dbc": measure.dbc(measure.load_power(out[2], LOAD_OHMS), pout),
+        "h3_dbc": measure.dbc(measure.load_power(out[3], LOAD_OHMS), pout),
+        "iq_pa_ma": 1e3 * iq,
+        "phase_deg": float(np.degrees(np.angle(out[1] / source))),
+    }
+
+
+def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
+    """Print the drive figures, or for mc only whether the output clears above_dbm."""
+    figures = drive_figures(wave, available_dbm)
+    report("pout_dbm", figures["pout_dbm"])
+    if above_dbm is not None:
+        report(f"above_{above_dbm:g}dbm", float(figures["pout_dbm"] >= above_dbm))
+        return
+    for name, value in figures.items():
+        if name not in ("pout_dbm", "phase_deg"):
+            report(name, value)
+    time, vectors = measure.read_wrdata(wave)
+    start = time[-1] - WINDOW_PERIODS * PERIOD
+    report("vdrain_peak", measure.peak_abs(time, vectors["v(xdut.core_lc)"], start, time[-1]))
     stress_peaks(time, vectors, RF_START)
 
 

@@ -30,7 +30,7 @@ def figures(capsys):
     return values
 
 
-def drive_wave(path, out_amplitude=0.9, pa_current=10e-3, stress=None):
+def drive_wave(path, out_amplitude=0.9, pa_current=10e-3, stress=None, out_phase=0.0):
     # non-uniform grid over 10 ns of bias and 60 periods of drive
     rng = np.random.default_rng(7)
     steps = rng.uniform(0.5e-12, 3e-12, 20000)
@@ -41,7 +41,7 @@ def drive_wave(path, out_amplitude=0.9, pa_current=10e-3, stress=None):
     vectors = {
         "v(src)": source,
         "v(pad_in)": source / 2,
-        "v(pad_out)": drive * (out_amplitude * np.cos(OMEGA * time)
+        "v(pad_out)": drive * (out_amplitude * np.cos(OMEGA * time + out_phase)
                                + 0.1 * out_amplitude * np.cos(2 * OMEGA * time + 0.3)
                                + 0.05 * out_amplitude * np.cos(3 * OMEGA * time)),
         "v(vdd)": np.full_like(time, 1.2),
@@ -78,6 +78,14 @@ def test_rated_drive_double_current_halves_efficiency(tmp_path, capsys):
     print("rated drive: twice the supply current")
     post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", pa_current=20e-3))
     assert figures(capsys)["de_pct"] == pytest.approx(100 * 0.9 ** 2 / 100 / 24e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("out_phase, expected", [(-2 * np.pi / 3, -30.0), (-np.pi / 2 + 0.5, 28.648)])
+def test_drive_phase_both_signs(tmp_path, out_phase, expected):
+    # the source is a sine, so an output cosine leads it by 90 degrees
+    print(f"output phase against the source: expect {expected} degrees")
+    wave = drive_wave(tmp_path / "pa_wave.txt", out_phase=out_phase)
+    assert post.drive_figures(wave)["phase_deg"] == pytest.approx(expected, abs=0.05)
 
 
 def test_mismatch_of_a_25_ohm_input(tmp_path, capsys):

@@ -1,0 +1,178 @@
+"""Amplifier model: AM-AM, AM-PM and supply power"""
+
+import json
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+from scipy.optimize import least_squares
+
+# Amplitudes are power waves in sqrt(W): |a|^2 is the available input power and
+# |b|^2 the power into the 50 ohm load, each averaged over a carrier period.
+
+
+def dbm_to_amplitude(dbm):
+    return np.sqrt(1e-3 * 10 ** (np.asarray(dbm, dtype=float) / 10))
+
+
+def amplitude_to_dbm(amplitude):
+    return 10 * np.log10(np.asarray(amplitude, dtype=float) ** 2 / 1e-3)
+
+
+@dataclass
+class AmAm:
+    """b(a) = G a E(a) / (1 + (G a E(a) / b_sat)^(2p))^(1/(2p)),
+    E(a) = (1 + k (a/a_x)^2) / (1 + (a/a_x)^2)
+
+    G is the small-signal gain, E the class-AB gain expansion from 1 to k
+    around a_x, and the Rapp term the soft limit at b_sat with knee p."""
+    gain: float
+    expansion: float
+    a_expand: float
+    b_sat: float
+    knee: float
+
+    def __call__(self, a):
+        a = np.abs(a)
+        x = (a / self.a_expand) ** 2
+        linear = self.gain * a * (1 + self.expansion * x) / (1 + x)
+        return linear / (1 + (linear / self.b_sat) ** (2 * self.knee)) ** (1 / (2 * self.knee))
+
+
+@dataclass
+class AmPm:
+    """phi(a) = phi_x u / (1 + u) + phi_c v / (1 + v), u = (a/a_x)^2, v = (a/a_c)^2
+
+    Degrees from small signal. The first term follows the bias shift of the
+    gain expansion, the second the compression, and the two often differ in sign."""
+    phi_expand: float
+    a_expand: float
+    phi_compress: float
+    a_compress: float
+
+    def __call__(self, a):
+        u = (np.abs(a) / self.a_expand) ** 2
+        v = (np.abs(a) / self.a_compress) ** 2
+        return self.phi_expand * u / (1 + u) + self.phi_compress * v / (1 + v)
+
+
+@dataclass
+class Supply:
+    """P(b) = p0 + p1 b + p2 b^2: power-stage DC power against output amplitude"""
+    p0: float
+    p1: float
+    p2: float
+
+    def __call__(self, b):
+        b = np.abs(b)
+        return self.p0 + self.p1 * b + self.p2 * b ** 2
+
+
+@dataclass
+class PaModel:
+    am_am: AmAm
+    am_pm: AmPm
+    supply: Supply
+    fit_range: tuple
+    fit: dict = field(default_factory=dict)
+
+    def amplify(self, a):
+        """Complex output envelope b for the complex input envelope a."""
+        a = np.asarray(a, dtype=complex)
+        magnitude = np.abs(a)
+        return self.am_am(magnitude) * np.exp(1j * (np.angle(a) + np.radians(self.am_pm(magnitude))))
+
+    def pout_dbm(self, available_dbm):
+        return amplitude_to_dbm(self.am_am(dbm_to_amplitude(available_dbm)))
+
+    def drain_efficiency(self, available_dbm):
+        b = self.am_am(dbm_to_amplitude(available_dbm))
+        return b ** 2 / self.supply(b)
+
+    def p1db_dbm(self, step_db=0.01):
+        """Available input power where the gain first falls 1 dB below small signal."""
+        low, high = amplitude_to_dbm(np.array(self.fit_range))
+        level = np.arange(low, high + step_db, step_db)
+        gain_db = self.pout_dbm(level) - level
+        below = np.nonzero(gain_db <= 20 * np.log10(self.am_am.gain) - 1)[0]
+        if below.size == 0:
+            raise ValueError(f"gain stays within 1 dB of small signal up to {high:.2f} dBm")
+        return float(level[below[0]])
+
+    def save(self, path, **extra):
+        data = {"am_am": asdict(self.am_am), "am_pm": asdict(self.am_pm),
+                "supply": asdict(self.supply), "fit_range": list(self.fit_range),
+                "fit": self.fit, **extra}
+        with open(path, "w") as file:
+            json.dump(data, file, indent=2)
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as file:
+            data = json.load(file)
+        try:
+            model = cls(AmAm(**data["am_am"]), AmPm(**data["am_pm"]), Supply(**data["supply"]),
+                        tuple(data["fit_range"]), data.get("fit", {}))
+        except (KeyError, TypeError) as error:
+            raise ValueError(f"{path}: not a model file ({error})") from error
+        values = [*asdict(model.am_am).values(), *asdict(model.am_pm).values(),
+                  *asdict(model.supply).values(), *model.fit_range]
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{path}: a parameter is not finite")
+        return model
+
+
+def fit(available_dbm, pout_dbm, phase_deg, pdc_pa_w):
+    """Fit the model to a drive sweep of transistor runs."""
+    available_dbm, pout_dbm, phase_deg, pdc_pa_w = (
+        np.asarray(v, dtype=float) for v in (available_dbm, pout_dbm, phase_deg, pdc_pa_w))
+    if available_dbm.size < 6 or not all(v.shape == available_dbm.shape
+                                          for v in (pout_dbm, phase_deg, pdc_pa_w)):
+        raise ValueError("the sweep needs six or more levels, each with every figure")
+    if not all(np.all(np.isfinite(v)) for v in (available_dbm, pout_dbm, phase_deg, pdc_pa_w)):
+        raise ValueError("the sweep holds a non-finite figure")
+    order = np.argsort(available_dbm)
+    available_dbm, pout_dbm, phase_deg, pdc_pa_w = (
+        v[order] for v in (available_dbm, pout_dbm, phase_deg, pdc_pa_w))
+    a = dbm_to_amplitude(available_dbm)
+    b = dbm_to_amplitude(pout_dbm)
+    gain_db = pout_dbm - available_dbm
+
+    # AM-AM in dB of gain, started from the lowest level and the peak
+    def am_am_of(x):
+        return AmAm(*np.exp(x))
+
+    def gain_error(x):
+        return 20 * np.log10(am_am_of(x)(a) / a) - gain_db
+
+    peak = np.argmax(gain_db)
+    start = np.log([10 ** (gain_db[0] / 20), 10 ** ((gain_db[peak] - gain_db[0]) / 20) + 0.2,
+                    a[peak] / 2, 1.5 * b[-1], 2.0])
+    am_am_fit = least_squares(gain_error, start, method="lm", max_nfev=20000)
+    am_am = am_am_of(am_am_fit.x)
+
+    # AM-PM from the lowest level's phase
+    relative = phase_deg - phase_deg[0]
+
+    def am_pm_of(x):
+        return AmPm(x[0], np.exp(x[1]), x[2], np.exp(x[3]))
+
+    def phase_error(x):
+        return am_pm_of(x)(a) - am_pm_of(x)(a[0]) - relative
+
+    start = [relative[peak] + 10.0, np.log(a[peak]), -10.0, np.log(a[-1])]
+    am_pm_fit = least_squares(phase_error, start, method="lm", max_nfev=20000)
+    am_pm = am_pm_of(am_pm_fit.x)
+
+    # supply power, linear in its coefficients
+    basis = np.column_stack([np.ones_like(b), b, b ** 2])
+    coefficients, *_ = np.linalg.lstsq(basis, pdc_pa_w, rcond=None)
+    supply = Supply(*coefficients)
+
+    residual_pdc = supply(b) - pdc_pa_w
+    fit_stats = {
+        "levels": int(a.size),
+        "gain_rms_db": float(np.sqrt(np.mean(gain_error(am_am_fit.x) ** 2))),
+        "phase_rms_deg": float(np.sqrt(np.mean(phase_error(am_pm_fit.x) ** 2))),
+        "supply_rms_pct": float(100 * np.sqrt(np.mean((residual_pdc / pdc_pa_w) ** 2))),
+    }
+    return PaModel(am_am, am_pm, supply, (float(a[0]), float(a[-1])), fit_stats)

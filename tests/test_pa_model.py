@@ -1,0 +1,142 @@
+"""Amplifier model against curves with known answers"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import pa_model  # noqa: E402
+from pa_model import AmAm, AmPm, PaModel, Supply  # noqa: E402
+
+LEVELS = np.array([-25.0, -20.0, -16.0, -13.0, -11.0, -9.0, -8.0, -5.5, -4.0])
+
+
+def known_model(expansion=2.5, phi_expand=9.0, phi_compress=-15.0):
+    return PaModel(AmAm(gain=9.5, expansion=expansion, a_expand=0.01, b_sat=0.1, knee=1.3),
+                   AmPm(phi_expand, 0.004, phi_compress, 0.01),
+                   Supply(2.5e-3, 0.12, 0.9),
+                   (float(pa_model.dbm_to_amplitude(LEVELS[0])), float(pa_model.dbm_to_amplitude(LEVELS[-1]))))
+
+
+def sweep_of(model, levels=LEVELS):
+    a = pa_model.dbm_to_amplitude(levels)
+    b = model.am_am(a)
+    return levels, pa_model.amplitude_to_dbm(b), model.am_pm(a) - 40.0, model.supply(b)
+
+
+def test_amplitude_units():
+    print("-7 dBm available is 0.447 mW^0.5; 0 dBm is 1 mW")
+    assert pa_model.dbm_to_amplitude(-7.0) ** 2 == pytest.approx(10 ** -0.7 * 1e-3)
+    assert pa_model.amplitude_to_dbm(np.sqrt(1e-3)) == pytest.approx(0.0)
+
+
+def test_rapp_p1db_known_answer():
+    # without expansion the Rapp curve is 1 dB down where x^(2p) = 10^(p/10) - 1
+    model = known_model(expansion=1.0)
+    x = (10 ** (model.am_am.knee / 10) - 1) ** (1 / (2 * model.am_am.knee))
+    expected = pa_model.amplitude_to_dbm(x * model.am_am.b_sat / model.am_am.gain)
+    print(f"P1dB of a plain Rapp curve: expect {expected:.3f} dBm")
+    assert model.p1db_dbm(step_db=0.001) == pytest.approx(expected, abs=0.01)
+
+
+def test_expansion_raises_gain_before_compression():
+    model = known_model(expansion=2.5)
+    gain = model.pout_dbm(LEVELS) - LEVELS
+    print(f"gain against level: {np.round(gain, 2)}")
+    assert gain.max() > gain[0] + 1.0
+    assert gain[-1] < gain.max() - 2.0
+
+
+def test_p1db_beyond_the_sweep_fails():
+    model = known_model()
+    model.am_am.b_sat = 10.0
+    with pytest.raises(ValueError):
+        model.p1db_dbm()
+
+
+def test_amplify_rotates_by_am_pm_with_its_sign():
+    for phi in (12.0, -12.0):
+        model = known_model(phi_expand=phi, phi_compress=0.0)
+        a = pa_model.dbm_to_amplitude(-7.0) * np.exp(1j * np.radians(30.0))
+        b = model.amplify(np.array([a]))[0]
+        expected = 30.0 + float(model.am_pm(abs(a)))
+        print(f"phi_expand {phi}: output at {np.degrees(np.angle(b)):.3f}, expect {expected:.3f} degrees")
+        assert np.degrees(np.angle(b)) == pytest.approx(expected, abs=1e-9)
+        assert abs(b) == pytest.approx(float(model.am_am(abs(a))))
+
+
+def test_drain_efficiency_is_output_over_supply():
+    model = known_model()
+    b = model.am_am(pa_model.dbm_to_amplitude(-7.0))
+    assert model.drain_efficiency(-7.0) == pytest.approx(b ** 2 / (2.5e-3 + 0.12 * b + 0.9 * b ** 2))
+
+
+def test_fit_recovers_a_known_model_at_a_level_left_out():
+    truth = known_model()
+    model = pa_model.fit(*sweep_of(truth))
+    for level in (-7.0, -14.5):
+        error = float(model.pout_dbm(level) - truth.pout_dbm(level))
+        print(f"fit against truth at {level} dBm: {error:+.4f} dB")
+        assert abs(error) < 0.02
+    a = pa_model.dbm_to_amplitude(np.array([-25.0, -7.0]))
+    shape = np.diff(model.am_pm(a))[0]
+    assert shape == pytest.approx(np.diff(truth.am_pm(a))[0], abs=0.1)
+    assert model.drain_efficiency(-7.0) == pytest.approx(truth.drain_efficiency(-7.0), rel=1e-3)
+    assert model.fit["gain_rms_db"] < 0.01
+
+
+def test_fit_ignores_the_order_of_levels():
+    levels, pout, phase, supply = sweep_of(known_model())
+    order = np.arange(levels.size)[::-1]
+    forward = pa_model.fit(levels, pout, phase, supply)
+    backward = pa_model.fit(levels[order], pout[order], phase[order], supply[order])
+    assert float(backward.pout_dbm(-7.0)) == pytest.approx(float(forward.pout_dbm(-7.0)), abs=1e-6)
+    assert backward.fit_range == pytest.approx(forward.fit_range)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "shape"])
+def test_fit_refuses_a_broken_sweep(damage):
+    levels, pout, phase, supply = sweep_of(known_model())
+    if damage == "short":
+        levels, pout, phase, supply = levels[:4], pout[:4], phase[:4], supply[:4]
+    elif damage == "nan":
+        pout = pout.copy()
+        pout[3] = np.nan
+    else:
+        supply = supply[:-1]
+    print(f"broken sweep: {damage}")
+    with pytest.raises(ValueError):
+        pa_model.fit(levels, pout, phase, supply)
+
+
+def test_save_and_load_round_trip(tmp_path):
+    model = known_model()
+    model.save(tmp_path / "model.json", corner="tt", netlist="extracted")
+    loaded = PaModel.load(tmp_path / "model.json")
+    assert float(loaded.pout_dbm(-7.0)) == pytest.approx(float(model.pout_dbm(-7.0)))
+    assert json.loads((tmp_path / "model.json").read_text())["corner"] == "tt"
+
+
+@pytest.mark.parametrize("text", ["{not json", '{"am_am": {}}', "[]"])
+def test_load_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "model.json"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        PaModel.load(path)
+
+
+def test_load_refuses_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        PaModel.load(tmp_path / "none.json")
+
+
+def test_load_refuses_a_non_finite_parameter(tmp_path):
+    known_model().save(tmp_path / "model.json")
+    data = json.loads((tmp_path / "model.json").read_text())
+    data["am_am"]["gain"] = float("nan")
+    (tmp_path / "model.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        PaModel.load(tmp_path / "model.json")
