@@ -73,3 +73,22 @@ crossings: netlist extract
 
 clean:
 	rm -rf build
+
+# Datasheet plots in doc/. drive_sweep needs the model bench and spectrum
+# needs build/records from make records; each plot fails on a missing run.
+PLOT_JOBS ?= 4
+PLOT_SUPPLY := 1.08,1.14,1.20,1.26,1.32
+PLOT_FREQ := 2.4e9,2.42e9,2.4417e9,2.45e9,2.465e9,2.4835e9
+PLOT_STAB := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+.PHONY: plots
+plots: netlist extract
+	signoff sim signoff/pa.toml pa --corner tt,ss_hot --at vdd=$(PLOT_SUPPLY) -j $(PLOT_JOBS) --out build/plots/supply
+	$(PYTHON) scripts/plots.py supply build/plots/supply doc/pout_supply.png --corners tt,ss_hot --vdd $(PLOT_SUPPLY)
+	signoff sim benches/plots.toml band --corner tt --at freq=$(PLOT_FREQ) -j $(PLOT_JOBS) --out build/plots/band
+	$(PYTHON) scripts/plots.py band build/plots/band doc/band.png --corner tt --freq $(PLOT_FREQ)
+	signoff sim signoff/pa.toml stab --corner $(PLOT_STAB) -j $(PLOT_JOBS) --out build/plots/stab
+	$(PYTHON) scripts/plots.py mu build/plots/stab doc/mu.png --corners $(PLOT_STAB)
+	signoff sim signoff/pa.toml model --corner tt,ss_hot -j $(PLOT_JOBS) --out build/plots/model
+	$(PYTHON) scripts/plots.py drive build/plots/model doc/drive_sweep.png --corners tt,ss_hot
+	$(PYTHON) scripts/plots.py spectrum build/records/spectrum_tt.csv doc/spectrum.png --corner tt

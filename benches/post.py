@@ -97,6 +97,47 @@ def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
     stress_peaks(time, vectors, RF_START)
 
 
+def band_drive(wave, available_dbm=AVAILABLE_DBM):
+    """Output power, gain and drain efficiency at the frequency that the wave carries."""
+    time, vectors = measure.read_wrdata(wave, ["v(src)", "v(pad_in)", "v(pad_out)", "v(vdd)",
+                                               "v(vdd_pa)", "i(vdd)", "i(vdd_pa)", "freq_hz"])
+    column = vectors["freq_hz"]
+    freq = float(column[0])
+    if not freq > 0 or np.ptp(column) > 1e-9 * freq:
+        raise ValueError(f"{wave}: freq_hz is not one positive frequency")
+    stop = time[-1]
+    start = stop - WINDOW_PERIODS / freq
+    if start <= RF_START:
+        raise ValueError(f"{wave}: the record ends before {WINDOW_PERIODS} periods of drive")
+
+    # The source must read the rated drive at this frequency; a wave whose
+    # frequency column disagrees with its source reads low and stops here.
+    source = measure.harmonics(time, vectors["v(src)"], freq, WINDOW_PERIODS, 1)[1]
+    drive_dbm = measure.dbm(np.abs(source) ** 2 / (8 * SOURCE_OHMS))
+    if abs(drive_dbm - available_dbm) > 0.05:
+        raise ValueError(f"{wave}: the source gives {drive_dbm:.2f} dBm at {freq:.6g} Hz, "
+                         f"not {available_dbm:g} dBm")
+
+    # output and delivered input
+    out = measure.harmonics(time, vectors["v(pad_out)"], freq, WINDOW_PERIODS, 1)[1]
+    pout = measure.load_power(out, LOAD_OHMS)
+    pad = measure.harmonics(time, vectors["v(pad_in)"], freq, WINDOW_PERIODS, 1)[1]
+    pin = 0.5 * np.real(pad * np.conj((source - pad) / SOURCE_OHMS))
+
+    # supply power, vdd_pa alone for drain efficiency
+    pdc_pa = measure.dc_power(time, vectors["v(vdd_pa)"], -vectors["i(vdd_pa)"], start, stop)
+    pdc_vdd = measure.dc_power(time, vectors["v(vdd)"], -vectors["i(vdd)"], start, stop)
+
+    report("freq_ghz", freq / 1e9)
+    report("pout_dbm", measure.dbm(pout))
+    report("gain_db", measure.dbm(pout) - available_dbm)
+    report("pin_dbm", measure.dbm(pin))
+    report("mismatch_db", available_dbm - measure.dbm(pin))
+    report("de_pct", 100 * pout / pdc_pa)
+    report("pae_pct", 100 * (pout - pin) / (pdc_pa + pdc_vdd))
+    report("pdc_total_mw", 1e3 * (pdc_pa + pdc_vdd))
+
+
 def stability(op_file, sp_file):
     """Least mu over 0.1 to 10 GHz, printed only at a sane bias point."""
     _, op = measure.read_wrdata(op_file, ["i(vdd_pa)"])
@@ -161,6 +202,8 @@ def main():
         rated_drive(folder / "pa_wave.txt")
     elif bench == "backoff":
         rated_drive(folder / "backoff_wave.txt", available_dbm=AVAILABLE_DBM - 6)
+    elif bench == "band":
+        band_drive(folder / "band_wave.txt")
     elif bench == "mc":
         rated_drive(folder / "mc_wave.txt", above_dbm=4)
     elif bench == "stab":

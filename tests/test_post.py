@@ -240,3 +240,88 @@ def test_powerdown_average(tmp_path, capsys):
            "i(vdd)": vdd, "i(vdd_pa)": np.full_like(time, -0.3e-6)})
     post.powerdown(tmp_path / "pdown_wave.txt")
     assert figures(capsys)["idd_ua"] == pytest.approx(0.7, rel=1e-6)
+
+
+def band_wave(path, freq, column=None, out_amplitude=0.9, pa_current=10e-3, periods=60):
+    # non-uniform grid over 10 ns of bias and whole periods of drive at freq
+    rng = np.random.default_rng(11)
+    steps = rng.uniform(0.5e-12, 3e-12, 40000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= post.RF_START + periods / freq]
+    omega = 2 * np.pi * freq
+    drive = np.where(time >= post.RF_START, 1.0, 0.0)
+    source = 0.2825 * np.sin(omega * time) * drive
+    write(path, "time", time, {
+        "v(src)": source,
+        "v(pad_in)": source / 2,
+        "v(pad_out)": drive * out_amplitude * np.cos(omega * time + 0.4),
+        "v(vdd)": np.full_like(time, 1.2),
+        "v(vdd_pa)": np.full_like(time, 1.2),
+        "i(vdd)": np.full_like(time, -1e-3),
+        "i(vdd_pa)": np.full_like(time, -pa_current),
+        "freq_hz": np.full_like(time, freq if column is None else column),
+    })
+    return path
+
+
+def test_band_drive_known_answer(tmp_path, capsys):
+    print("band: 0.9 V peak into 50 ohm at 2.400 GHz, 10 mA from 1.2 V")
+    post.band_drive(band_wave(tmp_path / "band_wave.txt", 2.4e9))
+    got = figures(capsys)
+    pout = 0.9 ** 2 / 100
+    assert got["freq_ghz"] == pytest.approx(2.4, rel=1e-9)
+    assert got["pout_dbm"] == pytest.approx(10 * np.log10(pout / 1e-3), abs=0.01)
+    assert got["gain_db"] == pytest.approx(10 * np.log10(pout / 1e-3) + 7, abs=0.01)
+    assert got["pin_dbm"] == pytest.approx(-7.0, abs=0.01)
+    assert got["mismatch_db"] == pytest.approx(0.0, abs=0.01)
+    assert got["de_pct"] == pytest.approx(100 * pout / 12e-3, rel=1e-3)
+    assert got["pdc_total_mw"] == pytest.approx(13.2, rel=1e-3)
+    assert got["pae_pct"] == pytest.approx(100 * (pout - 0.2e-3) / 13.2e-3, rel=2e-3)
+
+
+def test_band_drive_upper_edge_and_double_current(tmp_path, capsys):
+    print("band: 0.45 V peak at 2.4835 GHz, 20 mA from 1.2 V")
+    post.band_drive(band_wave(tmp_path / "band_wave.txt", 2.4835e9, out_amplitude=0.45, pa_current=20e-3))
+    got = figures(capsys)
+    pout = 0.45 ** 2 / 100
+    assert got["freq_ghz"] == pytest.approx(2.4835, rel=1e-9)
+    assert got["pout_dbm"] == pytest.approx(10 * np.log10(pout / 1e-3), abs=0.01)
+    assert got["de_pct"] == pytest.approx(100 * pout / 24e-3, rel=1e-3)
+
+
+def test_band_drive_wrong_frequency_column_fails(tmp_path):
+    for freq, column in ((2.4e9, 2.45e9), (2.45e9, 2.4e9)):
+        print(f"band: a {freq / 1e9} GHz wave labelled {column / 1e9} GHz must fail")
+        with pytest.raises(ValueError, match="source"):
+            post.band_drive(band_wave(tmp_path / "band_wave.txt", freq, column=column))
+
+
+def test_band_drive_garbled_frequency_column_fails(tmp_path):
+    print("band: a frequency column that changes must fail")
+    path = band_wave(tmp_path / "band_wave.txt", 2.4e9)
+    time, vectors = post.measure.read_wrdata(path)
+    vectors["freq_hz"][len(time) // 2:] = 2.45e9
+    write(path, "time", time, vectors)
+    with pytest.raises(ValueError, match="freq_hz"):
+        post.band_drive(path)
+
+
+def test_band_drive_missing_frequency_column_fails(tmp_path):
+    print("band: a wave without freq_hz must fail")
+    path = band_wave(tmp_path / "band_wave.txt", 2.4e9)
+    time, vectors = post.measure.read_wrdata(path)
+    del vectors["freq_hz"]
+    write(path, "time", time, vectors)
+    with pytest.raises(KeyError):
+        post.band_drive(path)
+
+
+def test_band_drive_short_record_fails(tmp_path):
+    print("band: 30 periods of drive must fail")
+    with pytest.raises(ValueError, match="periods"):
+        post.band_drive(band_wave(tmp_path / "band_wave.txt", 2.4e9, periods=30))
+
+
+def test_band_drive_missing_wave_fails(tmp_path):
+    with pytest.raises(OSError):
+        post.band_drive(tmp_path / "absent.txt")

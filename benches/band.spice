@@ -1,0 +1,53 @@
+* band: rated drive across the 2.4 GHz band into 50 ohm
+.include ../spice/pa_coil.spice
+.include ../spice/pa_core.spice
+.include ../spice/pa_top.spice
+.include supply_pin.spice
+
+.param freq=2.45e9
+.csparam rf_freq={freq}
+
+* supplies, each from its own source through its pin
+vdd vdd 0 {vdd}
+vdd_pa vdd_pa 0 {vdd}
+xpin_vdd vdd pin_vdd supply_pin
+xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
+vlogic vlogic 0 {vdd}
+
+* control pins from kit inverters: enabled, code 4
+vpd_in pd_in 0 {vdd}
+xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
+vcode0_in code0_in 0 {vdd}
+xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
+vcode1_in code1_in 0 {vdd}
+xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
+vcode2_in code2_in 0 0
+xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
+
+* 50 ohm source, -7 dBm available from 10 ns on
+vsrc src 0 dc 0 sin(0 0.2825 {freq} 10n)
+rsrc src pad_in 50
+
+* 80 um TopMetal2 pads: 60 fF to substrate, 0.3 ohm to the core
+cpad_in pad_in 0 60f
+rpad_in pad_in rfin 0.3
+xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+rpad_out rfout pad_out 0.3
+cpad_out pad_out 0 60f
+rload pad_out 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* run 120 periods of drive after the 10 ns bias interval
+let stop = 10e-9 + 120 / rf_freq
+save v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
+tran 1p $&stop 0 2p
+
+* The wave carries its own frequency, so the figures never rest on a
+* frequency that the post script assumes.
+let freq_hz = rf_freq + 0 * time
+wrdata band_wave.txt v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa) freq_hz
+.endc
+.end

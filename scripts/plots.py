@@ -1,0 +1,465 @@
+"""Datasheet plots"""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+# 600 x 400 px
+SIZE = (6.0, 4.0)
+DPI = 100
+
+BAND = (2.400e9, 2.4835e9)
+STAB_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+DRIVE_CORNERS = ("tt", "ss_hot")
+
+SWEEP_HEADER = ["available_dbm", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_pa_mw",
+                "pdc_total_mw", "de_pct", "pae_pct", "source"]
+CURVE_HEADER = ["available_dbm", "pout_dbm", "gain_db", "phase_deg", "de_pct"]
+SPECTRUM_HEADER = ["freq_hz", "input_db", "output_db"]
+
+CARRIER_HZ = 2.45e9
+
+# Relative O-QPSK mask of the 2.4 GHz band
+MASK_OFFSET_HZ = 3.5e6
+MASK_DB = -20.0
+
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple",
+           "ff_hot": "tab:orange", "ff_cold": "tab:green"}
+
+RUN_LINE = re.compile(r"^\* run at (\w+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C")
+
+
+class PlotError(Exception):
+    pass
+
+
+# Run folders of signoff sim
+
+def run_folder(out, bench, name):
+    """The folder of one run; it must hold a post log."""
+    folder = Path(out) / "spec" / bench / name
+    if not (folder / "post.log").is_file():
+        raise PlotError(f"{folder}: no run, or the run left no post.log")
+    return folder
+
+
+def figures(folder, names):
+    """Figures that a run's post script printed; every name in names must be there."""
+    values = {}
+    for line in (folder / "post.log").read_text().splitlines():
+        if " = " not in line:
+            continue
+        name, _, text = line.partition(" = ")
+        try:
+            values[name.strip()] = float(text)
+        except ValueError:
+            raise PlotError(f"{folder}/post.log: '{line}' is not a figure") from None
+    missing = [name for name in names if name not in values or not np.isfinite(values[name])]
+    if missing:
+        raise PlotError(f"{folder}/post.log: no {', '.join(missing)}")
+    return values
+
+
+def conditions(folder):
+    """Process, supply and temperature from the title line of a run's deck."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise PlotError(f"{folder}: no run.sp")
+    with deck.open() as handle:
+        match = RUN_LINE.match(handle.readline())
+    if not match:
+        raise PlotError(f"{deck}: first line does not name the process, supply and temperature")
+    return match.group(1), float(match.group(2)), float(match.group(3))
+
+
+def netlist(folder):
+    """Which netlist of pa_core a run simulated."""
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise PlotError(f"{folder}: no cells.spice")
+    # signoff heads an extracted cell with a line of its own and a schematic
+    # with the bare name
+    lines = [line.strip() for line in cells.read_text().splitlines()]
+    if any(line.startswith("* pa_core, extracted") for line in lines):
+        return "extracted layout"
+    if "* pa_core" in lines:
+        return "schematic"
+    raise PlotError(f"{cells}: holds no pa_core")
+
+
+def command(config, bench, corners, source, sweep=""):
+    """The signoff sim line of a set of runs, for a caption."""
+    line = f"signoff sim {config} {bench} --corner {','.join(corners)}"
+    if sweep:
+        line += f" --at {sweep}"
+    if source == "schematic":
+        line += " --schematic"
+    return line
+
+
+def configured_netlist(out):
+    """Which netlist of pa_core a command bench was given, from the run's netlists folder."""
+    folder = Path(out) / "netlists"
+    extracted = folder / "pa_core.spice"
+    if extracted.is_file() and extracted.read_text().startswith("* pa_core, extracted"):
+        return "extracted layout"
+    if (folder / "pa_core.schematic.spice").is_file():
+        return "schematic"
+    raise PlotError(f"{folder}: holds no netlist of pa_core")
+
+
+def one_netlist(folders):
+    kinds = {netlist(folder) for folder in folders}
+    if len(kinds) != 1:
+        raise PlotError(f"runs mix netlists: {', '.join(sorted(kinds))}")
+    return kinds.pop()
+
+
+def sweep_values(text):
+    values = [value for value in text.split(",") if value]
+    if not values:
+        raise PlotError("empty sweep")
+    return values
+
+
+def swept(value):
+    """A swept value as signoff spells it in a run folder's name."""
+    return str(float(value))
+
+
+# Figures
+
+def new_figure(rows=1, columns=1, **options):
+    figure, axes = plt.subplots(rows, columns, figsize=SIZE, dpi=DPI, **options)
+    return figure, axes
+
+
+def save(figure, title, caption, path):
+    figure.suptitle(title, fontsize=10)
+    figure.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"plots: wrote {path}")
+
+
+def style(axes):
+    axes.grid(True, color="0.85", linewidth=0.6)
+    axes.tick_params(labelsize=8)
+
+
+def corner_label(folder, corner, supply=True):
+    process, vdd, temp = conditions(folder)
+    if not supply:
+        return f"{process}, {temp:g} C"
+    if process == corner:
+        return f"{corner}, {vdd:g} V, {temp:g} C"
+    return f"{corner}: {process}, {vdd:g} V, {temp:g} C"
+
+
+# Output power and drain efficiency against supply
+
+def draw_supply(out, corners, supplies, path):
+    figure, (power, efficiency) = new_figure(1, 2)
+    folders = []
+    for corner in corners:
+        rows = []
+        for supply in supplies:
+            folder = run_folder(out, "pa", f"{corner}_vdd_{swept(supply)}")
+            got = figures(folder, ["pout_dbm", "de_pct"])
+            _, vdd, _ = conditions(folder)
+            if abs(vdd - float(supply)) > 1e-9:
+                raise PlotError(f"{folder}: deck runs at {vdd} V, not {supply} V")
+            rows.append((vdd, got["pout_dbm"], got["de_pct"]))
+            folders.append(folder)
+            print(f"plots: supply {corner} {vdd:g} V: {got['pout_dbm']:.2f} dBm, {got['de_pct']:.1f}%")
+        vdd, pout, de = np.array(sorted(rows)).T
+        label = corner_label(folders[-1], corner, supply=False)
+        power.plot(vdd, pout, "o-", color=COLOURS.get(corner), label=label, markersize=4)
+        efficiency.plot(vdd, de, "o-", color=COLOURS.get(corner), label=label, markersize=4)
+
+    power.set_ylabel("Output power (dBm)", fontsize=9)
+    efficiency.set_ylabel("Drain efficiency (%)", fontsize=9)
+    for axes in (power, efficiency):
+        axes.set_xlabel("Supply (V)", fontsize=9)
+        style(axes)
+    power.legend(fontsize=8)
+    source = one_netlist(folders)
+    run = command("signoff/pa.toml", "pa", corners, source, f"vdd={','.join(supplies)}")
+    save(figure, f"Output power and drain efficiency against supply, {source}",
+         f"{run}\n-7 dBm available at 2.45 GHz into 50 ohm", path)
+
+
+# Output power and gain across the band
+
+def draw_band(out, corner, frequencies, path):
+    rows = []
+    folders = []
+    for freq in frequencies:
+        folder = run_folder(out, "band", f"{corner}_freq_{swept(freq)}")
+        got = figures(folder, ["freq_ghz", "pout_dbm", "gain_db"])
+        if abs(got["freq_ghz"] * 1e9 - float(freq)) > 1e-6 * float(freq):
+            raise PlotError(f"{folder}: wave runs at {got['freq_ghz']} GHz, not {freq} Hz")
+        rows.append((got["freq_ghz"], got["pout_dbm"], got["gain_db"]))
+        folders.append(folder)
+        print(f"plots: band {got['freq_ghz']:.4f} GHz: {got['pout_dbm']:.2f} dBm, {got['gain_db']:.2f} dB")
+    freq, pout, gain = np.array(sorted(rows)).T
+
+    # The drive is fixed, so gain sits a constant offset above output power;
+    # one line then carries both, with gain on the right-hand axis.
+    offset = gain - pout
+    if np.ptp(offset) > 1e-3:
+        raise PlotError(f"{out}: gain and output power differ by {offset.min():.3f} to "
+                        f"{offset.max():.3f} dB, not by one available power")
+    if freq[0] * 1e9 > BAND[0] * (1 + 1e-9) or freq[-1] * 1e9 < BAND[1] * (1 - 1e-9):
+        raise PlotError(f"{out}: runs span {freq[0]:g} to {freq[-1]:g} GHz, not the whole band")
+    figure, power = new_figure()
+    power.plot(freq, pout, "o-", color=COLOURS.get(corner), markersize=4)
+
+    # label the band edges
+    for index, align, rise in ((0, "left", -14), (-1, "right", 8)):
+        power.annotate(f"{pout[index]:.2f} dBm, {gain[index]:.2f} dB", (freq[index], pout[index]),
+                       textcoords="offset points", xytext=(0, rise), ha=align, fontsize=7)
+    power.set_xlabel("Frequency (GHz)", fontsize=9)
+    power.set_ylabel("Output power (dBm)", fontsize=9)
+    low, high = pout.min(), pout.max()
+    margin = max(0.25, 0.5 * (high - low))
+    power.set_ylim(low - margin, high + margin)
+    shift = float(offset.mean())
+    gain_axis = power.secondary_yaxis("right", functions=(lambda p: p + shift, lambda g: g - shift))
+    gain_axis.set_ylabel("Gain (dB)", fontsize=9)
+    gain_axis.tick_params(labelsize=8)
+    style(power)
+    process, vdd, temp = conditions(folders[0])
+    source = one_netlist(folders)
+    run = command("benches/plots.toml", "band", [corner], source, f"freq={','.join(frequencies)}")
+    save(figure, f"Output power and gain across the band, {source}",
+         f"{run}\n{corner}: {process}, {vdd:g} V, {temp:g} C, -7 dBm available into 50 ohm", path)
+
+
+# Edwards-Sinsky mu
+
+def draw_mu(out, corners, path):
+    figure, axes = new_figure()
+    folders = []
+    for corner in corners:
+        folder = run_folder(out, "stab", corner)
+        got = figures(folder, ["mu_min", "mu_min_ghz"])
+        freq, s = measure.read_wrdata(folder / "stab_sp.txt", ["s_1_1", "s_1_2", "s_2_1", "s_2_2"])
+        if freq[0] > 0.1e9 * (1 + 1e-9) or freq[-1] < 10e9 * (1 - 1e-9):
+            raise PlotError(f"{folder}/stab_sp.txt: sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz "
+                            "does not cover 0.1 to 10 GHz")
+        mu = measure.mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
+        least = int(np.argmin(mu))
+        if abs(mu[least] - got["mu_min"]) > 1e-4 * got["mu_min"]:
+            raise PlotError(f"{folder}: least mu {mu[least]:.5f} of stab_sp.txt is not the bench's "
+                            f"{got['mu_min']:.5f}")
+        folders.append(folder)
+        print(f"plots: mu {corner}: least {mu[least]:.4f} at {freq[least] / 1e9:.3g} GHz")
+        colour = COLOURS.get(corner)
+        axes.semilogx(freq / 1e9, mu, color=colour, linewidth=1.2,
+                      label=f"{corner_label(folder, corner)}, least {mu[least]:.4f}")
+        axes.plot(freq[least] / 1e9, mu[least], "o", color=colour, markersize=4)
+
+    axes.axhline(1.0, color="k", linewidth=0.8, linestyle="--")
+    ticks = [0.1, 0.2, 0.5, 1, 2, 5, 10]
+    axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes.set_xlabel("Frequency (GHz)", fontsize=9)
+    axes.set_ylabel("mu", fontsize=9)
+    axes.legend(fontsize=7, loc="upper left")
+    style(axes)
+    source = one_netlist(folders)
+    run = command("signoff/pa.toml", "stab", corners, source)
+    save(figure, f"Edwards-Sinsky mu, 0.1 to 10 GHz, {source}",
+         f"{run}\nS-parameters at the quiescent point, 50 ohm ports outside the pads", path)
+
+
+# Drive sweep of the model bench
+
+def read_table(path, header):
+    """Rows of a CSV file with exactly this header, numbers as floats except 'source'."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        found = next(reader, None)
+        if found is None or [name.strip() for name in found] != header:
+            raise PlotError(f"{path}: header is {found}, not {header}")
+        rows = []
+        for number, row in enumerate(reader, start=2):
+            if not row:
+                continue
+            if len(row) != len(header):
+                raise PlotError(f"{path}: line {number} has {len(row)} fields, not {len(header)}")
+            record = {}
+            for name, text in zip(header, row):
+                if name == "source":
+                    record[name] = text.strip()
+                    continue
+                try:
+                    record[name] = float(text)
+                except ValueError:
+                    raise PlotError(f"{path}: line {number}: {name} '{text}' is not a number") from None
+                if not np.isfinite(record[name]):
+                    raise PlotError(f"{path}: line {number}: {name} is not finite")
+            rows.append(record)
+    if not rows:
+        raise PlotError(f"{path}: no rows")
+    return rows
+
+
+def model_files(out, corner):
+    """sweep.csv and model_curve.csv of one corner's run, found by glob."""
+    found = {}
+    for name in ("sweep.csv", "model_curve.csv"):
+        matches = [path for path in Path(out).glob(f"spec/**/{name}") if path.parent.name == corner]
+        if len(matches) != 1:
+            raise PlotError(f"{out}: {len(matches)} files {name} for corner {corner}, not one")
+        found[name] = matches[0]
+    return found["sweep.csv"], found["model_curve.csv"]
+
+
+def draw_drive(out, corners, path):
+    figure, grid = new_figure(2, 2, sharex=True)
+    panels = [("pout_dbm", "Output power (dBm)"), ("gain_db", "Gain (dB)"),
+              ("de_pct", "Drain efficiency (%)"), ("pae_pct", "PAE (%)")]
+    for corner in corners:
+        sweep_path, curve_path = model_files(out, corner)
+        points = read_table(sweep_path, SWEEP_HEADER)
+        curve = read_table(curve_path, CURVE_HEADER)
+        kinds = {row["source"] for row in points}
+        if not kinds <= {"sweep", "rated"} or "sweep" not in kinds:
+            raise PlotError(f"{sweep_path}: sources {sorted(kinds)}, expected sweep rows and rated")
+        curve_x = np.array([row["available_dbm"] for row in curve])
+        if not np.all(np.diff(curve_x) > 0):
+            raise PlotError(f"{curve_path}: available_dbm does not increase")
+        colour = COLOURS.get(corner)
+        print(f"plots: drive {corner}: {len(points)} transistor runs, {len(curve)} model points")
+
+        for axes, (name, label) in zip(grid.flat, panels):
+            for kind, marker in (("sweep", "o"), ("rated", "*")):
+                chosen = [row for row in points if row["source"] == kind]
+                if chosen:
+                    axes.plot([row["available_dbm"] for row in chosen], [row[name] for row in chosen],
+                              marker, color=colour, markersize=4 if kind == "sweep" else 8,
+                              linestyle="none",
+                              label=f"{corner}, transistors" if kind == "sweep" else None)
+            if name in CURVE_HEADER:
+                axes.plot(curve_x, [row[name] for row in curve], "-", color=colour, linewidth=1,
+                          label=f"{corner}, model")
+            axes.set_ylabel(label, fontsize=8)
+            style(axes)
+
+    for axes in grid[1]:
+        axes.set_xlabel("Available input power (dBm)", fontsize=8)
+    grid[0][0].legend(fontsize=6)
+    source = configured_netlist(out)
+    run = command("signoff/pa.toml", "model", corners, source)
+    save(figure, f"Drive sweep: transistors ({source}) and the fitted model",
+         f"{run}\ntransistor runs as dots (star: rated drive), model as lines", path)
+
+
+# O-QPSK spectrum against the mask
+
+def draw_spectrum(csv_path, corner, path):
+    rows = read_table(csv_path, SPECTRUM_HEADER)
+    freq = np.array([row["freq_hz"] for row in rows])
+    if not np.all(np.diff(freq) > 0):
+        raise PlotError(f"{csv_path}: freq_hz does not increase")
+
+    # A record without negative frequencies is read as absolute, around
+    # the 2.45 GHz carrier.
+    offset = freq - CARRIER_HZ if freq.min() > 0 else freq
+    if offset[0] > -MASK_OFFSET_HZ or offset[-1] < MASK_OFFSET_HZ:
+        raise PlotError(f"{csv_path}: record of {offset[0] / 1e6:.2f} to {offset[-1] / 1e6:.2f} MHz "
+                        f"does not reach the mask at +-{MASK_OFFSET_HZ / 1e6:g} MHz")
+    traces = {}
+    for name in ("input_db", "output_db"):
+        trace = np.array([row[name] for row in rows])
+        if abs(trace.max()) > 0.5:
+            raise PlotError(f"{csv_path}: {name} peaks at {trace.max():.2f} dB, not 0 dB")
+        traces[name] = trace
+        outside = np.abs(offset) > MASK_OFFSET_HZ
+        print(f"plots: spectrum {name}: highest {trace[outside].max():.2f} dB beyond the mask edge")
+
+    figure, axes = new_figure()
+    axes.plot(offset / 1e6, traces["input_db"], color="0.5", linewidth=1, label="input")
+    axes.plot(offset / 1e6, traces["output_db"], color="tab:blue", linewidth=1, label="output")
+    span = np.abs(offset).max() / 1e6
+    edge = MASK_OFFSET_HZ / 1e6
+    axes.plot([-span, -edge, -edge, edge, edge, span], [MASK_DB, MASK_DB, 0, 0, MASK_DB, MASK_DB],
+              color="tab:red", linewidth=1, linestyle="--", label="mask")
+    axes.set_xlabel("Offset from carrier (MHz)", fontsize=9)
+    axes.set_ylabel("Relative density (dB, 100 kHz RBW)", fontsize=9)
+    axes.legend(fontsize=8)
+    style(axes)
+    save(figure, "O-QPSK spectrum against the relative mask, model",
+         f"{csv_path} from make records, {corner}, model\n"
+         f"mask {MASK_DB:g} dB beyond +-{MASK_OFFSET_HZ / 1e6:g} MHz", path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet plots")
+    commands = parser.add_subparsers(dest="plot", required=True)
+
+    supply = commands.add_parser("supply")
+    supply.add_argument("out")
+    supply.add_argument("png")
+    supply.add_argument("--corners", default="tt,ss_hot")
+    supply.add_argument("--vdd", required=True)
+
+    band = commands.add_parser("band")
+    band.add_argument("out")
+    band.add_argument("png")
+    band.add_argument("--corner", default="tt")
+    band.add_argument("--freq", required=True)
+
+    mu = commands.add_parser("mu")
+    mu.add_argument("out")
+    mu.add_argument("png")
+    mu.add_argument("--corners", default=",".join(STAB_CORNERS))
+
+    drive = commands.add_parser("drive")
+    drive.add_argument("out")
+    drive.add_argument("png")
+    drive.add_argument("--corners", default=",".join(DRIVE_CORNERS))
+
+    spectrum = commands.add_parser("spectrum")
+    spectrum.add_argument("csv")
+    spectrum.add_argument("png")
+    spectrum.add_argument("--corner", default="tt")
+
+    args = parser.parse_args()
+    try:
+        if args.plot == "supply":
+            supplies = sweep_values(args.vdd)
+            if len(supplies) < 5:
+                raise PlotError(f"{len(supplies)} supply points, at least 5 are drawn")
+            draw_supply(args.out, sweep_values(args.corners), supplies, args.png)
+        elif args.plot == "band":
+            draw_band(args.out, args.corner, sweep_values(args.freq), args.png)
+        elif args.plot == "mu":
+            draw_mu(args.out, sweep_values(args.corners), args.png)
+        elif args.plot == "drive":
+            draw_drive(args.out, sweep_values(args.corners), args.png)
+        else:
+            draw_spectrum(args.csv, args.corner, args.png)
+    except (PlotError, OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"plots: {args.plot}: {error}")
+
+
+if __name__ == "__main__":
+    main()
