@@ -112,7 +112,11 @@ def main():
         runs = {level: pool.submit(simulate, folder / f"drive_{level:g}",
                                    drive_deck(template, level, header, netlist), level)
                 for level in levels}
-        figures = {level: run.result() for level, run in runs.items()}
+        try:
+            figures = {level: run.result() for level, run in runs.items()}
+        except Exception:
+            pool.shutdown(cancel_futures=True)
+            raise
 
     rows = [{"available_dbm": level, **figures[level],
              "source": "rated" if level == RATED_DBM else "sweep"} for level in levels]

@@ -183,6 +183,16 @@ def supply_impedance(name, z_file, node):
     report(f"z{name}_f0_ohm", float(np.abs(np.interp(F0, freq, v[node]))))
 
 
+def drain_load(z_file):
+    """Impedance that M2's drain sees at f0, from a 1 A test current."""
+    freq, v = measure.read_wrdata(z_file, ["v(xdut.core_lc)"])
+    if not freq[0] <= F0 <= freq[-1]:
+        raise ValueError(f"{z_file}: the sweep does not reach {F0 / 1e9:g} GHz")
+    z = np.interp(F0, freq, v["v(xdut.core_lc)"])
+    report("zdrain_r_ohm", float(np.real(z)))
+    report("zdrain_x_ohm", float(np.imag(z)))
+
+
 def startup(wave):
     """Settling of the vdd_pa current after enable, and the M1 gate error at 200 ns."""
     time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "v(xdut.xcore.g1)"])
@@ -225,6 +235,7 @@ def main():
         driver_tank(folder / "stab_tank.txt")
         supply_impedance("vdd", folder / "stab_zvdd.txt", "v(pin_vdd)")
         supply_impedance("vdd_pa", folder / "stab_zvdd_pa.txt", "v(pin_vdd_pa)")
+        drain_load(folder / "stab_zdrain.txt")
     elif bench == "startup":
         startup(folder / "startup_wave.txt")
     elif bench == "pdown":

@@ -13,6 +13,9 @@ xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
 * 1 A test currents into the die side of each pin, off until their sweep
 iz_vdd 0 pin_vdd dc 0 ac 0
 iz_vdd_pa 0 pin_vdd_pa dc 0 ac 0
+
+* 1 A test current into the M2 drain, for the load that the stage sees
+iz_drain 0 xdut.core_lc dc 0 ac 0
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled, code 4
@@ -58,5 +61,11 @@ alter iz_vdd ac = 0
 alter iz_vdd_pa ac = 1
 ac dec 100 0.1e9 10e9
 wrdata stab_zvdd_pa.txt v(pin_vdd_pa)
+
+* load at the M2 drain near f0, M2 and M1 biased
+alter iz_vdd_pa ac = 0
+alter iz_drain ac = 1
+ac lin 11 2.4e9 2.5e9
+wrdata stab_zdrain.txt v(xdut.core_lc)
 .endc
 .end

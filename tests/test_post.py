@@ -216,6 +216,25 @@ def test_supply_impedance_missing_node_fails(tmp_path):
         post.supply_impedance("vdd_pa", tmp_path / "z.txt", "v(pin_vdd_pa)")
 
 
+@pytest.mark.parametrize("reactance", [-11.0, 11.0])
+def test_drain_load_real_and_imaginary_parts(tmp_path, capsys, reactance):
+    print(f"drain load: 37 ohm with {reactance:+g} ohm at 2.45 GHz, sloping across the sweep")
+    freq = np.linspace(2.4e9, 2.5e9, 11)
+    z = 37.0 + 1j * reactance + (freq - post.F0) / 1e9 * (20 - 5j)
+    write_complex(tmp_path / "z.txt", freq, {"v(xdut.core_lc)": z})
+    post.drain_load(tmp_path / "z.txt")
+    got = figures(capsys)
+    assert got["zdrain_r_ohm"] == pytest.approx(37.0, abs=0.01)
+    assert got["zdrain_x_ohm"] == pytest.approx(reactance, abs=0.01)
+
+
+def test_drain_load_sweep_short_of_f0_fails(tmp_path):
+    freq = np.linspace(2.0e9, 2.4e9, 11)
+    write_complex(tmp_path / "z.txt", freq, {"v(xdut.core_lc)": np.full(freq.shape, 37 + 0j)})
+    with pytest.raises(ValueError):
+        post.drain_load(tmp_path / "z.txt")
+
+
 def startup_wave(path, final, tau=20e-9):
     time = np.linspace(0, 450e-9, 9001)
     rising = final * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))
