@@ -367,9 +367,9 @@ def draw_drive(out, corners, path):
         axes.set_xlabel("Available input power (dBm)", fontsize=8)
     grid[0][0].legend(fontsize=6)
     source = configured_netlist(out)
-    run = command("signoff/pa.toml", "model", corners, source)
     save(figure, f"Drive sweep: transistors ({source}) and the fitted model",
-         f"{run}\ntransistor runs as dots (star: rated drive), model as lines", path)
+         f"model bench runs of make records in {out}, {', '.join(corners)}\n"
+         "transistor runs as dots (star: rated drive, left out of the fit), model as lines", path)
 
 
 # O-QPSK spectrum against the mask
@@ -406,7 +406,7 @@ def draw_spectrum(csv_path, corner, path):
     axes.set_ylabel("Relative density (dB, 100 kHz RBW)", fontsize=9)
     axes.legend(fontsize=8)
     style(axes)
-    save(figure, "O-QPSK spectrum against the relative mask, model",
+    save(figure, "Band-limited O-QPSK spectrum against the relative mask, model",
          f"{csv_path} from make records, {corner}, model\n"
          f"mask {MASK_DB:g} dB beyond +-{MASK_OFFSET_HZ / 1e6:g} MHz", path)
 

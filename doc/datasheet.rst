@@ -1,0 +1,287 @@
+nahcascode-pa datasheet
+=======================
+
+nahcascode-pa is a 2.4 GHz class-AB power amplifier hard macro on IHP SG13G2
+for the transmitter of a battery-powered implant radio. It takes -7 dBm from a
+50 ohm source and delivers at least 5 dBm into 50 ohm from a rail of 1.08 to
+1.32 V, over 0 to 70 C and the process corners. Two cascoded stages (driver M3
+and M4, power stage M1 and M2) sit between an L-section input match and a
+low-pass output match. An on-chip constant-gm bias cell sets the currents
+through replica mirrors, and pd and a 3-bit code are pins. The four coils (Lg,
+Ld, Lc, Lo) are lumped, with a Q of 10, and sit outside the drawn core, which
+is 519.3 by 277.0 um.
+
+Every transistor figure on this page comes from the extracted core: Magic's
+capacitance-only extraction of pa_core with each device's fingers merged, in
+pa_top with the coils, the wiring resistors and the pad and supply-pin models
+below. Unless a line names another run, the figures come from the CI run of
+``make test`` on commit 7caaccc, whose circuit and layout are those of this
+release. Model figures come from the model bench in ``make records`` on commit
+4369f13 and say so.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rfin
+     - input
+     - RF input, 50 ohm, AC coupled inside the core
+   * - rfout
+     - output
+     - RF output into 50 ohm, AC coupled inside the core
+   * - vdd
+     - supply
+     - driver and bias supply, 1.08 to 1.32 V
+   * - vdd_pa
+     - supply
+     - power-stage supply, the top of Lc, metered apart for drain efficiency
+   * - vss
+     - ground
+     - common ground and substrate
+   * - pd
+     - input
+     - power-down, active high, CMOS levels of vdd
+   * - bias_code0, 1, 2
+     - input
+     - power-stage quiescent current of (4 + code)/8 times nominal, default 4
+   * - lg1, lg2, ld, lc, lo1
+     - coil terminals
+     - Lg from lg1 to lg2, Ld from vdd to ld, Lc from vdd_pa to lc, Lo from lo1 to rfout
+
+Operating conditions and ratings
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply, vdd and vdd_pa (the same rail)
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Frequency
+     - 2.400 to 2.4835 GHz, rows judged at 2.45 GHz
+   * - Rated drive
+     - -7 dBm available from 50 ohm
+   * - Device rating held by the design
+     - 1.5 V peak on every \|Vds\|, \|Vgs\| and \|Vgd\| of M1 to M4 (sg13_lv)
+   * - Largest drive and mismatch within that rating
+     - -4 dBm available into a matched 50 ohm load (ff_cold, code 7); see Ruggedness
+
+No figure was simulated above 1.32 V, and none is claimed there. The highest
+stress peak at rated drive into 50 ohm is 1.43 V (M2, across a pd edge, ff_cold).
+
+Models that the figures assume
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Value
+   * - Supply pin, vdd and vdd_pa each
+     - 1 nH in series with 0.1 ohm, from an ideal source
+   * - RF pad, rfin and rfout each
+     - 60 fF to ground and 0.3 ohm in series (80 um TopMetal2 pad)
+   * - Wiring of vss, lc, lo1 and rfout
+     - 0.1 ohm each in pa_top
+   * - Coils Lg, Ld, Lc, Lo
+     - 10, 9.0, 3.2 and 1.7 nH at Q = 10 (2.45 GHz), the series R kept at DC
+   * - pd and code bits
+     - driven by kit inverters (sg13g2_inv_1) on a supply of their own
+   * - vss
+     - the ideal ground of the testbenches
+
+Electrical characteristics
+--------------------------
+
+At rated drive, 2.45 GHz, 50 ohm load and code 4. Minimum and maximum are over
+the five corners (tt 1.2 V 27 C, ss_hot 1.08 V 70 C, ss_cold 1.08 V 0 C,
+ff_hot 1.32 V 70 C, ff_cold 1.32 V 0 C), and the corner is named beside each.
+Slow corners take the worst-case resistors and capacitors, fast ones the best.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Source
+   * - Output power
+     - 7.36 (ss_hot)
+     - 9.98
+     - 11.53 (ff_cold)
+     - dBm
+     - pa bench
+   * - Transducer gain
+     - 14.36 (ss_hot)
+     - 16.98
+     - 18.53 (ff_cold)
+     - dB
+     - pa bench
+   * - Drain efficiency (power stage)
+     - 36.8 (ss_hot)
+     - 44.3
+     - 47.9 (ff_cold)
+     - %
+     - pa bench
+   * - PAE over all supply power
+     - 31.9 (ss_hot)
+     - 39.3
+     - 42.7 (ff_cold)
+     - %
+     - pa bench
+   * - Total supply power
+     - 16.5 (ss_hot)
+     - 24.8
+     - 32.9 (ff_cold)
+     - mW
+     - pa bench
+   * - Quiescent current of M1 and M2
+     - 1.88 (ss_cold)
+     - 3.00
+     - 5.01 (ff_hot)
+     - mA
+     - pa bench
+   * - Second harmonic
+     - -32.8 (ff_cold)
+     - -21.7
+     - -15.0 (ss_cold)
+     - dBc
+     - pa bench
+   * - Input mismatch loss
+     - 0.09 (ss_hot)
+     - 0.25
+     - 0.46 (ff_hot)
+     - dB
+     - pa bench
+   * - Small-signal gain
+     - 15.2 (ss_cold)
+     - 19.6
+     - 24.5 (ff_hot)
+     - dB
+     - model fit
+   * - Output power at 1 dB compression
+     - 7.09 (ss_hot)
+     - 9.81
+     - 11.11 (ff_cold)
+     - dBm
+     - model
+   * - Input power at 1 dB compression (available)
+     - -14.05 (ff_hot)
+     - -8.73
+     - -6.35 (ss_cold)
+     - dBm
+     - model
+   * - AM-PM at rated drive, from -25 dBm
+     - 2.8 (ff_hot)
+     - 10.2
+     - 17.3 (ss_cold)
+     - degrees
+     - model
+   * - Model against transistors, output power
+     - 0.018 (ff_hot)
+     - 0.020
+     - 0.045 (ss_cold)
+     - dB
+     - model bench
+   * - Least Edwards-Sinsky mu, 0.1 to 10 GHz
+     - 1.022 (ss_hot)
+     - 1.022
+     - 1.023 (ff_hot)
+     -
+     - stab bench
+   * - Load at the M2 drain at f0, quiescent
+     - 34.5 - j13.2 (ss_hot)
+     - 37.3 - j11.1
+     - 40.0 - j8.3 (ff_cold)
+     - ohm
+     - stab bench, commit 4369f13
+
+Across the band at tt, the output power runs from 9.91 dBm at 2.400 GHz to
+10.02 dBm at 2.4835 GHz (band bench, ``make plots``). With 30 samples of
+process and mismatch at 1.08 V and 70 C, every sample gave 4 dBm or more, from
+7.00 to 8.81 dBm (mc bench).
+
+Power-down and start-up
+-----------------------
+
+pd high clamps the gates of M1 and M3 at once, lets vcas fall at least 50 ns
+later, and holds the beta multiplier at zero current with its start-up
+disarmed. In power-down, vdd and vdd_pa together draw 0.110 uA at ff_hot
+(fast, 1.32 V, 70 C), the corner that the specification names (pdown bench,
+pd held for 1 us, code 7).
+
+Every enable is a start-up. After pd falls, vcas comes up first and the gate
+clamps release only once an inverter sees vcas near vdd. The power-stage
+current settles to within 5% of its final value in 66.2 ns (ff_hot) to 134.3 ns
+(ss_cold), 91.4 ns at tt (startup bench). The peaks across pd edges under rated
+drive stay within 1.5 V at every corner, at 1.43 V at most (M2, ff_cold,
+pdedge bench).
+
+O-QPSK
+------
+
+The model runs IEEE 802.15.4 O-QPSK at 2 Mchip/s with half-sine chips, at a
+mean available power of -7 dBm. The standard's signal has a constant envelope,
+so the model passes it unchanged: ACPR at 5 MHz offset is -40.0 dBc and the
+margin to the relative transmit mask (-20 dB beyond 3.5 MHz, 100 kHz
+resolution) is 15.9 dB at every corner, both set by the half-sine chips alone.
+A band-limited variant (peak-to-average 2.13 dB) shows what the compression
+and AM-PM add. Its ACPR is -69.1 dBc at worst (both fast corners) and its
+mask margin 34.9 dB at least (ff_hot). The long records (10,000 symbols per corner) and
+their method are in ``doc/records.rst``.
+
+Ruggedness
+----------
+
+At ff_cold and code 7, the corner and code of the highest stress, every peak
+stays at or below 1.5 V only with a matched load, up to 3 dB above rated drive.
+A load of VSWR 2:1 already takes M2 past 1.5 V drain to source at some phases,
+so the macro must see a matched load, or a circulator or attenuator must sit
+between it and a detuned antenna. The sweep and every case are in
+``doc/ruggedness.rst``.
+
+Plots
+-----
+
+.. figure:: drive_sweep.png
+
+   Output power, gain, drain efficiency and PAE against available input power
+   at tt and ss_hot. Dots are transistor runs on the extracted core, the star
+   is the rated-drive run that the fit leaves out, and lines are the fitted
+   model (model bench of ``make records``, commit 4369f13).
+
+.. figure:: pout_supply.png
+
+   Output power and drain efficiency against supply at tt and at ss 70 C,
+   extracted (pa bench with ``--at vdd``, ``make plots``, commit ce55fe4, same
+   circuit).
+
+.. figure:: band.png
+
+   Output power and gain across 2.400 to 2.4835 GHz at tt, extracted (band
+   bench, ``make plots``, commit ce55fe4).
+
+.. figure:: mu.png
+
+   Edwards-Sinsky mu from 0.1 to 10 GHz at the five corners, extracted (stab
+   bench, ``make plots``, commit ce55fe4).
+
+.. figure:: spectrum.png
+
+   Spectrum of the band-limited O-QPSK record at the input and at the output
+   of the tt model, against the relative mask (``make records``, commit
+   4369f13, model).
+
+.. figure:: layout.png
+
+   The drawn core, 519.3 by 277.0 um (``make layout-png``).

@@ -1,0 +1,194 @@
+Design note: from the published amplifier to a 1.08 V rail
+==========================================================
+
+nahcascode-pa keeps the architecture of the 2.4 GHz amplifier in Power
+Amplifiers and Antennas for Implantable Biomedical Transceivers (S. M.
+Abdelsayed, McMaster University, 2006), Section 6.3: a single-ended class-AB
+power stage with a cascode, driven by one gain stage, with a low-pass output
+match and no output filter. That design was measured in a 0.18 um CMOS process
+from 1.4 V, where its thick top-metal version gave 7.2 dBm at the 1 dB
+compression point with 30.2% PAE and 12 mA (Section 6.3.3). This note lists
+what had to change to carry it to IHP SG13G2 and a rail that sags to 1.08 V,
+and why.
+
+Unless a line says otherwise, the figures of this design come from the CI run
+of ``make test`` on commit 7caaccc (extracted core, Magic's capacitance-only
+extraction with merged fingers, in pa_top with coils, pads and supply pins).
+The drain loads come from the stab bench on the extracted core
+(``signoff sim signoff/pa.toml stab``, commit 4369f13, same circuit), and the
+compression figures from the model bench of ``make records``.
+
+Summary
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published design (Section 6.3)
+     - This design
+   * - Supply
+     - 1.4 V, measured
+     - 1.08 to 1.32 V, every row held at 1.08 V, slow, 70 C
+   * - Devices
+     - 0.18 um CMOS
+     - sg13_lv, L = 0.13 um, rated 1.5 V drain to source
+   * - M1, M2
+     - 68 and 70 fingers of 2.5 um
+     - 160 fingers of 2.5 um each (400 um)
+   * - Load at the drain
+     - R\ :sub:`OPT` of 100 ohm targeted
+     - 34.5 to 40.0 ohm in series with -8.3 to -13.2 ohm at f0
+   * - Driver
+     - one device, biased through an external bias-T
+     - cascoded (M3, M4), tank damped by 720 ohm rppd
+   * - Bias
+     - 30 kohm feed resistor, off-chip first-stage bias
+     - on-chip beta multiplier with start-up, replica mirrors, 3-bit code, pd
+   * - Output power at rated drive
+     - 7.2 dBm at 1 dB compression, 1.4 V
+     - 9.98 dBm at tt, 7.36 dBm at ss_hot (1.08 V, 70 C)
+   * - Drain efficiency
+     - 32% at most
+     - 44.3% at tt, 36.8% at ss_hot
+
+The lower supply
+----------------
+
+The swing that is left at the drain sets everything else. At ss_hot the rail is
+1.08 V, Lc's series resistance (Q = 10 at f0, kept at DC) drops about 50 mV at
+the stage current, and the cascode stack needs a knee near 0.25 V at the peak
+current, which leaves about 0.78 V of peak swing before the second harmonic
+takes its share. The equation of Section 6.2, R\ :sub:`OPT` = (V\ :sub:`DD` -
+V\ :sub:`k`)\ :sup:`2` / (2 P\ :sub:`out`), then asks for about 40 ohm where
+the published design asked for 100 ohm from 1.5 V and a 0.5 V knee.
+
+Three changes follow from it:
+
+- M1 and M2 are 400 um each, more than twice the published widths, so that the
+  stage reaches its knee at the higher peak current of a lower load.
+- The choke is a tank. A large choke with a Q of 10 wastes the swing in its
+  series resistance, so Lc is 3.2 nH, tuned at f0 by Cd (1.35 pF), with a
+  loaded Q near 2.
+- The driver is sized for a voltage gain of 2 to 3 at rated drive, not for the
+  published 24 dB of small-signal gain. The small-signal gain is now about
+  19 dB at tt (model fit, extracted). A larger driver would also have loaded
+  the input match with its Miller capacitance.
+
+The reference measured its output power at the 1 dB compression point. Here
+the rated drive of -7 dBm is a little past that point at tt and ss_hot, where
+the model puts the 1 dB compression point at -8.7 and -8.6 dBm of available
+input power. The project holds the output power at the 1 dB compression point
+to at least 5 dBm at every corner (row p1db_output), so that the
+specification's output power is reached within 1 dB of compression.
+
+The optimum load
+----------------
+
+The cascode raises the knee, and the published design added it partly for that
+reason, to bring R\ :sub:`OPT` down toward 50 ohm (Section 6.3.1). At 1.08 V
+the load falls further, below 50 ohm, so the output match is a low-pass
+L-section that steps 50 ohm down rather than up. Lo is 1.7 nH and Co 0.54 pF at
+rfout, against the published 6 nH and 850 fF.
+
+The stab bench drives a 1 A test current into the M2 drain at the quiescent
+point and prints the impedance there at 2.45 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Drain load, real part (ohm)
+     - 37.3
+     - 34.5
+     - 34.8
+     - 39.6
+     - 40.0
+   * - Drain load, imaginary part (ohm)
+     - -11.1
+     - -13.2
+     - -12.9
+     - -8.9
+     - -8.3
+
+The load includes M2's own output capacitance and the extracted wiring. Note
+that at a load this low the resistance of the wiring counts more. Section 6.3.2
+of the reference found up to 10% of efficiency in the power stage's supply and
+ground connections, so the stage source, vss and the drain to rfout path are
+drawn on TopMetal1 and TopMetal2 at 0.1 ohm or less, and pa_top carries 0.1 ohm
+on each.
+
+Drain and oxide stress on the cascode
+-------------------------------------
+
+A class-AB drain swings above the supply, and at 1.32 V and the fast corners
+it swings furthest. sg13_lv is rated at 1.5 V drain to source, so the cascode
+here does a job that it did not have in the published design: it splits the
+drain swing between M1 and M2 so that neither exceeds 1.5 V. vcas sits at vdd,
+and every peak |Vds|, |Vgs| and |Vgd| of M1 to M4 is a project row, held to
+1.5 V at every corner, in steady drive and across a pd edge under drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Peak Vds of M2 (V)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Rated drive, pa bench
+     - 1.20
+     - 0.95
+     - 1.02
+     - 1.32
+     - 1.40
+   * - Across pd edges, pdedge bench
+     - 1.23
+     - 0.98
+     - 1.04
+     - 1.35
+     - 1.43
+
+The stress limited four choices:
+
+- The driver is cascoded as well. By hand calculation in the plan's review, a
+  single-device driver would swing its drain to 1.8 V at ss_hot and past 2 V at
+  the fast corners.
+- Power-down is sequenced. pd clamps the gates of M1 and M3 at once and lets
+  vcas fall at least 50 ns later, and on enable the clamps release only once
+  vcas is near vdd. The planted fault that releases the clamps on pd alone and
+  delays vcas drives M2 to 1.94 V at ff_hot (pdedge bench, extracted).
+- A series 2 f0 trap at the drain was not adopted. The drain's second and third
+  harmonics now pull its peak down, and the review of the first circuit found
+  that shorting the second would raise M2 to about 1.55 V at ff_cold. The second harmonic therefore stays a missed stretch row,
+  at -15.0 dBc at ss_cold.
+- Overdrive and load mismatch raise the peaks further. The datasheet states the
+  mismatch and drive under which every peak stays at 1.5 V.
+
+Bias and start-up
+-----------------
+
+The published design biased its first stage through an external bias-T and its
+power stage through a 30 kohm resistor. This macro must start from pd within
+200 ns, to 5% of its current, and draw at most 1 uA in power-down, so it has
+its own constant-gm beta multiplier with a start-up that pd disarms, replica
+mirrors for M1 (with its cascode) and M3, and a 3-bit code for the stage
+current. The gate feed of the power stage is 3 kohm, which with the coupling
+capacitor and M1's gate gives a time constant of about 8 ns. Bias settles in
+134 ns at worst (ss_cold), and power-down draws 0.110 uA at ff_hot.
+
+Coils, decoupling and supply pins
+---------------------------------
+
+The four coils are lumped models with a Q of 10 outside the core. The drain
+tank's f0 current closes on the die through pa_decap (33 pF on vdd_pa), and
+every bench feeds vdd and vdd_pa through 1 nH and 0.1 ohm. The driver tank is
+damped by a 720 ohm rppd across Ld to a loaded Q near 2.7, because the
+extracted MOS model lowers M1's gate capacitance, which tunes that tank through
+the coupling capacitor, and a sharper tank moved the stage drive by up to 3 dB.

@@ -44,7 +44,21 @@ The extracted figures come from the CI run of `make test` (`signoff run` on both
 | Highest stress peak of any of M1 to M4 | every corner, pa and pdedge benches, extracted | 1.43 V (M2, pdedge, ff_cold) | at most 1.5 V (project) |
 | Quiescent current on pa_core alone | tt, ss_hot, ff_cold (signoff/pa_core.toml) | 2.51 to 3.83 mA | 1.5 to 6 mA (project) |
 
-The verdict of `signoff/pa.toml` in that run is `SIGNOFF OPEN`: every row is met on the extracted core except the model's agreement with the transistors, which waits for the Python model and stands in `signoff/pending`. `signoff/pa_core.toml` ends `SIGNOFF PASS`, with zero DRC errors, an LVS match and the layout fault caught. The CI run took 15 min 23 s on 8 cores, 8 min 27 s of it in the rows of `signoff/pa.toml` and 5 min 39 s in its two planted faults.
+The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to nine drive levels of the transistors, from -25 to -4 dBm available, with the rated -7 dBm left out and run on its own. The figures below come from the model bench in `make records` on commit 4369f13, on the extracted core of the same circuit.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Model against transistors, output power at rated drive (dB) | 0.020 | 0.038 | 0.045 | 0.018 | 0.022 | at most 0.5 |
+| Output power, model / transistors (dBm) | 10.01 / 9.99 | 7.40 / 7.36 | 7.74 / 7.70 | 11.31 / 11.29 | 11.57 / 11.55 | |
+| Drain efficiency, model / transistors (%) | 44.5 / 44.3 | 36.9 / 36.7 | 38.6 / 38.4 | 46.6 / 46.5 | 48.1 / 48.0 | |
+| Output power at 1 dB compression, model (dBm) | 9.81 | 7.09 | 7.83 | 9.49 | 11.11 | at least 5 (project) |
+| AM-PM at rated drive from -25 dBm, model (degrees) | 10.2 | 13.3 | 17.3 | 2.8 | 5.1 | |
+| O-QPSK ACPR at 5 MHz, constant / band-limited, model (dBc) | -40.0 / -71.2 | -40.0 / -77.3 | -40.0 / -77.4 | -40.0 / -69.1 | -40.0 / -69.1 | |
+| Margin to the relative PSD mask, constant / band-limited, model (dB) | 15.9 / 36.3 | 15.9 / 40.0 | 15.9 / 40.0 | 15.9 / 34.9 | 15.9 / 35.2 | |
+
+The ACPR and mask figures are those of the 10,000-symbol records in `doc/records.rst`. CI prints the same figures from 200-symbol records. The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
+
+The verdict of `signoff/pa.toml` in that run is `SIGNOFF OPEN`: every row is met on the extracted core except the model's agreement with the transistors, which then waited for the Python model and stood in `signoff/pending`. `signoff/pa_core.toml` ends `SIGNOFF PASS`, with zero DRC errors, an LVS match and the layout fault caught. The CI run took 15 min 23 s on 8 cores, 8 min 27 s of it in the rows of `signoff/pa.toml` and 5 min 39 s in its two planted faults.
 
 The second harmonic is a stretch row that is missed at tt and the slow corners, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. mu stays just above 1, with its least value at 10 GHz, the top of the sweep, where the amplifier has almost no gain. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run once on the schematic before the core was drawn and once more on the extracted core of the CI run. Every row holds there too, and doc/crossings.rst has their figures.
 
@@ -96,7 +110,7 @@ Magic extracts each finger as a device, 472 MOS in all. `scripts/merge_fingers.p
 
 ## Getting started
 
-You need ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout with its Python module, the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout with its Python module, the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the amplifier at the typical corner (netlists the schematics, draws and extracts the core, and prints the pa bench's figures on the extraction):
 
@@ -108,6 +122,14 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 
 `make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. `make layout` draws the core into `build/layout/pa_core.gds`, `make layout-png` redraws `doc/layout.png` from it, and `make crossings` runs the blocks' shortest benches at the crossings of the ranges.
 
+Three longer runs stay outside CI, and each writes what it finds into `doc/`, misses included:
+
+| Target | What it runs | Writes |
+| --- | --- | --- |
+| `make records` | the model bench at the five corners, then 10,000-symbol O-QPSK records through each corner's model | `doc/records.rst` |
+| `make ruggedness` | the rugged bench at ff_cold and code 7 into VSWR 2:1 and 3:1 at eight phases, and 3 dB above rated drive | `doc/ruggedness.rst` |
+| `make plots` | `make records`, then the pa bench against supply, the band bench and the stab bench | the datasheet's PNG plots |
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -115,11 +137,12 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 | `xschem/` | the six leaf cells: pa_imatch, pa_driver, pa_stage, pa_omatch, pa_bias, pa_decap |
 | `spice/` | pa_core (the leaves), pa_top (core, coils, wiring resistance), pa_coil |
 | `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
-| `scripts/` | the finger merge for Magic's extracted netlist |
-| `benches/` | one ngspice deck per bench, the supply-pin model, the measurement code, and the configuration of the crossings |
+| `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK records, the spectrum and ACPR code, and the records page script |
+| `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots and the ruggedness page script |
+| `benches/` | one ngspice deck per bench, the model bench's command, the supply-pin model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
 | `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the merge and the GDS fix-up, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the log of design failures, the crossings and the layout picture |
+| `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge and the GDS fix-up, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet and its plots, the design note, the design review table, the log of design failures, the crossings, the records and the ruggedness sweep |
 
 ## Benches
 
@@ -128,11 +151,14 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 | pa | 2.45 GHz at -7 dBm available, 120 periods, figures over the last 40 | pout_dbm, de_pct, pdc_total_mw, h2_dbc, h3_dbc, gain_db, pae_pct, mismatch_db, iq_pa_ma, stress peaks of M1 to M4 |
 | backoff | the same 6 dB below rated drive | gain_db, mismatch_db |
 | mc | pa at 1.08 V and 70 C, 30 samples of mismatch plus global process draws | above_4dbm, pout_dbm |
-| stab | S-parameters from 0.1 to 10 GHz at the quiescent point (no mu outside 1.5 to 6 mA); the driver tank from the M3 gate to its drain; the supply impedance at the die from a 1 A test current | mu_min, iq_pa_ma, tank_f0_ghz, tank_q, zvdd_peak_ohm, zvdd_pa_peak_ohm |
+| stab | S-parameters from 0.1 to 10 GHz at the quiescent point (no mu outside 1.5 to 6 mA); the driver tank from the M3 gate to its drain; the supply impedance at the die and the load at the M2 drain, each from a 1 A test current | mu_min, iq_pa_ma, tank_f0_ghz, tank_q, zvdd_peak_ohm, zvdd_pa_peak_ohm, zdrain_r_ohm, zdrain_x_ohm |
 | startup | enable at 50 ns, RF off, 400 ns | settle_ns, iq_final_ma, gate_error_mv |
 | pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
 | pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7 | stress peaks of M1 to M4 |
 | core_iq | pa_core alone in signoff/pa_core.toml: enable at 50 ns, RF off | iq_pa_ma |
+| model | command `benches/model.py`: the pa bench's deck at nine drive levels and at rated drive (6 ps step, two runs at a time), the model fitted without the rated level, and 200-symbol O-QPSK records through it | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, fit residuals, oqpsk_acpr_dbc, oqpsk_mask_margin_db and the band-limited record's |
+| band | `benches/plots.toml`, outside CI: the pa bench at a set frequency | pout_dbm, gain_db, de_pct |
+| rugged | `benches/ruggedness.toml`, outside CI: the pa bench at code 7 into a set load reflection and drive | stress peaks, delivered power |
 
 ## Planted faults
 
@@ -141,3 +167,6 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 | `tests/faults/no_startup.patch` | removes the start-up device MN_KICK from the bias cell, in the schematic and the layout | row bias_settling |
 | `tests/faults/late_vcas_on_enable.patch` | delays vcas on enable as on disable and releases the gate clamps on pd alone, in the schematic and the layout | row stress_pdedge_m2_vds |
 | `tests/faults/stage_source_via.patch` | stops the via stack over the stage source bus at Metal5 | LVS of pa_core |
+| `tests/faults/no_vcas_rf_ground.patch` | leaves out the four 1 pF RF-ground capacitors of vcas in pa_stage, in the schematic and the layout | row p1db_output (the model's 1 dB compression point) |
+
+Without its RF ground, vcas swings 0.23 V at f0 in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression falls at ss_hot from 7.09 to 3.32 dBm, with the output power at rated drive at 4.96 dBm. The fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
