@@ -155,3 +155,21 @@ The first drawing of the core had DRC errors that the kit's KLayout deck found: 
 Cause: the two resistors' contacts overlap at different pitches in a shared ring side, and the generator's Metal2 pads on narrow fingers and rppd contacts are smaller than the minimum area.
 
 Fix: R_REF stands 1 um apart from the R_DLY rows with a Metal1 bridge between the rings, every narrow Metal2 pad is padded out to the minimum area in the script, and the driver and decoupling rows were spaced out. The core now has no DRC error in `signoff/pa_core.toml`.
+
+AM-PM that the first model form could not follow
+-------------------------------------------------
+
+The first model took AM-PM as one rising curve of the input amplitude, as in the Saleh model. Fitted to a drive sweep at tt on the schematic, it could not follow the transistors: the phase rises by 8.7 degrees from -25 to -13 dBm, while the stage's bias shifts with the gain expansion, and then falls by 3 degrees as the stage compresses.
+
+Cause: the class-AB expansion and the compression turn the phase in opposite directions, so the AM-PM is not monotonic.
+
+Fix: AM-PM is the sum of two terms, one for the expansion and one for the compression, each with its own amplitude and size. The fit then leaves 0.18 degrees rms at tt on the schematic and 0.06 to 0.30 degrees over the corners on the extracted core.
+
+Drive sweep in one stepped transient
+------------------------------------
+
+To save CI time, the drive sweep was first one transient whose amplitude stepped up every 40 periods. At tt on the schematic its levels read up to 0.09 dB below separate runs of 120 periods (at -16 dBm, in the gain expansion), and were still moving by 0.036 dB every 10 periods.
+
+Cause: the gain expansion moves the stage's bias, which settles with a time constant near 40 periods, as a single run from rest does.
+
+Fix: each level is a separate run of the pa bench's own deck, two at a time, with a 6 ps step in place of 2 ps. The step moved the output power at rated drive by 0.001 dB at tt, and halves the run time.
