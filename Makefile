@@ -73,3 +73,16 @@ crossings: netlist extract
 
 clean:
 	rm -rf build
+
+# Run outside CI, recorded in doc/ruggedness.rst. Three sweeps, because --at
+# sweeps every combination and only 2:1 is overdriven at each phase.
+RUGGED := signoff sim benches/ruggedness.toml rugged --corner ff_cold -j 2
+PHASES := 0,45,90,135,180,225,270,315
+
+.PHONY: ruggedness
+ruggedness: netlist extract
+	rm -rf build/ruggedness
+	$(RUGGED) --at gamma=0.333333,0.5 --at phase=$(PHASES) --at overdrive_db=0 --out build/ruggedness/rated
+	$(RUGGED) --at gamma=0 --at phase=0 --at overdrive_db=0,3 --out build/ruggedness/matched
+	$(RUGGED) --at gamma=0.333333 --at phase=$(PHASES) --at overdrive_db=3 --out build/ruggedness/overdrive
+	$(PYTHON) scripts/ruggedness.py build/ruggedness doc/ruggedness.rst

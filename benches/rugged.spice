@@ -1,0 +1,75 @@
+* rugged: code 7 into a mismatched load, drive set in dB over rated
+.include ../spice/pa_coil.spice
+.include ../spice/pa_core.spice
+.include ../spice/pa_top.spice
+.include supply_pin.spice
+
+* load reflection (magnitude, degrees) against 50 ohm, and drive over -7 dBm available
+.param gamma = 0
+.param phase = 0
+.param overdrive_db = 0
+
+* series R and X that give that reflection at 2.45 GHz
+.param omega = {2*3.14159265358979*2.45e9}
+.param gamma_re = {gamma*cos(phase*3.14159265358979/180)}
+.param gamma_im = {gamma*sin(phase*3.14159265358979/180)}
+.param denominator = {(1 - gamma_re)*(1 - gamma_re) + gamma_im*gamma_im}
+.param rser = {50*(1 - gamma*gamma)/denominator}
+.param xser = {100*gamma_im/denominator}
+
+* A reactance of one sign is a coil, of the other a capacitor, and the
+* element not needed is made negligible (1 fH, 100 nF).
+.param lser = {xser > 1e-6 ? xser/omega : 1e-15}
+.param cser = {xser < -1e-6 ? -1/(omega*xser) : 100e-9}
+
+* supplies, each from its own source through its pin
+vdd vdd 0 {vdd}
+vdd_pa vdd_pa 0 {vdd}
+xpin_vdd vdd pin_vdd supply_pin
+xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
+vlogic vlogic 0 {vdd}
+
+* control pins from kit inverters: enabled, code 7
+vpd_in pd_in 0 {vdd}
+xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
+vcode0_in code0_in 0 0
+xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
+vcode1_in code1_in 0 0
+xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
+vcode2_in code2_in 0 0
+xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
+
+* 50 ohm source, 0.2825 V peak open-circuit (-7 dBm available) times the overdrive, from 10 ns on
+vsrc src 0 dc 0 sin(0 {0.2825*pow(10, overdrive_db/20)} 2.45e9 10n)
+rsrc src pad_in 50
+
+* 80 um TopMetal2 pads: 60 fF to substrate, 0.3 ohm to the core
+cpad_in pad_in 0 60f
+rpad_in pad_in rfin 0.3
+xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+rpad_out rfout pad_out 0.3
+cpad_out pad_out 0 60f
+
+* Load: series R, L and C behind a current sense. The reflection holds at
+* 2.45 GHz only, because the harmonics see the same R, L and C and not a
+* constant reflection. 1 Mohm gives the pad a DC path past the capacitor.
+vload pad_out load_in 0
+rbleed load_in 0 1meg
+lload load_in load_l {lser}
+cload load_l load_r {cser}
+rload load_r 0 {rser}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* run 120 periods of drive after the 10 ns bias interval
+save v(src) v(pad_out) i(vload)
++ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_lc) v(xdut.xcore.vcas)
++ v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld)
+tran 1p 58.9796e-9 0 2p
+wrdata rugged_wave.txt v(src) v(pad_out) i(vload)
++ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_lc) v(xdut.xcore.vcas)
++ v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld)
+.endc
+.end

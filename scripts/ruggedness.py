@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Ruggedness page from the runs of make ruggedness"""
+
+import math
+import sys
+from pathlib import Path
+
+RATING = 1.5
+RATED_DBM = -7.0
+PHASES = tuple(range(0, 360, 45))
+
+# Cases as (VSWR, phase in degrees, dB over rated drive), in table order
+SWEEP = ([(1, 0, 0)]
+         + [(vswr, phase, 0) for vswr in (2, 3) for phase in PHASES]
+         + [(1, 0, 3)]
+         + [(2, phase, 3) for phase in PHASES])
+
+DEVICES = ("m1", "m2", "m3", "m4")
+TERMINALS = ("vds", "vgs", "vgd")
+STRESS = tuple(f"{device}_{terminal}_peak" for device in DEVICES for terminal in TERMINALS)
+FIGURES = ("drive_dbm", "gamma_mag", "gamma_deg", "pload_dbm") + STRESS
+
+# Peaks below this in every case are left out of the table
+SHOWN_FROM = 1.2
+
+# Largest distance between a run's realised load and drive and its case
+GAMMA_TOLERANCE = 0.01
+PHASE_TOLERANCE = 1.0
+DRIVE_TOLERANCE = 0.05
+
+
+class RunError(Exception):
+    pass
+
+
+def stress_label(name):
+    device, terminal, _ = name.split("_")
+    return f"{device.upper()} {terminal[0].upper()}{terminal[1:]}"
+
+
+def read_figures(path):
+    """Figures printed as 'name = number' in one run's post.log."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: missing")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        name, separator, value = line.partition(" = ")
+        if not separator:
+            continue
+        name = name.strip()
+        if name in figures:
+            raise RunError(f"{path}:{number}: {name} is printed twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise RunError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+        if not math.isfinite(figures[name]):
+            raise RunError(f"{path}:{number}: {name} is not finite")
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise RunError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def gamma_of(vswr):
+    return (vswr - 1) / (vswr + 1)
+
+
+def matches(case, figures):
+    """Whether a run's realised load and drive are those of a case."""
+    vswr, phase, overdrive = case
+    if abs(figures["gamma_mag"] - gamma_of(vswr)) > GAMMA_TOLERANCE:
+        return False
+    if abs(figures["drive_dbm"] - RATED_DBM - overdrive) > DRIVE_TOLERANCE:
+        return False
+    if vswr == 1:
+        return True
+    error = (figures["gamma_deg"] - phase + 180) % 360 - 180
+    return abs(error) <= PHASE_TOLERANCE
+
+
+def collect(root):
+    """Figures of every case of SWEEP, from the run folders below root."""
+    root = Path(root)
+    if not root.is_dir():
+        raise RunError(f"{root}: no such folder")
+    folders = sorted(deck.parent for deck in root.rglob("run.sp"))
+    if not folders:
+        raise RunError(f"{root}: no runs")
+
+    # match every run to exactly one case
+    found = {}
+    for folder in folders:
+        figures = read_figures(folder / "post.log")
+        cases = [case for case in SWEEP if matches(case, figures)]
+        if len(cases) != 1:
+            raise RunError(f"{folder}: load {figures['gamma_mag']:.4f} at {figures['gamma_deg']:.1f} "
+                           f"degrees and {figures['drive_dbm']:.2f} dBm available match "
+                           f"{len(cases)} cases of the sweep")
+        if cases[0] in found:
+            raise RunError(f"{folder}: case {cases[0]} was already run in {found[cases[0]][0]}")
+        found[cases[0]] = (folder, figures)
+        print(f"ruggedness: {folder.name} is VSWR {cases[0][0]}:1 at {cases[0][1]} degrees, "
+              f"{cases[0][2]} dB over rated drive")
+
+    # every case must have run
+    missing = [case for case in SWEEP if case not in found]
+    if missing:
+        raise RunError(f"{root}: no run of {len(missing)} cases, first VSWR {missing[0][0]}:1 at "
+                       f"{missing[0][1]} degrees, {missing[0][2]} dB over rated drive")
+    return {case: found[case][1] for case in SWEEP}
+
+
+def misses(figures):
+    return [name for name in STRESS if figures[name] > RATING]
+
+
+def condition_words(vswr, overdrive):
+    load = "a 50 ohm load" if vswr == 1 else f"a VSWR of {vswr}:1 at every phase swept"
+    if overdrive == 0:
+        return f"{load} at rated drive ({RATED_DBM:g} dBm available)"
+    return f"{load} at {overdrive:g} dB over rated drive ({RATED_DBM + overdrive:g} dBm available)"
+
+
+def limit_sentence(results):
+    """One sentence naming the largest mismatch and drive that keep every peak within RATING."""
+    conditions = sorted({(vswr, overdrive) for vswr, _, overdrive in results})
+    holds = {condition: all(not misses(figures) for (vswr, _, overdrive), figures in results.items()
+                            if (vswr, overdrive) == condition)
+             for condition in conditions}
+
+    # A condition counts only when every smaller one swept holds too
+    def below(condition):
+        return [other for other in conditions
+                if other != condition and other[0] <= condition[0] and other[1] <= condition[1]]
+
+    safe = [condition for condition in conditions
+            if holds[condition] and all(holds[other] for other in below(condition))]
+    largest = sorted((condition for condition in safe
+                      if not any(condition in below(other) for other in safe)),
+                     key=lambda condition: (condition[1], condition[0]))
+    if not largest:
+        return (f"No case of the sweep keeps every peak at or below {RATING:g} V, "
+                f"not even {condition_words(*conditions[0])}.")
+    words = ", and ".join(condition_words(*condition) for condition in largest)
+    verb = "is" if len(largest) == 1 else "are"
+    return (f"The largest mismatch and drive under which every peak of M1 to M4 stays at or below "
+            f"{RATING:g} V {verb} {words}.")
+
+
+def cell(value):
+    text = f"{value:.3f}"
+    return f"**{text} over**" if value > RATING else text
+
+
+def realised(vswr, figures):
+    if vswr == 1:
+        return f"{figures['gamma_mag']:.3f}"
+    return f"{figures['gamma_mag']:.3f} at {round(figures['gamma_deg'], 1) % 360:.1f} degrees"
+
+
+def table(results):
+    shown = [name for name in STRESS if max(figures[name] for figures in results.values()) >= SHOWN_FROM]
+    header = (["VSWR", "Phase (degrees)", "Drive (dBm available)", "Realised load"]
+              + [f"{stress_label(name)} (V)" for name in shown]
+              + ["Delivered power (dBm)", f"Within {RATING:g} V"])
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    rows = [header]
+    for (vswr, phase, overdrive), figures in results.items():
+        over = misses(figures)
+        verdict = "yes" if not over else "**no**: " + ", ".join(stress_label(name) for name in over)
+        rows.append([f"{vswr}:1", "" if vswr == 1 else f"{phase}", f"{RATED_DBM + overdrive:g}",
+                     realised(vswr, figures)]
+                    + [cell(figures[name]) for name in shown]
+                    + [f"{figures['pload_dbm']:.2f}", verdict])
+    for row in rows:
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines += [f"     - {entry}".rstrip() for entry in row[1:]]
+    return shown, lines
+
+
+def worst(results, condition):
+    """Highest peak over the cases of one VSWR and drive, with its name and phase."""
+    peaks = [(figures[name], name, phase) for (vswr, phase, overdrive), figures in results.items()
+             if (vswr, overdrive) == condition for name in STRESS]
+    return max(peaks)
+
+
+def page(results):
+    shown, lines = table(results)
+    hidden = [(figures[name], name) for figures in results.values() for name in STRESS if name not in shown]
+    text = [
+        "Ruggedness",
+        "==========",
+        "",
+        "The cascode shares the drain swing of the power stage between M1 and M2, and that of the driver "
+        "between M3 and M4. A load away from 50 ohm, or a drive above the rated -7 dBm, moves that swing "
+        "and can take a device past the 1.5 V rating of sg13_lv. This page gives the peaks over a sweep of "
+        "load mismatch and drive. It is generated by ``scripts/ruggedness.py`` from the runs of "
+        "``make ruggedness`` on the extracted core, so run ``make ruggedness`` again after a change to the "
+        "core or the bench.",
+        "",
+        "The rugged bench (``benches/rugged.spice``) runs at ff_cold (fast process, 1.32 V, 0 C), the corner "
+        "of the highest stress, with bias code 7, the largest quiescent current. The load's reflection "
+        "coefficient against 50 ohm is set by ``gamma`` and ``phase`` at the output pad, behind the pad's "
+        "0.3 ohm and 60 fF, and the 50 ohm source runs at ``overdrive_db`` over rated drive. The load is a "
+        "series R with a series L or C that gives the reflection at 2.45 GHz, so the harmonics see that "
+        "network and not a constant reflection. The peaks of ``|Vds|``, ``|Vgs|`` and ``|Vgd|`` are taken "
+        "from the start of drive at 10 ns to the end of the 120 periods and include the turn-on. The "
+        "realised load and the delivered power, ``0.5 |I|^2 R`` at the fundamental, come from the "
+        "load's voltage and current over the last 40 periods.",
+        "",
+        "Limit",
+        "-----",
+        "",
+        limit_sentence(results),
+        "",
+        "Cases",
+        "-----",
+        "",
+        f"A peak above {RATING:g} V is printed in bold and marked over, and the last column names every "
+        "device and voltage that is over.",
+        "",
+    ] + lines + [""]
+    if hidden:
+        value, name = max(hidden)
+        text += [f"Peaks that stay below {SHOWN_FROM:g} V in every case are left out of the table. "
+                 f"The highest of them is {value:.3f} V ({stress_label(name)}).", ""]
+    for vswr, overdrive in sorted({(case[0], case[2]) for case in results}, key=lambda pair: (pair[1], pair[0])):
+        value, name, phase = worst(results, (vswr, overdrive))
+        where = "" if vswr == 1 else f" at {phase} degrees"
+        text.append(f"At VSWR {vswr}:1 and {RATED_DBM + overdrive:g} dBm available, the highest peak is "
+                    f"{value:.3f} V ({stress_label(name)}){where}.")
+    return "\n".join(text) + "\n"
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: ruggedness.py RUN_FOLDER PAGE")
+    root, output = Path(sys.argv[1]), Path(sys.argv[2])
+    try:
+        results = collect(root)
+    except RunError as error:
+        raise SystemExit(f"ruggedness: {error}") from None
+    output.write_text(page(results))
+    print(f"ruggedness: wrote {output} from {len(results)} runs")
+
+
+if __name__ == "__main__":
+    main()
