@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff crossings clean layout layout-png extract records
+.PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness plots
 
 all: netlist extract
 	signoff sim signoff/pa.toml pa --corner tt
@@ -85,7 +85,6 @@ PLOT_SUPPLY := 1.08,1.14,1.20,1.26,1.32
 PLOT_FREQ := 2.4e9,2.42e9,2.4417e9,2.45e9,2.465e9,2.4835e9
 PLOT_STAB := tt,ss_hot,ss_cold,ff_hot,ff_cold
 
-.PHONY: plots
 plots: records
 	signoff sim signoff/pa.toml pa --corner tt,ss_hot --at vdd=$(PLOT_SUPPLY) -j $(PLOT_JOBS) --out build/plots/supply
 	$(PYTHON) scripts/plots.py supply build/plots/supply doc/pout_supply.png --corners tt,ss_hot --vdd $(PLOT_SUPPLY)
@@ -95,3 +94,15 @@ plots: records
 	$(PYTHON) scripts/plots.py mu build/plots/stab doc/mu.png --corners $(PLOT_STAB)
 	$(PYTHON) scripts/plots.py drive build/records doc/drive_sweep.png --corners tt,ss_hot
 	$(PYTHON) scripts/plots.py spectrum build/records/spectrum_tt.csv doc/spectrum.png --corner tt
+
+# Run outside CI, recorded in doc/ruggedness.rst. Three sweeps, because --at
+# sweeps every combination and only 2:1 is overdriven at each phase.
+RUGGED := signoff sim benches/ruggedness.toml rugged --corner ff_cold -j 2
+PHASES := 0,45,90,135,180,225,270,315
+
+ruggedness: netlist extract
+	rm -rf build/ruggedness
+	$(RUGGED) --at gamma=0.333333,0.5 --at phase=$(PHASES) --at overdrive_db=0 --out build/ruggedness/rated
+	$(RUGGED) --at gamma=0 --at phase=0 --at overdrive_db=0,3 --out build/ruggedness/matched
+	$(RUGGED) --at gamma=0.333333 --at phase=$(PHASES) --at overdrive_db=3 --out build/ruggedness/overdrive
+	$(PYTHON) scripts/ruggedness.py build/ruggedness doc/ruggedness.rst
