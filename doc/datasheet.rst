@@ -244,11 +244,14 @@ Ruggedness
 ----------
 
 At ff_cold and code 7, the corner and code of the highest stress, every peak
-stays at or below 1.5 V only with a matched load, up to 3 dB above rated drive.
-A load of VSWR 2:1 already takes M2 past 1.5 V drain to source at some phases,
-so the macro must see a matched load, or a circulator or attenuator must sit
-between it and a detuned antenna. The sweep and every case are in
-``doc/ruggedness.rst``.
+stays at or below 1.5 V only with a matched load, up to 3 dB above rated drive
+(M2 at 1.43 V drain to source at rated drive and 1.46 V at -4 dBm). A load of
+VSWR 2:1 takes M2 past 1.5 V at five of eight phases, up to 1.82 V at 135
+degrees, and 3:1 up to 2.03 V, so you must keep the load matched at the fast
+corners, for example with an attenuator or isolator between the macro and an
+antenna that tissue can detune. The sweep and every case, misses included, are
+in ``doc/ruggedness.rst`` (``make ruggedness``, extracted core, commit 6467be3,
+same circuit).
 
 Plots
 -----

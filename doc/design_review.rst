@@ -76,7 +76,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - At ff_cold and code 7, a 3:1 load mismatch drives M2 to 1.90 V drain to source, and 3 dB of overdrive to 1.54 V. Nothing states what the macro survives.
      - medium
      - A recorded make target sweeps VSWR 2:1 and 3:1 over eight phases and 3 dB of overdrive, and the datasheet states what holds at 1.5 V.
-     - not run yet: ``make ruggedness`` and the datasheet come with the model, and ``ruggedness`` stands in ``signoff/pending``
+     - ``make ruggedness`` on the extracted core, recorded in doc/ruggedness.rst: every peak stays at 1.5 V only into a matched load, up to 3 dB over rated drive (M2 at 1.46 V). VSWR 2:1 takes M2 to 1.82 V and 3:1 to 2.03 V drain to source (phase 135 degrees), and the datasheet states the limit. No circuit change was adopted: sharing the swing moves vcas at f0, which lowers the compression point at ss_hot, as the planted vcas fault shows
    * - R14
      - A series 2 f0 trap at the drain would take all of Cd and remove H2 and H3 components that pull the drain peak down, so M2 would rise to about 1.55 V at ff_cold.
      - high
