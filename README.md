@@ -60,6 +60,8 @@ The ACPR and mask figures are those of the 10,000-symbol records in `doc/records
 
 The verdict of `signoff/pa.toml` in that run is `SIGNOFF OPEN`: every row is met on the extracted core except the model's agreement with the transistors, which then waited for the Python model and stood in `signoff/pending`. `signoff/pa_core.toml` ends `SIGNOFF PASS`, with zero DRC errors, an LVS match and the layout fault caught. The CI run took 15 min 23 s on 8 cores, 8 min 27 s of it in the rows of `signoff/pa.toml` and 5 min 39 s in its two planted faults.
 
+The 405 MHz variant with a bondwire coil model is not built, and it is the one item left in `signoff/pending`. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) holds every stress peak at 1.5 V at ff_cold and code 7 only into a matched load, up to 3 dB over rated drive. VSWR 2:1 takes M2 to 1.82 V and 3:1 to 2.03 V at the worst phase.
+
 The second harmonic is a stretch row that is missed at tt and the slow corners, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. mu stays just above 1, with its least value at 10 GHz, the top of the sweep, where the amplifier has almost no gain. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run once on the schematic before the core was drawn and once more on the extracted core of the CI run. Every row holds there too, and doc/crossings.rst has their figures.
 
 ## Supply, pad and wiring models
