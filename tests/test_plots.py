@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import plots  # noqa: E402
+from waves import write_complex  # noqa: E402
 
 EXTRACTED = "* The cells of bench pa\n* pa_core, extracted by the project\n* pa_core\n.subckt pa_core a b\n"
 SCHEMATIC = "* The cells of bench pa\n* pa_core\n.subckt pa_core a b\n"
@@ -143,13 +144,7 @@ def stab_run(out, corner, mu_min, start=0.1e9):
     s22 = np.where(freq > 3e9, 0.8, 0.2) + 0j
     s21 = np.full(freq.shape, 2.0 + 0j)
     s12 = np.zeros(freq.shape, complex)
-    lines = [" ".join(["frequency"] + [f"{n} {n}" for n in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")])]
-    for k, f in enumerate(freq):
-        fields = [f]
-        for value in (s11[k], s12[k], s21[k], s22[k]):
-            fields += [value.real, value.imag]
-        lines.append(" ".join(f"{x:.9e}" for x in fields))
-    (folder / "stab_sp.txt").write_text("\n".join(lines) + "\n")
+    write_complex(folder / "stab_sp.txt", freq, {"s_1_1": s11, "s_1_2": s12, "s_2_1": s21, "s_2_2": s22})
 
 
 def test_mu_plot_agrees_with_bench(tmp_path, capsys):

@@ -8,17 +8,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import post  # noqa: E402
+from waves import write, write_complex  # noqa: E402
 
 OMEGA = 2 * np.pi * post.F0
 NODES = sorted({node for terminals in post.DEVICES.values() for node in terminals})
-
-
-def write(path, scale_name, scale, vectors):
-    names = list(vectors)
-    table = np.column_stack([scale] + [vectors[name] for name in names])
-    lines = [" ".join([scale_name] + names)]
-    lines += [" ".join(f"{value:.12e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def figures(capsys):
@@ -147,13 +140,7 @@ def stab_files(tmp_path, iq):
     s22 = np.where(freq > 3e9, 0.8, 0.2) + 0j
     s21 = np.full(freq.shape, 2.0 + 0j)
     s12 = np.zeros(freq.shape, complex)
-    lines = [" ".join(["frequency"] + [f"{n} {n}" for n in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")])]
-    for k, f in enumerate(freq):
-        fields = [f]
-        for value in (s11[k], s12[k], s21[k], s22[k]):
-            fields += [value.real, value.imag]
-        lines.append(" ".join(f"{x:.9e}" for x in fields))
-    (tmp_path / "stab_sp.txt").write_text("\n".join(lines) + "\n")
+    write_complex(tmp_path / "stab_sp.txt", freq, {"s_1_1": s11, "s_1_2": s12, "s_2_1": s21, "s_2_2": s22})
 
 
 def test_stability_in_window(tmp_path, capsys):
@@ -171,17 +158,6 @@ def test_stability_bias_outside_window_prints_no_mu(tmp_path, capsys):
         stab_files(tmp_path, iq)
         post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt")
         assert "mu_min" not in figures(capsys)
-
-
-def write_complex(path, freq, vectors):
-    """Write complex sweeps as ngspice wrdata does, real and imaginary columns under one name."""
-    lines = [" ".join(["frequency"] + [f"{name} {name}" for name in vectors])]
-    for k, f in enumerate(freq):
-        fields = [f]
-        for values in vectors.values():
-            fields += [values[k].real, values[k].imag]
-        lines.append(" ".join(f"{x:.9e}" for x in fields))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def test_driver_tank_centre_and_q(tmp_path, capsys):
