@@ -25,9 +25,9 @@ SWEEP_DBM = (-25.0, -20.0, -16.0, -13.0, -11.0, -9.0, -8.0, -5.5, -4.0)
 # ngspice runs at once, each on one thread
 JOBS = 2
 
-# A 6 ps step in place of the pa bench's 2 ps halves the run time and moved
-# the output power by 0.001 dB and the phase by 1 degree at tt, the same at
-# every level, so the AM-PM keeps its shape
+# A 6 ps step in place of the pa bench's 2 ps halves the run time. At tt and
+# rated drive it moved the output power by 0.001 dB and the phase by 1 degree,
+# and the AM-PM is read against the lowest level, run with the same step.
 MAX_STEP = "6p"
 
 TRAN = re.compile(r"^(tran \S+ \S+ 0 )(\S+)$", re.M)

@@ -43,7 +43,10 @@ class AmPm:
     """phi(a) = phi_x u / (1 + u) + phi_c v / (1 + v), u = (a/a_x)^2, v = (a/a_c)^2
 
     Degrees from small signal. The first term follows the bias shift of the
-    gain expansion, the second the compression, and the two often differ in sign."""
+    gain expansion, the second the compression, and at tt and ss_hot they
+    differ in sign. Where the compression turns the phase only gently, the fit
+    puts a_c far above the sweep and the second term acts as -(phi_c/a_c^2) a^2,
+    so the model holds only inside fit_range."""
     phi_expand: float
     a_expand: float
     phi_compress: float
