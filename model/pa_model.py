@@ -45,7 +45,7 @@ class AmPm:
     Degrees from small signal. The first term follows the bias shift of the
     gain expansion, the second the compression, and at tt and ss_hot they
     differ in sign. Where the compression turns the phase only gently, the fit
-    puts a_c far above the sweep and the second term acts as -(phi_c/a_c^2) a^2,
+    puts a_c far above the sweep and the second term acts as (phi_c/a_c^2) a^2,
     so the model holds only inside fit_range."""
     phi_expand: float
     a_expand: float
