@@ -71,8 +71,8 @@ Three changes follow from it:
   series resistance, so Lc is 3.2 nH, tuned at f0 by Cd (1.35 pF), with a
   loaded Q near 2.
 - The driver is sized for a voltage gain of 2 to 3 at rated drive, not for the
-  published 24 dB of small-signal gain. The small-signal gain is now about
-  19 dB at tt (model fit, extracted). A larger driver would also have loaded
+  published 24 dB of small-signal gain. The small-signal gain is now
+  19.6 dB at tt (model fit, extracted). A larger driver would also have loaded
   the input match with its Miller capacitance.
 
 The reference measured its output power at the 1 dB compression point. Here
