@@ -17,7 +17,8 @@ pa_top with the coils, the wiring resistors and the pad and supply-pin models
 below. Unless a line names another run, the figures come from the CI run of
 ``make test`` on commit 7caaccc, whose circuit and layout are those of this
 release. Model figures come from the model bench in ``make records`` on commit
-4369f13 and say so.
+4369f13 and say so. The CI run on commit 4c75144 gave the same transistor and
+model figures to the printed digits.
 
 Pins
 ----

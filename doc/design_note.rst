@@ -163,7 +163,8 @@ The stress limited four choices:
 - Power-down is sequenced. pd clamps the gates of M1 and M3 at once and lets
   vcas fall at least 50 ns later, and on enable the clamps release only once
   vcas is near vdd. The planted fault that releases the clamps on pd alone and
-  delays vcas drives M2 to 1.94 V at ff_hot (pdedge bench, extracted).
+  delays vcas drives M2 to 1.84 V at ff_hot (pdedge bench, extracted, CI run
+  on commit 4c75144).
 - A series 2 f0 trap at the drain was not adopted. The drain's second and third
   harmonics now pull its peak down, and the review of the first circuit found
   that shorting the second would raise M2 to about 1.55 V at ff_cold. The second harmonic therefore stays a missed stretch row,

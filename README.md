@@ -14,7 +14,7 @@ The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the li
 
 ## Results
 
-The extracted figures come from the CI run of `make test` (`signoff run` on both configurations, whole) on a clean clone of commit 7caaccc on 2026-12-23, with an empty HOME. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils, the 0.1 ohm wiring resistors and the pad and supply-pin models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C` at the same commit, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates (pa_core lost its estimates when it was drawn).
+The extracted figures come from the CI run of `make test` (`signoff run` on both configurations, whole) on a clean clone of commit 7caaccc on 2026-12-23, with an empty HOME. The CI run on commit 4c75144, with the model bench added and the circuit and layout unchanged, gave the same figures to the printed digits. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils, the 0.1 ohm wiring resistors and the pad and supply-pin models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C` at the same commit, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates (pa_core lost its estimates when it was drawn).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -44,7 +44,7 @@ The extracted figures come from the CI run of `make test` (`signoff run` on both
 | Highest stress peak of any of M1 to M4 | every corner, pa and pdedge benches, extracted | 1.43 V (M2, pdedge, ff_cold) | at most 1.5 V (project) |
 | Quiescent current on pa_core alone | tt, ss_hot, ff_cold (signoff/pa_core.toml) | 2.51 to 3.83 mA | 1.5 to 6 mA (project) |
 
-The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to nine drive levels of the transistors, from -25 to -4 dBm available, with the rated -7 dBm left out and run on its own. The figures below come from the model bench in `make records` on commit 4369f13, on the extracted core of the same circuit.
+The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to nine drive levels of the transistors, from -25 to -4 dBm available, with the rated -7 dBm left out and run on its own. The figures below come from the model bench in `make records` on commit 4369f13, on the extracted core of the same circuit. The CI run on commit 4c75144 printed the same model figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -58,7 +58,7 @@ The model of compression and efficiency (`model/pa_model.py`) is fitted at each 
 
 The ACPR and mask figures are those of the 10,000-symbol records in `doc/records.rst`. CI prints the same figures from 200-symbol records. The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
 
-The verdict of `signoff/pa.toml` in that run is `SIGNOFF OPEN`: every row is met on the extracted core except the model's agreement with the transistors, which then waited for the Python model and stood in `signoff/pending`. `signoff/pa_core.toml` ends `SIGNOFF PASS`, with zero DRC errors, an LVS match and the layout fault caught. The CI run took 15 min 23 s on 8 cores, 8 min 27 s of it in the rows of `signoff/pa.toml` and 5 min 39 s in its two planted faults.
+In the CI run on commit 4c75144, `signoff/pa.toml` ends `SIGNOFF PASS`: the 37 rows that gate (the stretch rows are printed) and the three planted faults all pass. `signoff/pa_core.toml` ends `SIGNOFF PASS`, with zero DRC errors, an LVS match and the layout fault caught. That run took 24 min 40 s on 8 cores, 12 min 29 s of it in the rows of `signoff/pa.toml` and 10 min 36 s in its three planted faults. The run on commit 7caaccc, before the model, took 15 min 23 s and ended `SIGNOFF OPEN` on `signoff/pa.toml`, with the model's agreement pending.
 
 The 405 MHz variant with a bondwire coil model is not built, and it is the one item left in `signoff/pending`. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) holds every stress peak at 1.5 V at ff_cold and code 7 only into a matched load, up to 3 dB over rated drive. VSWR 2:1 takes M2 to 1.82 V and 3:1 to 2.03 V at the worst phase.
 
