@@ -130,7 +130,7 @@ A class-AB drain swings above the supply, and at 1.32 V and the fast corners
 it swings furthest. sg13_lv is rated at 1.5 V drain to source, so the cascode
 here does a job that it did not have in the published design: it splits the
 drain swing between M1 and M2 so that neither exceeds 1.5 V. vcas sits at vdd,
-and every peak |Vds|, |Vgs| and |Vgd| of M1 to M4 is a project row, held to
+and every peak \|Vds\|, \|Vgs\| and \|Vgd\| of M1 to M4 is a project row, held to
 1.5 V at every corner, in steady drive and across a pd edge under drive.
 
 .. list-table::

@@ -26,7 +26,7 @@ M2 over 1.5 V at ff_cold
 
 With Cd = 1.1 pF, which tunes Lc to 2.45 GHz, M2 reached 1.54 V drain to source in the pa bench and 1.56 V in the pdedge bench at ff_cold, over the 1.5 V rating. Neither a smaller choke nor a higher-Q tank helped, because the stage saturates at 1.32 V and its drain peak is set by the supply.
 
-Cause: the peak |Vds| of M2 comes as M1 turns on while the drain is still high, and the second harmonic across the tank adds to that peak.
+Cause: the peak \|Vds\| of M2 comes as M1 turns on while the drain is still high, and the second harmonic across the tank adds to that peak.
 
 Fix: Cd = 1.35 pF tunes the tank a little below 2.45 GHz, which turns the H2 phase away from the drain peak. M2 falls to about 1.43 V at ff_cold, for 0.12 dB less output at ss_hot. Cin went from 0.25 to 0.35 pF at the same time, which recentres the input match at rated drive and gains 0.14 dB at ss_hot.
 
