@@ -54,23 +54,27 @@ def stress_peaks(time, vectors, start):
             report(f"{device}_{label}_peak", measure.peak_abs(time, trace, start, time[-1]))
 
 
-def drive_figures(wave, available_dbm=AVAILABLE_DBM):
-    """Output, harmonics, phase, supply power and efficiency over the last whole periods."""
-    time, vectors = measure.read_wrdata(wave, ["v(src)", "v(pad_in)", "v(pad_out)", "v(vdd)",
-                                               "v(vdd_pa)", "i(vdd)", "i(vdd_pa)"])
+DRIVE_VECTORS = ["v(src)", "v(pad_in)", "v(pad_out)", "v(vdd)", "v(vdd_pa)", "i(vdd)", "i(vdd_pa)"]
+
+
+def drive_figures(wave, available_dbm=AVAILABLE_DBM, freq=F0, record=None):
+    """Output, harmonics, phase, supply power and efficiency over the last whole periods.
+
+    record is the wave already read, as (time, vectors)."""
+    time, vectors = record if record is not None else measure.read_wrdata(wave, DRIVE_VECTORS)
     stop = time[-1]
-    start = stop - WINDOW_PERIODS * PERIOD
+    start = stop - WINDOW_PERIODS / freq
     if start <= RF_START:
         raise ValueError(f"{wave}: the record ends before {WINDOW_PERIODS} periods of drive")
 
     # output and its harmonics
-    out = measure.harmonics(time, vectors["v(pad_out)"], F0, WINDOW_PERIODS, 3)
+    out = measure.harmonics(time, vectors["v(pad_out)"], freq, WINDOW_PERIODS, 3)
     pout = measure.load_power(out[1], LOAD_OHMS)
     pout_dbm = measure.dbm(pout)
 
     # input power delivered past the source resistor
-    source = measure.harmonics(time, vectors["v(src)"], F0, WINDOW_PERIODS, 1)[1]
-    pad = measure.harmonics(time, vectors["v(pad_in)"], F0, WINDOW_PERIODS, 1)[1]
+    source = measure.harmonics(time, vectors["v(src)"], freq, WINDOW_PERIODS, 1)[1]
+    pad = measure.harmonics(time, vectors["v(pad_in)"], freq, WINDOW_PERIODS, 1)[1]
     pin = 0.5 * np.real(pad * np.conj((source - pad) / SOURCE_OHMS))
 
     # supply power, vdd_pa alone for drain efficiency
@@ -97,7 +101,8 @@ def drive_figures(wave, available_dbm=AVAILABLE_DBM):
 
 def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
     """Print the drive figures, or for mc only whether the output clears above_dbm."""
-    figures = drive_figures(wave, available_dbm)
+    time, vectors = measure.read_wrdata(wave, DRIVE_VECTORS)
+    figures = drive_figures(wave, available_dbm, record=(time, vectors))
     report("pout_dbm", figures["pout_dbm"])
     if above_dbm is not None:
         report(f"above_{above_dbm:g}dbm", float(figures["pout_dbm"] >= above_dbm))
@@ -105,7 +110,6 @@ def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
     for name, value in figures.items():
         if name not in ("pout_dbm", "phase_deg"):
             report(name, value)
-    time, vectors = measure.read_wrdata(wave)
     start = time[-1] - WINDOW_PERIODS * PERIOD
     report("vdrain_peak", measure.peak_abs(time, vectors["v(xdut.core_lc)"], start, time[-1]))
     stress_peaks(time, vectors, RF_START)
@@ -113,16 +117,12 @@ def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
 
 def band_drive(wave, available_dbm=AVAILABLE_DBM):
     """Output power, gain and drain efficiency at the frequency that the wave carries."""
-    time, vectors = measure.read_wrdata(wave, ["v(src)", "v(pad_in)", "v(pad_out)", "v(vdd)",
-                                               "v(vdd_pa)", "i(vdd)", "i(vdd_pa)", "freq_hz"])
+    time, vectors = measure.read_wrdata(wave, DRIVE_VECTORS + ["freq_hz"])
     column = vectors["freq_hz"]
     freq = float(column[0])
     if not freq > 0 or np.ptp(column) > 1e-9 * freq:
         raise ValueError(f"{wave}: freq_hz is not one positive frequency")
-    stop = time[-1]
-    start = stop - WINDOW_PERIODS / freq
-    if start <= RF_START:
-        raise ValueError(f"{wave}: the record ends before {WINDOW_PERIODS} periods of drive")
+    figures = drive_figures(wave, available_dbm, freq, (time, vectors))
 
     # The source must read the rated drive at this frequency; a wave whose
     # frequency column disagrees with its source reads low and stops here.
@@ -132,24 +132,9 @@ def band_drive(wave, available_dbm=AVAILABLE_DBM):
         raise ValueError(f"{wave}: the source gives {drive_dbm:.2f} dBm at {freq:.6g} Hz, "
                          f"not {available_dbm:g} dBm")
 
-    # output and delivered input
-    out = measure.harmonics(time, vectors["v(pad_out)"], freq, WINDOW_PERIODS, 1)[1]
-    pout = measure.load_power(out, LOAD_OHMS)
-    pad = measure.harmonics(time, vectors["v(pad_in)"], freq, WINDOW_PERIODS, 1)[1]
-    pin = 0.5 * np.real(pad * np.conj((source - pad) / SOURCE_OHMS))
-
-    # supply power, vdd_pa alone for drain efficiency
-    pdc_pa = measure.dc_power(time, vectors["v(vdd_pa)"], -vectors["i(vdd_pa)"], start, stop)
-    pdc_vdd = measure.dc_power(time, vectors["v(vdd)"], -vectors["i(vdd)"], start, stop)
-
     report("freq_ghz", freq / 1e9)
-    report("pout_dbm", measure.dbm(pout))
-    report("gain_db", measure.dbm(pout) - available_dbm)
-    report("pin_dbm", measure.dbm(pin))
-    report("mismatch_db", available_dbm - measure.dbm(pin))
-    report("de_pct", 100 * pout / pdc_pa)
-    report("pae_pct", 100 * (pout - pin) / (pdc_pa + pdc_vdd))
-    report("pdc_total_mw", 1e3 * (pdc_pa + pdc_vdd))
+    for name in ("pout_dbm", "gain_db", "pin_dbm", "mismatch_db", "de_pct", "pae_pct", "pdc_total_mw"):
+        report(name, figures[name])
 
 
 def stability(op_file, sp_file):
