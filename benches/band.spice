@@ -2,16 +2,15 @@
 .include ../spice/pa_coil.spice
 .include ../spice/pa_core.spice
 .include ../spice/pa_top.spice
-.include supply_pin.spice
+.include package.spice
 
 .param freq=2.45e9
 .csparam rf_freq={freq}
 
-* supplies, each from its own source through its pin
+* supplies, each from its own source, and the grounds through the package
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpin_vdd vdd pin_vdd supply_pin
-xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
+xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled, code 4
@@ -28,12 +27,12 @@ xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 vsrc src 0 dc 0 sin(0 0.2825 {freq} 10n)
 rsrc src pad_in 50
 
-* 80 um TopMetal2 pads: 60 fF to substrate, 0.3 ohm to the core
-cpad_in pad_in 0 60f
+* 80 um TopMetal2 pads: 60 fF to the substrate (vss on the die), 0.3 ohm to the core
+cpad_in pad_in pin_vss 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
 rpad_out rfout pad_out 0.3
-cpad_out pad_out 0 60f
+cpad_out pad_out pin_vss 60f
 rload pad_out 0 50
 
 .control

@@ -2,13 +2,12 @@
 .include ../spice/pa_coil.spice
 .include ../spice/pa_core.spice
 .include ../spice/pa_top.spice
-.include supply_pin.spice
+.include package.spice
 
-* supplies, each from its own source through its pin
+* supplies, each from its own source, and the grounds through the package
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpin_vdd vdd pin_vdd supply_pin
-xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
+xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
 * pd high from the start, released at 50 ns with a 100 ps edge; code 4
@@ -23,7 +22,7 @@ xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 
 * quiet 50 ohm source and load
 rsrc rfin 0 50
-xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
 rload rfout 0 50
 
 .control

@@ -2,13 +2,12 @@
 .include ../spice/pa_coil.spice
 .include ../spice/pa_core.spice
 .include ../spice/pa_top.spice
-.include supply_pin.spice
+.include package.spice
 
-* supplies, each from its own source through its pin
+* supplies, each from its own source, and the grounds through the package
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpin_vdd vdd pin_vdd supply_pin
-xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
+xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled, code 4
@@ -25,12 +24,12 @@ xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 vsrc src 0 dc 0 sin(0 0.2825 2.45e9 10n)
 rsrc src pad_in 50
 
-* 80 um TopMetal2 pads: 60 fF to substrate, 0.3 ohm to the core
-cpad_in pad_in 0 60f
+* 80 um TopMetal2 pads: 60 fF to the substrate (vss on the die), 0.3 ohm to the core
+cpad_in pad_in pin_vss 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
 rpad_out rfout pad_out 0.3
-cpad_out pad_out 0 60f
+cpad_out pad_out pin_vss 60f
 rload pad_out 0 50
 
 .control
@@ -66,11 +65,11 @@ reset
 
 * run 120 periods of drive after the 10 ns bias interval
 save v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
-+ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_lc) v(xdut.xcore.vcas)
++ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_vss_pa) v(xdut.core_lc) v(xdut.xcore.vcas)
 + v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld)
 tran 1p 58.9796e-9 0 2p
 wrdata mc_wave.txt v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
-+ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_lc) v(xdut.xcore.vcas)
++ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_vss_pa) v(xdut.core_lc) v(xdut.xcore.vcas)
 + v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld)
 .endc
 .end

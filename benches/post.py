@@ -31,9 +31,10 @@ GATE_ERROR_AT = 200e-9
 
 PDOWN_WINDOW = 200e-9
 
-# Device terminals (drain, gate, source) in the pa_top instance xdut
+# Device terminals (drain, gate, source) in the pa_top instance xdut, each
+# source on its own ground at the core
 DEVICES = {
-    "m1": ("xdut.xcore.d1", "xdut.xcore.g1", "xdut.core_vss"),
+    "m1": ("xdut.xcore.d1", "xdut.xcore.g1", "xdut.core_vss_pa"),
     "m2": ("xdut.core_lc", "xdut.xcore.vcas", "xdut.xcore.d1"),
     "m3": ("xdut.xcore.d3", "xdut.lg2", "xdut.core_vss"),
     "m4": ("xdut.ld", "xdut.xcore.vcas", "xdut.xcore.d3"),
@@ -159,21 +160,22 @@ def driver_tank(tank_file):
     report("tank_q", q)
 
 
-def supply_impedance(name, z_file, node):
+def supply_impedance(name, z_file):
     """Peak impedance of one supply at the die, from a 1 A test current."""
-    freq, v = measure.read_wrdata(z_file, [node])
-    ohms, where = measure.peak(freq, v[node])
+    vector = f"z{name}"
+    freq, v = measure.read_wrdata(z_file, [vector])
+    ohms, where = measure.peak(freq, v[vector])
     report(f"z{name}_peak_ohm", ohms)
     report(f"z{name}_peak_ghz", where / 1e9)
-    report(f"z{name}_f0_ohm", float(np.abs(np.interp(F0, freq, v[node]))))
+    report(f"z{name}_f0_ohm", float(np.abs(np.interp(F0, freq, v[vector]))))
 
 
 def drain_load(z_file):
     """Impedance that M2's drain sees at f0, from a 1 A test current."""
-    freq, v = measure.read_wrdata(z_file, ["v(xdut.core_lc)"])
+    freq, v = measure.read_wrdata(z_file, ["zdrain"])
     if not freq[0] <= F0 <= freq[-1]:
         raise ValueError(f"{z_file}: the sweep does not reach {F0 / 1e9:g} GHz")
-    z = np.interp(F0, freq, v["v(xdut.core_lc)"])
+    z = np.interp(F0, freq, v["zdrain"])
     report("zdrain_r_ohm", float(np.real(z)))
     report("zdrain_x_ohm", float(np.imag(z)))
 
@@ -218,8 +220,8 @@ def main():
     elif bench == "stab":
         stability(folder / "stab_op.txt", folder / "stab_sp.txt")
         driver_tank(folder / "stab_tank.txt")
-        supply_impedance("vdd", folder / "stab_zvdd.txt", "v(pin_vdd)")
-        supply_impedance("vdd_pa", folder / "stab_zvdd_pa.txt", "v(pin_vdd_pa)")
+        supply_impedance("vdd", folder / "stab_zvdd.txt")
+        supply_impedance("vdd_pa", folder / "stab_zvdd_pa.txt")
         drain_load(folder / "stab_zdrain.txt")
     elif bench == "startup":
         startup(folder / "startup_wave.txt")

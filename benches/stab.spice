@@ -2,20 +2,21 @@
 .include ../spice/pa_coil.spice
 .include ../spice/pa_core.spice
 .include ../spice/pa_top.spice
-.include supply_pin.spice
+.include package.spice
 
-* supplies, each from its own source through its pin
+* supplies, each from its own source, and the grounds through the package
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpin_vdd vdd pin_vdd supply_pin
-xpin_vdd_pa vdd_pa pin_vdd_pa supply_pin
+xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 
-* 1 A test currents into the die side of each pin, off until their sweep
-iz_vdd 0 pin_vdd dc 0 ac 0
-iz_vdd_pa 0 pin_vdd_pa dc 0 ac 0
+* 1 A test currents across each supply at the die, from its own ground,
+* off until their sweep
+iz_vdd pin_vss pin_vdd dc 0 ac 0
+iz_vdd_pa pin_vss_pa pin_vdd_pa dc 0 ac 0
 
-* 1 A test current into the M2 drain, for the load that the stage sees
-iz_drain 0 xdut.core_lc dc 0 ac 0
+* 1 A test current into the M2 drain from the stage ground, for the load
+* that the stage sees
+iz_drain xdut.core_vss_pa xdut.core_lc dc 0 ac 0
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled, code 4
@@ -30,11 +31,11 @@ xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 
 * 50 ohm ports outside the pads
 vport1 pad_in 0 dc 0 ac 1 portnum 1 z0 50
-cpad_in pad_in 0 60f
+cpad_in pad_in pin_vss 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout pin_vdd pin_vdd_pa 0 pd bias_code0 bias_code1 bias_code2 pa_top
+xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
 rpad_out rfout pad_out 0.3
-cpad_out pad_out 0 60f
+cpad_out pad_out pin_vss 60f
 vport2 pad_out 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
@@ -56,16 +57,19 @@ wrdata stab_tank.txt v(xdut.lg2) v(xdut.ld)
 alter vport1 ac = 0
 alter iz_vdd ac = 1
 ac dec 100 0.1e9 10e9
-wrdata stab_zvdd.txt v(pin_vdd)
+let zvdd = v(pin_vdd) - v(pin_vss)
+wrdata stab_zvdd.txt zvdd
 alter iz_vdd ac = 0
 alter iz_vdd_pa ac = 1
 ac dec 100 0.1e9 10e9
-wrdata stab_zvdd_pa.txt v(pin_vdd_pa)
+let zvdd_pa = v(pin_vdd_pa) - v(pin_vss_pa)
+wrdata stab_zvdd_pa.txt zvdd_pa
 
 * load at the M2 drain near f0, M2 and M1 biased
 alter iz_vdd_pa ac = 0
 alter iz_drain ac = 1
 ac lin 11 2.4e9 2.5e9
-wrdata stab_zdrain.txt v(xdut.core_lc)
+let zdrain = v(xdut.core_lc) - v(xdut.core_vss_pa)
+wrdata stab_zdrain.txt zdrain
 .endc
 .end

@@ -1,7 +1,7 @@
 * pa_top: core, coils and high-current wiring
 
-.subckt pa_top rfin rfout vdd vdd_pa vss pd bias_code0 bias_code1 bias_code2
-xcore rfin lg1 lg2 ld core_lc core_lo1 core_rfout vdd vdd_pa core_vss pd bias_code0 bias_code1 bias_code2 pa_core
+.subckt pa_top rfin rfout vdd vdd_pa vss vss_pa pd bias_code0 bias_code1 bias_code2
+xcore rfin lg1 lg2 ld core_lc core_lo1 core_rfout vdd vdd_pa core_vss core_vss_pa pd bias_code0 bias_code1 bias_code2 pa_core
 
 * coils, off the drawn core
 xlg lg1 lg2 pa_coil l=10n
@@ -9,10 +9,11 @@ xld vdd ld pa_coil l=9.0n
 xlc vdd_pa lc pa_coil l=3.2n
 xlo lo1 core_rfout pa_coil l=1.7n
 
-* Stage source, drain and output wiring, which capacitance-only extraction
-* cannot see. The layout script prints 0.054, 0.096, 0.067 and 0.009 ohm for
-* vss, lc, lo1 and rfout, so each carries the 0.1 ohm floor.
+* Ground, drain and output wiring, which capacitance-only extraction cannot
+* see. Each carries the drawn value that the layout script prints, or the
+* 0.1 ohm floor where that is higher.
 rw_vss core_vss vss 0.1
+rw_vss_pa core_vss_pa vss_pa 0.1
 rw_drain lc core_lc 0.1
 rw_lo1 core_lo1 lo1 0.1
 rw_out core_rfout rfout 0.1

@@ -100,6 +100,20 @@ def test_above_threshold_both_sides(tmp_path, capsys):
         assert (got["pout_dbm"] >= 4) == bool(expected)
 
 
+def test_stress_against_each_ground(tmp_path, capsys):
+    print("stress: vss_pa bounces 0.2 V peak under M1, vss stays quiet under M3")
+    stress = {
+        "xdut.xcore.d1": lambda t: np.full_like(t, 0.6),
+        "xdut.core_vss_pa": lambda t: 0.2 * np.sin(OMEGA * t),
+        "xdut.xcore.d3": lambda t: np.full_like(t, 0.5),
+    }
+    post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", stress=stress))
+    got = figures(capsys)
+    assert got["m1_vds_peak"] == pytest.approx(0.8, abs=2e-3)
+    assert got["m1_vgs_peak"] == pytest.approx(0.2, abs=2e-3)
+    assert got["m3_vds_peak"] == pytest.approx(0.5, abs=1e-9)
+
+
 def test_stress_terminals(tmp_path, capsys):
     print("stress: M2 drain at 2.4 V peak over a 1.0 V source, M4 gate 1.3 V under its drain")
     stress = {
@@ -177,8 +191,8 @@ def test_supply_impedance_peak(tmp_path, capsys):
     freq = np.logspace(8, 10, 2001)
     x = 3.0 * (freq / 1.1e9 - 1.1e9 / freq)
     z = 25 / (1 + 1j * x)
-    write_complex(tmp_path / "z.txt", freq, {"v(pin_vdd)": z})
-    post.supply_impedance("vdd", tmp_path / "z.txt", "v(pin_vdd)")
+    write_complex(tmp_path / "z.txt", freq, {"zvdd": z})
+    post.supply_impedance("vdd", tmp_path / "z.txt")
     got = figures(capsys)
     assert got["zvdd_peak_ohm"] == pytest.approx(25, rel=0.01)
     assert got["zvdd_peak_ghz"] == pytest.approx(1.1, rel=0.01)
@@ -187,9 +201,9 @@ def test_supply_impedance_peak(tmp_path, capsys):
 
 def test_supply_impedance_missing_node_fails(tmp_path):
     freq = np.logspace(8, 10, 11)
-    write_complex(tmp_path / "z.txt", freq, {"v(pin_vdd)": np.ones(freq.shape, complex)})
+    write_complex(tmp_path / "z.txt", freq, {"zvdd": np.ones(freq.shape, complex)})
     with pytest.raises(KeyError):
-        post.supply_impedance("vdd_pa", tmp_path / "z.txt", "v(pin_vdd_pa)")
+        post.supply_impedance("vdd_pa", tmp_path / "z.txt")
 
 
 @pytest.mark.parametrize("reactance", [-11.0, 11.0])
@@ -197,7 +211,7 @@ def test_drain_load_real_and_imaginary_parts(tmp_path, capsys, reactance):
     print(f"drain load: 37 ohm with {reactance:+g} ohm at 2.45 GHz, sloping across the sweep")
     freq = np.linspace(2.4e9, 2.5e9, 11)
     z = 37.0 + 1j * reactance + (freq - post.F0) / 1e9 * (20 - 5j)
-    write_complex(tmp_path / "z.txt", freq, {"v(xdut.core_lc)": z})
+    write_complex(tmp_path / "z.txt", freq, {"zdrain": z})
     post.drain_load(tmp_path / "z.txt")
     got = figures(capsys)
     assert got["zdrain_r_ohm"] == pytest.approx(37.0, abs=0.01)
@@ -206,7 +220,7 @@ def test_drain_load_real_and_imaginary_parts(tmp_path, capsys, reactance):
 
 def test_drain_load_sweep_short_of_f0_fails(tmp_path):
     freq = np.linspace(2.0e9, 2.4e9, 11)
-    write_complex(tmp_path / "z.txt", freq, {"v(xdut.core_lc)": np.full(freq.shape, 37 + 0j)})
+    write_complex(tmp_path / "z.txt", freq, {"zdrain": np.full(freq.shape, 37 + 0j)})
     with pytest.raises(ValueError):
         post.drain_load(tmp_path / "z.txt")
 

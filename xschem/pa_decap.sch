@@ -8,56 +8,57 @@ T {pa_decap: supply decoupling} -260 -360 0 0 0.4 0.4 {}
 C {iopin.sym} -240 -260 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 -230 0 0 {name=p2 lab=vdd_pa}
 C {iopin.sym} -240 -200 0 0 {name=p3 lab=vss}
+C {iopin.sym} -240 -170 0 0 {name=p4 lab=vss_pa}
 N -100 -30 0 -30 {lab=vdd_pa}
-N -100 30 0 30 {lab=vss}
+N -100 30 0 30 {lab=vss_pa}
 N 0 -30 180 -30 {lab=vdd_pa}
-N 0 30 180 30 {lab=vss}
+N 0 30 180 30 {lab=vss_pa}
 N 180 -30 360 -30 {lab=vdd_pa}
-N 180 30 360 30 {lab=vss}
+N 180 30 360 30 {lab=vss_pa}
 N 360 -30 540 -30 {lab=vdd_pa}
-N 360 30 540 30 {lab=vss}
+N 360 30 540 30 {lab=vss_pa}
 N 540 -30 720 -30 {lab=vdd_pa}
-N 540 30 720 30 {lab=vss}
+N 540 30 720 30 {lab=vss_pa}
 N 720 -30 900 -30 {lab=vdd_pa}
-N 720 30 900 30 {lab=vss}
+N 720 30 900 30 {lab=vss_pa}
 N 900 -30 1080 -30 {lab=vdd_pa}
-N 900 30 1080 30 {lab=vss}
+N 900 30 1080 30 {lab=vss_pa}
 N 1080 -30 1260 -30 {lab=vdd_pa}
-N 1080 30 1260 30 {lab=vss}
+N 1080 30 1260 30 {lab=vss_pa}
 N 1260 -30 1440 -30 {lab=vdd_pa}
-N 1260 30 1440 30 {lab=vss}
+N 1260 30 1440 30 {lab=vss_pa}
 N 1440 -30 1620 -30 {lab=vdd_pa}
-N 1440 30 1620 30 {lab=vss}
+N 1440 30 1620 30 {lab=vss_pa}
 N 1620 -30 1800 -30 {lab=vdd_pa}
-N 1620 30 1800 30 {lab=vss}
+N 1620 30 1800 30 {lab=vss_pa}
 N 1800 -30 1980 -30 {lab=vdd_pa}
-N 1800 30 1980 30 {lab=vss}
+N 1800 30 1980 30 {lab=vss_pa}
 N 1980 -30 2160 -30 {lab=vdd_pa}
-N 1980 30 2160 30 {lab=vss}
+N 1980 30 2160 30 {lab=vss_pa}
 N 2160 -30 2340 -30 {lab=vdd_pa}
-N 2160 30 2340 30 {lab=vss}
+N 2160 30 2340 30 {lab=vss_pa}
 N 2340 -30 2520 -30 {lab=vdd_pa}
-N 2340 30 2520 30 {lab=vss}
+N 2340 30 2520 30 {lab=vss_pa}
 N 2520 -30 2700 -30 {lab=vdd_pa}
-N 2520 30 2700 30 {lab=vss}
+N 2520 30 2700 30 {lab=vss_pa}
 N 2700 -30 2880 -30 {lab=vdd_pa}
-N 2700 30 2880 30 {lab=vss}
+N 2700 30 2880 30 {lab=vss_pa}
 N 2880 -30 3060 -30 {lab=vdd_pa}
-N 2880 30 3060 30 {lab=vss}
+N 2880 30 3060 30 {lab=vss_pa}
 N 3060 -30 3240 -30 {lab=vdd_pa}
-N 3060 30 3240 30 {lab=vss}
+N 3060 30 3240 30 {lab=vss_pa}
 N 3240 -30 3420 -30 {lab=vdd_pa}
-N 3240 30 3420 30 {lab=vss}
+N 3240 30 3420 30 {lab=vss_pa}
 N 3420 -30 3600 -30 {lab=vdd_pa}
-N 3420 30 3600 30 {lab=vss}
+N 3420 30 3600 30 {lab=vss_pa}
 N 3600 -30 3780 -30 {lab=vdd_pa}
-N 3600 30 3780 30 {lab=vss}
+N 3600 30 3780 30 {lab=vss_pa}
 N 3780 -30 3960 -30 {lab=vdd_pa}
-N 3780 30 3960 30 {lab=vss}
+N 3780 30 3960 30 {lab=vss_pa}
 N 3960 -30 4140 -30 {lab=vdd_pa}
-N 3960 30 4140 30 {lab=vss}
+N 3960 30 4140 30 {lab=vss_pa}
 C {lab_pin.sym} -100 -30 0 0 {name=l1 sig_type=std_logic lab=vdd_pa}
-C {lab_pin.sym} -100 30 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 30 0 0 {name=l2 sig_type=std_logic lab=vss_pa}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C_PA1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 180 0 0 0 {name=C_PA2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C_PA3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}

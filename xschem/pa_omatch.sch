@@ -22,16 +22,16 @@ N 1320 30 1540 30 {lab=lo1}
 N 1540 -30 1760 -30 {lab=drain}
 N 1540 30 1760 30 {lab=lo1}
 N 1760 30 1890 30 {lab=lo1}
-N 0 30 0 60 {lab=vss}
+N 0 30 0 60 {lab=vss_pa}
 N 2070 30 2190 30 {lab=rfout}
-N 2190 90 2190 120 {lab=vss}
+N 2190 90 2190 120 {lab=vss_pa}
 C {iopin.sym} -240 -160 0 0 {name=p1 lab=drain}
 C {iopin.sym} -240 -130 0 0 {name=p2 lab=lo1}
 C {iopin.sym} -240 -100 0 0 {name=p3 lab=rfout}
-C {iopin.sym} -240 -70 0 0 {name=p4 lab=vss}
+C {iopin.sym} -240 -70 0 0 {name=p4 lab=vss_pa}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -30 0 0 {name=l1 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 0 60 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 60 0 0 {name=l2 sig_type=std_logic lab=vss_pa}
 T {Cd 1.35 pF: tunes Lc a little below 2.45 GHz,
 where the H2 phase keeps M2 under 1.5 V at ff_cold} -100 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=C2 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
@@ -48,6 +48,6 @@ taken up by Lo} 880 50 0 0 0.2 0.2 {}
 T {Lo off-cell} 1940 12 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2190 60 0 0 {name=C6 model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2070 30 0 0 {name=l11 sig_type=std_logic lab=rfout}
-C {lab_pin.sym} 2190 120 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2190 120 0 0 {name=l12 sig_type=std_logic lab=vss_pa}
 T {Co 0.55 pF: with the pad, the shunt arm
 that steps 50 ohm down to about 40 ohm} 2290 40 0 0 0.2 0.2 {}

@@ -16,11 +16,11 @@ N -60 0 -60 -40 {lab=g1}
 N -220 -100 -220 0 {lab=g1}
 N -220 -200 -220 -160 {lab=vrep_pa}
 N -120 40 -120 0 {lab=g1}
-N -120 70 -120 100 {lab=vss}
-N -120 100 -120 140 {lab=vss}
-N 20 0 20 30 {lab=vss}
-N 20 30 20 140 {lab=vss}
-N -120 140 20 140 {lab=vss}
+N -120 70 -80 70 {lab=vss}
+N -120 100 -120 140 {lab=vss_pa}
+N 20 0 60 0 {lab=vss}
+N 20 30 20 140 {lab=vss_pa}
+N -120 140 20 140 {lab=vss_pa}
 N 20 -30 20 -60 {lab=d1}
 N 20 -60 20 -90 {lab=d1}
 N 20 -60 100 -60 {lab=d1}
@@ -32,10 +32,10 @@ N 480 -150 560 -150 {lab=vcas}
 N 560 -150 760 -150 {lab=vcas}
 N 760 -150 960 -150 {lab=vcas}
 N 960 -150 1160 -150 {lab=vcas}
-N 480 -90 560 -90 {lab=vss}
-N 560 -90 760 -90 {lab=vss}
-N 760 -90 960 -90 {lab=vss}
-N 960 -90 1160 -90 {lab=vss}
+N 480 -90 560 -90 {lab=vss_pa}
+N 560 -90 760 -90 {lab=vss_pa}
+N 760 -90 960 -90 {lab=vss_pa}
+N 960 -90 1160 -90 {lab=vss_pa}
 C {iopin.sym} -680 -560 0 0 {name=p1 lab=drv}
 C {iopin.sym} -680 -530 0 0 {name=p2 lab=drain}
 C {iopin.sym} -680 -500 0 0 {name=p3 lab=vcas}
@@ -44,12 +44,16 @@ C {iopin.sym} -680 -440 0 0 {name=p5 lab=gclamp}
 C {iopin.sym} -680 -410 0 0 {name=p6 lab=vss}
 C {iopin.sym} -680 -380 0 0 {name=p7 lab=g1}
 C {iopin.sym} -680 -350 0 0 {name=p8 lab=d1}
+C {iopin.sym} -680 -320 0 0 {name=p9 lab=vss_pa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=400u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -60 0 1 {name=l1 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -60 -40 0 1 {name=l2 sig_type=std_logic lab=g1}
-C {lab_pin.sym} -120 140 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 70 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 140 0 0 {name=l3 sig_type=std_logic lab=vss_pa}
 T {M1 400u/0.13u, 160 x 2.5 um: about 35 mA peak
-at a 0.25 V knee; 80:1 to its replica} 160 -20 0 0 0.2 0.2 {}
+at a 0.25 V knee; 80:1 to its replica.
+Source on vss_pa, body on the substrate (vss)} 160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=400u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -180 0 1 {name=l5 sig_type=std_logic lab=drain}
 C {lab_pin.sym} -60 -120 0 0 {name=l6 sig_type=std_logic lab=vcas}
@@ -67,11 +71,11 @@ T {Rg2 3 kohm: 4.5 x Ccpl's reactance,
 and tau = 8 ns with Ccpl and M1} -520 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 70 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -160 70 0 0 {name=l14 sig_type=std_logic lab=gclamp}
-T {M3 gate clamp: 4 um pulls 2.6 pF to vss in
+T {M3 gate clamp: 4 um pulls 2.6 pF to vss_pa in
 about 1 ns} -300 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 -120 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -150 0 0 {name=lxC2a sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 480 -90 0 0 {name=lxC2b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 -90 0 0 {name=lxC2b sig_type=std_logic lab=vss_pa}
 C {sg13g2_pr/cap_cmim.sym} 760 -120 0 0 {name=C5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 960 -120 0 0 {name=C3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1160 -120 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
