@@ -9,7 +9,7 @@ set clamp_nmos {w 2.0 l 0.13 nf 2}
 set driver_nmos {w 1.25 l 0.13 nf 20}
 set rg2 {w 1 l 11.3}
 set rg1 {w 1 l 1.65}
-set rd {w 2 l 5.5}
+set rd {w 2 l 4.0}
 set rdamp {w 20 l 0.5}
 set ccpl {w 25.8 l 25.8 ny 2}
 set vcas_cap {w 25.8 l 25.8 ny 2}
