@@ -183,10 +183,12 @@ snap internal
 cellname rename (UNNAMED) pa_core
 
 # Floorplan: bias block at the lower left, decoupling at the lower right,
-# a routing channel above both (Metal4 tracks, vss and vdd rails on the top
-# metals) and the RF chain along the top, rfin on the left and rfout on the right
+# a routing channel above both (Metal4 tracks, ground and vdd rails on the top
+# metals) and the RF chain along the top, rfin on the left and rfout on the right.
+# The ground rail is vss left of the gap and vss_pa right of it.
 set track {pd 151.4 bias_code0 153.4 bias_code1 155.4 bias_code2 157.4 vrep_drv 159.8 gclamp 161.8 vcas 163.8 vrep_pa 165.8}
 set vss_rail {167.5 172.5}
+set rail_gap {156 160}
 set vdd_rail {175 179.5}
 set rf_y 181.5
 set core_top 277
@@ -233,10 +235,9 @@ fingers $rep_pa $replica_cell 1 [expr {$d1_a + 1.6}]
 fingers $rep_cas $replica_cell 0 $d1_a
 fingers $rep_cas $replica_cell 1 [expr {$stage_y + $bus - 1.5}]
 
-# Buses: vss over a substrate tie, d1 on Metal2 and Metal3, lc up to TopMetal2
-foreach layer {m1 m2 m3 m4 m5} {rect $layer $stage_x $vss_y $rep_right [expr {$vss_y + $bus}]}
-tie [expr {$stage_x + 0.5}] [expr {$vss_y + 2}] [expr {$rep_right - 0.5}] [expr {$vss_y + $bus - 2}]
-stack vss_bus metal1 metal7 $stage_x $vss_y $rep_right [expr {$vss_y + $bus}]
+# Buses: vss_pa from Metal2 up, d1 on Metal2 and Metal3, lc up to TopMetal2
+foreach layer {m2 m3 m4 m5} {rect $layer $stage_x $vss_y $stage_right [expr {$vss_y + $bus}]}
+stack vss_bus metal2 metal7 $stage_x $vss_y $stage_right [expr {$vss_y + $bus}]
 foreach y [list $d1_a $d1_b] name {d1_a d1_b} {
     stack ${name}_bus metal2 metal3 $stage_x $y $stage_right [expr {$y + 1.6}]
     rect m2 $stage_x $y $stage_right [expr {$y + 1.6}]
@@ -246,6 +247,18 @@ foreach y [list $stage_y $lc_b] name {lc_a lc_b} {
     stack ${name}_bus metal2 metal7 $stage_x $y $stage_right [expr {$y + $bus}]
     foreach layer {m2 m3 m4 m5} {rect $layer $stage_x $y $stage_right [expr {$y + $bus}]}
 }
+
+# Stage tie and replica source to the vss rail. The tie's Metal1 must never
+# reach the vss_pa bus above it, because Magic's extraction makes every
+# substrate-tapped net one. The replica's source is vss in pa_bias.
+set tie_top [expr {$vss_y + $bus - 2}]
+tie [expr {$stage_x + 0.5}] [expr {$vss_y + 2}] [expr {$rep_right - 0.5}] $tie_top
+rect m2 [expr {$stage_right + 0.5}] $vss_y $rep_right [expr {$vss_y + 4}]
+stack rep_vss metal1 metal2 [expr {$stage_right + 0.5}] [expr {$vss_y + 2}] $rep_right [expr {$vss_y + 4}]
+set tie_x [expr {[lindex $rail_gap 0] - 3}]
+rect m1 [expr {$tie_x - 0.5}] [expr {$tie_top - 1}] [expr {$stage_x + 1}] $tie_top
+rect m1 [expr {$tie_x - 0.5}] [lindex $vss_rail 0] [expr {$tie_x + 0.5}] $tie_top
+stack tie_vss metal1 metal6 [expr {$tie_x - 3}] [lindex $vss_rail 0] [expr {$tie_x + 3}] [lindex $vss_rail 1]
 
 # Replica nets: rep_mid in the d1 row, vrep_pa down a Metal3 line beside the rows
 set rep_mid_x1 [expr {[lindex $rep_pa 0] - 0.05}]
@@ -275,12 +288,12 @@ foreach row [list $m1a $m1b] side {top bottom} {
 rect m2 $g1_x [lindex $m1a 1] [expr {$g1_x + 0.8}] [lindex $m1b 3]
 drop vcas m2 [expr {$vcas_x + 0.4}] [lindex $m2b 3]
 
-# Stage vss: the bus on both top metals out to a column on the left
+# Stage vss_pa: the bus on both top metals out to a column on the left
 set column_x 255
 set column_right [expr {$stage_x - 5}]
-strap vss {m6 m7} $column_right $vss_y $rep_right [expr {$vss_y + $bus}] x
-strap vss {m6 m7} $column_x [lindex $vss_rail 0] $column_right $vss_y
-strap vss {m6 m7} $column_x $vss_y $column_right $core_top y
+strap vss_pa {m6 m7} $column_right $vss_y $stage_right [expr {$vss_y + $bus}] x
+strap vss_pa {m6 m7} $column_x [lindex $vss_rail 0] $column_right $vss_y
+strap vss_pa {m6 m7} $column_x $vss_y $column_right $core_top y
 
 # Stage lc: both buses on both top metals into a joiner at the right
 set joiner_x [expr {$vrep_pa_x + 3.3}]
@@ -305,7 +318,7 @@ set x [expr {($x1 + $x2) / 2}]
 stack g1_rg2 metal2 metal3 [expr {$x - 0.4}] [expr {$g1_y - 0.4}] [expr {$x + 0.4}] [expr {$g1_y + 0.4}]
 drop vrep_pa m2 $x [expr {$y1 + 1.4}]
 
-# Gate clamp of M1: drain to g1, source to the vss column, gate gclamp
+# Gate clamp of M1: drain to g1, source to the vss_pa column, gate gclamp
 set clamp_box [place clamp sg13_lv_nmos [expr {[lindex $rg2_box 2] + 1.5}] 0 $clamp_cell]
 lassign $clamp_box x1 y1 x2 y2
 set clamp_box [moveto clamp $x1 [expr {$g1_y - 1.2 - $y2 + $y1}]]
@@ -465,8 +478,8 @@ rect m5 [expr {$x2 - 1}] [expr {$lc_y + 26.5}] [expr {$x3 - 0.6}] [expr {$lc_y +
 stack cd_vss metal5 metal6 [expr {$x2 + 0.84}] [expr {$lc_y + 26.5}] [expr {$x3 - 0.84}] [expr {$lc_y + 31.5}]
 rect m6 [expr {$x2 + 0.84}] [expr {$lc_y + 26.5}] [expr {$x3 - 0.84}] [expr {$vss_top + 8}]
 
-# Shunt Co at rfout, above a vss strap from the stage column
-strap vss {m6 m7} $column_right $vss_top $core_right [expr {$vss_top + 8}]
+# Shunt Co at rfout, above a vss_pa strap from the stage column
+strap vss_pa {m6 m7} $column_right $vss_top $core_right [expr {$vss_top + 8}]
 set co_box [place co cap_cmim [expr {$core_right - 22}] [expr {$vss_top + 10.5}] $co]
 lassign $co_box x1 y1 x2 y2
 rect m5 [expr {$x1 + 3}] [expr {$vss_top + 1}] [expr {$x2 - 3}] [expr {$y1 + 1}]
@@ -477,7 +490,7 @@ strap rfout {m7} [expr {($x1 + $x2) / 2}] [expr {$y1 + 3}] $core_right [expr {$y
 pin rfout m7 [expr {$core_right - 2}] [expr {$y1 + 3}] $core_right [expr {$y2 - 3}]
 
 # Decoupling: vdd_damp row, vdd row and three vdd_pa rows; each column's
-# bottom plates joined across the rows and tied up to the vss rail
+# vdd_pa plates tied up to the vss_pa rail
 set damp_box [place decap_damp cap_cmim $decap_x 0 $decap_damp]
 set vdd_box [place decap_vdd cap_cmim $decap_x [expr {[lindex $damp_box 3] + 1}] $decap_vdd]
 set pa_box [place decap_pa cap_cmim $decap_x [expr {[lindex $vdd_box 3] + 1}] $decap_pa]
@@ -487,12 +500,21 @@ set columns [dict get $decap_pa nx]
 set pitch [expr {($decap_right - $decap_x + 0.6) / $columns}]
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$decap_x + $column * $pitch + ($pitch - 0.6) / 2}]
-    rect m5 [expr {$x - 2}] [expr {[lindex $damp_box 3] - 1}] [expr {$x + 2}] [expr {[lindex $vdd_box 1] + 1}]
-    rect m5 [expr {$x - 2}] [expr {[lindex $vdd_box 3] - 1}] [expr {$x + 2}] [expr {[lindex $pa_box 1] + 1}]
     rect m5 [expr {$x - 2.5}] [expr {$decap_top - 1}] [expr {$x + 2.5}] [lindex $vss_rail 0]
-    stack decap_vss$column metal5 metal6 [expr {$x - 2.5}] [expr {$decap_top + 1.7}] [expr {$x + 2.5}] [lindex $vss_rail 0]
+    stack decap_vss_pa$column metal5 metal6 [expr {$x - 2.5}] [expr {$decap_top + 1.7}] [expr {$x + 2.5}] [lindex $vss_rail 0]
     rect m6 [expr {$x - 2.5}] [expr {$decap_top + 1.7}] [expr {$x + 2.5}] [lindex $vss_rail 1]
 }
+
+# vdd and vdd_damp plates to vss: a Metal5 strip between their rows, then
+# TopMetal1 up the left of the array and over the bias block to the vss rail
+set strip_x [expr {$decap_x - 11}]
+set strip_y [expr {[lindex $vdd_box 1] - 0.5}]
+set over_y 125
+rect m5 $strip_x [expr {$strip_y - 1}] $decap_right [expr {$strip_y + 1}]
+stack decap_vss metal5 metal6 $strip_x [expr {$strip_y - 4}] [expr {$strip_x + 8}] [expr {$strip_y + 4}]
+rect m6 $strip_x [expr {$strip_y - 4}] [expr {$strip_x + 8}] [expr {$over_y + 10}]
+rect m6 [expr {[lindex $rail_gap 0] - 10}] $over_y [expr {$strip_x + 8}] [expr {$over_y + 10}]
+rect m6 [expr {[lindex $rail_gap 0] - 10}] $over_y [lindex $rail_gap 0] [lindex $vss_rail 0]
 
 # Straps on the top plates: vdd_pa to its pin beside lc, vdd and vdd_damp to R_DAMP
 set y [expr {$decap_top - 31.2}]
@@ -514,14 +536,17 @@ rect m2 [expr {$x2 - 4.5}] [expr {$y1 - 3}] [expr {$x2 - 1.5}] [expr {$y1 + 1.3}
 stack rdamp_damp metal2 metal7 [expr {$x2 - 5}] [expr {$y1 - 4.5}] [expr {$x2 - 1}] [expr {$y1 - 0.5}]
 rect m7 $x1 [expr {$y2 + 0.5}] [expr {$x1 + 6}] [lindex $vdd_rail 1]
 
-# Rails: vss on TopMetal1 (TopMetal2 too right of the vdd column), vdd on both
-rect m6 0 [lindex $vss_rail 0] $decap_right [lindex $vss_rail 1]
+# Rails: vss and vss_pa on TopMetal1 (vss_pa on TopMetal2 too right of the
+# vdd column), vdd on both
+rect m6 0 [lindex $vss_rail 0] [lindex $rail_gap 0] [lindex $vss_rail 1]
+pin vss m6 0 [lindex $vss_rail 0] 2 [lindex $vss_rail 1]
+rect m6 [lindex $rail_gap 1] [lindex $vss_rail 0] $decap_right [lindex $vss_rail 1]
 rect m7 [expr {$decap_x - 15}] [lindex $vss_rail 0] [expr {$core_right - 10}] [lindex $vss_rail 1]
 foreach layer {m6 m7} {rect $layer $vdd_x [lindex $vdd_rail 0] [expr {$decap_x - 31}] [lindex $vdd_rail 1]}
 rect m7 $vdd_x [lindex $vdd_rail 0] [expr {$vdd_x + 5}] $core_top
 pin vdd m7 $vdd_x [expr {$core_top - 2}] [expr {$vdd_x + 5}] $core_top
 pin ld m7 $driver_x [expr {$core_top - 2}] $driver_right $core_top
-pin vss m7 $column_x [expr {$core_top - 2}] $column_right $core_top
+pin vss_pa m7 $column_x [expr {$core_top - 2}] $column_right $core_top
 
 # Bias block in its reserved area
 source [file join $layout_dir pa_bias.tcl]
@@ -586,7 +611,7 @@ foreach net {gclamp vrep_pa vrep_drv} {
 }
 
 # Squares and resistance of the high-current nets, TopMetal and Metal5 only
-foreach net {vss lc lo1 rfout} {
+foreach net {vss_pa lc lo1 rfout} {
     set squares 0
     set ohms 0
     foreach entry $straps {
