@@ -173,3 +173,21 @@ To save CI time, the drive sweep was first one transient whose amplitude stepped
 Cause: the gain expansion moves the stage's bias, which settles with a time constant near 40 periods, as a single run from rest does.
 
 Fix: each level is a separate run of the pa bench's own deck, two at a time, with a 6 ps step in place of 2 ps. The step moved the output power at rated drive by 0.001 dB at tt, and halves the run time.
+
+Stage ground shorted to vss through the substrate tie
+-----------------------------------------------------
+
+With vss_pa split from vss, a drawing that kept the stage source bus on Metal1 with its Via1 over the substrate tie, as before the split, failed LVS. `signoff extract` reported that the ports vss and vss_pa are shorted, on the substrate's net.
+
+Cause: Magic's extraction makes every substrate tie one net with the substrate, and vss taps the substrate in the driver, the bias cell and the resistors' guard rings.
+
+Fix: the bus and its via stack start at Metal2. The tie stays under the bus, because it keeps the stage within 20 um of a tie (LU.b), and its own Metal1 line runs left under Ccpl and the vcas capacitors to the vss part of the ground rail.
+
+M1 replica on the stage ground
+------------------------------
+
+With the stage source bus on vss_pa out to the end of the lower rows, as drawn before the split, LVS found one MOS source on vss_pa that the schematic has on vss.
+
+Cause: the replica of M1 (MN_REP_PA) belongs to pa_bias and returns to vss, but it sits at the end of the M1 row with its source strips on the bus.
+
+Fix: the bus stops at the last M1 finger, and the replica's source strips land on a Metal2 pad with a Via1 down to the tie's Metal1, which is vss.
