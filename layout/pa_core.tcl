@@ -536,9 +536,13 @@ rect m2 [expr {$x2 - 4.5}] [expr {$y1 - 3}] [expr {$x2 - 1.5}] [expr {$y1 + 1.3}
 stack rdamp_damp metal2 metal7 [expr {$x2 - 5}] [expr {$y1 - 4.5}] [expr {$x2 - 1}] [expr {$y1 - 0.5}]
 rect m7 $x1 [expr {$y2 + 0.5}] [expr {$x1 + 6}] [lindex $vdd_rail 1]
 
-# Rails: vss and vss_pa on TopMetal1 (vss_pa on TopMetal2 too right of the
-# vdd column), vdd on both
-rect m6 0 [lindex $vss_rail 0] [lindex $rail_gap 0] [lindex $vss_rail 1]
+# Rails: vss on both top metals from its pin to the driver, vss_pa on
+# TopMetal1 (TopMetal2 too right of the vdd column), vdd on both
+set driver_tap [expr {($m5_x1 + $driver_right) / 2}]
+strap vss {m6 m7} 0 [lindex $vss_rail 0] $driver_tap [lindex $vss_rail 1] x
+rect m6 $driver_tap [lindex $vss_rail 0] [lindex $rail_gap 0] [lindex $vss_rail 1]
+stack vss_pin_tm2 metal6 metal7 0 [lindex $vss_rail 0] 6 [lindex $vss_rail 1]
+stack vss_driver_tm2 metal6 metal7 [expr {$driver_tap - 6}] [lindex $vss_rail 0] $driver_tap [lindex $vss_rail 1]
 pin vss m6 0 [lindex $vss_rail 0] 2 [lindex $vss_rail 1]
 rect m6 [lindex $rail_gap 1] [lindex $vss_rail 0] $decap_right [lindex $vss_rail 1]
 rect m7 [expr {$decap_x - 15}] [lindex $vss_rail 0] [expr {$core_right - 10}] [lindex $vss_rail 1]
@@ -610,8 +614,9 @@ foreach net {gclamp vrep_pa vrep_drv} {
     probe $net m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
 }
 
-# Squares and resistance of the high-current nets, TopMetal and Metal5 only
-foreach net {vss_pa lc lo1 rfout} {
+# Squares and resistance of the high-current nets and of vss from the
+# driver to its pin, TopMetal and Metal5 only
+foreach net {vss vss_pa lc lo1 rfout} {
     set squares 0
     set ohms 0
     foreach entry $straps {

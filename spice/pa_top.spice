@@ -12,8 +12,9 @@ xlo lo1 core_rfout pa_coil l=1.2n
 
 * Ground, drain and output wiring, which capacitance-only extraction cannot
 * see. Each carries the drawn value that the layout script prints, or the
-* 0.1 ohm floor where that is higher.
-rw_vss core_vss vss 0.1
+* 0.1 ohm floor where that is higher: 0.155 ohm for vss from the driver to
+* its pin, under 0.1 ohm for the others.
+rw_vss core_vss vss 0.155
 rw_vss_pa core_vss_pa vss_pa 0.1
 rw_drain lc core_lc 0.1
 rw_lo1 core_lo1 lo1 0.1
