@@ -191,3 +191,30 @@ With the stage source bus on vss_pa out to the end of the lower rows, as drawn b
 Cause: the replica of M1 (MN_REP_PA) belongs to pa_bias and returns to vss, but it sits at the end of the M1 row with its source strips on the bus.
 
 Fix: the bus stops at the last M1 finger, and the replica's source strips land on a Metal2 pad with a Via1 down to the tie's Metal1, which is vss.
+
+Common ground closed a loop around the amplifier
+------------------------------------------------
+
+Every bench used to tie the core's single vss to the bench ground, where the source and load also return. Runs on the extracted core of commit 2620dfd with an inductance and 0.05 ohm between the core's vss and the bench ground, as a package gives, put the least mu at ff_cold at 0.58 with 0.25 nH, 0.11 with 0.5 nH and -0.21 with 1 nH, and the output power at ss_hot rose by 0.5 dB with 0.5 nH.
+
+Cause: the load's return current and the driver's input loop shared one ground, so any inductance in it fed the output back into the input around 17 to 19 dB of gain.
+
+Fix: the core has two ground pins. vss_pa serves the power stage, the output match and the vdd_pa decoupling, and vss the rest. Every bench reaches both through the package model (``benches/package.spice``), 0.5 nH and 0.05 ohm each with k = 0.3 between them.
+
+M2 at 1.51 V at ff_cold in the package
+--------------------------------------
+
+With the package model in every bench and the output network unchanged, the pa bench on the schematic gave M2 a peak of 1.509 V drain to source at ff_cold (``stress_pa_m2_vds``, limit 1.5 V), against 1.43 V with the ideal ground.
+
+Cause: the vss_pa bondwire sits in series with the load's return, so the stage sees about 7.7 ohm more reactance at 2.45 GHz and a larger drain swing.
+
+Fix: Lo went from 1.7 to 1.2 nH. On the schematic M2 then peaks at 1.37 V at ff_cold, with 6.97 dBm at ss_hot.
+
+mu below 1 through the rfout pad
+--------------------------------
+
+With the split ground and Lo at 1.2 nH, the stab bench on the schematic gave a least mu of 0.965 at 2.09 GHz at ff_hot. In copies of the bench, mu held at 1.023 (its low-frequency floor) when the rfout pad capacitor returned to the bench ground or to vss_pa in place of vss. It also held with the vss bondwire alone shortened to 0.01 nH, and fell to 0.933 with the vss_pa bondwire alone shortened.
+
+Cause: the rfout pad's 60 fF to the substrate injects current at the output's phase into vss, whose bondwire puts it in series with the input match. The input match then amplifies it as it does the drive.
+
+Fix: Rd went from 720 to 525 ohm, which lowers the driver tank's loaded Q to about 2 and the loop gain with it. On the schematic, mu is then 1.0197 at ff_hot, at a cost of 0.8 dB at ss_hot. Giving M2 a gate node of its own (1 kohm from vcas, the RF-ground capacitors on that node) raised mu only to 0.995, and a series resistor of 10 ohm between the driver drain and Ccpl cost 0.9 dB for the same effect, so neither was adopted.

@@ -70,14 +70,15 @@ The figures above assume these models, which every bench applies outside pa_top.
 
 | Model | Value | Where |
 | --- | --- | --- |
-| Supply pin, vdd and vdd_pa each | 1 nH in series with 0.1 ohm, from an ideal source | `benches/supply_pin.spice` |
+| Supply pins, vdd and vdd_pa each | a bondwire of 1 nH in series with 0.1 ohm, from an ideal source | `benches/package.spice` |
+| Ground pins, vss and vss_pa each | a bondwire of 0.5 nH in series with 0.05 ohm to the bench ground, the two coupled with k = 0.3 | `benches/package.spice` |
 | RF pad, rfin and rfout each | 60 fF to ground and 0.3 ohm in series (80 um TopMetal2 pad) | every bench |
 | Source and load | 50 ohm, -7 dBm available at 2.45 GHz | pa bench |
 | Control pins | kit inverters (sg13g2_inv_1, with their own extracted layout) on a supply of their own | every bench |
-| Wiring of vss, lc, lo1 and rfout | 0.1 ohm each in pa_top, the larger of 0.1 ohm and the drawn value | `spice/pa_top.spice` |
+| Wiring of vss, vss_pa, lc, lo1 and rfout | in pa_top, the larger of 0.1 ohm and the drawn value (0.155 ohm on vss, 0.1 ohm on the others) | `spice/pa_top.spice` |
 | Coils Lg, Ld, Lc, Lo | 10, 9.0, 3.2 and 1.7 nH at Q = 10, the series R kept at DC | `spice/pa_top.spice` |
 
-vss is the ideal ground of the benches.
+The RF source and the load return to the bench ground. The pad capacitors return to the die side of the vss bondwire, because vss taps the substrate under the pads. Device voltages are probed against the core's own grounds, M1's against vss_pa and M3's against vss.
 
 ## Layout
 
@@ -106,7 +107,8 @@ Magic extracts each finger as a device, 472 MOS in all. `scripts/merge_fingers.p
 | rfout | output | RF output into 50 ohm, AC coupled inside the core |
 | vdd | supply | driver and bias supply, 1.08 to 1.32 V |
 | vdd_pa | supply | power-stage supply through the choke Lc, the same rail metered apart for drain efficiency |
-| vss | ground | common ground and substrate |
+| vss | ground | ground of the input match, driver, bias cell and vdd decoupling, and the substrate |
+| vss_pa | ground | ground of the power stage, output match and vdd_pa decoupling, on metal alone |
 | pd | input | power-down, active high, CMOS levels of vdd |
 | bias_code0, 1, 2 | input | power-stage quiescent current of (4 + code)/8 times nominal, 3 mA at code 4 and tt |
 
@@ -124,12 +126,13 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 
 `make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. `make layout` draws the core into `build/layout/pa_core.gds`, `make layout-png` redraws `doc/layout.png` from it, and `make crossings` runs the blocks' shortest benches at the crossings of the ranges.
 
-Three longer runs stay outside CI, and each writes what it finds into `doc/`, misses included:
+Four longer runs stay outside CI, and each writes what it finds into `doc/`, misses included:
 
 | Target | What it runs | Writes |
 | --- | --- | --- |
 | `make records` | the model bench at the five corners, then 10,000-symbol O-QPSK records through each corner's model | `doc/records.rst` |
 | `make ruggedness` | the rugged bench at ff_cold and code 7 into VSWR 2:1 and 3:1 at eight phases, and 3 dB above rated drive | `doc/ruggedness.rst` |
+| `make package` | the stab bench at ff_cold and ss_cold and the pa bench at ss_hot and ff_cold, with each ground bondwire at 0.1, 0.25, 0.5 and 1 nH | `doc/package.rst` |
 | `make plots` | `make records`, then the pa bench against supply, the band bench and the stab bench | the datasheet's PNG plots |
 
 ## Layout of the repository
@@ -141,7 +144,7 @@ Three longer runs stay outside CI, and each writes what it finds into `doc/`, mi
 | `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
 | `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK records, the spectrum and ACPR code, and the records page script |
 | `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots and the ruggedness page script |
-| `benches/` | one ngspice deck per bench, the model bench's command, the supply-pin model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
+| `benches/` | one ngspice deck per bench, the model bench's command, the package model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
 | `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge and the GDS fix-up, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design note, the design review table, the log of design failures, the crossings, the records and the ruggedness sweep |
@@ -170,5 +173,6 @@ Three longer runs stay outside CI, and each writes what it finds into `doc/`, mi
 | `tests/faults/late_vcas_on_enable.patch` | delays vcas on enable as on disable and releases the gate clamps on pd alone, in the schematic and the layout | row stress_pdedge_m2_vds |
 | `tests/faults/stage_source_via.patch` | stops the via stack over the stage source bus at Metal5 | LVS of pa_core |
 | `tests/faults/no_vcas_rf_ground.patch` | leaves out the four 1 pF RF-ground capacitors of vcas in pa_stage, in the schematic and the layout | row p1db_output (the model's 1 dB compression point) |
+| `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model |
 
 Without its RF ground, vcas swings 0.23 V at f0 in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression falls at ss_hot from 7.09 to 3.32 dBm, with the output power at rated drive at 4.96 dBm. The fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
