@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Ruggedness page from the runs of make ruggedness"""
 
-import math
 import sys
 from pathlib import Path
+
+from post_log import RunError, read_figures as read_post_log
 
 RATING = 1.5
 RATED_DBM = -7.0
@@ -29,38 +30,14 @@ PHASE_TOLERANCE = 1.0
 DRIVE_TOLERANCE = 0.05
 
 
-class RunError(Exception):
-    pass
-
-
 def stress_label(name):
     device, terminal, _ = name.split("_")
     return f"{device.upper()} {terminal[0].upper()}{terminal[1:]}"
 
 
 def read_figures(path):
-    """Figures printed as 'name = number' in one run's post.log."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path}: missing")
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        name, separator, value = line.partition(" = ")
-        if not separator:
-            continue
-        name = name.strip()
-        if name in figures:
-            raise RunError(f"{path}:{number}: {name} is printed twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise RunError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-        if not math.isfinite(figures[name]):
-            raise RunError(f"{path}:{number}: {name} is not finite")
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise RunError(f"{path}: no {', '.join(missing)}")
-    return figures
+    """Figures of one rugged run, every name of FIGURES among them."""
+    return read_post_log(path, FIGURES)
 
 
 def gamma_of(vswr):
