@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness plots
+.PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness plots package
 
 all: netlist extract
 	signoff sim signoff/pa.toml pa --corner tt
@@ -106,3 +106,17 @@ ruggedness: netlist extract
 	$(RUGGED) --at gamma=0 --at phase=0 --at overdrive_db=0,3 --out build/ruggedness/matched
 	$(RUGGED) --at gamma=0.333333 --at phase=$(PHASES) --at overdrive_db=3 --out build/ruggedness/overdrive
 	$(PYTHON) scripts/ruggedness.py build/ruggedness doc/ruggedness.rst
+
+# Run outside CI, recorded in doc/package.rst. signoff sim exits 1 for a
+# missed row as well as for a failed run. A miss belongs in the page, and
+# scripts/package.py stops on a run that left no post.log, lacks a figure or
+# crashed in its post script, so the sweep goes on past that exit.
+PACKAGE_SWEEP := --at ground_nh=0.1,0.25,0.5,1 -j 4
+
+package: netlist extract
+	rm -rf build/package
+	signoff sim signoff/pa.toml stab --corner ff_cold,ss_cold $(PACKAGE_SWEEP) --out build/package/stab \
+		|| echo "package: signoff sim stab exited non-zero"
+	signoff sim signoff/pa.toml pa --corner ss_hot,ff_cold $(PACKAGE_SWEEP) --out build/package/pa \
+		|| echo "package: signoff sim pa exited non-zero"
+	$(PYTHON) scripts/package.py build/package doc/package.rst

@@ -124,13 +124,14 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 
 `make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. `make layout` draws the core into `build/layout/pa_core.gds`, `make layout-png` redraws `doc/layout.png` from it, and `make crossings` runs the blocks' shortest benches at the crossings of the ranges.
 
-Three longer runs stay outside CI, and each writes what it finds into `doc/`, misses included:
+Four longer runs stay outside CI, and each writes what it finds into `doc/`, misses included:
 
 | Target | What it runs | Writes |
 | --- | --- | --- |
 | `make records` | the model bench at the five corners, then 10,000-symbol O-QPSK records through each corner's model | `doc/records.rst` |
 | `make ruggedness` | the rugged bench at ff_cold and code 7 into VSWR 2:1 and 3:1 at eight phases, and 3 dB above rated drive | `doc/ruggedness.rst` |
 | `make plots` | `make records`, then the pa bench against supply, the band bench and the stab bench | the datasheet's PNG plots |
+| `make package` | the stab bench at ff_cold and ss_cold and the pa bench at ss_hot and ff_cold, with each ground bondwire at 0.1, 0.25, 0.5 and 1 nH | `doc/package.rst` |
 
 ## Layout of the repository
 
@@ -140,7 +141,7 @@ Three longer runs stay outside CI, and each writes what it finds into `doc/`, mi
 | `spice/` | pa_core (the leaves), pa_top (core, coils, wiring resistance), pa_coil |
 | `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
 | `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK records, the spectrum and ACPR code, and the records page script |
-| `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots and the ruggedness page script |
+| `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots, and the ruggedness and package page scripts with their common post.log reader |
 | `benches/` | one ngspice deck per bench, the model bench's command, the supply-pin model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
 | `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge and the GDS fix-up, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
