@@ -134,6 +134,7 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `make ruggedness` | the rugged bench at ff_cold and code 7 into VSWR 2:1 and 3:1 at eight phases, and 3 dB above rated drive | `doc/ruggedness.rst` |
 | `make package` | the stab bench at ff_cold and ss_cold and the pa bench at ss_hot and ff_cold, with each ground bondwire at 0.1, 0.25, 0.5 and 1 nH | `doc/package.rst` |
 | `make plots` | `make records`, then the pa bench against supply, the band bench and the stab bench | the datasheet's PNG plots |
+| `make package` | the stab bench at ff_cold and ss_cold and the pa bench at ss_hot and ff_cold, with each ground bondwire at 0.1, 0.25, 0.5 and 1 nH | `doc/package.rst` |
 
 ## Layout of the repository
 
@@ -143,7 +144,7 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `spice/` | pa_core (the leaves), pa_top (core, coils, wiring resistance), pa_coil |
 | `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
 | `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK records, the spectrum and ACPR code, and the records page script |
-| `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots and the ruggedness page script |
+| `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots, and the ruggedness and package page scripts with their common post.log reader |
 | `benches/` | one ngspice deck per bench, the model bench's command, the package model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
 | `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge and the GDS fix-up, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
