@@ -111,6 +111,16 @@ proc tie {x1 y1 x2 y2} {
     rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
+# Metal1 shield in strips of at most 20 um with a spine at each end, since
+# Metal1 wider than 30 um would need slits (Slt.c)
+proc shield {x1 y1 x2 y2} {
+    for {set y $y1} {$y2 - $y >= 1} {set y [expr {$y + 21}]} {
+        rect m1 $x1 $y $x2 [expr {min($y + 20, $y2)}]
+    }
+    rect m1 $x1 $y1 [expr {$x1 + 3}] $y2
+    rect m1 [expr {$x2 - 3}] $y1 $x2 $y2
+}
+
 # Source and drain strips of a MOS cell: run every other Metal2 strip to y.
 # Strip k sits at 0.15 um + k gate pitches (l plus 0.38 um) from the left edge.
 proc fingers {bbox params parity y} {
@@ -527,6 +537,35 @@ plates decap_vdd $vdd_box $columns [expr {$y1 + 4}] [expr {$y2 - 4}]
 lassign $damp_box x1 y1 x2 y2
 rect m7 [expr {$decap_x - 20}] [expr {$y1 + 4}] [expr {$x2 - 2}] [expr {$y2 - 4}]
 plates decap_damp $damp_box $columns [expr {$y1 + 4}] [expr {$y2 - 4}]
+
+# Metal1 shields on vss_pa under lc, lo1, rfout and vdd_pa, so that those
+# nets see vss_pa instead of the substrate. Keep every shield clear of the
+# stage tie's Metal1 between the M1 rows, because it is vss and would join
+# the two grounds.
+set shield_x [expr {$column_right - 13}]
+set shield_right [expr {$vrep_pa_x + 1.4}]
+
+# Under lc_a
+shield $shield_x $rf_y $shield_right [expr {$stage_y + $bus - 0.3}]
+stack shield_lc_a metal1 metal6 [expr {$column_right - 12}] [expr {$stage_y + 0.5}] [expr {$column_right - 1}] [expr {$stage_y + $bus - 0.5}]
+
+# Under lc_b
+shield $shield_x [expr {$lc_b + 0.35}] $shield_right [expr {$vss_top + 8}]
+stack shield_lc_b metal1 metal6 [expr {$column_right - 12}] [expr {$lc_b + 0.5}] [expr {$column_right - 1}] [expr {$stage_top - 0.5}]
+
+# Under the joiner, Cd and Cdc
+shield $shield_right $rf_y $core_right [expr {$vss_top + 8}]
+stack shield_cd metal1 metal5 [expr {[lindex $cd_box 2] + 0.84}] [expr {$lc_y + 26.5}] [expr {[lindex $cdc_boxes 0 0] - 0.84}] [expr {$lc_y + 31.5}]
+stack shield_joiner metal1 metal6 [expr {$joiner_x + 0.5}] [expr {$vss_top + 1}] [expr {$joiner_right - 0.5}] [expr {$vss_top + 7}]
+
+# Under Co and rfout
+lassign $co_box x1 y1 x2 y2
+shield [expr {$x1 - 2}] [expr {$vss_top + 8}] $core_right $y2
+stack shield_co metal1 metal5 [expr {$x1 + 3}] [expr {$vss_top + 1}] [expr {$x2 - 3}] [expr {$vss_top + 7}]
+
+# Under the vdd_pa strap and pin
+shield [expr {$decap_right + 0.7}] [expr {$decap_top - 28}] $core_right $rf_y
+stack shield_vdd_pa metal1 metal7 [expr {$decap_right + 2}] [lindex $vss_rail 0] [expr {$core_right - 12}] [lindex $vss_rail 1]
 
 # R_DAMP from vdd to vdd_damp, left of the decoupling
 lassign [resistor rdamp $rdamp [expr {$decap_x - 37}] bottom 13.21] x1 y1 x2 y2
