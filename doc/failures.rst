@@ -191,3 +191,12 @@ With the stage source bus on vss_pa out to the end of the lower rows, as drawn b
 Cause: the replica of M1 (MN_REP_PA) belongs to pa_bias and returns to vss, but it sits at the end of the M1 row with its source strips on the bus.
 
 Fix: the bus stops at the last M1 finger, and the replica's source strips land on a Metal2 pad with a Via1 down to the tie's Metal1, which is vss.
+
+Output shield wider than 30 um
+------------------------------
+
+The first Metal1 shield on vss_pa under the output match was one solid plate from the lc joiner to the right edge, 188 um by 71.5 um. DRC failed Slt.c.M1, and M1.f where the shield under lc_a came within 0.57 um of the gate strap of the lower M2 row.
+
+Cause: the kit asks for slits in any Metal1 wider than 30 um, and a Metal1 line wider than 5 um needs 0.6 um of space over a parallel run of more than 10 um.
+
+Fix: every shield is drawn in strips of at most 20 um with 1 um gaps, joined by a 3 um spine at each end, and the shield under lc_a stops 0.67 um below the gate strap.
