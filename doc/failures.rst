@@ -218,3 +218,12 @@ With the split ground and Lo at 1.2 nH, the stab bench on the schematic gave a l
 Cause: the rfout pad's 60 fF to the substrate injects current at the output's phase into vss, whose bondwire puts it in series with the input match. The input match then amplifies it as it does the drive.
 
 Fix: Rd went from 720 to 525 ohm, which lowers the driver tank's loaded Q to about 2 and the loop gain with it. On the schematic, mu is then 1.0197 at ff_hot, at a cost of 0.8 dB at ss_hot. Giving M2 a gate node of its own (1 kohm from vcas, the RF-ground capacitors on that node) raised mu only to 0.995, and a series resistor of 10 ohm between the driver drain and Ccpl cost 0.9 dB for the same effect, so neither was adopted.
+
+Output shield wider than 30 um
+------------------------------
+
+The first Metal1 shield on vss_pa under the output match was one solid plate from the lc joiner to the right edge, 188 um by 71.5 um. DRC failed Slt.c.M1, and M1.f where the shield under lc_a came within 0.57 um of the gate strap of the lower M2 row.
+
+Cause: the kit asks for slits in any Metal1 wider than 30 um, and a Metal1 line wider than 5 um needs 0.6 um of space over a parallel run of more than 10 um.
+
+Fix: every shield is drawn in strips of at most 20 um with 1 um gaps, joined by a 3 um spine at each end, and the shield under lc_a stops 0.67 um below the gate strap.
