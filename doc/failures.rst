@@ -227,3 +227,12 @@ The first Metal1 shield on vss_pa under the output match was one solid plate fro
 Cause: the kit asks for slits in any Metal1 wider than 30 um, and a Metal1 line wider than 5 um needs 0.6 um of space over a parallel run of more than 10 um.
 
 Fix: every shield is drawn in strips of at most 20 um with 1 um gaps, joined by a 3 um spine at each end, and the shield under lc_a stops 0.67 um below the gate strap.
+
+mu below 1 on the extracted core in the package
+-----------------------------------------------
+
+With Rd at 525 ohm and Lo at 1.2 nH, the stab bench on the extracted core gave a least mu of 0.828 at ff_hot and 0.878 at ff_cold, both near 2.14 GHz, while ss_cold held 1.034.
+
+Cause: the extraction adds capacitance from the output side to the substrate, which is vss. It gave 62.8 fF from lc, 64.5 fF from lo1 and 26.1 fF from vdd_pa. In a copy of the merged netlist with those capacitors moved to vss_pa, mu at ff_hot rose to 0.976. Moving vcas, d1 and g1 as well changed nothing, and neither did removing the 390 fF between the two grounds.
+
+Fix, partial: Metal1 shields on vss_pa under the lc buses, the joiner, the Cdc array, Co, rfout and the vdd_pa strap brought lc to vss down to 24.6 fF and lo1 to vss to 5.9 fF, and mu at ff_hot up to 0.936. The shields add 640 fF between the grounds (removing all 1030 fF in a copy gave 0.947). Lowering Rd further on the shielded core gave 0.958 at 455 ohm, 0.974 at 415 ohm, 0.984 at 390 ohm and 1.007 at 340 ohm at ff_hot. At 340 ohm the output power at ss_hot falls to 4.93 dBm, below the 5 dBm of the specification, and at 390 ohm it is 5.55 dBm. Damping trades the two rows against each other, because the small-signal gain rises by about 4.5 dB from ss_hot to ff_hot. Rd stays at 525 ohm and ``stability_mu`` is listed as pending. What remains is the rfout pad and M2's drain junction, both on the vss substrate. A remedy needs the stage's body or the rfout pad's shield on vss_pa, or a gain that moves less across the corners. All of these runs were ``signoff sim`` on copies of the project with the netlist changed as stated.
