@@ -1,7 +1,7 @@
 Design review
 =============
 
-The faults below were found in the plan before any circuit existed, by reading and hand calculation against the specification. R11 came from a second reading of the plan, and R12 to R17 from a reading of the first circuit's netlists and waveforms. Each row gives the failing case, its severity, the fix that is in the design, and the bench or test in this repository that covers it. Benches are named as in ``signoff/pa.toml``. The pa, backoff, stab, startup and pdedge benches run at all five corners, the pdown bench at ff_hot, and the mc bench at the typical process with 1.08 V and 70 C.
+The faults below were found in the plan before any circuit existed, by reading and hand calculation against the specification. R11 came from a second reading of the plan, R12 to R17 from a reading of the first circuit's netlists and waveforms, R18 from runs of the drawn core with a ground return in place of the ideal ground, and R19 to R23 from a reading of the plans for the split ground and the 405 MHz variant. Each row gives the failing case, its severity, the fix that is in the design, and the bench or test in this repository that covers it. Benches are named as in ``signoff/pa.toml``. The pa, backoff, stab, startup and pdedge benches run at all five corners, the pdown bench at ff_hot, and the mc bench at the typical process with 1.08 V and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The faults below were found in the plan before any circuit existed, by reading a
    * - R12
      - The tops of Lc and Ld were ideal sources in every bench, so the drain tank's f0 current (about 24 mA peak at tt) returned through the vdd_pa pin, where a real bondwire would sit in series with Lc.
      - medium
-     - pa_decap holds 33 pF of cap_cmim from vdd_pa to vss and 11 pF from vdd to vss in the core, with another 11 pF from vdd through R_DAMP. vdd_pa is a pin of pa_core at the top of Lc. Every bench feeds vdd and vdd_pa through 1 nH and 0.1 ohm (``benches/supply_pin.spice``). Lc went from 2.5 to 2.8 nH, because the decoupling in series with Lc tuned the drain tank up (doc/failures.rst).
+     - pa_decap holds 33 pF of cap_cmim from vdd_pa to vss_pa and 11 pF from vdd to vss in the core, with another 11 pF from vdd through R_DAMP. vdd_pa is a pin of pa_core at the top of Lc. Every bench feeds vdd and vdd_pa through 1 nH and 0.1 ohm, now part of the package model (``benches/package.spice``). Lc went from 2.5 to 2.8 nH, because the decoupling in series with Lc tuned the drain tank up (doc/failures.rst).
      - every bench, with the supply-pin model; the stab bench prints the supply impedance at the die (``zvdd_pa_f0_ohm``, 2.45 ohm at 2.45 GHz at tt on the extracted core in CI)
    * - R13
      - At ff_cold and code 7, a 3:1 load mismatch drives M2 to 1.90 V drain to source, and 3 dB of overdrive to 1.54 V. Nothing states what the macro survives.
@@ -85,7 +85,7 @@ The faults below were found in the plan before any circuit existed, by reading a
    * - R15
      - The driver tank (loaded Q about 5.6, 27 degrees off f0) was tuned by M1's gate through Ccpl, and an extracted sg13_lv MOS is simulated with pre_layout=0, which moves that gate's capacitance by about 0.2 pF.
      - medium
-     - Rd of 720 ohm (rppd) across Ld, Ld of 7.9 nH, and the driver at 1.6 mA. The stab bench gives a tank at 2.44 GHz with a loaded Q of 2.84 at tt on the schematic (the first circuit's values gave 2.05 GHz and 5.3 in an exploration copy of the same deck). On the extracted core the tank first moved to 2.65 GHz at ff_cold, and Ld went to 9.0 nH, which puts it at 2.49 to 2.52 GHz with a loaded Q of 2.64 to 2.70 at the five corners in CI. g1 and d1 got wire-load estimates of 80 fF and 120 fF. pa_stage, extracted alone before the rest was drawn, gave 66.5 fF from g1 to vss, with 17 fF more to d1, against the 80 fF estimate. d1 gave 142.5 fF to vss and 136 fF to lc, far above its estimate, because the generator's source and drain strips run 0.31 um apart on every finger.
+     - Rd of 720 ohm (rppd) across Ld (525 ohm since R18), Ld of 7.9 nH, and the driver at 1.6 mA. The stab bench gives a tank at 2.44 GHz with a loaded Q of 2.84 at tt on the schematic (the first circuit's values gave 2.05 GHz and 5.3 in an exploration copy of the same deck). On the extracted core the tank first moved to 2.65 GHz at ff_cold, and Ld went to 9.0 nH, which puts it at 2.49 to 2.52 GHz with a loaded Q of 2.64 to 2.70 at the five corners in CI. g1 and d1 got wire-load estimates of 80 fF and 120 fF. pa_stage, extracted alone before the rest was drawn, gave 66.5 fF from g1 to vss, with 17 fF more to d1, against the 80 fF estimate. d1 gave 142.5 fF to vss and 136 fF to lc, far above its estimate, because the generator's source and drain strips run 0.31 um apart on every finger.
      - stab bench ``tank_f0_ghz`` and ``tank_q`` at every corner; pa bench at ss_hot and backoff bench on the extracted core
    * - R16
      - Magic extracts each finger as a device, so the core's MOS become about 470 and a pa transient runs 5 to 7 times longer, which would take CI past 30 minutes.
@@ -97,3 +97,33 @@ The faults below were found in the plan before any circuit existed, by reading a
      - low
      - No damping on vdd_pa. On vdd, 11 pF of the decoupling sits behind R_DAMP (rppd, 20 um by 0.5 um, about 7 ohm).
      - stab bench ``zvdd_peak_ohm`` at every corner: 19.5 ohm at 1.12 GHz at tt on the extracted core in CI (18.5 to 20.9 ohm over the corners), against 53 ohm with R_DAMP shorted in an exploration copy of the same deck on the schematic
+   * - R18
+     - vss was the ideal ground of every bench. The load's return current and the driver's input loop shared the core's single vss, so package inductance there fed the output back into the input. On the extracted core, mu fell to 0.58 at ff_cold with 0.25 nH and to -0.21 with 1 nH.
+     - high
+     - The core's ground is split into vss (input match, driver, bias, vdd decoupling, and the substrate) and vss_pa (power stage, output match, vdd_pa decoupling, on metal alone), and every bench reaches both through ``benches/package.spice`` (0.5 nH and 0.05 ohm each, k = 0.3). Lo went to 1.2 nH and Rd to 525 ohm, and Metal1 shields on vss_pa sit under the output nets. The least mu with the package model is still below 1 at ff_hot and ff_cold on the extracted core, so ``stability_mu`` is pending, with three attempts in doc/failures.rst.
+     - stab bench at every corner with the package model (row ``stability_mu``, pending); rows ``stress_pa_m2_vds`` and ``stress_pdedge_m2_vds`` at ff_cold; the planted fault ``tests/faults/merged_grounds.patch`` on ``stability_mu``; ``make package`` (doc/package.rst), where every swept figure holds up to 0.25 nH per ground pin
+   * - R19
+     - The 405 MHz variant's driver tank, a 4.5 nH bondwire loaded only by Rg2 and its own loss, has a loaded Q near 21. The worst-case capacitors put it 4.7% low at ss_hot, and the output falls about 3 dB, below 5 dBm.
+     - high
+     - Every tank of the variant keeps a loaded Q of 5 or less, with coils of up to three bondwire loops in series (about 12 nH), and the supply power at tt is budgeted to 30 mW.
+     - none yet: the 405 MHz variant is not built (``variant_405mhz`` in ``signoff/pending``)
+   * - R20
+     - With both tank capacitors of the variant returned to ground, the 50 to 80 mA circulating at f0 would cross the decoupling and the package, and put about 80 mV on vss in series with a 0.14 V input.
+     - high
+     - Each tank capacitor sits across its own coil, and every coil runs pad to pad on the die.
+     - none yet: the 405 MHz variant is not built
+   * - R21
+     - A 50 ohm input termination to vrep_drv needs an RF ground of about 80 pF there and a 40 pF DC block, which the driver replica charges in about 600 ns on enable. The startup bench reads only the vdd_pa current, so it would pass.
+     - high
+     - A DC block of 40 pF or more at rfin, then a 50 ohm rppd to vss, the gate coupled from there through about 2 pF and fed from vrep_drv through about 5 kohm. The startup bench prints the settling of the vdd current beside vdd_pa's.
+     - none yet: the 405 MHz variant is not built
+   * - R22
+     - The bondwire's small DC drop and a drain tank of Q 4, which removes the harmonics that lower the 2.45 GHz drain peak, would put M2 near 1.58 to 1.65 V at ff_cold.
+     - high
+     - M2's gate follows about 20% of the drain swing through a node of its own, and M4 stays on the quiet vcas.
+     - none yet: the 405 MHz variant is not built
+   * - R23
+     - A second configuration with 120-period records at 403.5 MHz would cost six times the 2.45 GHz transient and take CI to 36 to 50 minutes.
+     - medium
+     - The variant's pa record is as long as its settling needs (about 25 to 30 periods, checked to 0.02 dB), and one run is timed before the configuration is committed.
+     - none yet: the 405 MHz variant is not built
