@@ -13,7 +13,7 @@ is 519.3 by 277.0 um.
 
 Every transistor figure on this page comes from the extracted core: Magic's
 capacitance-only extraction of pa_core with each device's fingers merged, in
-pa_top with the coils, the wiring resistors and the pad and supply-pin models
+pa_top with the coils, the wiring resistors and the pad and package models
 below. Unless a line names another run, the figures come from the CI run of
 ``make test`` on commit 7caaccc, whose circuit and layout are those of this
 release. Model figures come from the model bench in ``make records`` on commit
@@ -43,7 +43,10 @@ Pins
      - power-stage supply, the top of Lc, metered apart for drain efficiency
    * - vss
      - ground
-     - common ground and substrate
+     - ground of the input match, driver, bias cell and vdd decoupling, and the substrate
+   * - vss_pa
+     - ground
+     - ground of the power stage, output match and vdd_pa decoupling, on metal alone
    * - pd
      - input
      - power-down, active high, CMOS levels of vdd
@@ -86,18 +89,26 @@ Models that the figures assume
 
    * - Model
      - Value
-   * - Supply pin, vdd and vdd_pa each
+   * - Supply bondwire, vdd and vdd_pa each
      - 1 nH in series with 0.1 ohm, from an ideal source
+   * - Ground bondwire, vss and vss_pa each
+     - 0.5 nH in series with 0.05 ohm to the board ground, the two coupled with k = 0.3
    * - RF pad, rfin and rfout each
-     - 60 fF to ground and 0.3 ohm in series (80 um TopMetal2 pad)
-   * - Wiring of vss, lc, lo1 and rfout
-     - 0.1 ohm each in pa_top
+     - 60 fF to the substrate (vss on the die side of its bondwire) and 0.3 ohm in series (80 um TopMetal2 pad)
+   * - Source and load
+     - 50 ohm each, returned to the board ground
+   * - Wiring of vss, vss_pa, lc, lo1 and rfout
+     - in pa_top, 0.155 ohm on vss and 0.1 ohm on the others
    * - Coils Lg, Ld, Lc, Lo
-     - 10, 9.0, 3.2 and 1.7 nH at Q = 10 (2.45 GHz), the series R kept at DC
+     - 10, 9.0, 3.2 and 1.2 nH at Q = 10 (2.45 GHz), the series R kept at DC
    * - pd and code bits
      - driven by kit inverters (sg13g2_inv_1) on a supply of their own
-   * - vss
-     - the ideal ground of the testbenches
+
+The input and output are specified at the pads, rfin and rfout, with the pad
+model above. vss and vss_pa need bondwires of their own. Joined on the die or
+in the package, they close a loop from the load's return current into the
+input match, and the amplifier is unstable with as little as 0.25 nH in the
+shared return.
 
 Electrical characteristics
 --------------------------

@@ -88,8 +88,9 @@ The optimum load
 The cascode raises the knee, and the published design added it partly for that
 reason, to bring R\ :sub:`OPT` down toward 50 ohm (Section 6.3.1). At 1.08 V
 the load falls further, below 50 ohm, so the output match is a low-pass
-L-section that steps 50 ohm down rather than up. Lo is 1.7 nH and Co 0.54 pF at
-rfout, against the published 6 nH and 850 fF.
+L-section that steps 50 ohm down rather than up. Lo is 1.2 nH and Co 0.54 pF at
+rfout, against the published 6 nH and 850 fF. Lo was 1.7 nH until the package
+model put the vss_pa bondwire in series with the load's return.
 
 The stab bench drives a 1 A test current into the M2 drain at the quiescent
 point and prints the impedance there at 2.45 GHz:
@@ -190,6 +191,32 @@ Coils, decoupling and supply pins
 The four coils are lumped models with a Q of 10 outside the core. The drain
 tank's f0 current closes on the die through pa_decap (33 pF on vdd_pa), and
 every bench feeds vdd and vdd_pa through 1 nH and 0.1 ohm. The driver tank is
-damped by a 720 ohm rppd across Ld to a loaded Q near 2.7, because the
+damped by a 525 ohm rppd across Ld to a loaded Q near 2, because the
 extracted MOS model lowers M1's gate capacitance, which tunes that tank through
-the coupling capacitor, and a sharper tank moved the stage drive by up to 3 dB.
+the coupling capacitor, and a sharper tank moved the stage drive by up to 3 dB. The damping was first
+720 ohm, for a loaded Q near 2.7, and went to 525 ohm for stability in the
+package (next section).
+
+Two grounds in a package
+------------------------
+
+The published design was measured on a board with its ground at the die, and
+this macro's first benches did the same with an ideal vss. In a package, the
+core reaches ground through bondwires, and a single ground pin shared by the
+load's return and the input match feeds the output back into the input. The
+core therefore has two ground pins. vss serves the input match, the driver, the
+bias cell and the vdd decoupling, and it is the one ground that taps the
+substrate. vss_pa serves the power stage, the output match and the vdd_pa
+decoupling on metal alone, and Metal1 shields on vss_pa keep the output wiring
+off the substrate. Every bench reaches the pins through
+``benches/package.spice``, with 0.5 nH and 0.05 ohm on each ground bondwire.
+
+The split is not enough on its own. Whatever couples the output side to the
+substrate (the rfout pad, M2's drain junction, the remaining output wiring)
+still returns through the vss bondwire into the input match. On the extracted
+core the least mu with the package model stays below 1 at the fast corners,
+where the gain is highest, and the damping that would hold it above 1 costs the
+output power at ss_hot. The stability row is therefore pending. The figures and
+the three attempts are in the failure log, and ``doc/package.rst`` gives the
+figures against the ground inductance (every swept figure holds up to 0.25 nH
+per pin).

@@ -236,3 +236,10 @@ With Rd at 525 ohm and Lo at 1.2 nH, the stab bench on the extracted core gave a
 Cause: the extraction adds capacitance from the output side to the substrate, which is vss. It gave 62.8 fF from lc, 64.5 fF from lo1 and 26.1 fF from vdd_pa. In a copy of the merged netlist with those capacitors moved to vss_pa, mu at ff_hot rose to 0.976. Moving vcas, d1 and g1 as well changed nothing, and neither did removing the 390 fF between the two grounds.
 
 Fix, partial: Metal1 shields on vss_pa under the lc buses, the joiner, the Cdc array, Co, rfout and the vdd_pa strap brought lc to vss down to 24.6 fF and lo1 to vss to 5.9 fF, and mu at ff_hot up to 0.936. The shields add 640 fF between the grounds (removing all 1030 fF in a copy gave 0.947). Lowering Rd further on the shielded core gave 0.958 at 455 ohm, 0.974 at 415 ohm, 0.984 at 390 ohm and 1.007 at 340 ohm at ff_hot. At 340 ohm the output power at ss_hot falls to 4.93 dBm, below the 5 dBm of the specification, and at 390 ohm it is 5.55 dBm. Damping trades the two rows against each other, because the small-signal gain rises by about 4.5 dB from ss_hot to ff_hot. Rd stays at 525 ohm and ``stability_mu`` is listed as pending. What remains is the rfout pad and M2's drain junction, both on the vss substrate. A remedy needs the stage's body or the rfout pad's shield on vss_pa, or a gain that moves less across the corners. All of these runs were ``signoff sim`` on copies of the project with the netlist changed as stated.
+
+Further attempts on mu, not adopted
+-----------------------------------
+
+On copies of the shielded core, with the package model, these changes were run at ff_hot (least mu) and ss_hot (output power). With the rfout pad capacitor returned to the bench ground in place of vss, mu at ff_hot reached 1.003. On the schematic, moving M2's body to vss_pa alone cleared the dip, so M2's drain junction on the substrate weighs as much as the pad. The kit's Magic technology has no isolated p-well for the stage, and the pad model is the package's. A resistance of 1 or 2 ohm in vss's own wiring gave 0.956 and 0.976.
+
+A lower stage current trades better than damping, because the small-signal gain follows the quiescent current and the output power at rated drive hardly does. The M1 replica at 6 fingers in place of 2 (a third of the current) with Rd back at 720 ohm held mu at 1.022 or more at every corner, 6.36 dBm at ss_hot and M1's Vgd at 1.44 V at ff_hot. At 8 fingers with Rd at 850 ohm, M1's Vgd reached 1.49 V. Neither was adopted for two reasons. The model's gain then stays within 1 dB of its small-signal value past -1 dBm of drive at ss_hot, so ``p1db_output`` cannot be measured there. Also, the planted vcas fault no longer takes that row below 5 dBm (5.69 dBm). A stage current that rose less from the slow to the fast corners would avoid both. It needs a bias reference that does not scale as 1/R squared with the rppd corner.

@@ -10,7 +10,7 @@ nahcascode-pa is a 2.4 GHz class-AB power amplifier hard macro on IHP SG13G2 for
         pa_bias: beta multiplier + start-up + pd + bias_code0..2 legs → vrep_drv, vrep_pa, vcas, gclamp
 ```
 
-The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the line vcas, so no device sees more than the 1.5 V rating of sg13_lv while the drain swings above the supply. A constant-gm beta multiplier sets the stage currents through replicas of M1 (with its cascode) and M3. An rppd across Ld (Rd) damps the driver tank to a loaded Q near 2.7, so that the stage gate capacitance no longer tunes it. On power-down the gates of M1 and M3 are clamped at once and vcas falls at least 50 ns later. On enable vcas comes up first, and the clamps release only once an inverter sees it near vdd. pa_decap decouples vdd and vdd_pa on the die, so the drain tank's RF current closes there and not through the supply pins.
+The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the line vcas, so no device sees more than the 1.5 V rating of sg13_lv while the drain swings above the supply. A constant-gm beta multiplier sets the stage currents through replicas of M1 (with its cascode) and M3. An rppd across Ld (Rd) damps the driver tank to a loaded Q near 2, so that the stage gate capacitance no longer tunes it. On power-down the gates of M1 and M3 are clamped at once and vcas falls at least 50 ns later. On enable vcas comes up first, and the clamps release only once an inverter sees it near vdd. pa_decap decouples vdd and vdd_pa on the die, so the drain tank's RF current closes there and not through the supply pins. The core has two ground pins: the power stage, the output match and the vdd_pa decoupling return to vss_pa, and the rest to vss, so that the load's return current stays out of the input loop in a package.
 
 ## Results
 
