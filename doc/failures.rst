@@ -243,3 +243,5 @@ Further attempts on mu, not adopted
 On copies of the shielded core, with the package model, these changes were run at ff_hot (least mu) and ss_hot (output power). With the rfout pad capacitor returned to the bench ground in place of vss, mu at ff_hot reached 1.003. On the schematic, moving M2's body to vss_pa alone cleared the dip, so M2's drain junction on the substrate weighs as much as the pad. The kit's Magic technology has no isolated p-well for the stage, and the pad model is the package's. A resistance of 1 or 2 ohm in vss's own wiring gave 0.956 and 0.976.
 
 A lower stage current trades better than damping, because the small-signal gain follows the quiescent current and the output power at rated drive hardly does. The M1 replica at 6 fingers in place of 2 (a third of the current) with Rd back at 720 ohm held mu at 1.022 or more at every corner, 6.36 dBm at ss_hot and M1's Vgd at 1.44 V at ff_hot. At 8 fingers with Rd at 850 ohm, M1's Vgd reached 1.49 V. Neither was adopted for two reasons. The model's gain then stays within 1 dB of its small-signal value past -1 dBm of drive at ss_hot, so ``p1db_output`` cannot be measured there. Also, the planted vcas fault no longer takes that row below 5 dBm (5.69 dBm). A stage current that rose less from the slow to the fast corners would avoid both. It needs a bias reference that does not scale as 1/R squared with the rppd corner.
+
+The stab bench's S-parameters on the shielded core show why the fast corners fail. The small-signal gain at 2.45 GHz is 14.8 dB at ss_hot and 13.5 dB at ss_cold, against 20.3 dB at ff_cold and 21.3 dB at ff_hot, and at 2.1 GHz the output's reflection reaches 0.999 at ff_hot with the reverse gain near -41 dB at every corner. Most of the 6.5 dB comes from the stage current, 2.5 mA at ss_hot against 5.0 mA at ff_hot. The beta multiplier holds the gm of its own 1 um devices, not that of the 0.13 um replica of M1, and its current scales as 1/R squared with the rppd corner.
