@@ -262,8 +262,10 @@ VSWR 2:1 takes M2 past 1.5 V at five of eight phases, up to 1.82 V at 135
 degrees, and 3:1 up to 2.03 V, so you must keep the load matched at the fast
 corners, for example with an attenuator or isolator between the macro and an
 antenna that tissue can detune. The sweep and every case, misses included, are
-in ``doc/ruggedness.rst`` (``make ruggedness``, extracted core, commit 6467be3,
-same circuit).
+in ``doc/ruggedness.rst`` (``make ruggedness``, extracted core, commit 6467be3).
+That sweep ran on the circuit before the split ground, with a single vss as the
+ideal bench ground, Lo at 1.7 nH and Rd at 720 ohm, and it has not been run
+again on this release.
 
 Plots
 -----
