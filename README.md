@@ -84,18 +84,21 @@ The RF source and the load return to the bench ground. The pad capacitors return
 
 ![pa_core layout](doc/layout.png)
 
-pa_core is 519.3 by 277.0 um (143,850 um2). `layout/pa_core.tcl` draws it with the kit's Magic device generators, and `layout/pa_bias.tcl` draws the bias cell that it places at the lower left. The power stage sits at the upper right, with M1 and M2 in two mirrored rows of 80 fingers around the vss bus and the M1 replica with its cascode at the end of the lower rows, in the same finger width, length and orientation. The driver and input match are at the upper left, the output match at the right, and pa_decap fills the lower right. In the bias cell, the beta-multiplier pair stands in one row as four fingers of the 4x device, the two of the 1x device and four more of the 4x device, with a dummy at each end. The pMOS mirror is interdigitated in one diffusion with a dummy at each end, and its legs sit beside it in the same orientation.
+pa_core is 519.3 by 277.0 um (143,850 um2). `layout/pa_core.tcl` draws it with the kit's Magic device generators, and `layout/pa_bias.tcl` draws the bias cell that it places at the lower left. The power stage sits at the upper right, with M1 and M2 in two mirrored rows of 80 fingers around the vss_pa source bus and the M1 replica with its cascode at the end of the lower rows, in the same finger width, length and orientation. The driver and input match are at the upper left, the output match at the right, and pa_decap fills the lower right. In the bias cell, the beta-multiplier pair stands in one row as four fingers of the 4x device, the two of the 1x device and four more of the 4x device, with a dummy at each end. The pMOS mirror is interdigitated in one diffusion with a dummy at each end, and its legs sit beside it in the same orientation.
 
-The stage source, vss and the drain to rfout path run on TopMetal1 and TopMetal2. The script prints their squares and resistance from the kit's sheet resistance (TopMetal2 0.011, TopMetal1 0.018 and Metal5 0.088 ohm per square), without vias:
+The ground rail under the RF chain is split by a 4 um gap: vss runs left of it, from the driver to the vss pin at the left edge, and vss_pa right of it, over the decoupling and up the stage column to the vss_pa pin at the top edge. vss alone taps the substrate. The substrate tie under the stage's source bus has a Metal1 line of its own to the vss part of the rail, and the M1 replica's source lands on that line, because the replica returns to vss in pa_bias. Metal1 shields on vss_pa lie under the lc buses, the joiner, the output match and the vdd_pa strap, in strips of at most 20 um, so that the output nets see vss_pa rather than the substrate.
+
+The stage source, vss_pa, vss and the drain to rfout path run on TopMetal1 and TopMetal2. The script prints their squares and resistance from the kit's sheet resistance (TopMetal2 0.011, TopMetal1 0.018 and Metal5 0.088 ohm per square), without vias:
 
 | Net | Squares | Resistance (ohm) |
 | --- | --- | --- |
-| vss, stage source bus to the pin | 7.94 | 0.054 |
+| vss, driver tap to the pin | 22.70 | 0.155 |
+| vss_pa, stage source bus to the pin | 7.70 | 0.053 |
 | lc, M2 drain buses to the pin | 14.10 | 0.096 |
 | lo1 | 5.41 | 0.067 |
 | rfout | 0.84 | 0.009 |
 
-Every coil terminal (lg1, lg2, ld, lc, lo1), rfin, rfout, the supplies, pd and the code bits are labelled pins at the core edge, and the nets that the benches probe (g1, d1, d3, vcas, gclamp, vrep_pa, vrep_drv) are labelled in the top cell.
+Every coil terminal (lg1, lg2, ld, lc, lo1), rfin, rfout, the supplies, both grounds, pd and the code bits are labelled pins at the core edge, and the nets that the benches probe (g1, d1, d3, vcas, gclamp, vrep_pa, vrep_drv) are labelled in the top cell.
 
 Magic extracts each finger as a device, 472 MOS in all. `scripts/merge_fingers.py` merges each device's fingers (widths, finger counts and junction areas summed, every capacitor kept) into 60 MOS, and signoff matches the merged netlist with the schematic before it simulates it. One pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist. With the coils as they were before the retune for the extraction (Ld 7.9 nH, Lc 2.8 nH), the merged netlist gave 9.77 dBm and 45.0% drain efficiency at tt and Magic's 9.53 dBm and 42.1%. At ss_hot, with the 0.1 ohm on lo1 added, they gave 6.82 and 6.49 dBm, 36.2% and 33.3%. The difference is the MOS model's outer fringe capacitance, which the kit divides by the finger count, so Magic's netlist counts it on every finger and the merged netlist once per device, as the schematic does.
 
