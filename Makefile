@@ -80,6 +80,8 @@ records: netlist extract
 	$(PYTHON) model/records.py build/records doc/records.rst
 
 # Datasheet plots in doc/; drive_sweep and spectrum come from make records
+# The stab runs go on past signoff's exit code, which is also 1 for a missed
+# row; plots.py stops on a run that left no figures.
 PLOT_JOBS ?= 4
 PLOT_SUPPLY := 1.08,1.14,1.20,1.26,1.32
 PLOT_FREQ := 2.4e9,2.42e9,2.4417e9,2.45e9,2.465e9,2.4835e9
@@ -90,7 +92,8 @@ plots: records
 	$(PYTHON) scripts/plots.py supply build/plots/supply doc/pout_supply.png --corners tt,ss_hot --vdd $(PLOT_SUPPLY)
 	signoff sim benches/plots.toml band --corner tt --at freq=$(PLOT_FREQ) -j $(PLOT_JOBS) --out build/plots/band
 	$(PYTHON) scripts/plots.py band build/plots/band doc/band.png --corner tt --freq $(PLOT_FREQ)
-	signoff sim signoff/pa.toml stab --corner $(PLOT_STAB) -j $(PLOT_JOBS) --out build/plots/stab
+	signoff sim signoff/pa.toml stab --corner $(PLOT_STAB) -j $(PLOT_JOBS) --out build/plots/stab \
+		|| echo "plots: signoff sim stab exited non-zero"
 	$(PYTHON) scripts/plots.py mu build/plots/stab doc/mu.png --corners $(PLOT_STAB)
 	$(PYTHON) scripts/plots.py drive build/records doc/drive_sweep.png --corners tt,ss_hot
 	$(PYTHON) scripts/plots.py spectrum build/records/spectrum_tt.csv doc/spectrum.png --corner tt

@@ -15,10 +15,9 @@ Every transistor figure on this page comes from the extracted core: Magic's
 capacitance-only extraction of pa_core with each device's fingers merged, in
 pa_top with the coils, the wiring resistors and the pad and package models
 below. Unless a line names another run, the figures come from the CI run of
-``make test`` on commit 7caaccc, whose circuit and layout are those of this
-release. Model figures come from the model bench in ``make records`` on commit
-4369f13 and say so. The CI run on commit 4c75144 gave the same transistor and
-model figures to the printed digits.
+``.ci/run`` on commit 23380fd, whose circuit and layout are those of this
+release. Model figures come from the model bench of the same run and say so.
+``make records`` on the same circuit gave the same model figures.
 
 Pins
 ----
@@ -79,7 +78,7 @@ Operating conditions and ratings
      - -4 dBm available into a matched 50 ohm load (ff_cold, code 7); see Ruggedness
 
 No figure was simulated above 1.32 V, and none is claimed there. The highest
-stress peak at rated drive into 50 ohm is 1.43 V (M2, across a pd edge, ff_cold).
+stress peak at rated drive into 50 ohm is 1.34 V (M2, across a pd edge, ff_cold).
 
 Models that the figures assume
 ------------------------------
@@ -128,100 +127,110 @@ Slow corners take the worst-case resistors and capacitors, fast ones the best.
      - Unit
      - Source
    * - Output power
-     - 7.36 (ss_hot)
-     - 9.98
-     - 11.53 (ff_cold)
+     - 6.53 (ss_hot)
+     - 9.61
+     - 11.29 (ff_cold)
      - dBm
      - pa bench
    * - Transducer gain
-     - 14.36 (ss_hot)
-     - 16.98
-     - 18.53 (ff_cold)
+     - 13.53 (ss_hot)
+     - 16.61
+     - 18.29 (ff_cold)
      - dB
      - pa bench
    * - Drain efficiency (power stage)
-     - 36.8 (ss_hot)
-     - 44.3
-     - 47.9 (ff_cold)
+     - 33.3 (ss_hot)
+     - 42.1
+     - 45.9 (ff_cold)
      - %
      - pa bench
    * - PAE over all supply power
-     - 31.9 (ss_hot)
-     - 39.3
-     - 42.7 (ff_cold)
+     - 28.3 (ss_hot)
+     - 36.9
+     - 40.4 (ff_cold)
      - %
      - pa bench
    * - Total supply power
-     - 16.5 (ss_hot)
-     - 24.8
-     - 32.9 (ff_cold)
+     - 15.2 (ss_hot)
+     - 24.3
+     - 32.8 (ff_cold)
      - mW
      - pa bench
    * - Quiescent current of M1 and M2
      - 1.88 (ss_cold)
-     - 3.00
-     - 5.01 (ff_hot)
+     - 2.99
+     - 4.99 (ff_hot)
      - mA
      - pa bench
    * - Second harmonic
-     - -32.8 (ff_cold)
-     - -21.7
-     - -15.0 (ss_cold)
+     - -27.2 (ff_cold)
+     - -19.2
+     - -14.4 (ss_cold)
      - dBc
      - pa bench
    * - Input mismatch loss
-     - 0.09 (ss_hot)
-     - 0.25
-     - 0.46 (ff_hot)
+     - 0.00 (ss_hot)
+     - 0.04
+     - 0.16 (ff_hot)
      - dB
      - pa bench
    * - Small-signal gain
-     - 15.2 (ss_cold)
-     - 19.6
-     - 24.5 (ff_hot)
+     - 14.0 (ss_cold)
+     - 17.4
+     - 21.3 (ff_hot)
      - dB
      - model fit
    * - Output power at 1 dB compression
-     - 7.09 (ss_hot)
-     - 9.81
-     - 11.11 (ff_cold)
+     - 5.84 (ss_hot)
+     - 9.69
+     - 11.01 (ff_cold)
      - dBm
      - model
    * - Input power at 1 dB compression (available)
-     - -14.05 (ff_hot)
-     - -8.73
-     - -6.35 (ss_cold)
+     - -10.26 (ff_hot)
+     - -6.74
+     - -5.62 (ss_cold)
      - dBm
      - model
    * - AM-PM at rated drive, from -25 dBm
-     - 2.8 (ff_hot)
-     - 10.2
-     - 17.3 (ss_cold)
+     - 7.5 (ff_hot)
+     - 11.7
+     - 14.4 (ss_cold)
      - degrees
      - model
    * - Model against transistors, output power
-     - 0.018 (ff_hot)
-     - 0.020
-     - 0.045 (ss_cold)
+     - 0.018 (ss_hot)
+     - 0.033
+     - 0.033 (tt)
      - dB
      - model bench
    * - Least Edwards-Sinsky mu, 0.1 to 10 GHz
-     - 1.022 (ss_hot)
-     - 1.022
-     - 1.023 (ff_hot)
+     - 0.936 (ff_hot), missed
+     - 1.029
+     - 1.034 (ss_hot, ss_cold)
      -
      - stab bench
    * - Load at the M2 drain at f0, quiescent
-     - 34.5 - j13.2 (ss_hot)
-     - 37.3 - j11.1
-     - 40.0 - j8.3 (ff_cold)
+     - 26.4 - j13.4 (ss_hot)
+     - 27.7 - j12.3
+     - 28.4 - j11.0 (ff_cold)
      - ohm
-     - stab bench, commit 4369f13
+     - stab bench
 
-Across the band at tt, the output power runs from 9.91 dBm at 2.400 GHz to
-10.02 dBm at 2.4835 GHz (band bench, ``make plots``). With 30 samples of
+Across the band at tt, the output power runs from 9.67 dBm at 2.400 GHz to
+9.56 dBm at 2.4835 GHz (band bench, the commands of ``make plots`` on commit
+23380fd). With 30 samples of
 process and mismatch at 1.08 V and 70 C, every sample gave 4 dBm or more, from
-7.00 to 8.81 dBm (mc bench).
+6.20 to 8.44 dBm (mc bench).
+
+The least mu misses the specification's limit of 1 at the fast corners, at
+0.936 (ff_hot) and 0.976 (ff_cold) near 2.1 GHz, so the macro is not
+unconditionally stable there in the stated package. The startup bench, with the
+50 ohm source and load and no drive, settles to within 5% at every corner, so no
+oscillation into 50 ohm moves the stage current by more than that. You must not
+present the macro with
+source or load impedances other than 50 ohm at the fast corners until this row
+is met. ``doc/failures.rst`` gives the cause.
 
 Power-down and start-up
 -----------------------
@@ -234,9 +243,9 @@ pd held for 1 us, code 7).
 
 Every enable is a start-up. After pd falls, vcas comes up first and the gate
 clamps release only once an inverter sees vcas near vdd. The power-stage
-current settles to within 5% of its final value in 66.2 ns (ff_hot) to 134.3 ns
-(ss_cold), 91.4 ns at tt (startup bench). The peaks across pd edges under rated
-drive stay within 1.5 V at every corner, at 1.43 V at most (M2, ff_cold,
+current settles to within 5% of its final value in 66.0 ns (ff_hot) to 134.0 ns
+(ss_cold), 91.1 ns at tt (startup bench). The peaks across pd edges under rated
+drive stay within 1.5 V at every corner, at 1.34 V at most (M2, ff_cold,
 pdedge bench).
 
 O-QPSK
@@ -248,8 +257,8 @@ so the model passes it unchanged: ACPR at 5 MHz offset is -40.0 dBc and the
 margin to the relative transmit mask (-20 dB beyond 3.5 MHz, 100 kHz
 resolution) is 15.9 dB at every corner, both set by the half-sine chips alone.
 A band-limited variant (peak-to-average 2.13 dB) shows what the compression
-and AM-PM add. Its ACPR is -69.1 dBc at worst (both fast corners) and its
-mask margin 34.9 dB at least (ff_hot). The long records (10,000 symbols per corner) and
+and AM-PM add. Its ACPR is -76.3 dBc at worst (ss_cold) and its
+mask margin 41.8 dB at least (ff_hot). The long records (10,000 symbols per corner) and
 their method are in ``doc/records.rst``.
 
 Ruggedness
@@ -275,29 +284,31 @@ Plots
    Output power, gain, drain efficiency and PAE against available input power
    at tt and ss_hot. Dots are transistor runs on the extracted core, the star
    is the rated-drive run that the fit leaves out, and lines are the fitted
-   model (model bench of ``make records``, commit 4369f13).
+   model (model bench of ``make records``, commit e8bc785, the circuit of this
+   release).
 
 .. figure:: pout_supply.png
 
    Output power and drain efficiency against supply at tt and at ss 70 C,
-   extracted (pa bench with ``--at vdd``, ``make plots``, commit ce55fe4, same
-   circuit).
+   extracted (pa bench with ``--at vdd``, the commands of ``make plots``,
+   commit 23380fd).
 
 .. figure:: band.png
 
    Output power and gain across 2.400 to 2.4835 GHz at tt, extracted (band
-   bench, ``make plots``, commit ce55fe4).
+   bench, the commands of ``make plots``, commit 23380fd).
 
 .. figure:: mu.png
 
-   Edwards-Sinsky mu from 0.1 to 10 GHz at the five corners, extracted (stab
-   bench, ``make plots``, commit ce55fe4).
+   Edwards-Sinsky mu from 0.1 to 10 GHz at the five corners, extracted, with
+   the package model (stab bench, the commands of ``make plots``, commit
+   23380fd). The fast corners dip below 1 near 2.1 GHz.
 
 .. figure:: spectrum.png
 
    Spectrum of the band-limited O-QPSK record at the input and at the output
    of the tt model, against the relative mask (``make records``, commit
-   4369f13, model).
+   e8bc785, model).
 
 .. figure:: layout.png
 

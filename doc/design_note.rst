@@ -12,11 +12,10 @@ what had to change to carry it to IHP SG13G2 and a rail that sags to 1.08 V,
 and why.
 
 Unless a line says otherwise, the figures of this design come from the CI run
-of ``make test`` on commit 7caaccc (extracted core, Magic's capacitance-only
-extraction with merged fingers, in pa_top with coils, pads and supply pins).
-The drain loads come from the stab bench on the extracted core
-(``signoff sim signoff/pa.toml stab``, commit 4369f13, same circuit), and the
-compression figures from the model bench of ``make records``.
+of ``.ci/run`` on commit 23380fd (extracted core, Magic's capacitance-only
+extraction with merged fingers, in pa_top with coils, pads and the package
+model). The drain loads come from that run's stab bench, and the compression
+figures from its model bench.
 
 Summary
 -------
@@ -38,19 +37,19 @@ Summary
      - 160 fingers of 2.5 um each (400 um)
    * - Load at the drain
      - R\ :sub:`OPT` of 100 ohm targeted
-     - 34.5 to 40.0 ohm in series with -8.3 to -13.2 ohm at f0
+     - 26.4 to 28.4 ohm in series with -11.0 to -13.5 ohm at f0
    * - Driver
      - one device, biased through an external bias-T
-     - cascoded (M3, M4), tank damped by 720 ohm rppd
+     - cascoded (M3, M4), tank damped by 525 ohm rppd
    * - Bias
      - 30 kohm feed resistor, off-chip first-stage bias
      - on-chip beta multiplier with start-up, replica mirrors, 3-bit code, pd
    * - Output power at rated drive
      - 7.2 dBm at 1 dB compression, 1.4 V
-     - 9.98 dBm at tt, 7.36 dBm at ss_hot (1.08 V, 70 C)
+     - 9.61 dBm at tt, 6.53 dBm at ss_hot (1.08 V, 70 C)
    * - Drain efficiency
      - 32% at most
-     - 44.3% at tt, 36.8% at ss_hot
+     - 42.1% at tt, 33.3% at ss_hot
 
 The lower supply
 ----------------
@@ -76,9 +75,9 @@ Three changes follow from it:
   the input match with its Miller capacitance.
 
 The reference measured its output power at the 1 dB compression point. Here
-the rated drive of -7 dBm is a little past that point at tt and ss_hot, where
-the model puts the 1 dB compression point at -8.7 and -8.6 dBm of available
-input power. The project holds the output power at the 1 dB compression point
+the rated drive of -7 dBm is near that point at tt and a little past it at
+ss_hot, where the model puts the 1 dB compression point at -6.7 and -8.5 dBm of
+available input power. The project holds the output power at the 1 dB compression point
 to at least 5 dBm at every corner (row p1db_output), so that the
 specification's output power is reached within 1 dB of compression.
 
@@ -105,24 +104,24 @@ point and prints the impedance there at 2.45 GHz:
      - ff_hot
      - ff_cold
    * - Drain load, real part (ohm)
-     - 37.3
-     - 34.5
-     - 34.8
-     - 39.6
-     - 40.0
+     - 27.7
+     - 26.4
+     - 27.7
+     - 26.7
+     - 28.4
    * - Drain load, imaginary part (ohm)
-     - -11.1
-     - -13.2
-     - -12.9
-     - -8.9
-     - -8.3
+     - -12.3
+     - -13.4
+     - -13.5
+     - -11.5
+     - -11.0
 
 The load includes M2's own output capacitance and the extracted wiring. Note
 that at a load this low the resistance of the wiring counts more. Section 6.3.2
 of the reference found up to 10% of efficiency in the power stage's supply and
-ground connections, so the stage source, vss and the drain to rfout path are
-drawn on TopMetal1 and TopMetal2 at 0.1 ohm or less, and pa_top carries 0.1 ohm
-on each.
+ground connections, so the stage source, both grounds and the drain to rfout
+path are drawn on TopMetal1 and TopMetal2. pa_top carries 0.155 ohm on vss,
+from the driver to its pin, and 0.1 ohm on each of the others.
 
 Drain and oxide stress on the cascode
 -------------------------------------
@@ -144,17 +143,17 @@ and every peak \|Vds\|, \|Vgs\| and \|Vgd\| of M1 to M4 is a project row, held t
      - ff_hot
      - ff_cold
    * - Rated drive, pa bench
-     - 1.20
+     - 1.14
+     - 0.93
+     - 1.00
+     - 1.24
+     - 1.32
+   * - Across pd edges, pdedge bench
+     - 1.16
      - 0.95
      - 1.02
-     - 1.32
-     - 1.40
-   * - Across pd edges, pdedge bench
-     - 1.23
-     - 0.98
-     - 1.04
-     - 1.35
-     - 1.43
+     - 1.26
+     - 1.34
 
 The stress limited four choices:
 
@@ -164,12 +163,12 @@ The stress limited four choices:
 - Power-down is sequenced. pd clamps the gates of M1 and M3 at once and lets
   vcas fall at least 50 ns later, and on enable the clamps release only once
   vcas is near vdd. The planted fault that releases the clamps on pd alone and
-  delays vcas drives M2 to 1.84 V at ff_hot (pdedge bench, extracted, CI run
-  on commit 4c75144).
+  delays vcas drives M2 to 1.80 V at ff_hot (pdedge bench, extracted, CI run
+  on commit 23380fd).
 - A series 2 f0 trap at the drain was not adopted. The drain's second and third
   harmonics now pull its peak down, and the review of the first circuit found
   that shorting the second would raise M2 to about 1.55 V at ff_cold. The second harmonic therefore stays a missed stretch row,
-  at -15.0 dBc at ss_cold.
+  at -14.4 dBc at ss_cold.
 - Overdrive and load mismatch raise the peaks further. The datasheet states the
   mismatch and drive under which every peak stays at 1.5 V.
 

@@ -14,55 +14,63 @@ The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the li
 
 ## Results
 
-The extracted figures come from the CI run of `make test` (`signoff run` on both configurations, whole) on a clean clone of commit 7caaccc on 2026-12-23, with an empty HOME. The CI run on commit 4c75144, with the model bench added and the circuit and layout unchanged, gave the same figures to the printed digits. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils, the 0.1 ohm wiring resistors and the pad and supply-pin models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C` at the same commit, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates (pa_core lost its estimates when it was drawn).
+The extracted figures come from the CI run of `.ci/run` on a clean clone of commit 23380fd on 2026-12-23, with an empty HOME. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils and wiring resistors, reached through the package and pad models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C` at the same commit, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
 | Supply, temperature | 1.2 V, 27 C | 1.08 V, 70 C | 1.08 V, 0 C | 1.32 V, 70 C | 1.32 V, 0 C | |
-| Output power, extracted (dBm) | 9.98 | 7.36 | 7.70 | 11.28 | 11.53 | at least 5 |
-| Output power, schematic (dBm) | 9.78 | 6.99 | 7.31 | 11.13 | 11.40 | |
-| Drain efficiency, extracted (%) | 44.3 | 36.8 | 38.5 | 46.5 | 47.9 | at least 22 (30 at tt, stretch) |
-| Drain efficiency, schematic (%) | 42.8 | 35.0 | 36.5 | 44.9 | 46.2 | |
-| Second harmonic, extracted (dBc) | -21.7 | -15.1 | -15.0 | -31.7 | -32.8 | at most -30 (stretch) |
-| Second harmonic, schematic (dBc) | -21.1 | -14.7 | -14.5 | -25.4 | -25.9 | |
-| Peak Vds of M2 at rated drive, extracted / schematic (V) | 1.20 / 1.21 | 0.95 / 0.96 | 1.02 / 1.02 | 1.32 / 1.35 | 1.40 / 1.43 | at most 1.5 (project) |
-| Peak Vds of M2 across pd edges, extracted (V) | 1.23 | 0.98 | 1.04 | 1.35 | 1.43 | at most 1.5 (project) |
-| Gain, transducer, extracted (dB) | 16.98 | 14.36 | 14.70 | 18.28 | 18.53 | |
-| PAE over all supply power, extracted (%) | 39.3 | 31.9 | 33.8 | 40.9 | 42.7 | |
-| Total supply power, extracted (mW) | 24.8 | 16.5 | 16.8 | 32.4 | 32.9 | at most 36 at tt |
-| Quiescent current of M1 and M2, extracted (mA) | 3.00 | 2.51 | 1.88 | 5.01 | 3.83 | |
-| Least mu, 0.1 to 10 GHz, extracted | 1.022 | 1.022 | 1.022 | 1.023 | 1.023 | above 1 |
-| Bias settling to 5% after enable, extracted (ns) | 91.4 | 119.3 | 134.3 | 66.2 | 71.0 | at most 200 |
-| Input mismatch loss, rated / 6 dB below, extracted (dB) | 0.25 / 0.24 | 0.09 / 0.08 | 0.09 / 0.08 | 0.46 / 0.45 | 0.46 / 0.45 | at most 1 (project) |
-| Driver tank centre (GHz) and loaded Q, extracted | 2.50, 2.65 | 2.52, 2.70 | 2.51, 2.65 | 2.49, 2.68 | 2.49, 2.64 | |
-| Peak supply impedance at the die, vdd / vdd_pa, extracted (ohm) | 19.5 / 33.1 | 18.8 / 32.1 | 18.5 / 32.1 | 20.9 / 34.5 | 20.5 / 34.4 | |
+| Output power, extracted (dBm) | 9.61 | 6.53 | 6.89 | 10.99 | 11.29 | at least 5 |
+| Output power, schematic (dBm) | 9.45 | 6.17 | 6.50 | 10.90 | 11.20 | |
+| Drain efficiency, extracted (%) | 42.1 | 33.3 | 34.9 | 44.5 | 45.9 | at least 22 (30 at tt, stretch) |
+| Drain efficiency, schematic (%) | 41.7 | 32.2 | 33.6 | 44.3 | 45.6 | |
+| Second harmonic, extracted (dBc) | -19.2 | -14.5 | -14.4 | -25.6 | -27.2 | at most -30 (stretch) |
+| Second harmonic, schematic (dBc) | -19.6 | -14.6 | -14.3 | -26.4 | -28.7 | |
+| Peak Vds of M2 at rated drive, extracted / schematic (V) | 1.14 / 1.13 | 0.93 / 0.91 | 1.00 / 0.97 | 1.24 / 1.25 | 1.32 / 1.33 | at most 1.5 (project) |
+| Peak Vds of M2 across pd edges, extracted (V) | 1.16 | 0.95 | 1.02 | 1.26 | 1.34 | at most 1.5 (project) |
+| Highest stress peak at rated drive / across pd edges, extracted (V) | 1.14 / 1.21 | 1.15 / 1.15 | 1.14 / 1.14 | 1.30 / 1.33 | 1.32 / 1.34 | at most 1.5 (project) |
+| Gain, transducer, extracted (dB) | 16.61 | 13.53 | 13.89 | 17.99 | 18.29 | |
+| PAE over all supply power, extracted (%) | 36.9 | 28.3 | 30.1 | 38.7 | 40.4 | |
+| Total supply power, extracted (mW) | 24.3 | 15.2 | 15.6 | 32.0 | 32.8 | at most 36 at tt |
+| Quiescent current of M1 and M2, extracted (mA) | 2.99 | 2.51 | 1.88 | 4.99 | 3.82 | |
+| Least mu, 0.1 to 10 GHz, extracted (at GHz) | 1.029 (0.10) | 1.034 (0.10) | 1.034 (0.10) | **0.936 (2.09), missed** | **0.976 (2.09), missed** | above 1 |
+| Bias settling to 5% after enable, extracted (ns) | 91.1 | 119.1 | 134.0 | 66.0 | 70.8 | at most 200 |
+| Input mismatch loss, rated / 6 dB below, extracted (dB) | 0.04 / 0.03 | 0.00 / 0.01 | 0.00 / 0.01 | 0.16 / 0.12 | 0.15 / 0.12 | at most 1 (project) |
+| Driver tank centre (GHz) and loaded Q, extracted | 2.48, 2.22 | 2.49, 2.35 | 2.48, 2.35 | 2.46, 2.01 | 2.45, 2.04 | |
+| Peak supply impedance at the die, vdd / vdd_pa, extracted (ohm) | 26.5 / 30.3 | 24.6 / 31.6 | 24.2 / 33.0 | 30.1 / 26.9 | 29.3 / 28.3 | |
+| Load at the M2 drain at f0, extracted (ohm) | 27.7 - j12.3 | 26.4 - j13.4 | 27.7 - j13.5 | 26.7 - j11.5 | 28.4 - j11.0 | |
 
 | Figure | Condition | Value | Limit |
 | --- | --- | --- | --- |
 | Power-down current, vdd and vdd_pa | ff_hot, pd held 1 us, extracted | 0.110 uA | at most 1 uA |
-| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C, extracted | 30 of 30 at 4 dBm or more (7.00 to 8.81 dBm) | at least 28 of 30 |
-| Highest stress peak of any of M1 to M4 | every corner, pa and pdedge benches, extracted | 1.43 V (M2, pdedge, ff_cold) | at most 1.5 V (project) |
-| Quiescent current on pa_core alone | tt, ss_hot, ff_cold (signoff/pa_core.toml) | 2.51 to 3.83 mA | 1.5 to 6 mA (project) |
+| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C, extracted | 30 of 30 at 4 dBm or more (6.20 to 8.44 dBm) | at least 28 of 30 |
+| Highest stress peak of any of M1 to M4 | every corner, pa and pdedge benches, extracted | 1.34 V (M2, pdedge, ff_cold) | at most 1.5 V (project) |
+| Largest ground inductance per pin at which every figure of the package sweep holds | `make package`, extracted | 0.25 nH (mu 1.024 at ff_cold and ff_hot) | |
 
-The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to nine drive levels of the transistors, from -25 to -4 dBm available, with the rated -7 dBm left out and run on its own. The figures below come from the model bench in `make records` on commit 4369f13, on the extracted core of the same circuit. The CI run on commit 4c75144 printed the same model figures.
+The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to nine drive levels of the transistors, from -25 to -4 dBm available, with the rated -7 dBm left out and run on its own. The figures below come from the model bench of the same CI run, and `make records` on the same circuit printed the same figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Model against transistors, output power at rated drive (dB) | 0.020 | 0.038 | 0.045 | 0.018 | 0.022 | at most 0.5 |
-| Output power, model / transistors (dBm) | 10.01 / 9.99 | 7.40 / 7.36 | 7.74 / 7.70 | 11.31 / 11.29 | 11.57 / 11.55 | |
-| Drain efficiency, model / transistors (%) | 44.5 / 44.3 | 36.9 / 36.7 | 38.6 / 38.4 | 46.6 / 46.5 | 48.1 / 48.0 | |
-| Output power at 1 dB compression, model (dBm) | 9.81 | 7.09 | 7.83 | 9.49 | 11.11 | at least 5 (project) |
-| AM-PM at rated drive from -25 dBm, model (degrees) | 10.2 | 13.3 | 17.3 | 2.8 | 5.1 | |
-| O-QPSK ACPR at 5 MHz, constant / band-limited, model (dBc) | -40.0 / -71.2 | -40.0 / -77.3 | -40.0 / -77.4 | -40.0 / -69.1 | -40.0 / -69.1 | |
-| Margin to the relative PSD mask, constant / band-limited, model (dB) | 15.9 / 36.3 | 15.9 / 40.0 | 15.9 / 40.0 | 15.9 / 34.9 | 15.9 / 35.2 | |
+| Model against transistors, output power at rated drive (dB) | 0.033 | 0.018 | 0.028 | 0.025 | 0.028 | at most 0.5 |
+| Output power, model / transistors (dBm) | 9.64 / 9.60 | 6.51 / 6.49 | 6.87 / 6.84 | 11.01 / 10.99 | 11.32 / 11.29 | |
+| Drain efficiency, model / transistors (%) | 42.1 / 42.0 | 33.1 / 33.1 | 34.8 / 34.8 | 44.5 / 44.5 | 46.0 / 45.9 | |
+| Output power at 1 dB compression, model (dBm) | 9.69 | 5.84 | 7.34 | 10.02 | 11.01 | at least 5 (project) |
+| AM-PM at rated drive from -25 dBm, model (degrees) | 11.7 | 11.3 | 14.4 | 7.5 | 8.6 | |
+| O-QPSK ACPR at 5 MHz, constant / band-limited, model (dBc) | -40.0 / -78.2 | -40.0 / -79.8 | -40.0 / -76.4 | -40.0 / -81.2 | -40.0 / -83.0 | |
+| Margin to the relative PSD mask, constant / band-limited, model (dB) | 15.8 / 47.4 | 15.8 / 52.9 | 15.8 / 52.4 | 15.8 / 42.1 | 15.8 / 43.8 | |
 
-The ACPR and mask figures are those of the 10,000-symbol records in `doc/records.rst`. CI prints the same figures from 200-symbol records. The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
+These ACPR and mask figures come from the 200-symbol records of CI. The 10,000-symbol records of `make records` are in `doc/records.rst`. The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
 
-In the CI run on commit 4c75144, `signoff/pa.toml` ends `SIGNOFF PASS`: the 37 rows that gate (the stretch rows are printed) and the three planted faults all pass. `signoff/pa_core.toml` ends `SIGNOFF PASS`, with zero DRC errors, an LVS match and the layout fault caught. That run took 24 min 40 s on 8 cores, 12 min 29 s of it in the rows of `signoff/pa.toml` and 10 min 36 s in its three planted faults. The run on commit 7caaccc, before the model, took 15 min 23 s and ended `SIGNOFF OPEN` on `signoff/pa.toml`, with the model's agreement pending.
+In that CI run, `signoff/pa.toml` gave 36 of its 37 gating rows (the stretch rows are printed), the `stability_mu` row open, and three of its four planted faults caught. The fourth, `merged_grounds`, cannot be judged while `stability_mu` fails without it. That run listed neither of those two in `signoff/pending`, so it ended `SIGNOFF FAIL` after 1047 s, before `signoff/pa_core.toml`. Both are listed now. The closing CI run of this release is the one that counts, and its verdicts are given at the end of this section.
 
-The 405 MHz variant with a bondwire coil model is not built, and it is the one item left in `signoff/pending`. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) holds every stress peak at 1.5 V at ff_cold and code 7 only into a matched load, up to 3 dB over rated drive. VSWR 2:1 takes M2 to 1.82 V and 3:1 to 2.03 V at the worst phase.
+What stays pending, in `signoff/pending`:
 
-The second harmonic is a stretch row that is missed at tt and the slow corners, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. mu stays just above 1, with its least value at 10 GHz, the top of the sweep, where the amplifier has almost no gain. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run once on the schematic before the core was drawn and once more on the extracted core of the CI run. Every row holds there too, and doc/crossings.rst has their figures.
+| Item | Why |
+| --- | --- |
+| `pa:spec:stability_mu` | With the package model, the least mu on the extracted core is 0.936 at ff_hot and 0.976 at ff_cold near 2.1 GHz. Current at the output's phase reaches the vss substrate through the rfout pad, M2's drain junction and the output wiring, and the vss bondwire carries it into the input match. Three recorded attempts (lower driver damping, vss_pa shields, more damping at the cost of output power at ss_hot) did not close it, and `doc/failures.rst` has them with the lead for the next one, a stage current that rises less from the slow to the fast corners. |
+| `pa:faults:merged_grounds` | Its row, `stability_mu`, already fails without the fault. |
+| `variant_405mhz` | The 405 MHz variant with a bondwire coil model is not built. |
+
+The second harmonic is a stretch row that is missed at tt and the slow corners, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run on the extracted core of this circuit with `make crossings` (`doc/crossings.rst`). Every row holds there but mu at ff_1v08_hot, 0.998, which belongs to the pending row. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
 
 ## Supply, pad and wiring models
 
@@ -178,4 +186,4 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `tests/faults/no_vcas_rf_ground.patch` | leaves out the four 1 pF RF-ground capacitors of vcas in pa_stage, in the schematic and the layout | row p1db_output (the model's 1 dB compression point) |
 | `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model |
 
-Without its RF ground, vcas swings 0.23 V at f0 in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression falls at ss_hot from 7.09 to 3.32 dBm, with the output power at rated drive at 4.96 dBm. The fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
+On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the split-ground core of this release it falls below 5 dBm at two corners, to -2.85 dBm at ff_hot, in the CI run of 23380fd, which also gave 1.80 V across M2 at ff_hot under the late-vcas fault and 400 ns of settling under the start-up fault. The fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
