@@ -7,9 +7,10 @@ for the transmitter of a battery-powered implant radio. It takes -7 dBm from a
 1.32 V, over 0 to 70 C and the process corners. Two cascoded stages (driver M3
 and M4, power stage M1 and M2) sit between an L-section input match and a
 low-pass output match. An on-chip constant-gm bias cell sets the currents
-through replica mirrors, and pd and a 3-bit code are pins. The four coils (Lg,
-Ld, Lc, Lo) are lumped, with a Q of 10, and sit outside the drawn core, which
-is 519.3 by 277.0 um.
+through replica mirrors, and pd and a 3-bit code are pins. The power stage and
+the output match return to a ground pin of their own, vss_pa, apart from the
+vss of the input and driver. The four coils (Lg, Ld, Lc, Lo) are lumped, with a
+Q of 10, and sit outside the drawn core, which is 519.3 by 277.0 um.
 
 Every transistor figure on this page comes from the extracted core: Magic's
 capacitance-only extraction of pa_core with each device's fingers merged, in
@@ -266,15 +267,13 @@ Ruggedness
 
 At ff_cold and code 7, the corner and code of the highest stress, every peak
 stays at or below 1.5 V only with a matched load, up to 3 dB above rated drive
-(M2 at 1.43 V drain to source at rated drive and 1.46 V at -4 dBm). A load of
-VSWR 2:1 takes M2 past 1.5 V at five of eight phases, up to 1.82 V at 135
-degrees, and 3:1 up to 2.03 V, so you must keep the load matched at the fast
-corners, for example with an attenuator or isolator between the macro and an
-antenna that tissue can detune. The sweep and every case, misses included, are
-in ``doc/ruggedness.rst`` (``make ruggedness``, extracted core, commit 6467be3).
-That sweep ran on the circuit before the split ground, with a single vss as the
-ideal bench ground, Lo at 1.7 nH and Rd at 720 ohm, and it has not been run
-again on this release.
+(M2 at 1.34 V drain to source at rated drive and 1.41 V at -4 dBm). A load of
+VSWR 2:1 takes M2 past 1.5 V at five of eight phases, up to 1.67 V at 90
+degrees, and 3:1 up to 1.85 V at 135 degrees, so you must keep the load matched
+at the fast corners, for example with an attenuator or isolator between the
+macro and an antenna that tissue can detune. The sweep and every case, misses
+included, are in ``doc/ruggedness.rst`` (``make ruggedness``, extracted core
+with the package model, commit 23380fd).
 
 Plots
 -----

@@ -76,7 +76,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - At ff_cold and code 7, a 3:1 load mismatch drives M2 to 1.90 V drain to source, and 3 dB of overdrive to 1.54 V. Nothing states what the macro survives.
      - medium
      - A recorded make target sweeps VSWR 2:1 and 3:1 over eight phases and 3 dB of overdrive, and the datasheet states what holds at 1.5 V.
-     - ``make ruggedness`` on the extracted core, recorded in doc/ruggedness.rst: every peak stays at 1.5 V only into a matched load, up to 3 dB over rated drive (M2 at 1.46 V). VSWR 2:1 takes M2 to 1.82 V and 3:1 to 2.03 V drain to source (phase 135 degrees), and the datasheet states the limit. Two changes were tried on copies of the schematic netlist at ff_cold and code 7, and neither was adopted. An ideal vcas of 1.45 V left the 2:1 peak at 1.89 V, and 1.6 V took M1's Vgd and M2's Vgs to 1.53 V. An M2 gate of its own, fed from vcas through 5 kohm with 0.65 pF to vss, brought the worst 2:1 peak from 1.88 to 1.52 V (now M1's Vgd) for about 0.7 dB of output power. It still misses 1.5 V, and it lets the cascode gate move at f0 as the planted vcas fault does, which lowered the compression point at ss_hot there
+     - ``make ruggedness`` on the extracted core with the package model (commit 23380fd), recorded in doc/ruggedness.rst: every peak stays at 1.5 V only into a matched load, up to 3 dB over rated drive (M2 at 1.41 V). VSWR 2:1 takes M2 to 1.67 V (phase 90 degrees) and 3:1 to 1.85 V (phase 135 degrees) drain to source, and the datasheet states the limit. Before the split ground the same sweep gave 1.82 V and 2.03 V. Two changes were tried on copies of the schematic netlist of that earlier circuit at ff_cold and code 7, and neither was adopted. An ideal vcas of 1.45 V left the 2:1 peak at 1.89 V, and 1.6 V took M1's Vgd and M2's Vgs to 1.53 V. An M2 gate of its own, fed from vcas through 5 kohm with 0.65 pF to vss, brought the worst 2:1 peak from 1.88 to 1.52 V (now M1's Vgd) for about 0.7 dB of output power. It still misses 1.5 V, and it lets the cascode gate move at f0 as the planted vcas fault does, which lowered the compression point at ss_hot there
    * - R14
      - A series 2 f0 trap at the drain would take all of Cd and remove H2 and H3 components that pull the drain peak down, so M2 would rise to about 1.55 V at ff_cold.
      - high

@@ -84,7 +84,7 @@ The figures above assume these models, which every bench applies outside pa_top.
 | Source and load | 50 ohm, -7 dBm available at 2.45 GHz | pa bench |
 | Control pins | kit inverters (sg13g2_inv_1, with their own extracted layout) on a supply of their own | every bench |
 | Wiring of vss, vss_pa, lc, lo1 and rfout | in pa_top, the larger of 0.1 ohm and the drawn value (0.155 ohm on vss, 0.1 ohm on the others) | `spice/pa_top.spice` |
-| Coils Lg, Ld, Lc, Lo | 10, 9.0, 3.2 and 1.7 nH at Q = 10, the series R kept at DC | `spice/pa_top.spice` |
+| Coils Lg, Ld, Lc, Lo | 10, 9.0, 3.2 and 1.2 nH at Q = 10, the series R kept at DC | `spice/pa_top.spice` |
 
 The RF source and the load return to the bench ground. The pad capacitors return to the die side of the vss bondwire, because vss taps the substrate under the pads. Device voltages are probed against the core's own grounds, M1's against vss_pa and M3's against vss.
 
