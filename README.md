@@ -184,6 +184,6 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `tests/faults/late_vcas_on_enable.patch` | delays vcas on enable as on disable and releases the gate clamps on pd alone, in the schematic and the layout | row stress_pdedge_m2_vds |
 | `tests/faults/stage_source_via.patch` | stops the via stack over the stage source bus at Metal5 | LVS of pa_core |
 | `tests/faults/no_vcas_rf_ground.patch` | leaves out the four 1 pF RF-ground capacitors of vcas in pa_stage, in the schematic and the layout | row p1db_output (the model's 1 dB compression point) |
-| `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model |
+| `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model; pending, because that row already fails without it |
 
 On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the split-ground core of this release it falls below 5 dBm at two corners, to -2.85 dBm at ff_hot, in the CI run of 23380fd, which also gave 1.80 V across M2 at ff_hot under the late-vcas fault and 400 ns of settling under the start-up fault. The fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
