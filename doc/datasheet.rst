@@ -110,6 +110,16 @@ in the package, they close a loop from the load's return current into the
 input match, and the amplifier is unstable with as little as 0.25 nH in the
 shared return.
 
+The rows assume 0.5 nH per ground pin. Every figure that the package sweep
+covers (mu at ff_cold and ss_cold, output power and drain efficiency at ss_hot,
+drain efficiency and M2's peak at ff_cold) holds up to 0.25 nH per pin, and a
+stab run at ff_hot with 0.25 nH gave a least mu of 1.024. At 0.5 nH mu misses at
+the fast corners (see Electrical characteristics), and at 1 nH it misses at
+ss_cold too. ``doc/package.rst`` has the sweep (``make package``, extracted
+core, commit 0fa5f30), so a package with ground bondwires of 0.25 nH or less,
+for example two bonds in parallel or a downbond, is the one that meets every
+row.
+
 Electrical characteristics
 --------------------------
 
