@@ -116,9 +116,7 @@ drain efficiency and M2's peak at ff_cold) holds up to 0.25 nH per pin, and a
 stab run at ff_hot with 0.25 nH gave a least mu of 1.024. At 0.5 nH mu misses at
 the fast corners (see Electrical characteristics), and at 1 nH it misses at
 ss_cold too. ``doc/package.rst`` has the sweep (``make package``, extracted
-core, commit 0fa5f30), so a package with ground bondwires of 0.25 nH or less,
-for example two bonds in parallel or a downbond, is the one that meets every
-row.
+core, commit 0fa5f30). The other rows were not run at 0.25 nH.
 
 Electrical characteristics
 --------------------------
