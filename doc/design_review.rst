@@ -71,7 +71,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - The tops of Lc and Ld were ideal sources in every bench, so the drain tank's f0 current (about 24 mA peak at tt) returned through the vdd_pa pin, where a real bondwire would sit in series with Lc.
      - medium
      - pa_decap holds 33 pF of cap_cmim from vdd_pa to vss_pa and 11 pF from vdd to vss in the core, with another 11 pF from vdd through R_DAMP. vdd_pa is a pin of pa_core at the top of Lc. Every bench feeds vdd and vdd_pa through 1 nH and 0.1 ohm, now part of the package model (``benches/package.spice``). Lc went from 2.5 to 2.8 nH, because the decoupling in series with Lc tuned the drain tank up (doc/failures.rst).
-     - every bench, with the supply-pin model; the stab bench prints the supply impedance at the die (``zvdd_pa_f0_ohm``, 2.45 ohm at 2.45 GHz at tt on the extracted core in CI)
+     - every bench, with the package model; the stab bench prints the supply impedance at the die (``zvdd_pa_f0_ohm``, 2.24 ohm at 2.45 GHz at tt on the extracted core, CI run of commit 94fc464)
    * - R13
      - At ff_cold and code 7, a 3:1 load mismatch drives M2 to 1.90 V drain to source, and 3 dB of overdrive to 1.54 V. Nothing states what the macro survives.
      - medium
@@ -85,7 +85,7 @@ The faults below were found in the plan before any circuit existed, by reading a
    * - R15
      - The driver tank (loaded Q about 5.6, 27 degrees off f0) was tuned by M1's gate through Ccpl, and an extracted sg13_lv MOS is simulated with pre_layout=0, which moves that gate's capacitance by about 0.2 pF.
      - medium
-     - Rd of 720 ohm (rppd) across Ld (525 ohm since R18), Ld of 7.9 nH, and the driver at 1.6 mA. The stab bench gives a tank at 2.44 GHz with a loaded Q of 2.84 at tt on the schematic (the first circuit's values gave 2.05 GHz and 5.3 in an exploration copy of the same deck). On the extracted core the tank first moved to 2.65 GHz at ff_cold, and Ld went to 9.0 nH, which puts it at 2.49 to 2.52 GHz with a loaded Q of 2.64 to 2.70 at the five corners in CI. g1 and d1 got wire-load estimates of 80 fF and 120 fF. pa_stage, extracted alone before the rest was drawn, gave 66.5 fF from g1 to vss, with 17 fF more to d1, against the 80 fF estimate. d1 gave 142.5 fF to vss and 136 fF to lc, far above its estimate, because the generator's source and drain strips run 0.31 um apart on every finger.
+     - Rd of 720 ohm (rppd) across Ld (525 ohm since R18), Ld of 7.9 nH, and the driver at 1.6 mA. The stab bench gives a tank at 2.44 GHz with a loaded Q of 2.84 at tt on the schematic (the first circuit's values gave 2.05 GHz and 5.3 in an exploration copy of the same deck). On the extracted core the tank first moved to 2.65 GHz at ff_cold, and Ld went to 9.0 nH, which put it at 2.49 to 2.52 GHz with a loaded Q of 2.64 to 2.70 at the five corners in the CI run of commit 7caaccc. With Rd at 525 ohm (R18) it sits at 2.45 to 2.49 GHz with a loaded Q of 2.01 to 2.35 (CI run of commit 94fc464). g1 and d1 got wire-load estimates of 80 fF and 120 fF. pa_stage, extracted alone before the rest was drawn, gave 66.5 fF from g1 to vss, with 17 fF more to d1, against the 80 fF estimate. d1 gave 142.5 fF to vss and 136 fF to lc, far above its estimate, because the generator's source and drain strips run 0.31 um apart on every finger.
      - stab bench ``tank_f0_ghz`` and ``tank_q`` at every corner; pa bench at ss_hot and backoff bench on the extracted core
    * - R16
      - Magic extracts each finger as a device, so the core's MOS become about 470 and a pa transient runs 5 to 7 times longer, which would take CI past 30 minutes.
@@ -96,7 +96,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - A damping resistor on vdd_pa would carry 37 to 63% of Lc's f0 current, while vdd, which holds the vcas switch, rings at 75 to 127 ohm near 1 GHz.
      - low
      - No damping on vdd_pa. On vdd, 11 pF of the decoupling sits behind R_DAMP (rppd, 20 um by 0.5 um, about 7 ohm).
-     - stab bench ``zvdd_peak_ohm`` at every corner: 19.5 ohm at 1.12 GHz at tt on the extracted core in CI (18.5 to 20.9 ohm over the corners), against 53 ohm with R_DAMP shorted in an exploration copy of the same deck on the schematic
+     - stab bench ``zvdd_peak_ohm`` at every corner: 26.5 ohm at 0.89 GHz at tt on the extracted core with the package model, CI run of commit 94fc464 (24.2 to 30.1 ohm over the corners). Before the split ground, on commit 7caaccc, it was 19.5 ohm at 1.12 GHz at tt, against 53 ohm with R_DAMP shorted in an exploration copy of the same deck on the schematic
    * - R18
      - vss was the ideal ground of every bench. The load's return current and the driver's input loop shared the core's single vss, so package inductance there fed the output back into the input. On the extracted core, mu fell to 0.58 at ff_cold with 0.25 nH and to -0.21 with 1 nH.
      - high

@@ -44,7 +44,8 @@ The extracted figures come from the CI run of `.ci/run` on a clean clone of comm
 | Power-down current, vdd and vdd_pa | ff_hot, pd held 1 us, extracted | 0.110 uA | at most 1 uA |
 | Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C, extracted | 30 of 30 at 4 dBm or more (6.20 to 8.44 dBm) | at least 28 of 30 |
 | Highest stress peak of any of M1 to M4 | every corner, pa and pdedge benches, extracted | 1.34 V (M2, pdedge, ff_cold) | at most 1.5 V (project) |
-| Largest ground inductance per pin at which every figure of the package sweep holds | `make package`, extracted | 0.25 nH (mu 1.024 at ff_cold and ff_hot) | |
+| Largest ground inductance per pin at which every figure of the package sweep holds | `make package`, extracted | 0.25 nH (mu 1.024 at ff_cold in the sweep, and at ff_hot in one more stab run) | |
+| Quiescent current on pa_core alone | tt, ss_hot, ff_cold (signoff/pa_core.toml) | 2.51 to 3.82 mA | 1.5 to 6 mA (project) |
 
 The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to nine drive levels of the transistors, from -25 to -4 dBm available, with the rated -7 dBm left out and run on its own. The figures below come from the model bench of the same CI run, and `make records` on the same circuit printed the same figures.
 
@@ -60,7 +61,7 @@ The model of compression and efficiency (`model/pa_model.py`) is fitted at each 
 
 These ACPR and mask figures come from the 200-symbol records of CI. The 10,000-symbol records of `make records` are in `doc/records.rst`. The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
 
-In that CI run, `signoff/pa.toml` gave 36 of its 37 gating rows (the stretch rows are printed), the `stability_mu` row open, and three of its four planted faults caught. The fourth, `merged_grounds`, cannot be judged while `stability_mu` fails without it. That run listed neither of those two in `signoff/pending`, so it ended `SIGNOFF FAIL` after 1047 s, before `signoff/pa_core.toml`. Both are listed now. The closing CI run of this release is the one that counts, and its verdicts are given at the end of this section.
+The closing CI run, `.ci/run` on a clean clone of commit 94fc464 with an empty HOME, exited 0 in 991 s (16 min 31 s) on 8 cores, with the circuit of 23380fd and the same figures to the printed digits. pytest passed 301 tests. `signoff/pa.toml` ended `SIGNOFF OPEN`: 36 of its 37 gating rows passed (the stretch rows are printed) with `stability_mu` open, in 340 s, and three of its four planted faults were caught, in 275 s. The fourth, `merged_grounds`, cannot be judged while `stability_mu` fails without it. `signoff/pa_core.toml` ended `SIGNOFF PASS`, with zero DRC errors, an LVS match of 136 devices and 15 ports, its quiescent-current row at 2.51 to 3.82 mA (limit 1.5 to 6 mA), and the layout fault caught. An earlier CI run on 23380fd, before the two open items were listed, ended `SIGNOFF FAIL` on the unlisted fault and did not reach `signoff/pa_core.toml`.
 
 What stays pending, in `signoff/pending`:
 
