@@ -47,12 +47,20 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def stress_peaks(time, vectors, start):
-    """Print the peak |Vds|, |Vgs| and |Vgd| of M1 to M4 from start on."""
+def stress_peak_values(time, vectors, start):
+    """Peak |Vds|, |Vgs| and |Vgd| of M1 to M4 from start on, by figure name."""
+    peaks = {}
     for device, (drain, gate, source) in DEVICES.items():
         d, g, s = (vectors[f"v({node})"] for node in (drain, gate, source))
         for label, trace in (("vds", d - s), ("vgs", g - s), ("vgd", g - d)):
-            report(f"{device}_{label}_peak", measure.peak_abs(time, trace, start, time[-1]))
+            peaks[f"{device}_{label}_peak"] = measure.peak_abs(time, trace, start, time[-1])
+    return peaks
+
+
+def stress_peaks(time, vectors, start):
+    """Print the peak |Vds|, |Vgs| and |Vgd| of M1 to M4 from start on."""
+    for name, value in stress_peak_values(time, vectors, start).items():
+        report(name, value)
 
 
 DRIVE_VECTORS = ["v(src)", "v(pad_in)", "v(pad_out)", "v(vdd)", "v(vdd_pa)", "i(vdd)", "i(vdd_pa)"]
