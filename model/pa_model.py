@@ -18,6 +18,39 @@ def amplitude_to_dbm(amplitude):
     return 10 * np.log10(np.asarray(amplitude, dtype=float) ** 2 / 1e-3)
 
 
+class NoCompression(ValueError):
+    """The gain does not fall 1 dB below its peak inside the fit range."""
+
+
+def compression_point(level_dbm, gain_db, small_signal_db=-np.inf, drop_db=1.0):
+    """Level where a gain curve first falls drop_db below its peak, or None if it never does.
+
+    The peak is the highest of the curve's points and small_signal_db, the
+    gain below the curve's first level, and the curve is linear between points."""
+    level, gain = (np.asarray(v, dtype=float) for v in (level_dbm, gain_db))
+    if level.ndim != 1 or level.size < 2 or gain.shape != level.shape:
+        raise ValueError("a gain curve needs two or more levels, each with a gain")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(gain)) and np.all(np.diff(level) > 0)):
+        raise ValueError("a gain curve needs finite gains at finite, rising levels")
+
+    # search from the peak on
+    start = int(np.argmax(gain))
+    threshold = gain[start] - drop_db
+    if small_signal_db > gain[start]:
+        start, threshold = 0, small_signal_db - drop_db
+    below = np.nonzero(gain[start:] <= threshold)[0]
+    if below.size == 0:
+        return None
+    index = start + int(below[0])
+    if index == 0:
+        raise ValueError(f"the gain is already {drop_db:g} dB below its peak at {level[0]:g} dBm")
+
+    # interpolate between the points either side
+    upper, lower = gain[index - 1], gain[index]
+    share = (upper - threshold) / (upper - lower)
+    return float(level[index - 1] + share * (level[index] - level[index - 1]))
+
+
 @dataclass
 class AmAm:
     """b(a) = G a E(a) / (1 + (G a E(a) / b_sat)^(2p))^(1/(2p)),
@@ -91,15 +124,24 @@ class PaModel:
         b = self.am_am(dbm_to_amplitude(available_dbm))
         return b ** 2 / self.supply(b)
 
-    def p1db_dbm(self, step_db=0.01):
-        """Available input power where the gain first falls 1 dB below small signal."""
+    def gain_curve(self, step_db=0.01):
+        """Available input power over the fit range and the model's gain there, in dB."""
         low, high = amplitude_to_dbm(np.array(self.fit_range))
-        level = np.arange(low, high + step_db, step_db)
-        gain_db = self.pout_dbm(level) - level
-        below = np.nonzero(gain_db <= 20 * np.log10(self.am_am.gain) - 1)[0]
-        if below.size == 0:
-            raise ValueError(f"gain stays within 1 dB of small signal up to {high:.2f} dBm")
-        return float(level[below[0]])
+        level = np.linspace(low, high, int(np.ceil((high - low) / step_db)) + 1)
+        return level, self.pout_dbm(level) - level
+
+    def gain_peak_db(self, step_db=0.01):
+        """Highest gain of the curve from small signal to the top of the fit range."""
+        _, gain = self.gain_curve(step_db)
+        return float(max(gain.max(), 20 * np.log10(self.am_am.gain)))
+
+    def p1db_dbm(self, step_db=0.01):
+        """Available input power where the gain first falls 1 dB below its peak."""
+        level, gain = self.gain_curve(step_db)
+        p1db = compression_point(level, gain, 20 * np.log10(self.am_am.gain))
+        if p1db is None:
+            raise NoCompression(f"gain stays within 1 dB of its peak up to {level[-1]:.2f} dBm")
+        return p1db
 
     def save(self, path, **extra):
         data = {"am_am": asdict(self.am_am), "am_pm": asdict(self.am_pm),

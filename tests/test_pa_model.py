@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq, minimize_scalar
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import pa_model  # noqa: E402
@@ -50,10 +51,79 @@ def test_expansion_raises_gain_before_compression():
     assert gain[-1] < gain.max() - 2.0
 
 
+def test_compression_point_below_the_peak_of_a_rising_curve():
+    # peak 17 dB at -10 dBm; 16 dB a quarter of the way from -5 to 0 dBm
+    level = [-25.0, -15.0, -10.0, -5.0, 0.0]
+    gain = [15.0, 16.0, 17.0, 16.5, 14.5]
+    point = pa_model.compression_point(level, gain, small_signal_db=15.0)
+    print(f"1 dB below the 17 dB peak at {point} dBm, expect -3.75")
+    assert point == pytest.approx(-3.75, abs=1e-9)
+
+
+def test_compression_point_below_a_higher_small_signal_gain():
+    # 18 dB of small signal over a falling curve: 17 dB a quarter of the way from -25 to -15 dBm
+    point = pa_model.compression_point([-25.0, -15.0, -10.0], [17.2, 16.4, 15.0], small_signal_db=18.0)
+    print(f"1 dB below small signal at {point} dBm, expect -22.5")
+    assert point == pytest.approx(-22.5, abs=1e-9)
+
+
+def test_compression_point_that_never_falls_1db_is_none():
+    assert pa_model.compression_point([-20.0, -10.0, 0.0], [15.0, 17.0, 16.1]) is None
+
+
+@pytest.mark.parametrize("damage", ["one point", "shape", "nan", "falling levels", "already below"])
+def test_compression_point_refuses_a_broken_curve(damage):
+    level, gain, small = [-20.0, -10.0, 0.0], [15.0, 17.0, 15.0], -np.inf
+    if damage == "one point":
+        level, gain = level[:1], gain[:1]
+    elif damage == "shape":
+        gain = gain[:2]
+    elif damage == "nan":
+        gain = [15.0, np.nan, 15.0]
+    elif damage == "falling levels":
+        level = level[::-1]
+    else:
+        small = 17.0
+        gain = [15.5, 15.0, 14.0]
+    print(f"broken gain curve: {damage}")
+    with pytest.raises(ValueError):
+        pa_model.compression_point(level, gain, small)
+
+
+def test_p1db_below_the_peak_of_an_expanding_model():
+    # find the peak and the 1 dB point of the model's own formula by root finding
+    model = known_model(expansion=2.5)
+    gain = np.vectorize(lambda a: 20 * np.log10(model.am_am(a) / a))
+    low, high = np.log(model.fit_range)
+    top = minimize_scalar(lambda x: -gain(np.exp(x)), bounds=(low, high), method="bounded",
+                          options={"xatol": 1e-10})
+    peak_db = float(gain(np.exp(top.x)))
+    crossing = brentq(lambda x: gain(np.exp(x)) - (peak_db - 1), top.x, high, xtol=1e-12)
+    expected = float(pa_model.amplitude_to_dbm(np.exp(crossing)))
+    small_signal = 20 * np.log10(model.am_am.gain)
+    print(f"peak {peak_db:.3f} dB against {small_signal:.3f} dB of small signal; "
+          f"1 dB below the peak at {expected:.3f} dBm")
+    assert peak_db > small_signal + 1.0
+    assert model.gain_peak_db() == pytest.approx(peak_db, abs=1e-3)
+    assert model.p1db_dbm() == pytest.approx(expected, abs=0.01)
+
+
+def test_p1db_of_an_expansion_complete_below_the_fit():
+    # a Rapp curve of gain G k over the whole fit range, read against its first level
+    model = known_model(expansion=2.5)
+    model.am_am.a_expand = 1e-7
+    peak, knee, b_sat = model.am_am.gain * model.am_am.expansion, model.am_am.knee, model.am_am.b_sat
+    x0 = peak * model.fit_range[0] / b_sat
+    x1 = ((1 + x0 ** (2 * knee)) * 10 ** (knee / 10) - 1) ** (1 / (2 * knee))
+    expected = float(pa_model.amplitude_to_dbm(x1 * b_sat / peak))
+    print(f"1 dB below the gain at the fit's first level: expect {expected:.3f} dBm")
+    assert model.p1db_dbm(step_db=0.001) == pytest.approx(expected, abs=0.005)
+
+
 def test_p1db_beyond_the_sweep_fails():
     model = known_model()
     model.am_am.b_sat = 10.0
-    with pytest.raises(ValueError):
+    with pytest.raises(pa_model.NoCompression):
         model.p1db_dbm()
 
 
