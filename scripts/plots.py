@@ -23,8 +23,10 @@ BAND = (2.400e9, 2.4835e9)
 STAB_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 DRIVE_CORNERS = ("tt", "ss_hot")
 
+STRESS_HEADER = [f"{device}_{pair}_peak" for device in ("m1", "m2", "m3", "m4") for pair in ("vds", "vgs", "vgd")]
 SWEEP_HEADER = ["available_dbm", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_pa_mw",
-                "pdc_total_mw", "de_pct", "pae_pct", "source"]
+                "pdc_total_mw", "de_pct", "pae_pct", *STRESS_HEADER, "worst_peak_v", "worst_peak", "source"]
+TEXT_COLUMNS = ("worst_peak", "source")
 CURVE_HEADER = ["available_dbm", "pout_dbm", "gain_db", "phase_deg", "de_pct"]
 SPECTRUM_HEADER = ["freq_hz", "input_db", "output_db"]
 
@@ -289,7 +291,7 @@ def draw_mu(out, corners, path):
 # Drive sweep of the model bench
 
 def read_table(path, header):
-    """Rows of a CSV file with exactly this header, numbers as floats except 'source'."""
+    """Rows of a CSV file with exactly this header, numbers as floats except the text columns."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: missing")
@@ -306,7 +308,7 @@ def read_table(path, header):
                 raise PlotError(f"{path}: line {number} has {len(row)} fields, not {len(header)}")
             record = {}
             for name, text in zip(header, row):
-                if name == "source":
+                if name in TEXT_COLUMNS:
                     record[name] = text.strip()
                     continue
                 try:
@@ -341,7 +343,7 @@ def draw_drive(out, corners, path):
         points = read_table(sweep_path, SWEEP_HEADER)
         curve = read_table(curve_path, CURVE_HEADER)
         kinds = {row["source"] for row in points}
-        if not kinds <= {"sweep", "rated"} or "sweep" not in kinds:
+        if not kinds <= {"sweep", "rated", "over_limit"} or "sweep" not in kinds:
             raise PlotError(f"{sweep_path}: sources {sorted(kinds)}, expected sweep rows and rated")
         curve_x = np.array([row["available_dbm"] for row in curve])
         if not np.all(np.diff(curve_x) > 0):
@@ -350,11 +352,11 @@ def draw_drive(out, corners, path):
         print(f"plots: drive {corner}: {len(points)} transistor runs, {len(curve)} model points")
 
         for axes, (name, label) in zip(grid.flat, panels):
-            for kind, marker in (("sweep", "o"), ("rated", "*")):
+            for kind, marker in (("sweep", "o"), ("rated", "*"), ("over_limit", "x")):
                 chosen = [row for row in points if row["source"] == kind]
                 if chosen:
                     axes.plot([row["available_dbm"] for row in chosen], [row[name] for row in chosen],
-                              marker, color=colour, markersize=4 if kind == "sweep" else 8,
+                              marker, color=colour, markersize=8 if kind == "rated" else 4,
                               linestyle="none",
                               label=f"{corner}, transistors" if kind == "sweep" else None)
             if name in CURVE_HEADER:
@@ -369,7 +371,8 @@ def draw_drive(out, corners, path):
     source = configured_netlist(out)
     save(figure, f"Drive sweep: transistors ({source}) and the fitted model",
          f"model bench runs of make records in {out}, {', '.join(corners)}\n"
-         "transistor runs as dots (star: rated drive, left out of the fit), model as lines", path)
+         "transistor runs as dots (star: rated drive, cross: stress peak at 1.5 V or more, "
+         "both left out of the fit), model as lines", path)
 
 
 # O-QPSK spectrum against the mask

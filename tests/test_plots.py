@@ -191,7 +191,8 @@ def test_drive_missing_model_curve_fails(tmp_path):
     print("drive: a corner without model_curve.csv fails")
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
-    (folder / "sweep.csv").write_text(",".join(plots.SWEEP_HEADER) + "\n-7,-7.2,10,17,3,22,25,45,40,rated\n")
+    (folder / "sweep.csv").write_text(",".join(plots.SWEEP_HEADER) + "\n-7,-7.2,10,17,3,22,25,45,40,"
+                                       + "0.5," * 12 + "0.5,m1_vds_peak,rated\n")
     with pytest.raises(plots.PlotError, match="model_curve.csv"):
         plots.draw_drive(tmp_path, ["tt"], tmp_path / "drive.png")
 
