@@ -7,20 +7,27 @@
 .param freq=2.45e9
 .csparam rf_freq={freq}
 
+* bias code: an inverter drives each pin, so its input is low where the bit is set
+.param code = 4
+.param code_bit0 = {code - 2*floor(code/2)}
+.param code_bit1 = {floor(code/2) - 2*floor(code/4)}
+.param code_bit2 = {floor(code/4) - 2*floor(code/8)}
+.csparam code_value = {code}
+
 * supplies, each from its own source, and the grounds through the package
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
 xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
-* control pins from kit inverters: enabled, code 4
+* control pins from kit inverters: enabled
 vpd_in pd_in 0 {vdd}
 xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
-vcode0_in code0_in 0 {vdd}
+vcode0_in code0_in 0 {vdd*(1 - code_bit0)}
 xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
-vcode1_in code1_in 0 {vdd}
+vcode1_in code1_in 0 {vdd*(1 - code_bit1)}
 xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
-vcode2_in code2_in 0 0
+vcode2_in code2_in 0 {vdd*(1 - code_bit2)}
 xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 
 * 50 ohm source, -7 dBm available from 10 ns on
@@ -47,6 +54,9 @@ tran 1p $&stop 0 2p
 * The wave carries its own frequency, so the figures never rest on a
 * frequency that the post script assumes.
 let freq_hz = rf_freq + 0 * time
-wrdata band_wave.txt v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa) freq_hz
+
+* record the bias code of this run
+let bias_code = code_value + 0 * time
+wrdata band_wave.txt v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa) freq_hz bias_code
 .endc
 .end

@@ -4,20 +4,28 @@
 .include ../spice/pa_top.spice
 .include package.spice
 
+* bias code, 7 for the most leakage. An inverter drives each pin, so its input
+* is low where the bit is set.
+.param code = 7
+.param code_bit0 = {code - 2*floor(code/2)}
+.param code_bit1 = {floor(code/2) - 2*floor(code/4)}
+.param code_bit2 = {floor(code/4) - 2*floor(code/8)}
+.csparam code_value = {code}
+
 * supplies, each from its own source, and the grounds through the package
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
 xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
-* enabled at first, pd asserted at 20 ns with a 100 ps edge; code 7 for the most leakage
+* enabled at first, pd asserted at 20 ns with a 100 ps edge
 vpd_in pd_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
-vcode0_in code0_in 0 0
+vcode0_in code0_in 0 {vdd*(1 - code_bit0)}
 xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
-vcode1_in code1_in 0 0
+vcode1_in code1_in 0 {vdd*(1 - code_bit1)}
 xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
-vcode2_in code2_in 0 0
+vcode2_in code2_in 0 {vdd*(1 - code_bit2)}
 xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 
 * quiet 50 ohm source and load, with the pads
@@ -36,6 +44,9 @@ set wr_vecnames
 * hold pd for 1 us
 save v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
 tran 1n 1020n 0 2n
-wrdata pdown_wave.txt v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
+
+* record the bias code of this run
+let bias_code = code_value + 0 * time
+wrdata pdown_wave.txt v(vdd) v(vdd_pa) i(vdd) i(vdd_pa) bias_code
 .endc
 .end

@@ -4,6 +4,13 @@
 .include ../spice/pa_top.spice
 .include package.spice
 
+* bias code: an inverter drives each pin, so its input is low where the bit is set
+.param code = 4
+.param code_bit0 = {code - 2*floor(code/2)}
+.param code_bit1 = {floor(code/2) - 2*floor(code/4)}
+.param code_bit2 = {floor(code/4) - 2*floor(code/8)}
+.csparam code_value = {code}
+
 * supplies, each from its own source, and the grounds through the package
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
@@ -19,14 +26,14 @@ iz_vdd_pa pin_vss_pa pin_vdd_pa dc 0 ac 0
 iz_drain xdut.core_vss_pa xdut.core_lc dc 0 ac 0
 vlogic vlogic 0 {vdd}
 
-* control pins from kit inverters: enabled, code 4
+* control pins from kit inverters: enabled
 vpd_in pd_in 0 {vdd}
 xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
-vcode0_in code0_in 0 {vdd}
+vcode0_in code0_in 0 {vdd*(1 - code_bit0)}
 xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
-vcode1_in code1_in 0 {vdd}
+vcode1_in code1_in 0 {vdd*(1 - code_bit1)}
 xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
-vcode2_in code2_in 0 0
+vcode2_in code2_in 0 {vdd*(1 - code_bit2)}
 xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 
 * 50 ohm ports outside the pads
@@ -42,9 +49,12 @@ vport2 pad_out 0 dc 0 ac 1 portnum 2 z0 50
 set wr_singlescale
 set wr_vecnames
 
-* check the bias point, then sweep 0.1 to 10 GHz
+* check the bias point, with the bias code of this run
 op
-wrdata stab_op.txt v(vdd_pa) i(vdd_pa) v(xdut.xcore.vrep_pa) v(xdut.xcore.vcas)
+let bias_code = code_value
+wrdata stab_op.txt v(vdd_pa) i(vdd_pa) v(xdut.xcore.vrep_pa) v(xdut.xcore.vcas) bias_code
+
+* sweep 0.1 to 10 GHz
 sp dec 100 0.1e9 10e9
 wrdata stab_sp.txt s_1_1 s_1_2 s_2_1 s_2_2
 

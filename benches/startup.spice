@@ -4,20 +4,27 @@
 .include ../spice/pa_top.spice
 .include package.spice
 
+* bias code: an inverter drives each pin, so its input is low where the bit is set
+.param code = 4
+.param code_bit0 = {code - 2*floor(code/2)}
+.param code_bit1 = {floor(code/2) - 2*floor(code/4)}
+.param code_bit2 = {floor(code/4) - 2*floor(code/8)}
+.csparam code_value = {code}
+
 * supplies, each from its own source, and the grounds through the package
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
 xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
-* pd high from the start, released at 50 ns with a 100 ps edge; code 4
+* pd high from the start, released at 50 ns with a 100 ps edge
 vpd_in pd_in 0 pwl(0 0 50n 0 50.1n {vdd})
 xinv_pd pd pd_in vlogic 0 sg13g2_inv_1
-vcode0_in code0_in 0 {vdd}
+vcode0_in code0_in 0 {vdd*(1 - code_bit0)}
 xinv_code0 bias_code0 code0_in vlogic 0 sg13g2_inv_1
-vcode1_in code1_in 0 {vdd}
+vcode1_in code1_in 0 {vdd*(1 - code_bit1)}
 xinv_code1 bias_code1 code1_in vlogic 0 sg13g2_inv_1
-vcode2_in code2_in 0 0
+vcode2_in code2_in 0 {vdd*(1 - code_bit2)}
 xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 
 * quiet 50 ohm source and load, with the pads
@@ -36,6 +43,9 @@ set wr_vecnames
 * run 400 ns past the enable edge
 save i(vdd_pa) v(xdut.xcore.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp)
 tran 0.1n 450n 0 0.5n
-wrdata startup_wave.txt i(vdd_pa) v(xdut.xcore.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp)
+
+* record the bias code of this run
+let bias_code = code_value + 0 * time
+wrdata startup_wave.txt i(vdd_pa) v(xdut.xcore.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp) bias_code
 .endc
 .end
