@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import stage_current  # noqa: E402
 
 F0 = 2.45e9
 PERIOD = 1 / F0
@@ -17,11 +18,8 @@ AVAILABLE_DBM = -7.0
 RF_START = 10e-9
 WINDOW_PERIODS = 40
 
-# Quiescent current of M1 and M2 at code 4, set by the 80:1 replica
-DESIGN_IQ = 3e-3
-
-# Bias points outside this window print no mu
-IQ_WINDOW = (0.5 * DESIGN_IQ, 2.0 * DESIGN_IQ)
+# Bias points outside these shares of the design stage current print no mu
+IQ_WINDOW_SHARES = (0.5, 2.0)
 
 ENABLE_TIME = 50e-9
 SETTLE_BAND = 0.05
@@ -30,6 +28,8 @@ SETTLE_RUN_NS = 400.0
 GATE_ERROR_AT = 200e-9
 
 PDOWN_WINDOW = 200e-9
+
+CORE_IQ_WINDOW = (300e-9, 350e-9)
 
 # Device terminals (drain, gate, source) in the pa_top instance xdut, each
 # source on its own ground at the core
@@ -45,6 +45,32 @@ def report(name, value):
     if not np.isfinite(value):
         raise ValueError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def run_corner():
+    """Corner name that signoff gives the post script."""
+    corner = os.environ.get("SIGNOFF_CORNER", "").strip()
+    if not corner:
+        raise ValueError("SIGNOFF_CORNER is not set")
+    return corner
+
+
+def run_code(path):
+    """Bias code that the run wrote beside its figures, as the vector bias_code."""
+    _, vectors = measure.read_wrdata(path)
+    if "bias_code" not in vectors:
+        raise ValueError(f"{path}: no bias_code vector, so the run's code is unknown")
+    column = np.real(vectors["bias_code"])
+    code = float(column[0])
+    if np.ptp(column) != 0 or code != round(code) or round(code) not in stage_current.CODES:
+        raise ValueError(f"{path}: bias_code is not one integer from 0 to 7")
+    return int(round(code))
+
+
+def bias_window(code, corner):
+    """Quiescent currents in A between which the stab bench prints mu."""
+    design = stage_current.design_current(code, corner)
+    return IQ_WINDOW_SHARES[0] * design, IQ_WINDOW_SHARES[1] * design
 
 
 def stress_peaks(time, vectors, start):
@@ -138,13 +164,16 @@ def band_drive(wave, available_dbm=AVAILABLE_DBM):
         report(name, figures[name])
 
 
-def stability(op_file, sp_file):
-    """Least mu over 0.1 to 10 GHz, printed only at a sane bias point."""
+def stability(op_file, sp_file, corner):
+    """Least mu over 0.1 to 10 GHz, printed only at a sane bias point for the run's code and corner."""
+    code = run_code(op_file)
+    low, high = bias_window(code, corner)
     _, op = measure.read_wrdata(op_file, ["i(vdd_pa)"])
     iq = -float(op["i(vdd_pa)"][0])
+    report("bias_code", code)
     report("iq_pa_ma", 1e3 * iq)
-    if not IQ_WINDOW[0] <= iq <= IQ_WINDOW[1]:
-        print(f"bias point outside {IQ_WINDOW[0] * 1e3:g} to {IQ_WINDOW[1] * 1e3:g} mA: no mu")
+    if not low <= iq <= high:
+        print(f"bias point outside {low * 1e3:.4g} to {high * 1e3:.4g} mA at code {code}, {corner}: no mu")
         return
     freq, s = measure.read_wrdata(sp_file, ["s_1_1", "s_1_2", "s_2_1", "s_2_2"])
     least, where = measure.mu_min(freq, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"], 0.1e9, 10e9)
@@ -180,14 +209,17 @@ def drain_load(z_file):
     report("zdrain_x_ohm", float(np.imag(z)))
 
 
-def startup(wave):
+def startup(wave, corner):
     """Settling of the vdd_pa current after enable, and the M1 gate error at 200 ns."""
+    code = run_code(wave)
+    design = stage_current.design_current(code, corner)
     time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "v(xdut.xcore.g1)"])
+    report("bias_code", code)
     current = -vectors["i(vdd_pa)"]
     gate = vectors["v(xdut.xcore.g1)"]
     tail = time[-1] - 20e-9
     report("iq_final_ma", 1e3 * measure.average(time, current, tail, time[-1]))
-    report("settle_ns", measure.settle_time(time, current, ENABLE_TIME, SETTLE_BAND, DESIGN_IQ,
+    report("settle_ns", measure.settle_time(time, current, ENABLE_TIME, SETTLE_BAND, design,
                                             SETTLE_FLOOR, SETTLE_RUN_NS))
     final_gate = measure.average(time, gate, tail, time[-1])
     report("gate_error_mv", 1e3 * (np.interp(ENABLE_TIME + GATE_ERROR_AT, time, gate) - final_gate))
@@ -200,6 +232,17 @@ def powerdown(wave):
     report("idd_ua", 1e6 * measure.average(time, current, time[-1] - PDOWN_WINDOW, time[-1]))
 
 
+def core_quiescent(wave, corner):
+    """Power-stage quiescent current of the core alone, and its ratio to the design current."""
+    code = run_code(wave)
+    design = stage_current.design_current(code, corner)
+    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)"])
+    iq = measure.average(time, -vectors["i(vdd_pa)"], *CORE_IQ_WINDOW)
+    report("bias_code", code)
+    report("iq_pa_ma", 1e3 * iq)
+    report("iq_design_ratio", iq / design)
+
+
 def pd_edges(wave):
     time, vectors = measure.read_wrdata(wave)
     stress_peaks(time, vectors, time[0])
@@ -208,26 +251,34 @@ def pd_edges(wave):
 def main():
     bench = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"post: {bench} in {folder}", file=sys.stderr)
+    print(f"post: {bench} in {folder} at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
     if bench == "pa":
+        report("bias_code", run_code(folder / "pa_wave.txt"))
         rated_drive(folder / "pa_wave.txt")
     elif bench == "backoff":
+        report("bias_code", run_code(folder / "backoff_wave.txt"))
         rated_drive(folder / "backoff_wave.txt", available_dbm=AVAILABLE_DBM - 6)
     elif bench == "band":
+        report("bias_code", run_code(folder / "band_wave.txt"))
         band_drive(folder / "band_wave.txt")
     elif bench == "mc":
+        report("bias_code", run_code(folder / "mc_wave.txt"))
         rated_drive(folder / "mc_wave.txt", above_dbm=4)
     elif bench == "stab":
-        stability(folder / "stab_op.txt", folder / "stab_sp.txt")
+        stability(folder / "stab_op.txt", folder / "stab_sp.txt", run_corner())
         driver_tank(folder / "stab_tank.txt")
         supply_impedance("vdd", folder / "stab_zvdd.txt")
         supply_impedance("vdd_pa", folder / "stab_zvdd_pa.txt")
         drain_load(folder / "stab_zdrain.txt")
     elif bench == "startup":
-        startup(folder / "startup_wave.txt")
+        startup(folder / "startup_wave.txt", run_corner())
+    elif bench == "core_iq":
+        core_quiescent(folder / "core_iq_wave.txt", run_corner())
     elif bench == "pdown":
+        report("bias_code", run_code(folder / "pdown_wave.txt"))
         powerdown(folder / "pdown_wave.txt")
     elif bench == "pdedge":
+        report("bias_code", run_code(folder / "pdedge_wave.txt"))
         pd_edges(folder / "pdedge_wave.txt")
     else:
         raise SystemExit(f"post: no bench {bench}")

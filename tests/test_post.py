@@ -1,5 +1,7 @@
 """Bench figures from synthetic waveforms with known answers"""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,10 +10,19 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import post  # noqa: E402
+import stage_current  # noqa: E402
 from waves import write, write_complex  # noqa: E402
 
 OMEGA = 2 * np.pi * post.F0
 NODES = sorted({node for terminals in post.DEVICES.values() for node in terminals})
+POST = Path(post.__file__)
+
+
+@pytest.fixture
+def table(monkeypatch):
+    # known code-4 currents, so that the answers stay when the table is refilled
+    monkeypatch.setitem(stage_current.CODE4_MA, "tt", 3.0)
+    monkeypatch.setitem(stage_current.CODE4_MA, "ff_hot", 5.0)
 
 
 def figures(capsys):
@@ -147,8 +158,9 @@ def test_missing_wave_fails(tmp_path):
         post.rated_drive(tmp_path / "absent.txt")
 
 
-def stab_files(tmp_path, iq):
-    write(tmp_path / "stab_op.txt", "vdd", np.array([1.2]), {"i(vdd_pa)": np.array([-iq])})
+def stab_files(tmp_path, iq, code=4):
+    write(tmp_path / "stab_op.txt", "vdd", np.array([1.2]),
+          {"i(vdd_pa)": np.array([-iq]), "bias_code": np.array([float(code)])})
     freq = np.logspace(8, 10, 21)
     s11 = np.full(freq.shape, 0.5 + 0j)
     s22 = np.where(freq > 3e9, 0.8, 0.2) + 0j
@@ -157,21 +169,60 @@ def stab_files(tmp_path, iq):
     write_complex(tmp_path / "stab_sp.txt", freq, {"s_1_1": s11, "s_1_2": s12, "s_2_1": s21, "s_2_2": s22})
 
 
-def test_stability_in_window(tmp_path, capsys):
+def test_stability_in_window(tmp_path, capsys, table):
     print("stability: unilateral, |S22| 0.8 above 3 GHz, mu = 1.25")
     stab_files(tmp_path, 3e-3)
-    post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt")
+    post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "tt")
     got = figures(capsys)
     assert got["mu_min"] == pytest.approx(1.25, rel=1e-6)
     assert got["mu_min_ghz"] > 3
+    assert got["bias_code"] == 4
 
 
-def test_stability_bias_outside_window_prints_no_mu(tmp_path, capsys):
+def test_stability_bias_outside_window_prints_no_mu(tmp_path, capsys, table):
     for iq in (0.1e-3, 10e-3):
         print(f"stability: bias at {iq * 1e3} mA prints no mu")
         stab_files(tmp_path, iq)
-        post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt")
+        post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "tt")
         assert "mu_min" not in figures(capsys)
+
+
+@pytest.mark.parametrize("code, corner, low, high", [
+    (0, "tt", 0.75e-3, 3.0e-3), (7, "tt", 2.0625e-3, 8.25e-3),
+    (0, "ff_hot", 1.25e-3, 5.0e-3), (7, "ff_hot", 3.4375e-3, 13.75e-3),
+])
+def test_bias_window_at_codes_0_and_7(table, code, corner, low, high):
+    print(f"stability: window at code {code}, {corner} is {low * 1e3} to {high * 1e3} mA")
+    assert post.bias_window(code, corner) == pytest.approx((low, high), rel=1e-12)
+
+
+@pytest.mark.parametrize("code, iq, shown", [
+    (0, 0.70e-3, False), (0, 0.80e-3, True), (0, 2.9e-3, True), (0, 3.1e-3, False),
+    (7, 2.0e-3, False), (7, 2.1e-3, True), (7, 8.2e-3, True), (7, 8.3e-3, False),
+])
+def test_stability_window_edges_at_codes_0_and_7(tmp_path, capsys, table, code, iq, shown):
+    print(f"stability: code {code} at tt, {iq * 1e3} mA {'prints' if shown else 'prints no'} mu")
+    stab_files(tmp_path, iq, code)
+    post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "tt")
+    got = figures(capsys)
+    assert got["bias_code"] == code
+    assert got["iq_pa_ma"] == pytest.approx(iq * 1e3, rel=1e-9)
+    assert ("mu_min" in got) == shown
+
+
+def test_stability_unknown_corner_fails(tmp_path):
+    print("stability: a corner outside the table must fail")
+    stab_files(tmp_path, 3e-3)
+    with pytest.raises(ValueError, match="corner"):
+        post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "ss_warm")
+
+
+def test_stability_without_code_fails(tmp_path):
+    print("stability: an operating point without bias_code must fail")
+    stab_files(tmp_path, 3e-3)
+    write(tmp_path / "stab_op.txt", "vdd", np.array([1.2]), {"i(vdd_pa)": np.array([-3e-3])})
+    with pytest.raises(ValueError, match="bias_code"):
+        post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "tt")
 
 
 def test_driver_tank_centre_and_q(tmp_path, capsys):
@@ -225,27 +276,179 @@ def test_drain_load_sweep_short_of_f0_fails(tmp_path):
         post.drain_load(tmp_path / "z.txt")
 
 
-def startup_wave(path, final, tau=20e-9):
+def startup_wave(path, final, tau=20e-9, code=4):
     time = np.linspace(0, 450e-9, 9001)
     rising = final * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))
     gate = 0.5 * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))
-    write(path, "time", time, {"i(vdd_pa)": -rising, "v(xdut.xcore.g1)": gate})
+    write(path, "time", time, {"i(vdd_pa)": -rising, "v(xdut.xcore.g1)": gate,
+                               "bias_code": np.full_like(time, code)})
     return path
 
 
-def test_startup_settles(tmp_path, capsys):
+def test_startup_settles(tmp_path, capsys, table):
     print("startup: 20 ns time constant settles to 5% in 59.9 ns")
-    post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3))
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3), "tt")
     got = figures(capsys)
     assert got["settle_ns"] == pytest.approx(20 * np.log(20), abs=0.5)
     assert got["iq_final_ma"] == pytest.approx(3.0, rel=1e-3)
     assert got["gate_error_mv"] == pytest.approx(-500 * np.exp(-10), abs=0.01)
+    assert got["bias_code"] == 4
 
 
-def test_startup_stuck_reads_run_length(tmp_path, capsys):
+def test_startup_stuck_reads_run_length(tmp_path, capsys, table):
     print("startup: a cell stuck at 0.3 mA reads the run length")
-    post.startup(startup_wave(tmp_path / "startup_wave.txt", 0.3e-3))
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 0.3e-3), "tt")
     assert figures(capsys)["settle_ns"] == post.SETTLE_RUN_NS
+
+
+# The floor is 25% of the design current: 0.375 mA at code 0 and 1.03125 mA
+# at code 7 at tt, 0.625 and 1.71875 mA at ff_hot.
+@pytest.mark.parametrize("code, corner, final, stuck", [
+    (0, "tt", 0.36e-3, True), (0, "tt", 0.39e-3, False),
+    (7, "tt", 1.00e-3, True), (7, "tt", 1.06e-3, False),
+    (0, "ff_hot", 0.60e-3, True), (0, "ff_hot", 0.65e-3, False),
+    (7, "ff_hot", 1.69e-3, True), (7, "ff_hot", 1.75e-3, False),
+])
+def test_startup_floor_at_codes_0_and_7(tmp_path, capsys, table, code, corner, final, stuck):
+    print(f"startup: code {code} at {corner} settling to {final * 1e3} mA "
+          f"{'reads the run length' if stuck else 'settles'}")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", final, code=code), corner)
+    got = figures(capsys)
+    assert got["bias_code"] == code
+    expected = post.SETTLE_RUN_NS if stuck else 20 * np.log(20)
+    assert got["settle_ns"] == pytest.approx(expected, abs=0.5)
+
+
+def test_startup_unknown_corner_fails(tmp_path):
+    print("startup: a corner outside the table must fail")
+    with pytest.raises(ValueError, match="corner"):
+        post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3), "ss_warm")
+
+
+# Bias code and corner of a run
+
+def code_wave(path, column):
+    time = np.linspace(0, 1e-9, len(column))
+    write(path, "time", time, {"i(vdd_pa)": np.full_like(time, -3e-3), "bias_code": np.asarray(column, float)})
+    return path
+
+
+@pytest.mark.parametrize("code", [0, 3, 7])
+def test_run_code_reads_the_recorded_code(tmp_path, code):
+    print(f"run code: a wave that records code {code}")
+    assert post.run_code(code_wave(tmp_path / "wave.txt", [code] * 5)) == code
+
+
+@pytest.mark.parametrize("column", [[8] * 5, [-1] * 5, [4.5] * 5, [4, 4, 7, 4, 4], [7, 7, 7, 7, 0]])
+def test_run_code_garbled_fails(tmp_path, column):
+    print(f"run code: bias_code column {column} must fail")
+    with pytest.raises(ValueError, match="bias_code"):
+        post.run_code(code_wave(tmp_path / "wave.txt", column))
+
+
+def test_run_code_missing_fails(tmp_path):
+    print("run code: a wave without bias_code must fail")
+    time = np.linspace(0, 1e-9, 5)
+    write(tmp_path / "wave.txt", "time", time, {"i(vdd_pa)": np.full_like(time, -3e-3)})
+    with pytest.raises(ValueError, match="bias_code"):
+        post.run_code(tmp_path / "wave.txt")
+    with pytest.raises(OSError):
+        post.run_code(tmp_path / "absent.txt")
+
+
+def test_run_code_unparsed_value_fails(tmp_path):
+    print("run code: a bias_code field that is not a number must fail")
+    path = code_wave(tmp_path / "wave.txt", [4] * 5)
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].rsplit(" ", 1)[0] + " four"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        post.run_code(path)
+
+
+def test_run_corner_from_the_environment(monkeypatch):
+    print("run corner: read from SIGNOFF_CORNER, missing or empty fails")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    assert post.run_corner() == "ff_hot"
+    monkeypatch.setenv("SIGNOFF_CORNER", " ")
+    with pytest.raises(ValueError, match="SIGNOFF_CORNER"):
+        post.run_corner()
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(ValueError, match="SIGNOFF_CORNER"):
+        post.run_corner()
+
+
+# Quiescent current of the core alone
+
+def core_wave(path, current, code=4, stop=350e-9):
+    time = np.linspace(0, stop, int(round(stop / 0.5e-9)) + 1)
+    settled = np.where(time > 100e-9, current, 0.0)
+    write(path, "time", time, {"i(vdd_pa)": -settled, "bias_code": np.full_like(time, code)})
+    return path
+
+
+@pytest.mark.parametrize("code, corner, ratio", [
+    (0, "tt", 1.6), (7, "tt", 2.4 / 4.125), (0, "ff_hot", 0.96), (7, "ff_hot", 2.4 / 6.875),
+])
+def test_core_quiescent_ratio_at_codes_0_and_7(tmp_path, capsys, table, code, corner, ratio):
+    print(f"core_iq: 2.4 mA at code {code}, {corner} is {ratio:.4f} of its design current")
+    post.core_quiescent(core_wave(tmp_path / "core_iq_wave.txt", 2.4e-3, code), corner)
+    got = figures(capsys)
+    assert got["bias_code"] == code
+    assert got["iq_pa_ma"] == pytest.approx(2.4, rel=1e-9)
+    assert got["iq_design_ratio"] == pytest.approx(ratio, rel=1e-6)
+
+
+def test_core_quiescent_averages_the_last_50_ns(tmp_path, capsys, table):
+    print("core_iq: 2 mA until 300 ns and 4 mA after reads 4 mA")
+    path = core_wave(tmp_path / "core_iq_wave.txt", 2e-3)
+    time, vectors = post.measure.read_wrdata(path)
+    vectors["i(vdd_pa)"] = np.where(time < 300e-9, -2e-3, -4e-3)
+    write(path, "time", time, vectors)
+    post.core_quiescent(path, "tt")
+    assert figures(capsys)["iq_pa_ma"] == pytest.approx(4.0, rel=0.01)
+
+
+def test_core_quiescent_bad_runs_fail(tmp_path, table):
+    print("core_iq: a short record, an unknown corner or a missing code must fail")
+    with pytest.raises(ValueError):
+        post.core_quiescent(core_wave(tmp_path / "short.txt", 3e-3, stop=320e-9), "tt")
+    with pytest.raises(ValueError, match="corner"):
+        post.core_quiescent(core_wave(tmp_path / "core_iq_wave.txt", 3e-3), "ss_warm")
+    time = np.linspace(0, 350e-9, 701)
+    write(tmp_path / "no_code.txt", "time", time, {"i(vdd_pa)": np.full_like(time, -3e-3)})
+    with pytest.raises(ValueError, match="bias_code"):
+        post.core_quiescent(tmp_path / "no_code.txt", "tt")
+
+
+# The script as signoff runs it
+
+def run_post(bench, folder, corner):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_CORNER"}
+    env["SIGNOFF_DIR"] = str(folder)
+    if corner is not None:
+        env["SIGNOFF_CORNER"] = corner
+    return subprocess.run([sys.executable, str(POST), bench], env=env, capture_output=True, text=True)
+
+
+def test_script_prints_ratio_at_a_known_corner(tmp_path):
+    print("post script: core_iq at tt, code 4")
+    core_wave(tmp_path / "core_iq_wave.txt", 1e-3 * stage_current.CODE4_MA["tt"])
+    result = run_post("core_iq", tmp_path, "tt")
+    assert result.returncode == 0, result.stderr
+    assert "bias_code = 4" in result.stdout
+    assert "iq_design_ratio = 1\n" in result.stdout
+
+
+@pytest.mark.parametrize("corner", [None, "", "ss_warm"])
+def test_script_without_a_known_corner_fails(tmp_path, corner):
+    print(f"post script: core_iq and startup with SIGNOFF_CORNER {corner!r} must fail")
+    core_wave(tmp_path / "core_iq_wave.txt", 3e-3)
+    startup_wave(tmp_path / "startup_wave.txt", 3e-3)
+    for bench in ("core_iq", "startup"):
+        result = run_post(bench, tmp_path, corner)
+        assert result.returncode != 0
+        assert "settle_ns" not in result.stdout and "iq_design_ratio" not in result.stdout
 
 
 def test_powerdown_average(tmp_path, capsys):
@@ -342,3 +545,17 @@ def test_band_drive_short_record_fails(tmp_path):
 def test_band_drive_missing_wave_fails(tmp_path):
     with pytest.raises(OSError):
         post.band_drive(tmp_path / "absent.txt")
+
+
+def test_script_without_a_recorded_code_fails(tmp_path):
+    print("post script: a pa wave without bias_code must fail, with it the code is printed")
+    wave = drive_wave(tmp_path / "pa_wave.txt")
+    result = run_post("pa", tmp_path, "tt")
+    assert result.returncode != 0
+    assert "bias_code" in result.stderr and "pout_dbm" not in result.stdout
+    time, vectors = post.measure.read_wrdata(wave)
+    vectors["bias_code"] = np.full_like(time, 7.0)
+    write(wave, "time", time, vectors)
+    result = run_post("pa", tmp_path, "tt")
+    assert result.returncode == 0, result.stderr
+    assert "bias_code = 7" in result.stdout and "pout_dbm" in result.stdout
