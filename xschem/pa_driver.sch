@@ -52,8 +52,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -140 70 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=
 C {lab_pin.sym} -160 70 0 0 {name=l12 sig_type=std_logic lab=gclamp}
 T {M5 gate clamp, 4 um: holds the RF at the M3 gate low in power-down,
 so d3 is not pumped below vss and M4 stays under 1.5 V} -300 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=R2 w=2e-6 l=4.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=R2 w=2e-6 l=5.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -270 0 0 {name=l15 sig_type=std_logic lab=vdd}
-T {Rd 525 ohm across Ld: loaded Q near 2 at 2.45 GHz,
-so the M1 gate no longer tunes the tank and mu holds
-with the rfout pad's 60 fF returning to vss} 170 -280 0 0 0.2 0.2 {}
+T {Rd about 650 ohm across Ld: loaded Q near 2.5 at 2.45 GHz,
+so the M1 gate no longer tunes the tank. Less damping
+cost mu at code 7 and ff, more cost output at code 0 and ss_hot} 170 -280 0 0 0.2 0.2 {}
