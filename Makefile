@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness plots package
+.PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness plots package replicas
 
 all: netlist extract
 	signoff sim signoff/pa.toml pa --corner tt
@@ -70,6 +70,12 @@ signoff: netlist extract
 crossings: netlist extract
 	signoff sim benches/crossings.toml pa startup stab pdown pdedge \
 		--corner ss_1v32_cold,ff_1v08_hot,ss_bcs_hot,ff_wcs_cold -j 3 --out build/crossings
+
+# Stage and driver currents against 80 and 20 times their replicas, on the
+# schematic, since the bench reads devices by their schematic names
+replicas: netlist build/netlist/pa_core.spice
+	signoff sim benches/replicas.toml replica --schematic --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
+		--at code=0,4,7 --samples 0 -j 4 --out build/replicas
 
 clean:
 	rm -rf build

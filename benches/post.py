@@ -187,6 +187,7 @@ def stability(op_file, sp_file, corner):
     least, where = measure.mu_min(freq, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"], 0.1e9, 10e9)
     report("mu_min", least)
     report("mu_min_ghz", where / 1e9)
+    report("s21_db", 20 * np.log10(abs(np.interp(F0, freq, s["s_2_1"]))))
 
 
 def driver_tank(tank_file):

@@ -179,6 +179,19 @@ def test_stability_in_window(tmp_path, capsys, table):
     assert got["bias_code"] == 4
 
 
+def test_stability_prints_forward_gain_at_f0(tmp_path, capsys, table):
+    print("stability: |S21| rising as f / 1 GHz reads 2.45, 7.78 dB, at f0; S12 stays small")
+    stab_files(tmp_path, 3e-3)
+    freq = np.linspace(1e9, 4e9, 31)
+    s21 = freq / 1e9 + 0j
+    s12 = np.full(freq.shape, 0.01 + 0j)
+    flat = np.full(freq.shape, 0.2 + 0j)
+    write_complex(tmp_path / "stab_sp.txt", freq, {"s_1_1": flat, "s_1_2": s12, "s_2_1": s21, "s_2_2": flat})
+    post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "tt")
+    got = figures(capsys)
+    assert got["s21_db"] == pytest.approx(20 * np.log10(2.45), abs=1e-3)
+
+
 def test_stability_bias_outside_window_prints_no_mu(tmp_path, capsys, table):
     for iq in (0.1e-3, 10e-3):
         print(f"stability: bias at {iq * 1e3} mA prints no mu")
