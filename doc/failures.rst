@@ -245,3 +245,48 @@ On copies of the shielded core, with the package model, these changes were run a
 A lower stage current trades better than damping, because the small-signal gain follows the quiescent current and the output power at rated drive hardly does. The M1 replica at 6 fingers in place of 2 (a third of the current) with Rd back at 720 ohm held mu at 1.022 or more at every corner, 6.36 dBm at ss_hot and M1's Vgd at 1.44 V at ff_hot. At 8 fingers with Rd at 850 ohm, M1's Vgd reached 1.49 V. Neither was adopted for two reasons. The model's gain then stays within 1 dB of its small-signal value past -1 dBm of drive at ss_hot, so ``p1db_output`` cannot be measured there. Also, the planted vcas fault no longer takes that row below 5 dBm (5.69 dBm). A stage current that rose less from the slow to the fast corners would avoid both. It needs a bias reference that does not scale as 1/R squared with the rppd corner.
 
 The stab bench's S-parameters on the shielded core show why the fast corners fail. The small-signal gain at 2.45 GHz is 14.8 dB at ss_hot and 13.5 dB at ss_cold, against 20.3 dB at ff_cold and 21.3 dB at ff_hot, and at 2.1 GHz the output's reflection reaches 0.999 at ff_hot with the reverse gain near -41 dB at every corner. Most of the 6.5 dB comes from the stage current, 2.5 mA at ss_hot against 5.0 mA at ff_hot. The beta multiplier holds the gm of its own 1 um devices, not that of the 0.13 um replica of M1, and its current scales as 1/R squared with the rppd corner.
+
+Minimum-length reference pair followed the supply
+-------------------------------------------------
+
+The first gm-holding reference built the beta multiplier's pair from M1's unit finger (2.5 um by 0.13 um, 4 against 16 fingers) with no cascodes. In an exploration deck (the extracted RF core of commit 7e58557 with the new bias cell as a schematic, stab bench, package model), the gm of MN_REF1 rose from 0.78 mS at ss_cold to 1.28 mS at ff_hot, and S21 at 2.45 GHz spanned 9.7 to 19.2 dB, wider than with the old 1 um pair.
+
+Cause: MN_REF2's drain sits one pMOS Vgs below vdd (0.41 V at ss_hot, 0.67 V at ff_hot) while MN_REF1's is its own gate. At 0.13 um the drain voltage moves the current as much as a few mV of gate drive, against a defining drop of 50 to 95 mV across R_REF.
+
+Fix: low-voltage cascodes MN_CAS1 and MN_CAS2 with their gate on vcn, one unit finger's Vgs plus about 0.2 V, which hold both drains of the pair near 0.2 V at every supply. The gm of MN_REF1 then moves 1.34 times from ss_hot to ff_cold, of which 1.26 is the rppd corner of R_REF.
+
+Stab sweep at another operating point
+-------------------------------------
+
+With the cascoded pair and the old start-up, which sensed ngate, the same exploration deck printed a sane quiescent current at ss_cold but an S21 of -35 dB. The device currents printed after the S-parameter sweep were nanoamperes.
+
+Cause: ngate can sit high while vcn is low and both cascodes are off, so the start-up sense saw a running reference in the zero-current state, which was then a DC solution. ngspice's sp analysis solves its own operating point, and it found that state while the op analysis before it had found the right one.
+
+Fix: the kick now senses current, not a gate voltage. MP_RUN, four units of the pMOS mirror, pulls the node running up against a weak MN_RUN_LOAD, and only then does MN_SENSE release the kick. The zero-current state is no longer a DC solution. The stab bench still reads the quiescent current from its op analysis. In the exploration deck, M1's current after the sp analysis matched the op analysis at the five corners and codes 0, 4 and 7.
+
+Replica pull-ups in triode
+--------------------------
+
+With R_BP at 20 um, the pMOS legs that feed rep_top ran with 0.13 to 0.16 V across them. M1 then carried 30 to 34 times the reference current instead of 40, and that ratio moved 14% from ss_hot to ff_cold.
+
+Cause: 2.6 um by 1.5 um legs at 3 to 5 uA need about 0.15 V to stay in saturation.
+
+Fix: R_BP of 42.6 um puts rep_top 0.2 to 0.27 V below vdd, which leaves MN_REP_CAS (gate on vcas) 0.2 V or more in saturation. The ratio of M1 to its reference then moves 4% over the corners.
+
+Start-up stalled behind the cascodes
+------------------------------------
+
+With the current-sensing kick pulling pgate toward ngate, as the old cell did, and in a second try toward vcn, the startup bench on the exploration deck ended with the stage off at ss_hot and ss_cold after 400 ns, or settled only after 245 to 355 ns.
+
+Cause: a kick into ngate or vcn stalls once that node is high, because with the cascodes off no current flows in the pair and pgate stays within a threshold of vdd.
+
+Fix: MN_KICK pulls pgate to vss until MP_RUN carries current.
+
+Replica gates slew-limited on enable
+------------------------------------
+
+With the kick mended, the stage settled to 5% in 355 ns at ss_cold and code 0.
+
+Cause: vrep_pa is charged only by MP_CG, with the excess of four units (about 12 uA at ss_cold), into C_REP_PA and Rg2's load of Ccpl and M1's gate.
+
+Fix: source-follower boosts on both replica gates, as the old cell had on vrep_pa. Each turns off where its sense device, a replica finger at half (vrep_pa, below the code-0 density) or 70% (vrep_drv) of the replica's density, takes its reference. In the exploration deck the stage then settles in at most 154 ns and the vdd current in at most 157 ns, both at ss_cold.
