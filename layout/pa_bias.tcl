@@ -9,6 +9,9 @@ namespace eval bias {
     variable row_y
     variable top
     variable stubs {}
+    # Each row holds one kind and wires down or up into one channel
+    variable row_kind {nmos nmos pmos pmos mirror pmos}
+    variable row_channel {nmos main pmos main mirror upper}
 }
 
 # Snap to the 5 nm grid
@@ -51,31 +54,47 @@ proc bias::via {x y bottom top {nx 1} {ny 1}} {
     select clear
 }
 
+# Lay out one channel's tracks from y upwards, vdd and vss wide
+proc bias::channel {channel order y} {
+    variable track
+    foreach net $order {
+        set width [expr {$net in {vdd vss} ? 2.0 : 0.4}]
+        set y [expr {$y + $width / 2.0}]
+        dict set track $channel $net [list [snap $y] $width]
+        set y [expr {$y + $width / 2.0 + 0.6}]
+    }
+    return $y
+}
+
+proc bias::track_y {channel net} {
+    variable track
+    return [lindex [dict get $track $channel $net] 0]
+}
+
 # Note where a net meets its channel track
-proc bias::land {net x {half 0.3}} {
+proc bias::land {channel net x {half 0.3}} {
     variable reach
     set lo [expr {$x - $half}]
     set hi [expr {$x + $half}]
-    if {[dict exists $reach $net]} {
-        lassign [dict get $reach $net] old_lo old_hi
+    if {[dict exists $reach $channel $net]} {
+        lassign [dict get $reach $channel $net] old_lo old_hi
         set lo [expr {min($lo, $old_lo)}]
         set hi [expr {max($hi, $old_hi)}]
     }
-    dict set reach $net [list $lo $hi]
+    dict set reach $channel $net [list $lo $hi]
 }
 
 # Run a 0.2 um wire from x y to the net's track and drop a via onto it.
-# Metal3 comes down from above the channel, Metal5 comes up from below.
-proc bias::drop {net x y layer} {
-    variable track
-    set track_y [lindex [dict get $track $net] 0]
-    rect $layer [expr {$x - 0.1}] [expr {min($y, $track_y)}] [expr {$x + 0.1}] [expr {max($y, $track_y)}]
+# Metal3 comes down from above a channel, Metal5 comes up from below.
+proc bias::drop {channel net x y layer} {
+    set y_track [track_y $channel $net]
+    rect $layer [expr {$x - 0.1}] [expr {min($y, $y_track)}] [expr {$x + 0.1}] [expr {max($y, $y_track)}]
     if {$layer eq "m3"} {
-        via $x $track_y metal3 metal4
+        via $x $y_track metal3 metal4
     } else {
-        via $x $track_y metal4 metal5
+        via $x $y_track metal4 metal5
     }
-    land $net $x
+    land $channel $net $x
 }
 
 proc bias::label_xy {label} {
@@ -87,9 +106,14 @@ proc bias::label_xy {label} {
 # Place one MOS at the row cursor and wire every stripe and gate to the channel.
 # stripes lists the nf+1 diffusion strips left to right. gates is one net, or
 # one net per finger, and fingers of one net are strapped together.
-proc bias::mos {kind name w l nf stripes gates} {
+proc bias::mos {row name w l nf stripes gates} {
     variable cursor
     variable row_y
+    variable top
+    variable row_kind
+    variable row_channel
+    set kind [dict get $row_kind $row]
+    set channel [dict get $row_channel $row]
     if {[llength $stripes] != $nf + 1} {
         error "$name: [llength $stripes] strips for $nf fingers"
     }
@@ -110,13 +134,12 @@ proc bias::mos {kind name w l nf stripes gates} {
     set params [dict merge [sg13g2::sg13_lv_${kind}_defaults] $contacts \
         [list w $w l $l nf $nf conn_gates $conn viagate 0]]
 
-    box values $cursor($kind) $row_y($kind) $cursor($kind) $row_y($kind)
+    box values $cursor($row) $row_y($row) $cursor($row) $row_y($row)
     magic::gencell sg13g2::sg13_lv_$kind $name {*}$params
     select cell $name
     lassign [box values] - - right upper
     select clear
-    variable top
-    set top($kind) [expr {max($top($kind), $upper)}]
+    set top($row) [expr {max($top($row), $upper)}]
 
     # Find the strips and the gate contacts
     if {$nf == 1} {
@@ -135,7 +158,7 @@ proc bias::mos {kind name w l nf stripes gates} {
         # Pad narrow strips out to the Metal2 minimum area
         rect m2 [expr {$x - 0.1}] [expr {$mid - 0.36}] [expr {$x + 0.1}] [expr {$mid + 0.36}]
         via $x $mid metal2 $stripe_top
-        drop [lindex $stripes $i] $x $mid $wire
+        drop $channel [lindex $stripes $i] $x $mid $wire
     }
     set last [expr {$x0 + $nf * $pitch}]
 
@@ -164,7 +187,7 @@ proc bias::mos {kind name w l nf stripes gates} {
             }
             set x [snap [expr {$x0 + (($first + $final) / 2 + 0.5) * $pitch}]]
             via $x $gate_y metal1 $stripe_top
-            drop $net $x $gate_y $wire
+            drop $channel $net $x $gate_y $wire
         }
     } else {
         if {$split} {
@@ -173,17 +196,19 @@ proc bias::mos {kind name w l nf stripes gates} {
         set x [snap [expr {$last + 0.5}]]
         rect m1 [expr {$x0 + 0.5 * $pitch}] [expr {$gate_y - 0.08}] $x [expr {$gate_y + 0.08}]
         via $x $gate_y metal1 $stripe_top
-        drop $gates $x $gate_y $wire
+        drop $channel $gates $x $gate_y $wire
         set right [expr {max($right, $x + 0.2)}]
     }
 
-    set cursor($kind) [snap [expr {$right + 0.6}]]
+    set cursor($row) [snap [expr {$right + 0.6}]]
 }
 
 proc bias::nmos {args} { mos nmos {*}$args }
 proc bias::pmos {args} { mos pmos {*}$args }
+proc bias::mirror {args} { mos mirror {*}$args }
 
-# Step both rows to a common start, so a group sits in one column
+# Step the nMOS row and the first pMOS row to a common start, so a group
+# sits in one column
 proc bias::column {{gap 1.0}} {
     variable cursor
     set x [snap [expr {max($cursor(nmos), $cursor(pmos)) + $gap}]]
@@ -206,18 +231,21 @@ proc bias::tie {kind x1 x2 y} {
 }
 
 # Place an rppd with the lower-left corner of its boundary at x y; return
-# the centre x and the top and bottom contact heights
+# the centre x, the top and bottom contact heights and the right edge
 proc bias::rppd {name w l x y} {
     set params [dict merge [sg13g2::rppd_defaults] [list w $w l $l bar 0]]
     box values $x $y $x $y
     magic::gencell sg13g2::rppd $name {*}$params
+    select cell $name
+    set right [lindex [box values] 2]
+    select clear
     lassign [label_xy $name/R1] xc top
     set bottom [lindex [label_xy $name/R2] 1]
     # Pad both contacts out to the Metal2 minimum area
     foreach y [list $top $bottom] {
         rect m2 [expr {$xc - 0.18}] [expr {$y - 0.25}] [expr {$xc + 0.18}] [expr {$y + 0.25}]
     }
-    return [list $xc $top $bottom]
+    return [list $xc $top $bottom $right]
 }
 
 proc bias::cmim {name size x y} {
@@ -240,36 +268,39 @@ proc draw_bias_block {} {
         variable cursor
         variable row_y
         variable top
-        array set top {nmos 0 pmos 0}
+        array set top {nmos 0 pmos 0 mirror 0}
     }
     load bias_block -force
     units microns
     box values 0 0 0 0
 
-    # Set the floorplan heights
-    set cap_y 0.6
+    # Set the floorplan: capacitors along the bottom, the resistors in the
+    # left column under the stubs, then the nMOS row, the main channel, the
+    # first pMOS row, the upper channel and the mirror row
     set line_y 31.0
-    set ptap_y 45.0
-    set bias::row_y(nmos) 46.0
-    set channel_y 54.0
-    set left 40.0
+    set ptap_y 53.0
+    set bias::row_y(nmos) 54.0
+    set left 33.5
+    set res_x 1.0
+    set res_y 1.0
 
-    # Assign channel tracks, vss at the bottom and vdd at the top
-    set order {
-        vss gclamp gc_mid vcas_ok ok_top vcas_low vcas vcas_off dly_n dly dly_top
-        vrep_drv boost_gate vrep_pa leg2 leg1 leg0 kick ref_source ref_drain ngate
-        pgate code2_n bias_code2 code1_n bias_code1 code0_n bias_code0 pdi en pd vdd
+    # Assign the main channel, vss at the bottom and vdd at the top. The
+    # resistor nets sit lowest, then the capacitor nets, so that no resistor
+    # lead passes a riser's via. The nets shared with the upper channel sit
+    # highest, so that their links pass neither.
+    set main {
+        vss ref_source vc_low bp_top vbp dly_top ok_top vcas_ok dly vrep_pa vrep_drv
+        gclamp gc_mid vcas_low vcas vcas_off dly_n kick running bp_low
+        drv_mid boostd_gate ref_drain ref1_drain ref2_drain vcn
+        code2_n bias_code2 code1_n bias_code1 code0_n bias_code0 pdi en pd
+        ngate pgate drv_top rep_top leg0 leg1 leg2 sink_gate boost_gate vdd
     }
-    set y $channel_y
-    foreach net $order {
-        set width [expr {$net in {vdd vss} ? 2.0 : 0.4}]
-        set y [expr {$y + $width / 2.0}]
-        dict set bias::track $net [list [bias::snap $y] $width]
-        set y [expr {$y + $width / 2.0 + 0.6}]
-    }
+    set upper {ngate pgate drv_top rep_top leg0 leg1 leg2 sink_gate boost_gate vdd}
+    set y [bias::channel main $main 61.0]
     set bias::row_y(pmos) [bias::snap [expr {$y + 1.0}]]
     set bias::cursor(nmos) [expr {$left + 1.5}]
     set bias::cursor(pmos) [expr {$left + 1.5}]
+    set bias::cursor(mirror) [expr {$left + 1.5}]
 
     # Place the local inverters for pd and the code bits
     bias::pmos MP_PD1 1 0.18 1 {en vdd} pd
@@ -281,39 +312,77 @@ proc draw_bias_block {} {
         bias::nmos MN_CODE$bit 0.5 0.13 1 [list code${bit}_n vss] bias_code$bit
     }
 
-    # Place the beta multiplier: MN_REF2 in two 4-finger islands either side
-    # of MN_REF1, with a dummy island at each end
+    # Place the gm-setting pair in M1's unit finger, common centroid:
+    # MN_REF1 in two 2-finger islands among four 4-finger islands of MN_REF2,
+    # with a dummy at each end
     bias::column
-    set ref {2 1}
-    set unit2 {ref_source ref_drain ref_source}
-    bias::nmos MN_REF_DUM1 {*}$ref 1 {vss vss} vss
-    bias::nmos MN_REF2_A {*}$ref 4 [concat $unit2 [lrange $unit2 1 end]] ngate
-    bias::nmos MN_REF1 {*}$ref 2 {vss ngate vss} ngate
-    bias::nmos MN_REF2_B {*}$ref 4 [concat $unit2 [lrange $unit2 1 end]] ngate
-    bias::nmos MN_REF_DUM2 {*}$ref 1 {vss vss} vss
-    bias::nmos MN_REF_EN 2 0.13 2 {pgate ref_drain pgate} en
+    set unit {2.5 0.13}
+    set ref2 {ref_source ref2_drain ref_source ref2_drain ref_source}
+    set ref1 {vss ref1_drain vss}
+    bias::nmos MN_REF_DUM1 {*}$unit 1 {vss vss} vss
+    bias::nmos MN_REF2_A {*}$unit 4 $ref2 ngate
+    bias::nmos MN_REF1_A {*}$unit 2 $ref1 ngate
+    bias::nmos MN_REF2_B {*}$unit 4 $ref2 ngate
+    bias::nmos MN_REF2_C {*}$unit 4 $ref2 ngate
+    bias::nmos MN_REF1_B {*}$unit 2 $ref1 ngate
+    bias::nmos MN_REF2_D {*}$unit 4 $ref2 ngate
+    bias::nmos MN_REF_DUM2 {*}$unit 1 {vss vss} vss
+
+    # Place the cascodes of the pair side by side, MN_CAS1 split around MN_CAS2
+    set cas1 {ref1_drain ngate ref1_drain}
+    bias::nmos MN_CAS_DUM1 {*}$unit 1 {vss vss} vss
+    bias::nmos MN_CAS1_A {*}$unit 2 $cas1 vcn
+    bias::nmos MN_CAS2 {*}$unit 4 {ref2_drain ref_drain ref2_drain ref_drain ref2_drain} vcn
+    bias::nmos MN_CAS1_B {*}$unit 2 $cas1 vcn
+    bias::nmos MN_CAS_DUM2 {*}$unit 1 {vss vss} vss
+
+    # Place the enable switch and the cascode bias
+    bias::nmos MN_REF_EN 2 0.13 4 {pgate ref_drain pgate ref_drain pgate} en
+    bias::nmos MN_VC {*}$unit 1 {vcn vc_low} vcn
+    bias::nmos MN_HOLD_VC 1 0.13 1 {vcn vss} pdi
 
     # Place the start-up and power-down hold devices
+    bias::column
     bias::pmos MP_HOLD 1 0.13 1 {pgate vdd} en
     bias::pmos MP_KICK 0.5 4 1 {kick vdd} pdi
     bias::nmos MN_HOLD 1 0.13 1 {ngate vss} pdi
-    bias::nmos MN_KICK 2 0.13 1 {pgate ngate} kick
-    bias::nmos MN_SENSE 2 1 1 {kick vss} ngate
+    bias::nmos MN_KICK 2 0.13 1 {pgate vss} kick
+    bias::nmos MN_SENSE 2.5 0.13 1 {kick vss} running
     bias::nmos MN_KICK_HOLD 0.5 0.13 1 {kick vss} pdi
+    bias::nmos MN_RUN_LOAD 0.5 8 1 {running vss} en
 
-    # Interleave the mirror ABBA with a dummy at each end (A = MP_REF1,
-    # B = MP_REF2), then place the legs that copy it in the same orientation
+    # Place the mirror legs of the start-up, the cascode bias and the driver
+    # boost in one diffusion with a dummy at each end
     bias::column
-    bias::pmos MP_REF 1 0.5 10 {vdd vdd pgate vdd ngate vdd ngate vdd pgate vdd vdd} \
-        {vdd pgate pgate pgate pgate pgate pgate pgate pgate vdd}
-    bias::pmos MP_LEG_DRV 1 0.5 17 [lrepeat 9 vdd vrep_drv] pgate
-    # Share one diffusion: MP_LEG_FIX (4), MP_LEG1 (2), MP_LEG2 (4), MP_LEG0 (1)
-    set leg {0.87 0.5}
-    bias::pmos MP_LEG {*}$leg 11 {vdd vrep_pa vdd vrep_pa vdd leg1 vdd leg2 vdd leg2 vdd leg0} pgate
-    bias::pmos MP_SW0 1 0.13 1 {vrep_pa leg0} code0_n
-    bias::pmos MP_SW1 1 0.13 1 {vrep_pa leg1} code1_n
-    bias::pmos MP_SW2 1 0.13 2 {vrep_pa leg2 vrep_pa} code2_n
-    bias::nmos MN_REP_DRV 1.25 0.13 1 {vrep_drv vss} vrep_drv
+    set leg {2.6 1.5}
+    bias::pmos MP_LEG_AUX {*}$leg 24 \
+        [concat vdd vdd [lrepeat 7 boostd_gate vdd] [lrepeat 2 vcn vdd] [lrepeat 2 running vdd] vdd] \
+        [concat vdd [lrepeat 22 pgate] vdd]
+
+    # Place the sinks, the pull-up bias and the common-gate pull-ups
+    bias::nmos MN_SD 1 2 1 {sink_gate vss} sink_gate
+    bias::nmos MN_BP_SINK 1 2 4 {bp_low vss bp_low vss bp_low} sink_gate
+    bias::nmos MN_BP_EN 1 0.13 1 {vbp bp_low} en
+    bias::nmos MN_SINK_PA 1 2 1 {vrep_pa vss} sink_gate
+    bias::nmos MN_SINK_DRV 1 2 1 {vrep_drv vss} sink_gate
+    bias::pmos MP_BD 2 0.25 4 {vdd bp_top vdd bp_top vdd} bp_top
+    bias::pmos MP_CG 2 0.25 1 {vrep_pa rep_top} vbp
+    bias::pmos MP_CG_DRV 2 0.25 1 {vrep_drv drv_top} vbp
+
+    # Place the code switches and the driver replica under its cascode
+    bias::pmos MP_SW0 1 0.13 1 {rep_top leg0} code0_n
+    bias::pmos MP_SW1 1 0.13 1 {rep_top leg1} code1_n
+    bias::pmos MP_SW2 1 0.13 2 {rep_top leg2 rep_top} code2_n
+    bias::nmos MN_REP_DCAS 1.25 0.13 1 {drv_top drv_mid} vcas
+    bias::nmos MN_REP_DRV 1.25 0.13 1 {drv_mid vss} vrep_drv
+
+    # Place the start-up boosts of vrep_pa and vrep_drv
+    bias::nmos MN_BOOST_SENSE 2.5 0.13 1 {boost_gate vss} vrep_pa
+    bias::nmos MN_BOOST 2 0.13 1 {vdd vrep_pa} boost_gate
+    bias::nmos MN_BOOST_HOLD 0.5 0.13 1 {boost_gate vss} pdi
+    bias::nmos MN_BOOSTD_SENSE 1.25 0.13 1 {boostd_gate vss} vrep_drv
+    bias::nmos MN_BOOSTD 2 0.13 1 {vdd vrep_drv} boostd_gate
+    bias::nmos MN_BOOSTD_HOLD 0.5 0.13 1 {boostd_gate vss} pdi
 
     # Place the vcas delay: pull-up, discharge and the two squaring inverters
     bias::column
@@ -340,44 +409,91 @@ proc draw_bias_block {} {
     bias::nmos MN_GC1 2 0.13 1 {gclamp gc_mid} en
     bias::nmos MN_GC2 2 0.13 1 {gc_mid vss} vcas_ok
 
-    # Place the vrep_pa start-up boost
-    bias::column
-    bias::pmos MP_BOOST_REF 1 0.5 1 {boost_gate vdd} pgate
-    bias::nmos MN_BOOST_SENSE 2.5 0.13 1 {boost_gate vss} vrep_pa
-    bias::nmos MN_BOOST 2 0.13 1 {vdd vrep_pa} boost_gate
-    bias::nmos MN_BOOST_HOLD 0.5 0.13 1 {boost_gate vss} pdi
-
     # Tie the substrate under the nMOS row
     set nmos_end $bias::cursor(nmos)
     bias::tie ptap [expr {$left + 0.2}] $nmos_end $ptap_y
     bias::via [expr {$left + 0.5}] [expr {$ptap_y + 0.15}] metal1 metal5
-    bias::drop vss [expr {$left + 0.5}] [expr {$ptap_y + 0.15}] m5
+    bias::drop main vss [expr {$left + 0.5}] [expr {$ptap_y + 0.15}] m5
 
-    # Draw the n-well and its ties over the pMOS row
-    set pmos_end $bias::cursor(pmos)
-    set ntap_y [bias::snap [expr {$bias::top(pmos) + 1.0}]]
-    bias::rect nwell $left $bias::row_y(pmos) $pmos_end [expr {$ntap_y + 0.9}]
-    bias::tie ntap [expr {$left + 0.3}] [expr {$pmos_end - 0.3}] $ntap_y
-    bias::via [expr {$left + 0.5}] [expr {$ntap_y + 0.15}] metal1 metal3
-    bias::drop vdd [expr {$left + 0.5}] [expr {$ntap_y + 0.15}] m3
-    set top_y [bias::snap [expr {$ntap_y + 2.0}]]
+    # Tie the n-well above the first pMOS row, then lay out the upper channel
+    set ntap_low [bias::snap [expr {$bias::top(pmos) + 1.0}]]
+    bias::tie ntap [expr {$left + 0.3}] [expr {$bias::cursor(pmos) - 0.3}] $ntap_low
+    bias::via [expr {$left + 0.5}] [expr {$ntap_low + 0.15}] metal1 metal3
+    bias::drop main vdd [expr {$left + 0.5}] [expr {$ntap_low + 0.15}] m3
+    set y [bias::channel upper $upper [expr {$ntap_low + 1.3}]]
+    set bias::row_y(mirror) [bias::snap [expr {$y + 1.0}]]
 
-    # Place the resistors right of the nMOS row, R_OK and R_DLY1..8 abutted so that
-    # neighbours share one guard-ring side, then R_REF apart. R_REF has
-    # another contact pitch, and shared contacts would merge into bars.
+    # Interleave the mirror ABBA (A = MP_REF1, B = MP_REF2) in 16 fingers of
+    # each with a dummy at each end
+    set abba {vdd pgate vdd ngate vdd ngate vdd pgate}
+    bias::mirror MP_REF {*}$leg 34 [concat vdd [lrepeat 4 {*}$abba] vdd vdd] \
+        [concat vdd [lrepeat 32 pgate] vdd]
+
+    # Place the legs that copy it beside it: the code legs MP_LEG_FIX (4 of
+    # its 5 fingers), MP_LEG1 and MP_LEG2 in one diffusion, then the driver's
+    # leg. Legs of one finger go in pairs, the fifth finger of MP_LEG_FIX with
+    # MP_LEG0 and MP_SD with MP_BOOST_REF. Their end dummies touch a drain, so
+    # their gates go to that drain too, because LVS drops a dummy only when
+    # its gate and both strips share one net.
+    bias::mirror MP_LEG_CODE {*}$leg 12 \
+        [concat vdd vdd [lrepeat 2 rep_top vdd] leg1 vdd [lrepeat 2 leg2 vdd] vdd] \
+        [concat vdd [lrepeat 10 pgate] vdd]
+    bias::mirror MP_LEG_ODD {*}$leg 4 {rep_top rep_top vdd leg0 leg0} {rep_top pgate pgate leg0}
+    bias::mirror MP_LEG_DRV {*}$leg 22 [concat vdd vdd [lrepeat 10 drv_top vdd] vdd] \
+        [concat vdd [lrepeat 20 pgate] vdd]
+    bias::mirror MP_LEG_SENSE {*}$leg 4 {sink_gate sink_gate vdd boost_gate boost_gate} \
+        {sink_gate pgate pgate boost_gate}
+
+    # Tie the n-well above the mirror row and draw the well over both rows
+    set pmos_end [expr {max($bias::cursor(pmos), $bias::cursor(mirror))}]
+    set ntap_high [bias::snap [expr {$bias::top(mirror) + 1.0}]]
+    bias::tie ntap [expr {$left + 0.3}] [expr {$bias::cursor(mirror) - 0.3}] $ntap_high
+    bias::via [expr {$left + 0.5}] [expr {$ntap_high + 0.15}] metal1 metal3
+    bias::drop upper vdd [expr {$left + 0.5}] [expr {$ntap_high + 0.15}] m3
+    bias::rect nwell $left $bias::row_y(pmos) $pmos_end [expr {$ntap_high + 0.9}]
+    set top_y [bias::snap [expr {$ntap_high + 2.0}]]
+
+    # Link each net of the upper channel down to its main track on Metal5
+    set x [expr {$left - 2.0}]
+    foreach net $upper {
+        set width [expr {$net eq "vdd" ? 1.0 : 0.3}]
+        set x [expr {$x - $width / 2.0}]
+        set low [bias::track_y main $net]
+        set high [bias::track_y upper $net]
+        bias::rect m5 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
+        foreach channel {main upper} y [list $low $high] {
+            if {$net eq "vdd"} {
+                bias::via $x $y metal4 metal5 2 2
+            } else {
+                bias::via $x $y metal4 metal5
+            }
+            bias::land $channel $net $x [expr {max($width / 2.0, 0.3)}]
+        }
+        set x [expr {$x - $width / 2.0 - 0.9}]
+    }
+
+    # Place the resistors in the left column: R_OK and R_DLY1..8 abutted so
+    # that neighbours share one guard-ring side, then R_VC, R_BP and R_REF
+    # apart, each ring bridged to the one before. R_REF has another contact
+    # pitch, and shared contacts would merge into bars.
     set dly {0.5 48.0}
-    set res_x [expr {$nmos_end + 2.0}]
-    set res_y 1.0
-    lassign [bias::rppd R_OK 0.5 48.0 $res_x $res_y] x_ok ok_top ok_bottom
+    lassign [bias::rppd R_OK {*}$dly $res_x $res_y] x_ok ok_top ok_bottom
     set chain {}
     for {set i 1} {$i <= 8} {incr i} {
         lappend chain [bias::rppd R_DLY$i {*}$dly [expr {$res_x + 1.62 * $i}] $res_y]
     }
-    set ref_x [expr {$res_x + 1.62 * 8 + 3.0}]
-    lassign [bias::rppd R_REF 1.0 19.6 $ref_x $res_y] x_ref ref_top ref_bottom
-
-    # Bridge the ring of R_REF to the shared ring
-    bias::rect m1 [expr {$ref_x - 1.5}] 6.0 [expr {$ref_x + 0.3}] 7.0
+    set edge [lindex $chain end 3]
+    set apart {}
+    foreach {name w l} {R_VC 0.5 32.0 R_BP 0.5 42.6 R_REF 2.0 9.85} {
+        set x [expr {$edge + 2.5}]
+        set placed [bias::rppd $name $w $l $x $res_y]
+        bias::rect m1 [expr {$edge - 0.5}] 6.0 [expr {$x + 0.3}] 7.0
+        dict set apart $name $placed
+        set edge [lindex $placed 3]
+    }
+    if {$edge > $left - 1.0} {
+        error "resistors reach x = $edge, into the rows at $left"
+    }
 
     # Chain R_DLY1..8 end to end, alternating bottom and top straps
     for {set i 0} {$i < 7} {incr i} {
@@ -388,26 +504,35 @@ proc draw_bias_block {} {
     }
     lassign [lindex $chain 0] x_first y_first
     lassign [lindex $chain 7] x_final y_final
+    lassign [dict get $apart R_VC] x_vc vc_top vc_bottom
+    lassign [dict get $apart R_BP] x_bp bp_top bp_bottom
+    lassign [dict get $apart R_REF] x_ref ref_top ref_bottom
     foreach {net x y} [list dly_top $x_first $y_first dly $x_final $y_final \
-                           ok_top $x_ok $ok_top ref_source $x_ref $ref_top] {
+                           ok_top $x_ok $ok_top vc_low $x_vc $vc_top \
+                           bp_top $x_bp $bp_top ref_source $x_ref $ref_top] {
         bias::via $x $y metal2 metal5
-        bias::drop $net $x $y m5
+        bias::drop main $net $x $y m5
     }
 
-    # Lead the bottom of R_OK out over its own ring to vcas_ok
-    set x [expr {$x_ok - 0.81}]
-    bias::rect m2 $x [expr {$ok_bottom - 0.15}] $x_ok [expr {$ok_bottom + 0.15}]
-    bias::via $x $ok_bottom metal2 metal5
-    bias::drop vcas_ok $x $ok_bottom m5
+    # Lead the bottoms of R_OK and R_BP out over their rings to their tracks
+    foreach {net x_res y_res} [list vcas_ok $x_ok $ok_bottom vbp $x_bp $bp_bottom] {
+        set x [expr {$x_res - 0.81}]
+        bias::rect m2 $x [expr {$y_res - 0.15}] $x_res [expr {$y_res + 0.15}]
+        bias::via $x $y_res metal2 metal5
+        bias::drop main $net $x $y_res m5
+    }
 
-    # Tie the bottom of R_REF to its ring, and the shared ring to vss
-    bias::rect m1 [expr {$x_ref - 0.1}] [expr {$ref_bottom - 0.7}] [expr {$x_ref + 0.1}] $ref_bottom
+    # Tie the bottoms of R_VC and R_REF to their rings, and the shared ring to vss
+    foreach {x y} [list $x_vc $vc_bottom $x_ref $ref_bottom] {
+        bias::rect m1 [expr {$x - 0.1}] [expr {$y - 0.7}] [expr {$x + 0.1}] $y
+    }
     set x [expr {$x_ok + 0.81}]
     set y [expr {$ok_top + 0.71}]
     bias::via $x $y metal1 metal5
-    bias::drop vss $x $y m5
+    bias::drop main vss $x $y m5
 
-    # Place the capacitors along the bottom and bridge their bottom plates
+    # Place the capacitors along the bottom right of the resistors and
+    # bridge their bottom plates
     set caps {
         C_REP_PA vrep_pa 25.8
         C_REP_DRV1 vrep_drv 25.8
@@ -415,21 +540,21 @@ proc draw_bias_block {} {
         C_DLY dly 21.6
         C_OK vcas_ok 11.5
     }
-    set x 0.0
+    set x $left
     set plates {}
     foreach {name net size} $caps {
         lassign [bias::cmim $name $size $x 0.0] x1 y1 x2 y2
-        if {$x > 0} {
+        if {$x > $left} {
             bias::rect m5 [expr {$x - 0.4}] 0 $x 2.0
         }
         lappend plates $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.8}]
         set x [expr {$x2 + 0.4}]
     }
 
-    # Lead each top plate up on TopMetal1 to a riser in the free column left
-    # of the rows. A plate further right takes a higher line and a riser
-    # further right, so that no line crosses another riser.
-    set riser_x 2.0
+    # Lead each top plate up on TopMetal1 to a riser over the resistors.
+    # A plate further right takes a higher line and a riser further right,
+    # so that no line crosses another riser.
+    set riser_x 0.5
     set line $line_y
     set done {}
     foreach {net x_tab y_plate} $plates {
@@ -439,54 +564,54 @@ proc draw_bias_block {} {
             continue
         }
         lappend done $net
-        set track_y [lindex [dict get $bias::track $net] 0]
-        if {$riser_x == 2.0} {
-            bias::rect m6 $riser_x [expr {$y_plate - 1.0}] [expr {$riser_x + 2.0}] $track_y
-        } else {
-            bias::rect m6 [expr {$x_tab - 1.0}] [expr {$y_plate - 1.0}] [expr {$x_tab + 1.0}] [expr {$line + 2.0}]
-            bias::rect m6 $riser_x $line [expr {$x_tab + 1.0}] [expr {$line + 2.0}]
-            bias::rect m6 $riser_x $line [expr {$riser_x + 2.0}] $track_y
-            set line [expr {$line + 4.0}]
-        }
-        bias::via [expr {$riser_x + 1.0}] $track_y metal4 metal6
-        bias::land $net [expr {$riser_x + 1.0}]
-        set riser_x [expr {$riser_x + 6.0}]
+        set y_track [bias::track_y main $net]
+        bias::rect m6 [expr {$x_tab - 1.0}] [expr {$y_plate - 1.0}] [expr {$x_tab + 1.0}] [expr {$line + 2.0}]
+        bias::rect m6 $riser_x $line [expr {$x_tab + 1.0}] [expr {$line + 2.0}]
+        bias::rect m6 $riser_x $line [expr {$riser_x + 2.0}] $y_track
+        bias::via [expr {$riser_x + 1.0}] $y_track metal4 metal6
+        bias::land main $net [expr {$riser_x + 1.0}]
+        set riser_x [expr {$riser_x + 3.7}]
+        set line [expr {$line + 4.0}]
     }
 
-    # Tie the capacitor plate to the vss track
-    set vss_y [lindex [dict get $bias::track vss] 0]
-    bias::rect m5 32.0 26.0 33.0 $vss_y
-    bias::via 32.5 $vss_y metal4 metal5 2 3
-    bias::land vss 32.5
+    # Tie the capacitors' bottom plates to the vss track beside the ptap lead
+    set y_vss [bias::track_y main vss]
+    bias::rect m5 [expr {$left + 0.2}] 26.0 [expr {$left + 0.8}] $y_vss
+    bias::via [expr {$left + 0.5}] $y_vss metal4 metal5 1 3
+    bias::land main vss [expr {$left + 0.5}]
 
-    # Run the pin stubs on Metal3 from the tracks to the top edge
+    # Run the pin stubs on Metal3 from the main tracks to the top edge
     set x 1.0
     foreach {net width} {
-        vdd 4.0 vss 4.0 pd 1.0 bias_code0 1.0 bias_code1 1.0 bias_code2 1.0
-        vrep_drv 1.0 vrep_pa 1.0 vcas 1.0 gclamp 1.0
+        vdd 4.0 pd 1.0 bias_code0 1.0 bias_code1 1.0 bias_code2 1.0
+        vrep_drv 1.0 gclamp 1.0 vcas 1.0 vrep_pa 1.0 rep_top 1.0 vss 4.0
     } {
         set centre [expr {$x + $width / 2.0}]
-        set track_y [lindex [dict get $bias::track $net] 0]
-        bias::rect m3 $x $track_y [expr {$x + $width}] $top_y
+        set y_track [bias::track_y main $net]
+        bias::rect m3 $x $y_track [expr {$x + $width}] $top_y
         if {$width > 1.0} {
-            bias::via $centre $track_y metal3 metal4 6 3
+            bias::via $centre $y_track metal3 metal4 6 3
         } else {
-            bias::via $centre $track_y metal3 metal4
+            bias::via $centre $y_track metal3 metal4
         }
-        bias::land $net $centre [expr {$width / 2.0}]
+        bias::land main $net $centre [expr {$width / 2.0}]
         box values [bias::snap $x] [bias::snap [expr {$top_y - 0.5}]] [bias::snap [expr {$x + $width}]] [bias::snap $top_y]
         label $net n m3
         lappend bias::stubs $net $centre $width
-        set x [expr {$x + $width + 2.0}]
+        set x [expr {$x + $width + 1.0}]
     }
 
     # Draw the channel tracks on Metal4
-    dict for {net span} $bias::reach {
-        lassign [dict get $bias::track $net] y width
-        lassign $span lo hi
-        bias::rect m4 $lo [expr {$y - $width / 2.0}] $hi [expr {$y + $width / 2.0}]
+    dict for {channel nets} $bias::reach {
+        dict for {net span} $nets {
+            lassign [dict get $bias::track $channel $net] y width
+            lassign $span lo hi
+            bias::rect m4 $lo [expr {$y - $width / 2.0}] $hi [expr {$y + $width / 2.0}]
+        }
     }
 
+    puts [format "bias_block rows end at x = %.2f (nMOS), %.2f (pMOS), %.2f (mirror)" \
+        $bias::cursor(nmos) $bias::cursor(pmos) $bias::cursor(mirror)]
     select top cell
     puts "bias_block: [box values]"
     select clear

@@ -9,7 +9,7 @@ set clamp_nmos {w 2.0 l 0.13 nf 2}
 set driver_nmos {w 1.25 l 0.13 nf 20}
 set rg2 {w 1 l 11.3}
 set rg1 {w 1 l 1.65}
-set rd {w 2 l 4.0}
+set rd {w 2 l 5.0}
 set rdamp {w 20 l 0.5}
 set ccpl {w 25.8 l 25.8 ny 2}
 set vcas_cap {w 25.8 l 25.8 ny 2}
@@ -23,11 +23,9 @@ set decap_pa {w 30 l 30 nx 8 ny 3}
 set decap_vdd {w 30 l 30 nx 8 ny 1}
 set decap_damp {w 30 l 30 nx 8 ny 1}
 
-# Bias block: reserved area at the origin, and the x where each bias net
-# leaves the area's top edge on Metal3 after the hookup jogs
+# Bias block: reserved area at the origin. Its nets leave the top edge
+# on Metal3 where the block puts its stubs.
 set bias_size {200 150}
-set bias_taps {pd 10 bias_code0 20 bias_code1 30 bias_code2 40 vdd 60 vss 80 vrep_drv 100 gclamp 120 vcas 140 vrep_pa 160}
-set bias_tap_width {vdd 4 vss 4}
 
 # Typical sheet resistance in ohm per square, from the SG13G2 interconnect
 # technology file of the PDK (sg13g2_typ, CONDUCTOR RPSQ)
@@ -196,7 +194,7 @@ cellname rename (UNNAMED) pa_core
 # a routing channel above both (Metal4 tracks, ground and vdd rails on the top
 # metals) and the RF chain along the top, rfin on the left and rfout on the right.
 # The ground rail is vss left of the gap and vss_pa right of it.
-set track {pd 151.4 bias_code0 153.4 bias_code1 155.4 bias_code2 157.4 vrep_drv 159.8 gclamp 161.8 vcas 163.8 vrep_pa 165.8}
+set track {pd 151.4 bias_code0 153.4 bias_code1 155.4 bias_code2 157.4 vrep_drv 159.4 gclamp 161.0 vcas 162.6 vrep_pa 164.2 rep_top 165.8}
 set vss_rail {167.5 172.5}
 set rail_gap {156 160}
 set vdd_rail {175 179.5}
@@ -270,13 +268,16 @@ rect m1 [expr {$tie_x - 0.5}] [expr {$tie_top - 1}] [expr {$stage_x + 1}] $tie_t
 rect m1 [expr {$tie_x - 0.5}] [lindex $vss_rail 0] [expr {$tie_x + 0.5}] $tie_top
 stack tie_vss metal1 metal6 [expr {$tie_x - 3}] [lindex $vss_rail 0] [expr {$tie_x + 3}] [lindex $vss_rail 1]
 
-# Replica nets: rep_mid in the d1 row, vrep_pa down a Metal3 line beside the rows
+# Replica nets: rep_mid in the d1 row, vrep_pa and rep_top down Metal3
+# lines beside the rows
 set rep_mid_x1 [expr {[lindex $rep_pa 0] - 0.05}]
 rect m2 $rep_mid_x1 $d1_a [expr {$rep_right + 0.05}] [expr {$d1_a + 1.6}]
 set vrep_pa_x [expr {$rep_right + 1.2}]
+set rep_top_x [expr {$vrep_pa_x + 1.6}]
 set rep_drain_y [expr {$stage_y + $bus - 2.3}]
-rect m2 $rep_mid_x1 $rep_drain_y [expr {$vrep_pa_x + 0.8}] [expr {$rep_drain_y + 0.8}]
-stack vrep_pa_drain metal2 metal3 $vrep_pa_x $rep_drain_y [expr {$vrep_pa_x + 0.8}] [expr {$rep_drain_y + 0.8}]
+rect m2 $rep_mid_x1 $rep_drain_y [expr {$rep_top_x + 0.8}] [expr {$rep_drain_y + 0.8}]
+stack rep_top_drain metal2 metal3 $rep_top_x $rep_drain_y [expr {$rep_top_x + 0.8}] [expr {$rep_drain_y + 0.8}]
+drop rep_top m3 [expr {$rep_top_x + 0.4}] [expr {$rep_drain_y + 0.4}]
 set y [gate $rep_pa bottom [expr {$vrep_pa_x + 0.8}]]
 stack vrep_pa_gate metal1 metal3 $vrep_pa_x [expr {$y - 0.4}] [expr {$vrep_pa_x + 0.8}] [expr {$y + 0.4}]
 drop vrep_pa m3 [expr {$vrep_pa_x + 0.4}] [expr {$y + 0.4}]
@@ -593,43 +594,34 @@ pin vss_pa m7 $column_x [expr {$core_top - 2}] $column_right $core_top
 
 # Bias block in its reserved area
 source [file join $layout_dir pa_bias.tcl]
+set bias_taps {}
 set block_stubs [draw_bias_block]
 load pa_core
 getcell bias_block child 0 0 parent 0 0
 identify bias
 select cell bias
-set block_top [lindex [box values] 3]
+lassign [box values] - - block_right block_top
 select clear
 
-# Bias hookup: each stub of the block climbs on Metal3 to a Metal4 jog of its
-# own, which carries it to the x where the channel routes expect it. The jog
-# order keeps every Metal3 climb clear of the other nets' climbs.
-set jog_y [expr {$block_top + 3.5}]
-foreach net {vss bias_code1 vdd pd bias_code0 bias_code2 vrep_drv gclamp vcas vrep_pa} {
-    set at [lsearch -exact $block_stubs $net]
-    lassign [lrange $block_stubs [expr {$at + 1}] [expr {$at + 2}]] block_x width
-    set route_x [dict get $bias_taps $net]
-    set half [expr {$width / 2.0}]
-    set low [expr {$jog_y - $half}]
-    set high [expr {$jog_y + $half}]
-    rect m3 [expr {$block_x - $half}] $block_top [expr {$block_x + $half}] $high
-    rect m4 [expr {min($block_x, $route_x) - $half}] $low [expr {max($block_x, $route_x) + $half}] $high
-    rect m3 [expr {$route_x - $half}] $low [expr {$route_x + $half}] [lindex $bias_size 1]
-    stack jog_from_$net metal3 metal4 [expr {$block_x - $half}] $low [expr {$block_x + $half}] $high
-    stack jog_to_$net metal3 metal4 [expr {$route_x - $half}] $low [expr {$route_x + $half}] $high
-    set jog_y [expr {$jog_y + 5}]
+# Check the block against its reserved area
+if {$block_right > [lindex $bias_size 0] || $block_top > [lindex $bias_size 1]} {
+    error "bias_block reaches $block_right x $block_top um, over its reserved $bias_size"
 }
 
-# Bias nets: Metal3 up from the stubs, then along the channel tracks
-set bias_top [lindex $bias_size 1]
-foreach {net offset} $bias_taps {
-    if {[dict exists $bias_tap_width $net]} {
-        set half [expr {[dict get $bias_tap_width $net] / 2.0}]
-        if {$net eq "vdd"} {lassign [list $vdd_rail metal7] rail top} else {lassign [list $vss_rail metal6] rail top}
-        rect m3 [expr {$offset - $half}] $bias_top [expr {$offset + $half}] [lindex $rail 1]
-        stack stub_$net metal3 $top [expr {$offset - $half}] [lindex $rail 0] [expr {$offset + $half}] [lindex $rail 1]
+# Bias nets: Metal3 up from the stubs to the channel tracks, vss to its
+# rail, and vdd to its rail, which runs on left to meet it
+foreach {net x width} $block_stubs {
+    set half [expr {$width / 2.0}]
+    if {$net eq "vdd"} {
+        rect m3 [expr {$x - $half}] $block_top [expr {$x + $half}] [lindex $vdd_rail 1]
+        stack stub_vdd metal3 metal7 [expr {$x - $half}] [lindex $vdd_rail 0] [expr {$x + $half}] [lindex $vdd_rail 1]
+        foreach layer {m6 m7} {rect $layer [expr {$x - $half}] [lindex $vdd_rail 0] $vdd_x [lindex $vdd_rail 1]}
+    } elseif {$net eq "vss"} {
+        rect m3 [expr {$x - $half}] $block_top [expr {$x + $half}] [lindex $vss_rail 1]
+        stack stub_vss metal3 metal6 [expr {$x - $half}] [lindex $vss_rail 0] [expr {$x + $half}] [lindex $vss_rail 1]
     } else {
-        drop $net m3 $offset $bias_top
+        drop $net m3 $x $block_top
+        dict set bias_taps $net $x
     }
 }
 foreach net {pd bias_code0 bias_code1 bias_code2} {
