@@ -101,16 +101,16 @@ N 1980 -1360 1960 -1360 {}
 C {lab_pin.sym} 1960 -1360 0 0 {name=l34 sig_type=std_logic lab=bias_code2}
 N 2020 -1330 2020 -1285 {}
 C {lab_pin.sym} 2020 -1285 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {gm-setting pair: M1's unit finger (2.5u, 0.13u), 4 against 16, gm of MN_REF1 about 1/R_REF} -100 -250 0 0 0.4 0.4 {}
+T {gm-setting pair: M1's unit finger (2.5u, 0.13u), 8 against 128, gm of MN_REF1 about 1/R_REF} -100 -250 0 0 0.4 0.4 {}
 C {lab_pin.sym} 20 -60 0 1 {name=l36 sig_type=std_logic lab=vdd}
 N 20 -60 20 -30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP_REF1 l=1.5u w=41.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP_REF1 l=1.5u w=83.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 0 50 0 {}
 C {lab_pin.sym} 50 0 0 1 {name=l37 sig_type=std_logic lab=vdd}
 N -20 0 -40 0 {}
 N -40 0 -40 45 {}
 N -40 45 20 45 {}
-T {16 units of 2.6u/1.5u; long L, since the legs sit at other Vds} 70 -20 0 0 0.2 0.2 {}
+T {32 units, two a 5.2u/1.5u finger; long L, since the legs sit at other Vds} 70 -20 0 0 0.2 0.2 {}
 N 20 30 20 45 {lab=pgate}
 N 20 45 20 110 {lab=pgate}
 C {lab_pin.sym} 20 70 0 1 {name=l38 sig_type=std_logic lab=pgate}
@@ -122,7 +122,7 @@ C {lab_pin.sym} -40 140 0 0 {name=l40 sig_type=std_logic lab=en}
 T {opens the 4x side in power-down} 70 120 0 0 0.2 0.2 {}
 N 20 170 20 250 {lab=ref_drain}
 C {lab_pin.sym} 20 210 0 1 {name=l41 sig_type=std_logic lab=ref_drain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MN_CAS2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MN_CAS2 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 280 50 280 {}
 C {lab_pin.sym} 50 280 0 1 {name=l42 sig_type=std_logic lab=vss}
 N -20 280 -40 280 {}
@@ -130,21 +130,21 @@ C {lab_pin.sym} -40 280 0 0 {name=l43 sig_type=std_logic lab=vcn}
 T {cascode, holds MN_REF2's drain near MN_REF1's} 70 260 0 0 0.2 0.2 {}
 N 20 310 20 390 {lab=ref2_drain}
 C {lab_pin.sym} 20 350 0 1 {name=l44 sig_type=std_logic lab=ref2_drain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MN_REF2 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MN_REF2 l=0.13u w=320u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 420 50 420 {}
 C {lab_pin.sym} 50 420 0 1 {name=l45 sig_type=std_logic lab=vss}
 N -20 420 -40 420 {}
 C {lab_pin.sym} -40 420 0 0 {name=l46 sig_type=std_logic lab=ngate}
-T {4x side, 16 fingers} 70 400 0 0 0.2 0.2 {}
+T {16x side, 128 fingers: a wide drop across R_REF against mismatch} 70 400 0 0 0.2 0.2 {}
 N 20 450 20 530 {lab=ref_source}
 C {lab_pin.sym} 20 490 0 1 {name=l47 sig_type=std_logic lab=ref_source}
-C {sg13g2_pr/rppd.sym} 20 560 0 0 {name=R_REF w=2e-6 l=9.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {about 1.1 kohm; sets gm, 48 to 75 uA per side} 70 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 560 0 0 {name=R_REF w=2e-6 l=9.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 1 kohm; sets gm, 80 to 125 uA per side} 70 540 0 0 0.2 0.2 {}
 N 20 590 20 635 {}
 C {lab_pin.sym} 20 635 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -60 0 1 {name=l49 sig_type=std_logic lab=vdd}
 N 620 -60 620 -30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP_REF2 l=1.5u w=41.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP_REF2 l=1.5u w=83.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 0 650 0 {}
 C {lab_pin.sym} 650 0 0 1 {name=l50 sig_type=std_logic lab=vdd}
 N 580 0 560 0 {}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 560 0 0 0 {name=l51 sig_type=std_logic lab=pgate}
 T {as MP_REF1} 670 -20 0 0 0.2 0.2 {}
 N 620 30 620 110 {lab=ngate}
 C {lab_pin.sym} 620 70 0 1 {name=l52 sig_type=std_logic lab=ngate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=MN_CAS1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=MN_CAS1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 140 650 140 {}
 C {lab_pin.sym} 650 140 0 1 {name=l53 sig_type=std_logic lab=vss}
 N 580 140 560 140 {}
@@ -160,17 +160,17 @@ C {lab_pin.sym} 560 140 0 0 {name=l54 sig_type=std_logic lab=vcn}
 T {cascode, drain of MN_REF1 near 0.2 V at every supply} 670 120 0 0 0.2 0.2 {}
 N 620 170 620 250 {lab=ref1_drain}
 C {lab_pin.sym} 620 210 0 1 {name=l55 sig_type=std_logic lab=ref1_drain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MN_REF1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MN_REF1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 280 650 280 {}
 C {lab_pin.sym} 650 280 0 1 {name=l56 sig_type=std_logic lab=vss}
 N 580 280 560 280 {}
 C {lab_pin.sym} 560 280 0 0 {name=l57 sig_type=std_logic lab=ngate}
-T {4 fingers at the replica's current density} 670 260 0 0 0.2 0.2 {}
+T {8 fingers at the replica's current density} 670 260 0 0 0.2 0.2 {}
 N 620 310 620 355 {}
 C {lab_pin.sym} 620 355 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -60 0 1 {name=l59 sig_type=std_logic lab=vdd}
 N 1220 -60 1220 -30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP_VC l=1.5u w=10.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP_VC l=1.5u w=10.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 0 1250 0 {}
 C {lab_pin.sym} 1250 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
 N 1180 0 1160 0 {}
@@ -223,7 +223,7 @@ N 2320 30 2320 75 {}
 C {lab_pin.sym} 2320 75 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 -60 0 1 {name=l77 sig_type=std_logic lab=vdd}
 N 2820 -60 2820 -30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP_RUN l=1.5u w=10.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP_RUN l=1.5u w=10.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2820 0 2850 0 {}
 C {lab_pin.sym} 2850 0 0 1 {name=l78 sig_type=std_logic lab=vdd}
 N 2780 0 2760 0 {}
@@ -281,12 +281,12 @@ C {lab_pin.sym} 4820 75 0 1 {name=l99 sig_type=std_logic lab=vss}
 T {Unit sink and the gate of the replica pull-ups, vdd less about 0.2 V} -100 950 0 0 0.4 0.4 {}
 C {lab_pin.sym} 20 1140 0 1 {name=l100 sig_type=std_logic lab=vdd}
 N 20 1140 20 1170 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP_SD l=1.5u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP_SD l=1.5u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1200 50 1200 {}
 C {lab_pin.sym} 50 1200 0 1 {name=l101 sig_type=std_logic lab=vdd}
 N -20 1200 -40 1200 {}
 C {lab_pin.sym} -40 1200 0 0 {name=l102 sig_type=std_logic lab=pgate}
-T {one unit} 70 1180 0 0 0.2 0.2 {}
+T {two units} 70 1180 0 0 0.2 0.2 {}
 N 20 1230 20 1295 {lab=sink_gate}
 N 20 1295 20 1310 {lab=sink_gate}
 C {lab_pin.sym} 20 1270 0 1 {name=l103 sig_type=std_logic lab=sink_gate}
@@ -322,7 +322,7 @@ N 580 1480 560 1480 {}
 C {lab_pin.sym} 560 1480 0 0 {name=l111 sig_type=std_logic lab=en}
 N 620 1510 620 1590 {lab=bp_low}
 C {lab_pin.sym} 620 1550 0 1 {name=l112 sig_type=std_logic lab=bp_low}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1620 0 0 {name=MN_BP_SINK l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1620 0 0 {name=MN_BP_SINK l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 1620 650 1620 {}
 C {lab_pin.sym} 650 1620 0 1 {name=l113 sig_type=std_logic lab=vss}
 N 580 1620 560 1620 {}
@@ -333,15 +333,15 @@ C {lab_pin.sym} 620 1695 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {Stage replica: M1 and M2 units at M1's density, M2's replica in saturation} 1200 950 0 0 0.4 0.4 {}
 C {lab_pin.sym} 1320 1140 0 1 {name=l116 sig_type=std_logic lab=vdd}
 N 1320 1140 1320 1170 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MP_LEG_FIX l=1.5u w=13u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1200 0 0 {name=MP_LEG_FIX l=1.5u w=46.8u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 1200 1350 1200 {}
 C {lab_pin.sym} 1350 1200 0 1 {name=l117 sig_type=std_logic lab=vdd}
 N 1280 1200 1260 1200 {}
 C {lab_pin.sym} 1260 1200 0 0 {name=l118 sig_type=std_logic lab=pgate}
-T {4 units of stage current and 1 for the sink} 1370 1180 0 0 0.2 0.2 {}
+T {16 units of stage current and 2 for the sink} 1370 1180 0 0 0.2 0.2 {}
 N 1320 1230 1320 1310 {lab=rep_top}
 C {lab_pin.sym} 1320 1270 0 1 {name=l119 sig_type=std_logic lab=rep_top}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1340 0 0 {name=MN_REP_CAS l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1340 0 0 {name=MN_REP_CAS l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 1340 1350 1340 {}
 C {lab_pin.sym} 1350 1340 0 1 {name=l120 sig_type=std_logic lab=vss}
 N 1280 1340 1260 1340 {}
@@ -349,25 +349,25 @@ C {lab_pin.sym} 1260 1340 0 0 {name=l121 sig_type=std_logic lab=vcas}
 T {M2 replica, gate on vcas, so rep_mid follows d1} 1370 1320 0 0 0.2 0.2 {}
 N 1320 1370 1320 1450 {lab=rep_mid}
 C {lab_pin.sym} 1320 1410 0 1 {name=l122 sig_type=std_logic lab=rep_mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1480 0 0 {name=MN_REP_PA l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1480 0 0 {name=MN_REP_PA l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 1480 1350 1480 {}
 C {lab_pin.sym} 1350 1480 0 1 {name=l123 sig_type=std_logic lab=vss}
 N 1280 1480 1260 1480 {}
 C {lab_pin.sym} 1260 1480 0 0 {name=l124 sig_type=std_logic lab=vrep_pa}
-T {M1 replica, 80:1} 1370 1460 0 0 0.2 0.2 {}
+T {M1 replica, 20:1; 8 fingers against mismatch} 1370 1460 0 0 0.2 0.2 {}
 N 1320 1510 1320 1555 {}
 C {lab_pin.sym} 1320 1555 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1140 0 1 {name=l126 sig_type=std_logic lab=vdd}
 N 1920 1140 1920 1170 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1200 0 0 {name=MP_LEG0 l=1.5u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1200 0 0 {name=MP_LEG0 l=1.5u w=10.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1920 1200 1950 1200 {}
 C {lab_pin.sym} 1950 1200 0 1 {name=l127 sig_type=std_logic lab=vdd}
 N 1880 1200 1860 1200 {}
 C {lab_pin.sym} 1860 1200 0 0 {name=l128 sig_type=std_logic lab=pgate}
-T {1 units} 1970 1180 0 0 0.2 0.2 {}
+T {4 units} 1970 1180 0 0 0.2 0.2 {}
 N 1920 1230 1920 1310 {lab=leg0}
 C {lab_pin.sym} 1920 1270 0 1 {name=l129 sig_type=std_logic lab=leg0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1340 0 0 {name=MP_SW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1340 0 0 {name=MP_SW0 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1920 1340 1950 1340 {}
 C {lab_pin.sym} 1950 1340 0 1 {name=l130 sig_type=std_logic lab=vdd}
 N 1880 1340 1860 1340 {}
@@ -376,15 +376,15 @@ N 1920 1370 1920 1415 {}
 C {lab_pin.sym} 1920 1415 0 1 {name=l132 sig_type=std_logic lab=rep_top}
 C {lab_pin.sym} 2420 1140 0 1 {name=l133 sig_type=std_logic lab=vdd}
 N 2420 1140 2420 1170 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MP_LEG1 l=1.5u w=5.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MP_LEG1 l=1.5u w=20.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 1200 2450 1200 {}
 C {lab_pin.sym} 2450 1200 0 1 {name=l134 sig_type=std_logic lab=vdd}
 N 2380 1200 2360 1200 {}
 C {lab_pin.sym} 2360 1200 0 0 {name=l135 sig_type=std_logic lab=pgate}
-T {2 units} 2470 1180 0 0 0.2 0.2 {}
+T {8 units} 2470 1180 0 0 0.2 0.2 {}
 N 2420 1230 2420 1310 {lab=leg1}
 C {lab_pin.sym} 2420 1270 0 1 {name=l136 sig_type=std_logic lab=leg1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1340 0 0 {name=MP_SW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1340 0 0 {name=MP_SW1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 1340 2450 1340 {}
 C {lab_pin.sym} 2450 1340 0 1 {name=l137 sig_type=std_logic lab=vdd}
 N 2380 1340 2360 1340 {}
@@ -393,15 +393,15 @@ N 2420 1370 2420 1415 {}
 C {lab_pin.sym} 2420 1415 0 1 {name=l139 sig_type=std_logic lab=rep_top}
 C {lab_pin.sym} 2920 1140 0 1 {name=l140 sig_type=std_logic lab=vdd}
 N 2920 1140 2920 1170 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1200 0 0 {name=MP_LEG2 l=1.5u w=10.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1200 0 0 {name=MP_LEG2 l=1.5u w=41.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2920 1200 2950 1200 {}
 C {lab_pin.sym} 2950 1200 0 1 {name=l141 sig_type=std_logic lab=vdd}
 N 2880 1200 2860 1200 {}
 C {lab_pin.sym} 2860 1200 0 0 {name=l142 sig_type=std_logic lab=pgate}
-T {4 units} 2970 1180 0 0 0.2 0.2 {}
+T {16 units} 2970 1180 0 0 0.2 0.2 {}
 N 2920 1230 2920 1310 {lab=leg2}
 C {lab_pin.sym} 2920 1270 0 1 {name=l143 sig_type=std_logic lab=leg2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1340 0 0 {name=MP_SW2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1340 0 0 {name=MP_SW2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2920 1340 2950 1340 {}
 C {lab_pin.sym} 2950 1340 0 1 {name=l144 sig_type=std_logic lab=vdd}
 N 2880 1340 2860 1340 {}
@@ -410,7 +410,7 @@ N 2920 1370 2920 1415 {}
 C {lab_pin.sym} 2920 1415 0 1 {name=l146 sig_type=std_logic lab=rep_top}
 C {lab_pin.sym} 3420 1140 0 1 {name=l147 sig_type=std_logic lab=rep_top}
 N 3420 1140 3420 1170 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1200 0 0 {name=MP_CG l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1200 0 0 {name=MP_CG l=0.25u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3420 1200 3450 1200 {}
 C {lab_pin.sym} 3450 1200 0 1 {name=l148 sig_type=std_logic lab=vdd}
 N 3380 1200 3360 1200 {}
@@ -423,7 +423,7 @@ N 3420 1340 3450 1340 {}
 C {lab_pin.sym} 3450 1340 0 1 {name=l151 sig_type=std_logic lab=vss}
 N 3380 1340 3360 1340 {}
 C {lab_pin.sym} 3360 1340 0 0 {name=l152 sig_type=std_logic lab=sink_gate}
-T {takes back the sink unit} 3470 1320 0 0 0.2 0.2 {}
+T {takes back the two sink units} 3470 1320 0 0 0.2 0.2 {}
 N 3420 1370 3420 1415 {}
 C {lab_pin.sym} 3420 1415 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3920 1140 0 1 {name=l154 sig_type=std_logic lab=vrep_pa}
@@ -435,15 +435,15 @@ C {lab_pin.sym} 3920 1275 0 1 {name=l155 sig_type=std_logic lab=vss}
 T {Driver replica: M3 and M4 units at M3's density} -100 2150 0 0 0.4 0.4 {}
 C {lab_pin.sym} 20 2340 0 1 {name=l156 sig_type=std_logic lab=vdd}
 N 20 2340 20 2370 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP_LEG_DRV l=1.5u w=52u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP_LEG_DRV l=1.5u w=104u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 2400 50 2400 {}
 C {lab_pin.sym} 50 2400 0 1 {name=l157 sig_type=std_logic lab=vdd}
 N -20 2400 -40 2400 {}
 C {lab_pin.sym} -40 2400 0 0 {name=l158 sig_type=std_logic lab=pgate}
-T {19 units of driver current and 1 for the sink} 70 2380 0 0 0.2 0.2 {}
+T {38 units of driver current and 2 for the sink} 70 2380 0 0 0.2 0.2 {}
 N 20 2430 20 2510 {lab=drv_top}
 C {lab_pin.sym} 20 2470 0 1 {name=l159 sig_type=std_logic lab=drv_top}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2540 0 0 {name=MN_REP_DCAS l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2540 0 0 {name=MN_REP_DCAS l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 2540 50 2540 {}
 C {lab_pin.sym} 50 2540 0 1 {name=l160 sig_type=std_logic lab=vss}
 N -20 2540 -40 2540 {}
@@ -451,17 +451,17 @@ C {lab_pin.sym} -40 2540 0 0 {name=l161 sig_type=std_logic lab=vcas}
 T {M4 replica, gate on vcas} 70 2520 0 0 0.2 0.2 {}
 N 20 2570 20 2650 {lab=drv_mid}
 C {lab_pin.sym} 20 2610 0 1 {name=l162 sig_type=std_logic lab=drv_mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2680 0 0 {name=MN_REP_DRV l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2680 0 0 {name=MN_REP_DRV l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 2680 50 2680 {}
 C {lab_pin.sym} 50 2680 0 1 {name=l163 sig_type=std_logic lab=vss}
 N -20 2680 -40 2680 {}
 C {lab_pin.sym} -40 2680 0 0 {name=l164 sig_type=std_logic lab=vrep_drv}
-T {M3 replica, 20:1} 70 2660 0 0 0.2 0.2 {}
+T {M3 replica, 10:1} 70 2660 0 0 0.2 0.2 {}
 N 20 2710 20 2755 {}
 C {lab_pin.sym} 20 2755 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 2340 0 1 {name=l166 sig_type=std_logic lab=drv_top}
 N 620 2340 620 2370 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MP_CG_DRV l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MP_CG_DRV l=0.25u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 2400 650 2400 {}
 C {lab_pin.sym} 650 2400 0 1 {name=l167 sig_type=std_logic lab=vdd}
 N 580 2400 560 2400 {}
@@ -490,15 +490,15 @@ C {lab_pin.sym} 1620 2475 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {Start-up boost of the replica gates, off short of their final values} 2100 2150 0 0 0.4 0.4 {}
 C {lab_pin.sym} 2220 2340 0 1 {name=l177 sig_type=std_logic lab=vdd}
 N 2220 2340 2220 2370 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2400 0 0 {name=MP_BOOST_REF l=1.5u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2400 0 0 {name=MP_BOOST_REF l=1.5u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 2400 2250 2400 {}
 C {lab_pin.sym} 2250 2400 0 1 {name=l178 sig_type=std_logic lab=vdd}
 N 2180 2400 2160 2400 {}
 C {lab_pin.sym} 2160 2400 0 0 {name=l179 sig_type=std_logic lab=pgate}
-T {one unit; half the code-0 density, so it never fights} 2270 2380 0 0 0.2 0.2 {}
+T {two units; half the code-0 density, so it never fights} 2270 2380 0 0 0.2 0.2 {}
 N 2220 2430 2220 2510 {lab=boost_gate}
 C {lab_pin.sym} 2220 2470 0 1 {name=l180 sig_type=std_logic lab=boost_gate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2540 0 0 {name=MN_BOOST_SENSE l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2540 0 0 {name=MN_BOOST_SENSE l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2220 2540 2250 2540 {}
 C {lab_pin.sym} 2250 2540 0 1 {name=l181 sig_type=std_logic lab=vss}
 N 2180 2540 2160 2540 {}
@@ -526,7 +526,7 @@ N 3220 2430 3220 2475 {}
 C {lab_pin.sym} 3220 2475 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3720 2340 0 1 {name=l192 sig_type=std_logic lab=vdd}
 N 3720 2340 3720 2370 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 2400 0 0 {name=MP_BOOSTD_REF l=1.5u w=36.4u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 2400 0 0 {name=MP_BOOSTD_REF l=1.5u w=36.4u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3720 2400 3750 2400 {}
 C {lab_pin.sym} 3750 2400 0 1 {name=l193 sig_type=std_logic lab=vdd}
 N 3680 2400 3660 2400 {}
