@@ -66,10 +66,16 @@ signoff: netlist extract
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-# Run outside CI, recorded in doc/crossings.rst
+# Run outside CI, recorded in doc/crossings.rst. Each bench at its deck's own
+# code (4, and 7 for pdown and pdedge) with no mismatch samples, since the rows
+# of signoff/pa.toml at codes 0 and 7 and their samples would otherwise run too.
+CROSSINGS := signoff sim benches/crossings.toml --corner ss_1v32_cold,ff_1v08_hot,ss_bcs_hot,ff_wcs_cold \
+	--samples 0 -j 3
+
 crossings: netlist extract
-	signoff sim benches/crossings.toml pa startup stab pdown pdedge \
-		--corner ss_1v32_cold,ff_1v08_hot,ss_bcs_hot,ff_wcs_cold -j 3 --out build/crossings
+	rm -rf build/crossings
+	$(CROSSINGS) pa startup stab --at code=4 --out build/crossings/code_4
+	$(CROSSINGS) pdown pdedge --at code=7 --out build/crossings/code_7
 
 # Stage and driver currents against 80 and 20 times their replicas, on the
 # schematic, since the bench reads devices by their schematic names
@@ -87,18 +93,20 @@ records: netlist extract
 
 # Datasheet plots in doc/; drive_sweep and spectrum come from make records
 # The stab runs go on past signoff's exit code, which is also 1 for a missed
-# row; plots.py stops on a run that left no figures.
+# row; plots.py stops on a run that left no figures. Every run is at code 4
+# with no mismatch samples, and plots.py reads the code in each folder's name.
 PLOT_JOBS ?= 4
 PLOT_SUPPLY := 1.08,1.14,1.20,1.26,1.32
 PLOT_FREQ := 2.4e9,2.42e9,2.4417e9,2.45e9,2.465e9,2.4835e9
 PLOT_STAB := tt,ss_hot,ss_cold,ff_hot,ff_cold
+PLOT_AT := --at code=4 --samples 0
 
 plots: records
-	signoff sim signoff/pa.toml pa --corner tt,ss_hot --at vdd=$(PLOT_SUPPLY) -j $(PLOT_JOBS) --out build/plots/supply
+	signoff sim signoff/pa.toml pa --corner tt,ss_hot $(PLOT_AT) --at vdd=$(PLOT_SUPPLY) -j $(PLOT_JOBS) --out build/plots/supply
 	$(PYTHON) scripts/plots.py supply build/plots/supply doc/pout_supply.png --corners tt,ss_hot --vdd $(PLOT_SUPPLY)
-	signoff sim benches/plots.toml band --corner tt --at freq=$(PLOT_FREQ) -j $(PLOT_JOBS) --out build/plots/band
+	signoff sim benches/plots.toml band --corner tt $(PLOT_AT) --at freq=$(PLOT_FREQ) -j $(PLOT_JOBS) --out build/plots/band
 	$(PYTHON) scripts/plots.py band build/plots/band doc/band.png --corner tt --freq $(PLOT_FREQ)
-	signoff sim signoff/pa.toml stab --corner $(PLOT_STAB) -j $(PLOT_JOBS) --out build/plots/stab \
+	signoff sim signoff/pa.toml stab --corner $(PLOT_STAB) $(PLOT_AT) -j $(PLOT_JOBS) --out build/plots/stab \
 		|| echo "plots: signoff sim stab exited non-zero"
 	$(PYTHON) scripts/plots.py mu build/plots/stab doc/mu.png --corners $(PLOT_STAB)
 	$(PYTHON) scripts/plots.py drive build/records doc/drive_sweep.png --corners tt,ss_hot
@@ -106,7 +114,7 @@ plots: records
 
 # Run outside CI, recorded in doc/ruggedness.rst. Three sweeps, because --at
 # sweeps every combination and only 2:1 is overdriven at each phase.
-RUGGED := signoff sim benches/ruggedness.toml rugged --corner ff_cold -j 2
+RUGGED := signoff sim benches/ruggedness.toml rugged --corner ff_cold --at code=7 --samples 0 -j 2
 PHASES := 0,45,90,135,180,225,270,315
 
 ruggedness: netlist extract
@@ -119,8 +127,9 @@ ruggedness: netlist extract
 # Run outside CI, recorded in doc/package.rst. signoff sim exits 1 for a
 # missed row as well as for a failed run. A miss belongs in the page, and
 # scripts/package.py stops on a run that left no post.log, lacks a figure or
-# crashed in its post script, so the sweep goes on past that exit.
-PACKAGE_SWEEP := --at ground_nh=0.1,0.25,0.5,1 -j 4
+# crashed in its post script, so the sweep goes on past that exit. Code 0 and
+# the mismatch samples of signoff/pa.toml stay out of the sweep.
+PACKAGE_SWEEP := --at code=4,7 --at ground_nh=0.1,0.25,0.5,1 --samples 0 -j 4
 
 package: netlist extract
 	rm -rf build/package

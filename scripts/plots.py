@@ -4,6 +4,7 @@ import argparse
 import csv
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,9 @@ import measure  # noqa: E402
 # 600 x 400 px
 SIZE = (6.0, 4.0)
 DPI = 100
+
+# Characters of a caption line at 7 pt across 600 px
+CAPTION_WIDTH = 100
 
 BAND = (2.400e9, 2.4835e9)
 STAB_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
@@ -35,6 +39,9 @@ CARRIER_HZ = 2.45e9
 # Relative O-QPSK mask of the 2.4 GHz band
 MASK_OFFSET_HZ = 3.5e6
 MASK_DB = -20.0
+
+# Bias code of every run that make plots narrows its sweeps to
+CODE = "4"
 
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple",
            "ff_hot": "tab:orange", "ff_cold": "tab:green"}
@@ -102,9 +109,10 @@ def netlist(folder):
 
 def command(config, bench, corners, source, sweep=""):
     """The signoff sim line of a set of runs, for a caption."""
-    line = f"signoff sim {config} {bench} --corner {','.join(corners)}"
+    line = f"signoff sim {config} {bench} --corner {','.join(corners)} --at code={CODE}"
     if sweep:
         line += f" --at {sweep}"
+    line += " --samples 0"
     if source == "schematic":
         line += " --schematic"
     return line
@@ -140,6 +148,14 @@ def swept(value):
     return str(float(value))
 
 
+def run_name(corner, name=None, value=None):
+    """A run folder's name at CODE, with one more swept value where given."""
+    # signoff joins the swept names in alphabetical order, so code comes
+    # before freq and vdd
+    text = f"{corner}_code_{swept(CODE)}"
+    return f"{text}_{name}_{swept(value)}" if name else text
+
+
 # Figures
 
 def new_figure(rows=1, columns=1, **options):
@@ -147,10 +163,22 @@ def new_figure(rows=1, columns=1, **options):
     return figure, axes
 
 
+def wrap(line):
+    """A caption line in lines of at most CAPTION_WIDTH, breaking before an option of a command."""
+    lines = []
+    for group in re.split(r" (?=--)", line):
+        if lines and len(lines[-1]) + 1 + len(group) <= CAPTION_WIDTH:
+            lines[-1] += " " + group
+        else:
+            lines += textwrap.wrap(group, CAPTION_WIDTH)
+    return lines
+
+
 def save(figure, title, caption, path):
+    lines = [part for line in caption.splitlines() for part in wrap(line)]
     figure.suptitle(title, fontsize=10)
-    figure.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=7, color="0.3")
-    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    figure.text(0.5, 0.01, "\n".join(lines), ha="center", va="bottom", fontsize=7, color="0.3")
+    figure.tight_layout(rect=(0, 0.02 + 0.03 * len(lines), 1, 1))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -179,7 +207,7 @@ def draw_supply(out, corners, supplies, path):
     for corner in corners:
         rows = []
         for supply in supplies:
-            folder = run_folder(out, "pa", f"{corner}_vdd_{swept(supply)}")
+            folder = run_folder(out, "pa", run_name(corner, "vdd", supply))
             got = figures(folder, ["pout_dbm", "de_pct"])
             _, vdd, _ = conditions(folder)
             if abs(vdd - float(supply)) > 1e-9:
@@ -210,7 +238,7 @@ def draw_band(out, corner, frequencies, path):
     rows = []
     folders = []
     for freq in frequencies:
-        folder = run_folder(out, "band", f"{corner}_freq_{swept(freq)}")
+        folder = run_folder(out, "band", run_name(corner, "freq", freq))
         got = figures(folder, ["freq_ghz", "pout_dbm", "gain_db"])
         if abs(got["freq_ghz"] * 1e9 - float(freq)) > 1e-6 * float(freq):
             raise PlotError(f"{folder}: wave runs at {got['freq_ghz']} GHz, not {freq} Hz")
@@ -257,7 +285,7 @@ def draw_mu(out, corners, path):
     figure, axes = new_figure()
     folders = []
     for corner in corners:
-        folder = run_folder(out, "stab", corner)
+        folder = run_folder(out, "stab", run_name(corner))
         got = figures(folder, ["mu_min", "mu_min_ghz"])
         freq, s = measure.read_wrdata(folder / "stab_sp.txt", ["s_1_1", "s_1_2", "s_2_1", "s_2_2"])
         if freq[0] > 0.1e9 * (1 + 1e-9) or freq[-1] < 10e9 * (1 - 1e-9):

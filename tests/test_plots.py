@@ -29,7 +29,7 @@ def supply_runs(out, skip=None):
         for vdd in ("1.08", "1.14", "1.2", "1.26", "1.32"):
             if (corner, vdd) == skip:
                 continue
-            make_run(out, "pa", f"{corner}_vdd_{vdd}", {"pout_dbm": 8 + 10 * (float(vdd) - 1.08) - drop,
+            make_run(out, "pa", f"{corner}_code_4.0_vdd_{vdd}", {"pout_dbm": 8 + 10 * (float(vdd) - 1.08) - drop,
                                                        "de_pct": 40 - 4 * drop},
                      process=process, vdd=vdd, temp=temp)
 
@@ -78,6 +78,20 @@ def test_swept_value_as_folder_name():
     assert plots.swept("2.4417e9") == "2441700000.0"
 
 
+def test_run_name_carries_code_4_first():
+    print("run names at code 4 as signoff spells them, code before freq and vdd")
+    assert plots.run_name("ff_cold") == "ff_cold_code_4.0"
+    assert plots.run_name("ss_hot", "vdd", "1.20") == "ss_hot_code_4.0_vdd_1.2"
+    assert plots.run_name("tt", "freq", "2.45e9") == "tt_code_4.0_freq_2450000000.0"
+
+
+def test_caption_names_the_narrowed_command():
+    line = plots.command("signoff/pa.toml", "stab", ["tt", "ff_hot"], "schematic")
+    assert line == "signoff sim signoff/pa.toml stab --corner tt,ff_hot --at code=4 --samples 0 --schematic"
+    line = plots.command("signoff/pa.toml", "pa", ["tt"], "extracted layout", "vdd=1.08,1.32")
+    assert line == "signoff sim signoff/pa.toml pa --corner tt --at code=4 --at vdd=1.08,1.32 --samples 0"
+
+
 def test_supply_plot_written(tmp_path):
     print("supply: ten runs draw a plot")
     supply_runs(tmp_path)
@@ -90,13 +104,13 @@ def test_supply_missing_run_fails(tmp_path):
     print("supply: a missing run at ss_hot 1.26 V fails and draws nothing")
     supply_runs(tmp_path, skip=("ss_hot", "1.26"))
     png = tmp_path / "pout_supply.png"
-    with pytest.raises(plots.PlotError, match="ss_hot_vdd_1.26"):
+    with pytest.raises(plots.PlotError, match="ss_hot_code_4.0_vdd_1.26"):
         plots.draw_supply(tmp_path, ["tt", "ss_hot"], ["1.08", "1.14", "1.20", "1.26", "1.32"], png)
     assert not png.exists()
 
 
 def test_supply_deck_at_other_voltage_fails(tmp_path):
-    make_run(tmp_path, "pa", "tt_vdd_1.08", {"pout_dbm": 8, "de_pct": 40}, vdd=1.2)
+    make_run(tmp_path, "pa", "tt_code_4.0_vdd_1.08", {"pout_dbm": 8, "de_pct": 40}, vdd=1.2)
     with pytest.raises(plots.PlotError, match="not 1.08"):
         plots.draw_supply(tmp_path, ["tt"], ["1.08"], tmp_path / "p.png")
 
@@ -104,7 +118,7 @@ def test_supply_deck_at_other_voltage_fails(tmp_path):
 def band_runs(out, frequencies, offset=7.0):
     for freq in frequencies:
         pout = 10 + 1e-9 * (freq - 2.45e9)
-        make_run(out, "band", f"tt_freq_{float(freq)}",
+        make_run(out, "band", f"tt_code_4.0_freq_{float(freq)}",
                  {"freq_ghz": freq / 1e9, "pout_dbm": pout, "gain_db": pout + offset})
 
 
@@ -115,7 +129,7 @@ def test_band_plot_and_wrong_frequency(tmp_path):
     png = tmp_path / "band.png"
     plots.draw_band(tmp_path, "tt", [str(f) for f in frequencies], png)
     assert png.is_file()
-    folder = tmp_path / "spec" / "band" / "tt_freq_2441700000.0"
+    folder = tmp_path / "spec" / "band" / "tt_code_4.0_freq_2441700000.0"
     (folder / "post.log").write_text("freq_ghz = 2.45\npout_dbm = 10\ngain_db = 17\n")
     with pytest.raises(plots.PlotError, match="not 2441700000"):
         plots.draw_band(tmp_path, "tt", [str(f) for f in frequencies], png)
@@ -131,14 +145,14 @@ def test_band_gain_not_tracking_power_fails(tmp_path):
     print("band: gain that does not sit one drive level above power fails")
     frequencies = [2.4e9, 2.4835e9]
     band_runs(tmp_path, frequencies)
-    folder = tmp_path / "spec" / "band" / "tt_freq_2483500000.0"
+    folder = tmp_path / "spec" / "band" / "tt_code_4.0_freq_2483500000.0"
     (folder / "post.log").write_text("freq_ghz = 2.4835\npout_dbm = 10\ngain_db = 3\n")
     with pytest.raises(plots.PlotError, match="available power"):
         plots.draw_band(tmp_path, "tt", ["2.4e9", "2.4835e9"], tmp_path / "band.png")
 
 
 def stab_run(out, corner, mu_min, start=0.1e9):
-    folder = make_run(out, "stab", corner, {"mu_min": mu_min, "mu_min_ghz": 10})
+    folder = make_run(out, "stab", f"{corner}_code_4.0", {"mu_min": mu_min, "mu_min_ghz": 10})
     freq = np.logspace(np.log10(start), 10, 21)
     s11 = np.full(freq.shape, 0.5 + 0j)
     s22 = np.where(freq > 3e9, 0.8, 0.2) + 0j
@@ -158,6 +172,24 @@ def test_mu_disagreeing_with_bench_fails(tmp_path):
     print("mu: a bench figure of 1.5 against a file of 1.25 fails")
     stab_run(tmp_path, "tt", 1.5)
     with pytest.raises(plots.PlotError, match="not the bench"):
+        plots.draw_mu(tmp_path, ["tt"], tmp_path / "mu.png")
+
+
+def test_caption_wraps_before_an_option():
+    print("caption: the band command breaks before --at freq, a short line stays whole")
+    line = plots.command("benches/plots.toml", "band", ["tt"], "extracted layout",
+                         "freq=2.4e9,2.42e9,2.4417e9,2.45e9,2.465e9,2.4835e9")
+    assert plots.wrap(line) == ["signoff sim benches/plots.toml band --corner tt --at code=4",
+                                "--at freq=2.4e9,2.42e9,2.4417e9,2.45e9,2.465e9,2.4835e9 --samples 0"]
+    assert plots.wrap("tt: tt, 1.2 V, 27 C") == ["tt: tt, 1.2 V, 27 C"]
+    assert max(len(part) for part in plots.wrap("word " * 60)) <= plots.CAPTION_WIDTH
+
+
+def test_mu_run_without_code_in_its_name_fails(tmp_path):
+    print("mu: a run folder named by its corner alone is not a code-4 run and fails")
+    stab_run(tmp_path, "tt", 1.25)
+    (tmp_path / "spec" / "stab" / "tt_code_4.0").rename(tmp_path / "spec" / "stab" / "tt")
+    with pytest.raises(plots.PlotError, match="tt_code_4.0: no run"):
         plots.draw_mu(tmp_path, ["tt"], tmp_path / "mu.png")
 
 
