@@ -1,5 +1,6 @@
 """Package page from hand-made run folders"""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,8 @@ import package  # noqa: E402
 import post_log  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "package"
+STAB_CASE = CASES / "stab" / "ff_cold_code_7.0_ground_nh_0.5" / "post.log"
+PA_CASE = CASES / "pa" / "ss_hot_code_7.0_ground_nh_0.25" / "post.log"
 SCRIPT = ROOT / "scripts" / "package.py"
 
 EXTRACTED = "* The cells of bench {bench}\n* pa_core, extracted by the project\n* pa_core\n.subckt pa_core a b\n"
@@ -28,6 +31,8 @@ HOLDING = {
 # Column indices of the table, after the inductance
 MU_FF, MU_SS, POUT_SS, DE_SS, DE_FF, M2_FF = range(1, 7)
 
+HOLDS_TO_1NH = "the largest ground inductance per pin at which every figure holds is 1 nH, the largest swept."
+
 
 def post_log_text(folder, bench, figures):
     lines = [f"post: {bench} in {folder}"] + [f"{name} = {value:.6g}" for name, value in figures.items()]
@@ -35,23 +40,24 @@ def post_log_text(folder, bench, figures):
 
 
 def sweep(tmp_path, values=None, skip=(), cells=EXTRACTED):
-    """One run folder per bench, corner and inductance; values maps (nH, bench, corner) to figures."""
+    """One run folder per code, inductance, bench and corner; values maps (code, nH, bench, corner) to figures."""
     values = values or {}
     root = tmp_path / "package"
-    for ground_nh in package.GROUND_NH:
-        for (bench, corner), figures in HOLDING.items():
-            if (ground_nh, bench, corner) in skip:
-                continue
-            folder = package.run_folder(root, bench, corner, ground_nh)
-            folder.mkdir(parents=True)
-            given = figures | values.get((ground_nh, bench, corner), {})
-            (folder / "post.log").write_text(post_log_text(folder, bench, given))
-            (folder / "cells.spice").write_text(cells.format(bench=bench))
+    for code in package.CODES:
+        for ground_nh in package.GROUND_NH:
+            for (bench, corner), figures in HOLDING.items():
+                if (code, ground_nh, bench, corner) in skip:
+                    continue
+                folder = package.run_folder(root, bench, corner, code, ground_nh)
+                folder.mkdir(parents=True)
+                given = {"bias_code": int(code)} | figures | values.get((code, ground_nh, bench, corner), {})
+                (folder / "post.log").write_text(post_log_text(folder, bench, given))
+                (folder / "cells.spice").write_text(cells.format(bench=bench))
     return root
 
 
-def one_log(root, ground_nh="0.25", bench="pa", corner="ff_cold"):
-    return package.run_folder(root, bench, corner, ground_nh) / "post.log"
+def one_log(root, code="4", ground_nh="0.25", bench="pa", corner="ff_cold"):
+    return package.run_folder(root, bench, corner, code, ground_nh) / "post.log"
 
 
 def run_script(root, page):
@@ -59,189 +65,309 @@ def run_script(root, page):
                           capture_output=True, text=True)
 
 
-def rows(page):
-    """The list-table of a page as rows of entries, the header first."""
+def rows(page, code):
+    """The list-table of one code as rows of entries, the header first."""
+    heading = f"Code {code}\n{'~' * len(f'Code {code}')}\n"
+    assert page.count(heading) == 1, f"no single table for code {code}"
     table = []
-    for line in page.split(".. list-table::")[1].splitlines():
+    for line in page.split(heading)[1].split(".. list-table::")[1].splitlines():
         if line.startswith("   * - "):
             table.append([line[len("   * - "):]])
         elif line.startswith("     - "):
             table[-1].append(line[len("     - "):])
+        elif line and table:
+            break
     return table
 
 
-def page_of(root):
-    return package.page(package.collect(root))
+def page_of(root, codes=package.CODES):
+    return package.page(package.collect(root, codes))
 
 
 # Reading the runs
 
-def test_reads_a_post_log_of_the_stab_bench():
-    print("post.log as the stab bench writes it at ff_cold, 0.5 nH")
-    figures = post_log.read_figures(CASES / "post.log", ["mu_min"])
-    assert figures["mu_min"] == pytest.approx(0.878356)
-    assert figures["iq_pa_ma"] == pytest.approx(3.82131)
+def test_reads_the_stab_case_at_code_7():
+    print("stab post.log at ff_cold, code 7, 0.5 nH: mu 0.987 and its code")
+    figures = post_log.read_figures(STAB_CASE, ["mu_min", "bias_code"])
+    assert figures["mu_min"] == pytest.approx(0.987)
+    assert figures["bias_code"] == 7
+    assert figures["s21_db"] == pytest.approx(19.6)
 
 
 def test_run_folder_as_signoff_spells_it(tmp_path):
-    print("ground_nh 0.25 and 1 give the folders ..._ground_nh_0.25 and ..._ground_nh_1.0")
-    assert package.run_folder(tmp_path, "stab", "ff_cold", "0.25") == \
-        tmp_path / "stab" / "spec" / "stab" / "ff_cold_ground_nh_0.25"
-    assert package.run_folder(tmp_path, "pa", "ss_hot", "1").name == "ss_hot_ground_nh_1.0"
+    print("code 4 at 0.25 nH and code 7 at 1 nH give ..._code_4.0_ground_nh_0.25 and ..._code_7.0_ground_nh_1.0")
+    assert package.run_folder(tmp_path, "stab", "ff_cold", "4", "0.25") == \
+        tmp_path / "stab" / "spec" / "stab" / "ff_cold_code_4.0_ground_nh_0.25"
+    assert package.run_folder(tmp_path, "pa", "ss_hot", "7", "1").name == "ss_hot_code_7.0_ground_nh_1.0"
+    assert package.run_folder(tmp_path, "stab", "ff_cold", "7", "0.5").name == STAB_CASE.parent.name
 
 
 def test_script_writes_the_page(tmp_path):
-    print("a whole sweep that holds gives a page and exit 0")
+    print("a whole sweep that holds at both codes gives a page and exit 0")
     root = sweep(tmp_path)
     result = run_script(root, tmp_path / "page.rst")
     assert result.returncode == 0, result.stderr
     assert "package: wrote" in result.stdout
-    assert "package: stab at ss_cold, 0.1 nH: mu_min = 1.08" in result.stdout
+    assert "from 32 runs" in result.stdout
+    assert "package: stab at ss_cold, code 4, 0.1 nH: mu_min = 1.08" in result.stdout
+    assert "package: pa at ff_cold, code 7, 1 nH: de_pct = 47.9, m2_vds_peak = 1.4" in result.stdout
     page = (tmp_path / "page.rst").read_text()
     assert "generated by ``scripts/package.py``" in page
     assert "``make package``" in page
     assert "do not edit it by hand" in page
+    assert "at bias codes 4 and 7" in page
     assert "miss**" not in page
 
 
-# The table
+# The tables
 
 def test_every_figure_in_its_cell(tmp_path):
-    print("distinct figures at each inductance land in their row and column")
+    print("distinct figures at each code and inductance land in their table, row and column")
     values = {}
-    for index, ground_nh in enumerate(package.GROUND_NH):
-        values[(ground_nh, "stab", "ff_cold")] = {"mu_min": 1.101 + index / 100}
-        values[(ground_nh, "stab", "ss_cold")] = {"mu_min": 1.202 + index / 100}
-        values[(ground_nh, "pa", "ss_hot")] = {"pout_dbm": 6.03 + index, "de_pct": 31.04 + index}
-        values[(ground_nh, "pa", "ff_cold")] = {"de_pct": 41.05 + index, "m2_vds_peak": 1.106 + index / 100}
-    table = rows(page_of(sweep(tmp_path, values)))
-    assert table[0] == ["Ground inductance per pin (nH)", "Least mu at ff_cold", "Least mu at ss_cold",
-                        "Output power at ss_hot (dBm)", "Drain efficiency at ss_hot (%)",
-                        "Drain efficiency at ff_cold (%)", "Peak Vds of M2 at ff_cold (V)"]
-    assert [row[0] for row in table[1:]] == ["0.1", "0.25", "0.5", "1"]
-    assert table[1][1:] == ["1.101", "1.202", "6.03", "31.04", "41.05", "1.106"]
-    assert table[3][1:] == ["1.121", "1.222", "8.03", "33.04", "43.05", "1.126"]
-    assert table[4][1:] == ["1.131", "1.232", "9.03", "34.04", "44.05", "1.136"]
+    for shift, code in ((0, "4"), (0.5, "7")):
+        for index, ground_nh in enumerate(package.GROUND_NH):
+            step = index + shift
+            values[(code, ground_nh, "stab", "ff_cold")] = {"mu_min": 1.101 + step / 100}
+            values[(code, ground_nh, "stab", "ss_cold")] = {"mu_min": 1.202 + step / 100}
+            values[(code, ground_nh, "pa", "ss_hot")] = {"pout_dbm": 6.03 + step, "de_pct": 31.04 + step}
+            values[(code, ground_nh, "pa", "ff_cold")] = {"de_pct": 41.05 + step,
+                                                          "m2_vds_peak": 1.106 + step / 100}
+    page = page_of(sweep(tmp_path, values))
+    assert page.index("Code 4\n~~~~~~") < page.index("Code 7\n~~~~~~")
+    four, seven = rows(page, "4"), rows(page, "7")
+    header = ["Ground inductance per pin (nH)", "Least mu at ff_cold", "Least mu at ss_cold",
+              "Output power at ss_hot (dBm)", "Drain efficiency at ss_hot (%)",
+              "Drain efficiency at ff_cold (%)", "Peak Vds of M2 at ff_cold (V)"]
+    assert four[0] == seven[0] == header
+    assert [row[0] for row in four[1:]] == [row[0] for row in seven[1:]] == ["0.1", "0.25", "0.5", "1"]
+    assert four[1][1:] == ["1.101", "1.202", "6.03", "31.04", "41.05", "1.106"]
+    assert four[4][1:] == ["1.131", "1.232", "9.03", "34.04", "44.05", "1.136"]
+    assert seven[1][1:] == ["1.106", "1.207", "6.53", "31.54", "41.55", "1.111"]
+    assert seven[3][1:] == ["1.126", "1.227", "8.53", "33.54", "43.55", "1.131"]
 
 
-# Each limit from both sides, as (nH, bench, corner, figure, value, column, miss)
+# Each limit from both sides, as (code, nH, bench, corner, figure, value, column, miss)
 SIDES = [
-    ("0.25", "stab", "ff_cold", "mu_min", 0.99, MU_FF, True),
-    ("0.25", "stab", "ff_cold", "mu_min", 1.01, MU_FF, False),
-    ("0.5", "stab", "ff_cold", "mu_min", 1.0, MU_FF, True),
-    ("0.1", "stab", "ss_cold", "mu_min", 0.99, MU_SS, True),
-    ("0.1", "stab", "ss_cold", "mu_min", 1.01, MU_SS, False),
-    ("1", "pa", "ss_hot", "pout_dbm", 4.99, POUT_SS, True),
-    ("1", "pa", "ss_hot", "pout_dbm", 5.01, POUT_SS, False),
-    ("1", "pa", "ss_hot", "pout_dbm", 5.0, POUT_SS, False),
-    ("0.5", "pa", "ss_hot", "de_pct", 21.99, DE_SS, True),
-    ("0.5", "pa", "ss_hot", "de_pct", 22.01, DE_SS, False),
-    ("0.25", "pa", "ff_cold", "de_pct", 21.99, DE_FF, True),
-    ("0.25", "pa", "ff_cold", "de_pct", 22.0, DE_FF, False),
-    ("0.1", "pa", "ff_cold", "m2_vds_peak", 1.51, M2_FF, True),
-    ("0.1", "pa", "ff_cold", "m2_vds_peak", 1.49, M2_FF, False),
-    ("0.1", "pa", "ff_cold", "m2_vds_peak", 1.5, M2_FF, False),
+    ("4", "0.25", "stab", "ff_cold", "mu_min", 0.99, MU_FF, True),
+    ("7", "0.25", "stab", "ff_cold", "mu_min", 1.01, MU_FF, False),
+    ("7", "0.5", "stab", "ff_cold", "mu_min", 1.0, MU_FF, True),
+    ("7", "0.1", "stab", "ss_cold", "mu_min", 0.99, MU_SS, True),
+    ("4", "0.1", "stab", "ss_cold", "mu_min", 1.01, MU_SS, False),
+    ("4", "1", "pa", "ss_hot", "pout_dbm", 4.99, POUT_SS, True),
+    ("7", "1", "pa", "ss_hot", "pout_dbm", 5.01, POUT_SS, False),
+    ("4", "1", "pa", "ss_hot", "pout_dbm", 5.0, POUT_SS, False),
+    ("7", "0.5", "pa", "ss_hot", "de_pct", 21.99, DE_SS, True),
+    ("4", "0.5", "pa", "ss_hot", "de_pct", 22.01, DE_SS, False),
+    ("4", "0.25", "pa", "ff_cold", "de_pct", 21.99, DE_FF, True),
+    ("7", "0.25", "pa", "ff_cold", "de_pct", 22.0, DE_FF, False),
+    ("7", "0.1", "pa", "ff_cold", "m2_vds_peak", 1.51, M2_FF, True),
+    ("4", "0.1", "pa", "ff_cold", "m2_vds_peak", 1.49, M2_FF, False),
+    ("7", "0.1", "pa", "ff_cold", "m2_vds_peak", 1.5, M2_FF, False),
 ]
 
 
-@pytest.mark.parametrize("ground_nh, bench, corner, figure, value, column, miss", SIDES)
-def test_limit_from_both_sides(tmp_path, ground_nh, bench, corner, figure, value, column, miss):
-    print(f"{figure} = {value} at {corner}, {ground_nh} nH: {'a miss' if miss else 'holds'}")
-    root = sweep(tmp_path, {(ground_nh, bench, corner): {figure: value}})
+@pytest.mark.parametrize("code, ground_nh, bench, corner, figure, value, column, miss", SIDES)
+def test_limit_from_both_sides(tmp_path, code, ground_nh, bench, corner, figure, value, column, miss):
+    print(f"{figure} = {value} at {corner}, code {code}, {ground_nh} nH: {'a miss' if miss else 'holds'}")
+    root = sweep(tmp_path, {(code, ground_nh, bench, corner): {figure: value}})
     page = page_of(root)
-    table = rows(page)
-    entry = table[1 + package.GROUND_NH.index(ground_nh)][column]
+    entry = rows(page, code)[1 + package.GROUND_NH.index(ground_nh)][column]
     digits = package.COLUMNS[column - 1].digits
     text = f"{value:.{digits}f}"
     assert entry == (f"**{text} miss**" if miss else text)
-    assert sum("miss**" in entry for row in table for entry in row) == int(miss)
+    assert page.count("miss**") == int(miss)
 
 
 def test_unrelated_figures_are_not_judged(tmp_path):
-    print("M2 at 1.6 V at ss_hot and 3 dBm at ff_cold are not in the table and miss nothing")
-    root = sweep(tmp_path, {("0.1", "pa", "ss_hot"): {"m2_vds_peak": 1.6},
-                            ("0.1", "pa", "ff_cold"): {"pout_dbm": 3.0}})
+    print("M2 at 1.6 V at ss_hot and 3 dBm at ff_cold are not in the tables and miss nothing")
+    root = sweep(tmp_path, {("4", "0.1", "pa", "ss_hot"): {"m2_vds_peak": 1.6},
+                            ("7", "0.1", "pa", "ff_cold"): {"pout_dbm": 3.0}})
     page = page_of(root)
-    assert "miss" not in page.split("Figures\n-------")[1].split(".. list-table::")[1]
-    assert "The largest ground inductance per pin at which every figure holds is 1 nH, the largest swept." in page
+    assert "miss" not in page.split("Figures\n-------")[1].split(".. list-table::", 1)[1]
+    assert f"Over codes 4 and 7, {HOLDS_TO_1NH}" in page
 
 
-# The largest inductance that holds
+# The largest inductance that holds, per code
 
 def test_limit_when_the_first_miss_is_in_the_middle(tmp_path):
-    print("mu at ss_cold misses at 0.5 nH, every figure holds again at 1 nH")
-    root = sweep(tmp_path, {("0.5", "stab", "ss_cold"): {"mu_min": 0.97}})
+    print("mu at ss_cold misses at 0.5 nH at code 4, every figure holds again at 1 nH")
+    root = sweep(tmp_path, {("4", "0.5", "stab", "ss_cold"): {"mu_min": 0.97}})
     page = page_of(root)
-    assert ("The largest ground inductance per pin at which every figure holds is 0.25 nH. "
+    assert ("At code 4, the largest ground inductance per pin at which every figure holds is 0.25 nH. "
             "At 0.5 nH, the least mu at ss_cold misses its limit.") in page
     assert "Every figure holds again at 1 nH, but an inductance above the first miss does not count." in page
-    assert "**0.970 miss**" in page
+    assert "**0.970 miss**" in rows(page, "4")[3]
+    assert f"At code 7, {HOLDS_TO_1NH}" in page
 
 
 def test_limit_when_two_figures_miss_in_the_middle(tmp_path):
-    print("output power at ss_hot and M2 at ff_cold miss at 0.25 nH, mu at ff_cold at 1 nH")
-    root = sweep(tmp_path, {("0.25", "pa", "ss_hot"): {"pout_dbm": 4.8},
-                            ("0.25", "pa", "ff_cold"): {"m2_vds_peak": 1.52},
-                            ("1", "stab", "ff_cold"): {"mu_min": 0.9}})
+    print("output power at ss_hot and M2 at ff_cold miss at 0.25 nH, mu at ff_cold at 1 nH, all at code 7")
+    root = sweep(tmp_path, {("7", "0.25", "pa", "ss_hot"): {"pout_dbm": 4.8},
+                            ("7", "0.25", "pa", "ff_cold"): {"m2_vds_peak": 1.52},
+                            ("7", "1", "stab", "ff_cold"): {"mu_min": 0.9}})
     page = page_of(root)
-    assert ("is 0.1 nH. At 0.25 nH, the output power at ss_hot and the peak Vds of M2 at ff_cold "
+    assert ("At code 7, the largest ground inductance per pin at which every figure holds is 0.1 nH. "
+            "At 0.25 nH, the output power at ss_hot and the peak Vds of M2 at ff_cold "
             "miss their limits.") in page
     assert "Every figure holds again at 0.5 nH, but" in page
     assert page.count("miss**") == 3
 
 
 def test_limit_names_every_inductance_that_holds_again(tmp_path):
-    print("mu at ff_cold misses at 0.25 nH alone")
-    page = page_of(sweep(tmp_path, {("0.25", "stab", "ff_cold"): {"mu_min": 0.999}}))
-    assert "every figure holds is 0.1 nH. At 0.25 nH, the least mu at ff_cold misses its limit." in page
+    print("mu at ff_cold misses at 0.25 nH alone, at code 4")
+    page = page_of(sweep(tmp_path, {("4", "0.25", "stab", "ff_cold"): {"mu_min": 0.999}}))
+    assert "At code 4, the largest ground inductance per pin at which every figure holds is 0.1 nH. " \
+        "At 0.25 nH, the least mu at ff_cold misses its limit." in page
     assert "Every figure holds again at 0.5 nH and 1 nH, but" in page
 
 
 def test_limit_when_nothing_misses(tmp_path):
-    print("every figure holds at every inductance")
+    print("every figure holds at every code and inductance")
     page = page_of(sweep(tmp_path))
-    assert "The largest ground inductance per pin at which every figure holds is 1 nH, the largest swept." in page
-    assert "No inductance" not in page
+    assert f"Over codes 4 and 7, {HOLDS_TO_1NH}" in page
+    assert f"At code 4, {HOLDS_TO_1NH}" in page
+    assert f"At code 7, {HOLDS_TO_1NH}" in page
+    assert "No inductance" not in page and "no inductance" not in page
 
 
 def test_limit_when_the_smallest_already_misses(tmp_path):
-    print("drain efficiency at ff_cold misses at 0.1 nH")
-    page = page_of(sweep(tmp_path, {("0.1", "pa", "ff_cold"): {"de_pct": 21.5}}))
-    assert ("No inductance of the sweep holds every figure. At the smallest, 0.1 nH per ground pin, "
-            "the drain efficiency at ff_cold misses its limit.") in page
-    assert "**21.50 miss**" in page
+    print("drain efficiency at ff_cold misses at 0.1 nH at code 7")
+    page = page_of(sweep(tmp_path, {("7", "0.1", "pa", "ff_cold"): {"de_pct": 21.5}}))
+    assert ("At code 7, no inductance of the sweep holds every figure. At the smallest, 0.1 nH per ground "
+            "pin, the drain efficiency at ff_cold misses its limit.") in page
+    assert ("Over codes 4 and 7, no inductance of the sweep holds every figure, since code 7 already "
+            "misses at 0.1 nH.") in page
+    assert f"At code 4, {HOLDS_TO_1NH}" in page
+    assert "**21.50 miss**" in rows(page, "7")[1]
 
 
 def test_limit_when_only_the_largest_misses(tmp_path):
-    print("M2 at ff_cold misses at 1 nH alone")
-    page = page_of(sweep(tmp_path, {("1", "pa", "ff_cold"): {"m2_vds_peak": 1.55}}))
-    assert "every figure holds is 0.5 nH. At 1 nH, the peak Vds of M2 at ff_cold misses its limit." in page
+    print("M2 at ff_cold misses at 1 nH alone, at code 4")
+    page = page_of(sweep(tmp_path, {("4", "1", "pa", "ff_cold"): {"m2_vds_peak": 1.55}}))
+    assert "At code 4, the largest ground inductance per pin at which every figure holds is 0.5 nH. " \
+        "At 1 nH, the peak Vds of M2 at ff_cold misses its limit." in page
+    assert "Over codes 4 and 7, the largest ground inductance per pin at which every figure holds is " \
+        "0.5 nH, set by code 4." in page
+
+
+# The limit over both codes
+
+def test_miss_at_code_7_alone_lowers_code_7_and_the_overall_limit(tmp_path):
+    print("mu at ff_cold 0.98 at code 7 and 0.5 nH, code 4 holds everywhere")
+    page = page_of(sweep(tmp_path, {("7", "0.5", "stab", "ff_cold"): {"mu_min": 0.98}}))
+    assert f"At code 4, {HOLDS_TO_1NH}" in page
+    assert ("At code 7, the largest ground inductance per pin at which every figure holds is 0.25 nH. "
+            "At 0.5 nH, the least mu at ff_cold misses its limit.") in page
+    assert ("Over codes 4 and 7, the largest ground inductance per pin at which every figure holds is "
+            "0.25 nH, set by code 7.") in page
+    assert "miss**" not in "".join(sum(rows(page, "4"), []))
+    assert rows(page, "7")[3][MU_FF] == "**0.980 miss**"
+
+
+@pytest.mark.parametrize("earlier, later", [("4", "7"), ("7", "4")])
+def test_overall_limit_takes_the_code_that_misses_first(tmp_path, earlier, later):
+    print(f"code {earlier} misses at 0.25 nH and code {later} at 0.5 nH: 0.1 nH over both, set by code {earlier}")
+    root = sweep(tmp_path, {(earlier, "0.25", "pa", "ss_hot"): {"de_pct": 20.0},
+                            (later, "0.5", "stab", "ss_cold"): {"mu_min": 0.95}})
+    page = page_of(root)
+    assert f"At code {earlier}, the largest ground inductance per pin at which every figure holds is 0.1 nH." in page
+    assert f"At code {later}, the largest ground inductance per pin at which every figure holds is 0.25 nH." in page
+    assert ("Over codes 4 and 7, the largest ground inductance per pin at which every figure holds is "
+            f"0.1 nH, set by code {earlier}.") in page
+
+
+def test_overall_limit_names_both_codes_on_a_tie(tmp_path):
+    print("both codes miss first at 0.5 nH, by different figures")
+    root = sweep(tmp_path, {("4", "0.5", "stab", "ff_cold"): {"mu_min": 0.99},
+                            ("7", "0.5", "pa", "ff_cold"): {"m2_vds_peak": 1.6}})
+    page = page_of(root)
+    assert "0.25 nH, set by codes 4 and 7." in page
+
+
+def test_codes_in_either_order_read_the_same(tmp_path):
+    print("codes given as 4, 7 and as 7, 4 give the same page, code 4 first")
+    root = sweep(tmp_path, {("4", "1", "stab", "ff_cold"): {"mu_min": 0.91},
+                            ("7", "0.5", "stab", "ff_cold"): {"mu_min": 0.97}})
+    forward, backward = page_of(root, ("4", "7")), page_of(root, ("7", "4"))
+    assert forward == backward
+    assert forward.index("At code 4,") < forward.index("At code 7,")
+    assert "0.25 nH, set by code 7." in forward
+
+
+def test_case_runs_at_code_7_land_in_the_code_7_table(tmp_path):
+    print("the stab and pa cases at code 7 put into a sweep that otherwise holds")
+    root = sweep(tmp_path)
+    shutil.copy(STAB_CASE, one_log(root, "7", "0.5", "stab", "ff_cold"))
+    shutil.copy(PA_CASE, one_log(root, "7", "0.25", "pa", "ss_hot"))
+    page = page_of(root)
+    seven = rows(page, "7")
+    assert seven[3][MU_FF] == "**0.987 miss**"
+    assert seven[2][POUT_SS:DE_SS + 1] == ["7.12", "31.40"]
+    assert "0.25 nH, set by code 7." in page
+    assert page.count("miss**") == 1
 
 
 # Runs that must fail
 
 def test_missing_run_fails(tmp_path):
-    print("sweep without the pa run at ss_hot and 0.5 nH must fail with a non-zero exit")
-    root = sweep(tmp_path, skip=[("0.5", "pa", "ss_hot")])
+    print("sweep without the pa run at ss_hot, code 4 and 0.5 nH must fail with a non-zero exit")
+    root = sweep(tmp_path, skip=[("4", "0.5", "pa", "ss_hot")])
     result = run_script(root, tmp_path / "page.rst")
     assert result.returncode != 0
-    assert "pa/spec/pa/ss_hot_ground_nh_0.5/post.log: missing" in result.stderr
+    assert "pa/spec/pa/ss_hot_code_4.0_ground_nh_0.5/post.log: missing" in result.stderr
+    assert not (tmp_path / "page.rst").exists()
+
+
+def test_missing_run_at_code_7_fails(tmp_path):
+    print("sweep whose code 4 is whole but lacks the stab run at ff_cold, code 7 and 0.25 nH must fail")
+    root = sweep(tmp_path, skip=[("7", "0.25", "stab", "ff_cold")])
+    result = run_script(root, tmp_path / "page.rst")
+    assert result.returncode != 0
+    assert "stab/spec/stab/ff_cold_code_7.0_ground_nh_0.25/post.log: missing" in result.stderr
     assert not (tmp_path / "page.rst").exists()
 
 
 def test_missing_last_run_fails(tmp_path):
-    print("sweep without the stab run at ss_cold and 1 nH must fail")
-    root = sweep(tmp_path, skip=[("1", "stab", "ss_cold")])
-    with pytest.raises(post_log.RunError, match="ss_cold_ground_nh_1.0/post.log: missing"):
+    print("sweep without the stab run at ss_cold, code 7 and 1 nH must fail")
+    root = sweep(tmp_path, skip=[("7", "1", "stab", "ss_cold")])
+    with pytest.raises(post_log.RunError, match="ss_cold_code_7.0_ground_nh_1.0/post.log: missing"):
+        package.collect(root)
+
+
+def test_sweep_without_code_in_its_names_fails(tmp_path):
+    print("runs named as before the code sweep, ff_cold_ground_nh_0.1, must fail")
+    root = sweep(tmp_path)
+    folder = package.run_folder(root, "stab", "ff_cold", "4", "0.1")
+    folder.rename(folder.with_name("ff_cold_ground_nh_0.1"))
+    with pytest.raises(post_log.RunError, match="ff_cold_code_4.0_ground_nh_0.1/post.log: missing"):
+        package.collect(root)
+
+
+def test_run_at_another_code_fails(tmp_path):
+    print("the code 7 stab case in the folder of code 4 must fail")
+    root = sweep(tmp_path)
+    log = one_log(root, "4", "0.5", "stab", "ff_cold")
+    shutil.copy(STAB_CASE, log)
+    result = run_script(root, tmp_path / "page.rst")
+    assert result.returncode != 0
+    assert f"{log}: the run is at code 7, not 4" in result.stderr
+
+
+def test_run_without_its_code_fails(tmp_path):
+    print("a pa run that printed no bias_code must fail")
+    root = sweep(tmp_path)
+    log = one_log(root, "7", "0.1")
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "bias_code" not in line) + "\n")
+    with pytest.raises(post_log.RunError, match="no bias_code"):
         package.collect(root)
 
 
 def test_missing_figure_fails(tmp_path):
     print("a stab run outside the bias window prints no mu and must fail")
     root = sweep(tmp_path)
-    log = one_log(root, "0.25", "stab", "ss_cold")
-    log.write_text(f"post: stab in {log.parent}\niq_pa_ma = 0.7\n"
-                   "bias point outside 1.5 to 6 mA: no mu\ntank_q = 2.6\n")
+    log = one_log(root, "7", "0.25", "stab", "ss_cold")
+    log.write_text(f"post: stab in {log.parent}\nbias_code = 7\niq_pa_ma = 0.7\n"
+                   "bias point outside 1.5 to 6 mA at code 7, ss_cold: no mu\ntank_q = 2.6\n")
     result = run_script(root, tmp_path / "page.rst")
     assert result.returncode != 0
     assert f"{log}: no mu_min" in result.stderr
@@ -251,7 +377,7 @@ def test_missing_figure_fails(tmp_path):
 def test_missing_pa_figure_fails(tmp_path):
     print("a pa run at ff_cold without m2_vds_peak must fail")
     root = sweep(tmp_path)
-    log = one_log(root, "0.1")
+    log = one_log(root, "4", "0.1")
     log.write_text("\n".join(line for line in log.read_text().splitlines() if "m2_vds" not in line) + "\n")
     with pytest.raises(post_log.RunError, match="no m2_vds_peak"):
         package.collect(root)
@@ -260,7 +386,7 @@ def test_missing_pa_figure_fails(tmp_path):
 def test_figure_printed_twice_fails(tmp_path):
     print("a pa run with de_pct printed twice must fail")
     root = sweep(tmp_path)
-    log = one_log(root, "0.5", "pa", "ss_hot")
+    log = one_log(root, "4", "0.5", "pa", "ss_hot")
     log.write_text(log.read_text() + "de_pct = 30.1\n")
     result = run_script(root, tmp_path / "page.rst")
     assert result.returncode != 0
@@ -271,7 +397,7 @@ def test_figure_printed_twice_fails(tmp_path):
 def test_garbled_figure_fails(tmp_path):
     print("a stab run with mu_min = 1.0.5 must fail")
     root = sweep(tmp_path)
-    log = one_log(root, "1", "stab", "ff_cold")
+    log = one_log(root, "7", "1", "stab", "ff_cold")
     log.write_text(log.read_text().replace("mu_min = 1.05", "mu_min = 1.0.5"))
     with pytest.raises(post_log.RunError, match="cannot read 'mu_min = 1.0.5'"):
         package.collect(root)
@@ -280,16 +406,16 @@ def test_garbled_figure_fails(tmp_path):
 def test_not_finite_figure_fails(tmp_path):
     print("a pa run with pout_dbm = nan must fail")
     root = sweep(tmp_path)
-    log = one_log(root, "0.25", "pa", "ss_hot")
+    log = one_log(root, "4", "0.25", "pa", "ss_hot")
     log.write_text(log.read_text().replace("pout_dbm = 7.36", "pout_dbm = nan"))
     with pytest.raises(post_log.RunError, match="not finite"):
         package.collect(root)
 
 
 def test_crashed_post_script_fails(tmp_path):
-    print("a pa run whose post script crashed after its first figures must fail")
+    print("a pa run at code 7 whose post script crashed after its first figures must fail")
     root = sweep(tmp_path)
-    log = one_log(root, "0.5")
+    log = one_log(root, "7", "0.5")
     log.write_text(log.read_text() + "Traceback (most recent call last):\nValueError: m4_vgd_peak is not finite\n")
     with pytest.raises(post_log.RunError, match="post script failed"):
         package.collect(root)

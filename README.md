@@ -144,7 +144,7 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | --- | --- | --- |
 | `make records` | the model bench at the five corners, then 10,000-symbol O-QPSK records through each corner's model | `doc/records.rst` |
 | `make ruggedness` | the rugged bench at ff_cold and code 7 into VSWR 2:1 and 3:1 at eight phases, and 3 dB above rated drive | `doc/ruggedness.rst` |
-| `make package` | the stab bench at ff_cold and ss_cold and the pa bench at ss_hot and ff_cold, with each ground bondwire at 0.1, 0.25, 0.5 and 1 nH | `doc/package.rst` |
+| `make package` | the stab bench at ff_cold and ss_cold and the pa bench at ss_hot and ff_cold, at bias codes 4 and 7, with each ground bondwire at 0.1, 0.25, 0.5 and 1 nH | `doc/package.rst` |
 | `make plots` | `make records`, then the pa bench against supply, the band bench and the stab bench | the datasheet's PNG plots |
 
 ## Layout of the repository
