@@ -77,10 +77,11 @@ crossings: netlist extract
 	$(CROSSINGS) pa startup stab --at code=4 --out build/crossings/code_4
 	$(CROSSINGS) pdown pdedge --at code=7 --out build/crossings/code_7
 
-# Stage and driver currents against 80 and 20 times their replicas, on the
+# Stage and driver currents against 20 and 10 times their replicas, on the
 # schematic, since the bench reads devices by their schematic names
 replicas: netlist build/netlist/pa_core.spice
-	signoff sim benches/replicas.toml replica --schematic --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
+	signoff sim benches/replicas.toml replica --schematic \
+		--corner tt,ss_hot,ss_cold,ff_hot,ff_cold,ss_1v32_cold,ff_1v08_hot,ss_bcs_hot,ff_wcs_cold \
 		--at code=0,4,7 --samples 0 -j 4 --out build/replicas
 
 clean:

@@ -45,8 +45,8 @@ let driver = @n.xdut.xcore.xdriver.xm3.nsg13_lv_nmos[ids]
 let driver_replica = @n.xdut.xcore.xbias.xmn_rep_drv.nsg13_lv_nmos[ids]
 let stage_ma = 1000 * stage
 let driver_ma = 1000 * driver
-let stage_ratio = stage / (80 * stage_replica)
-let driver_ratio = driver / (20 * driver_replica)
+let stage_ratio = stage / (20 * stage_replica)
+let driver_ratio = driver / (10 * driver_replica)
 let d1_error_mv = 1000 * (v(xdut.xcore.xbias.rep_mid) - v(xdut.xcore.d1))
 let d3_error_mv = 1000 * (v(xdut.xcore.xbias.drv_mid) - v(xdut.xcore.d3))
 print stage_ma driver_ma stage_ratio driver_ratio d1_error_mv d3_error_mv

@@ -2,20 +2,19 @@
 
 import numbers
 
-# Quiescent current of M1 and M2 at code 4 in mA, as iq_pa_ma of the stab
-# bench on the extracted core of commit 7e58557: `signoff sim signoff/pa.toml
-# stab` at the five corners and `signoff sim benches/crossings.toml stab` at
-# the four crossings. They follow the bias cell and change with it.
+# Drain current of M1 at code 4 in mA, stage_ma of the replica bench on the
+# schematic of the gm-holding bias cell (`make replicas`, five corners and
+# four crossings). They follow the bias cell and change with it.
 CODE4_MA = {
-    "tt": 2.9924,
-    "ss_hot": 2.5077,
-    "ss_cold": 1.8786,
-    "ff_hot": 4.9924,
-    "ff_cold": 3.8213,
-    "ss_1v32_cold": 2.4195,
-    "ff_1v08_hot": 3.9403,
-    "ss_bcs_hot": 3.2241,
-    "ff_wcs_cold": 3.0832,
+    "tt": 1.6412,
+    "ss_hot": 1.3989,
+    "ss_cold": 1.2084,
+    "ff_hot": 2.1386,
+    "ff_cold": 1.8727,
+    "ss_1v32_cold": 1.4831,
+    "ff_1v08_hot": 2.0265,
+    "ss_bcs_hot": 1.7189,
+    "ff_wcs_cold": 1.4955,
 }
 
 CODES = range(8)
