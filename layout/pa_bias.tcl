@@ -9,9 +9,11 @@ namespace eval bias {
     variable row_y
     variable top
     variable stubs {}
+    variable dropped {}
     # Each row holds one kind and wires down or up into one channel
-    variable row_kind {nmos nmos pmos pmos mirror pmos}
-    variable row_channel {nmos main pmos main mirror upper}
+    variable row_kind {nmos nmos pmos pmos mirror pmos pair_low nmos pair_high nmos}
+    variable row_channel {nmos main pmos main mirror upper pair_low pair pair_high pair}
+    variable row_above {nmos 0 pmos 1 mirror 1 pair_low 0 pair_high 1}
 }
 
 # Snap to the 5 nm grid
@@ -85,10 +87,17 @@ proc bias::land {channel net x {half 0.3}} {
 }
 
 # Run a 0.2 um wire from x y to the net's track and drop a via onto it.
-# Metal3 comes down from above a channel, Metal5 comes up from below.
+# Metal3 comes down from above a channel, Metal5 comes up from below. Rows
+# on both sides of one channel share the via where their wires meet.
 proc bias::drop {channel net x y layer} {
+    variable dropped
     set y_track [track_y $channel $net]
     rect $layer [expr {$x - 0.1}] [expr {min($y, $y_track)}] [expr {$x + 0.1}] [expr {max($y, $y_track)}]
+    set key [list $channel $net [snap $x] $layer]
+    if {$key in $dropped} {
+        return
+    }
+    lappend dropped $key
     if {$layer eq "m3"} {
         via $x $y_track metal3 metal4
     } else {
@@ -112,6 +121,7 @@ proc bias::mos {row name w l nf stripes gates} {
     variable top
     variable row_kind
     variable row_channel
+    variable row_above
     set kind [dict get $row_kind $row]
     set channel [dict get $row_channel $row]
     if {[llength $stripes] != $nf + 1} {
@@ -122,12 +132,15 @@ proc bias::mos {row name w l nf stripes gates} {
     }
     set split [expr {[llength $gates] > 1}]
     set conn [expr {$nf > 1 && !$split}]
-    if {$kind eq "nmos"} {
+    if {[dict get $row_above $row]} {
+        set contacts {topc 0 botc 1}
+    } else {
         set contacts {topc 1 botc 0}
+    }
+    if {$kind eq "nmos"} {
         set wire m5
         set stripe_top metal5
     } else {
-        set contacts {topc 0 botc 1}
         set wire m3
         set stripe_top metal3
     }
@@ -258,6 +271,30 @@ proc bias::cmim {name size x y} {
     return $bbox
 }
 
+# Place one row of the gm-setting pair and its cascodes, each device with
+# its own centroid at the row's middle: MN_REF1's two islands at a quarter
+# and three quarters of MN_REF2's 64 fingers, MN_CAS1's halves around MN_CAS2
+proc bias::pair_row {row tag} {
+    set unit {2.5 0.13}
+    set ref2_quarter [concat [lrepeat 8 ref_source ref2_drain] ref_source]
+    set ref2_half [concat [lrepeat 16 ref_source ref2_drain] ref_source]
+    set ref1 {vss ref1_drain vss}
+    mos $row MN_REF_DUM_${tag}1 {*}$unit 1 {vss vss} vss
+    mos $row MN_REF2_${tag}1 {*}$unit 16 $ref2_quarter ngate
+    mos $row MN_REF1_${tag}1 {*}$unit 2 $ref1 ngate
+    mos $row MN_REF2_${tag}2 {*}$unit 32 $ref2_half ngate
+    mos $row MN_REF1_${tag}2 {*}$unit 2 $ref1 ngate
+    mos $row MN_REF2_${tag}3 {*}$unit 16 $ref2_quarter ngate
+    mos $row MN_REF_DUM_${tag}2 {*}$unit 1 {vss vss} vss
+
+    set cas1 {ref1_drain ngate ref1_drain}
+    mos $row MN_CAS_DUM_${tag}1 {*}$unit 1 {vss vss} vss
+    mos $row MN_CAS1_${tag}1 {*}$unit 2 $cas1 vcn
+    mos $row MN_CAS2_$tag {*}$unit 4 {ref2_drain ref_drain ref2_drain ref_drain ref2_drain} vcn
+    mos $row MN_CAS1_${tag}2 {*}$unit 2 $cas1 vcn
+    mos $row MN_CAS_DUM_${tag}2 {*}$unit 1 {vss vss} vss
+}
+
 # Draw bias_block with its lower-left corner at 0 0 and return its pins as
 # {net centre_x width} triples, also kept in bias::stubs
 proc draw_bias_block {} {
@@ -265,19 +302,23 @@ proc draw_bias_block {} {
         variable track {}
         variable reach {}
         variable stubs {}
+        variable dropped {}
         variable cursor
         variable row_y
         variable top
-        array set top {nmos 0 pmos 0 mirror 0}
+        array set top {nmos 0 pmos 0 mirror 0 pair_low 0 pair_high 0}
     }
     load bias_block -force
     units microns
     box values 0 0 0 0
 
     # Set the floorplan: capacitors along the bottom, the resistors in the
-    # left column under the stubs, then the nMOS row, the main channel, the
-    # first pMOS row, the upper channel and the mirror row
+    # left column under the stubs, the gm-setting pair right of the
+    # capacitors, then the nMOS row, the main channel, the first pMOS row,
+    # the upper channel and the mirror row
     set line_y 31.0
+    set pair_x 160.0
+    set pair_ptap_y 23.5
     set ptap_y 53.0
     set bias::row_y(nmos) 54.0
     set left 33.5
@@ -291,11 +332,11 @@ proc draw_bias_block {} {
     set main {
         vss ref_source vc_low bp_top vbp dly_top ok_top vcas_ok dly vrep_pa vrep_drv
         gclamp gc_mid vcas_low vcas vcas_off dly_n kick running bp_low
-        drv_mid boostd_gate ref_drain ref1_drain ref2_drain vcn
+        drv_mid boostd_gate boost_gate ref_drain vcn
         code2_n bias_code2 code1_n bias_code1 code0_n bias_code0 pdi en pd
-        ngate pgate drv_top rep_top leg0 leg1 leg2 sink_gate boost_gate vdd
+        ngate pgate drv_top rep_top leg0 leg1 leg2 sink_gate vdd
     }
-    set upper {ngate pgate drv_top rep_top leg0 leg1 leg2 sink_gate boost_gate vdd}
+    set upper {ngate pgate drv_top rep_top leg0 leg1 leg2 sink_gate vdd}
     set y [bias::channel main $main 61.0]
     set bias::row_y(pmos) [bias::snap [expr {$y + 1.0}]]
     set bias::cursor(nmos) [expr {$left + 1.5}]
@@ -312,33 +353,10 @@ proc draw_bias_block {} {
         bias::nmos MN_CODE$bit 0.5 0.13 1 [list code${bit}_n vss] bias_code$bit
     }
 
-    # Place the gm-setting pair in M1's unit finger, common centroid:
-    # MN_REF1 in two 2-finger islands among four 4-finger islands of MN_REF2,
-    # with a dummy at each end
-    bias::column
-    set unit {2.5 0.13}
-    set ref2 {ref_source ref2_drain ref_source ref2_drain ref_source}
-    set ref1 {vss ref1_drain vss}
-    bias::nmos MN_REF_DUM1 {*}$unit 1 {vss vss} vss
-    bias::nmos MN_REF2_A {*}$unit 4 $ref2 ngate
-    bias::nmos MN_REF1_A {*}$unit 2 $ref1 ngate
-    bias::nmos MN_REF2_B {*}$unit 4 $ref2 ngate
-    bias::nmos MN_REF2_C {*}$unit 4 $ref2 ngate
-    bias::nmos MN_REF1_B {*}$unit 2 $ref1 ngate
-    bias::nmos MN_REF2_D {*}$unit 4 $ref2 ngate
-    bias::nmos MN_REF_DUM2 {*}$unit 1 {vss vss} vss
-
-    # Place the cascodes of the pair side by side, MN_CAS1 split around MN_CAS2
-    set cas1 {ref1_drain ngate ref1_drain}
-    bias::nmos MN_CAS_DUM1 {*}$unit 1 {vss vss} vss
-    bias::nmos MN_CAS1_A {*}$unit 2 $cas1 vcn
-    bias::nmos MN_CAS2 {*}$unit 4 {ref2_drain ref_drain ref2_drain ref_drain ref2_drain} vcn
-    bias::nmos MN_CAS1_B {*}$unit 2 $cas1 vcn
-    bias::nmos MN_CAS_DUM2 {*}$unit 1 {vss vss} vss
-
     # Place the enable switch and the cascode bias
+    bias::column
     bias::nmos MN_REF_EN 2 0.13 4 {pgate ref_drain pgate ref_drain pgate} en
-    bias::nmos MN_VC {*}$unit 1 {vcn vc_low} vcn
+    bias::nmos MN_VC 2.5 0.13 1 {vcn vc_low} vcn
     bias::nmos MN_HOLD_VC 1 0.13 1 {vcn vss} pdi
 
     # Place the start-up and power-down hold devices
@@ -351,33 +369,38 @@ proc draw_bias_block {} {
     bias::nmos MN_KICK_HOLD 0.5 0.13 1 {kick vss} pdi
     bias::nmos MN_RUN_LOAD 0.5 8 1 {running vss} en
 
-    # Place the mirror legs of the start-up, the cascode bias and the driver
-    # boost in one diffusion with a dummy at each end
+    # Place the mirror legs of the cascode bias, the start-up and the driver
+    # boost in one diffusion with a dummy at each end. The seventh finger of
+    # MP_BOOSTD_REF shares its source with MP_BOOST_REF in a second diffusion,
+    # whose end dummies take the drain's net as their gate, because LVS drops
+    # a dummy only when its gate and both strips share one net.
     bias::column
-    set leg {2.6 1.5}
-    bias::pmos MP_LEG_AUX {*}$leg 24 \
-        [concat vdd vdd [lrepeat 7 boostd_gate vdd] [lrepeat 2 vcn vdd] [lrepeat 2 running vdd] vdd] \
-        [concat vdd [lrepeat 22 pgate] vdd]
+    set leg {5.2 1.5}
+    bias::pmos MP_LEG_AUX {*}$leg 12 \
+        [concat vdd vdd [lrepeat 3 boostd_gate vdd] vcn vdd running vdd vdd] \
+        [concat vdd [lrepeat 10 pgate] vdd]
+    bias::pmos MP_LEG_BOOST {*}$leg 4 {boostd_gate boostd_gate vdd boost_gate boost_gate} \
+        {boostd_gate pgate pgate boost_gate}
 
     # Place the sinks, the pull-up bias and the common-gate pull-ups
     bias::nmos MN_SD 1 2 1 {sink_gate vss} sink_gate
-    bias::nmos MN_BP_SINK 1 2 4 {bp_low vss bp_low vss bp_low} sink_gate
+    bias::nmos MN_BP_SINK 1 2 2 {bp_low vss bp_low} sink_gate
     bias::nmos MN_BP_EN 1 0.13 1 {vbp bp_low} en
     bias::nmos MN_SINK_PA 1 2 1 {vrep_pa vss} sink_gate
     bias::nmos MN_SINK_DRV 1 2 1 {vrep_drv vss} sink_gate
     bias::pmos MP_BD 2 0.25 4 {vdd bp_top vdd bp_top vdd} bp_top
-    bias::pmos MP_CG 2 0.25 1 {vrep_pa rep_top} vbp
-    bias::pmos MP_CG_DRV 2 0.25 1 {vrep_drv drv_top} vbp
+    bias::pmos MP_CG 2 0.25 2 {rep_top vrep_pa rep_top} vbp
+    bias::pmos MP_CG_DRV 2 0.25 2 {drv_top vrep_drv drv_top} vbp
 
     # Place the code switches and the driver replica under its cascode
-    bias::pmos MP_SW0 1 0.13 1 {rep_top leg0} code0_n
-    bias::pmos MP_SW1 1 0.13 1 {rep_top leg1} code1_n
-    bias::pmos MP_SW2 1 0.13 2 {rep_top leg2 rep_top} code2_n
-    bias::nmos MN_REP_DCAS 1.25 0.13 1 {drv_top drv_mid} vcas
-    bias::nmos MN_REP_DRV 1.25 0.13 1 {drv_mid vss} vrep_drv
+    bias::pmos MP_SW0 1 0.13 2 {rep_top leg0 rep_top} code0_n
+    bias::pmos MP_SW1 2 0.13 2 {rep_top leg1 rep_top} code1_n
+    bias::pmos MP_SW2 2 0.13 4 {rep_top leg2 rep_top leg2 rep_top} code2_n
+    bias::nmos MN_REP_DCAS 1.25 0.13 2 {drv_top drv_mid drv_top} vcas
+    bias::nmos MN_REP_DRV 1.25 0.13 2 {vss drv_mid vss} vrep_drv
 
     # Place the start-up boosts of vrep_pa and vrep_drv
-    bias::nmos MN_BOOST_SENSE 2.5 0.13 1 {boost_gate vss} vrep_pa
+    bias::nmos MN_BOOST_SENSE 2.5 0.13 2 {boost_gate vss boost_gate} vrep_pa
     bias::nmos MN_BOOST 2 0.13 1 {vdd vrep_pa} boost_gate
     bias::nmos MN_BOOST_HOLD 0.5 0.13 1 {boost_gate vss} pdi
     bias::nmos MN_BOOSTD_SENSE 1.25 0.13 1 {boostd_gate vss} vrep_drv
@@ -415,6 +438,49 @@ proc draw_bias_block {} {
     bias::via [expr {$left + 0.5}] [expr {$ptap_y + 0.15}] metal1 metal5
     bias::drop main vss [expr {$left + 0.5}] [expr {$ptap_y + 0.15}] m5
 
+    # Place the gm-setting pair and its cascodes in M1's unit finger, in two
+    # equal rows around a channel of their own, with a dummy at each end of
+    # each group
+    set bias::row_y(pair_low) [expr {$pair_ptap_y + 1.0}]
+    set bias::cursor(pair_low) [expr {$pair_x + 1.5}]
+    set pair {vss ref_source ngate ref1_drain ref2_drain ref_drain vcn}
+    set y [bias::channel pair $pair [expr {$pair_ptap_y + 6.0}]]
+    bias::pair_row pair_low A
+    set bias::row_y(pair_high) [bias::snap [expr {$y + 1.0}]]
+    set bias::cursor(pair_high) [expr {$pair_x + 1.5}]
+    bias::pair_row pair_high B
+    set pair_end [expr {max($bias::cursor(pair_low), $bias::cursor(pair_high))}]
+
+    # Tie the substrate under and over the pair
+    set pair_ptap_high [bias::snap [expr {$bias::top(pair_high) + 1.0}]]
+    foreach y [list $pair_ptap_y $pair_ptap_high] {
+        bias::tie ptap [expr {$pair_x + 0.2}] [expr {$pair_end - 0.3}] $y
+        bias::via [expr {$pair_x + 0.5}] [expr {$y + 0.15}] metal1 metal5
+        bias::drop pair vss [expr {$pair_x + 0.5}] [expr {$y + 0.15}] m5
+    }
+
+    # Link the pair's channel up to the main one on Metal5, right of the nMOS row
+    set x [expr {$pair_end + 0.5}]
+    if {$x < $nmos_end + 1.0} {
+        error "pair links at x = $x would cross the nMOS row, which ends at $nmos_end"
+    }
+    foreach net {vss ref_source ngate ref_drain vcn} {
+        set width [expr {$net eq "vss" ? 1.0 : 0.3}]
+        set x [expr {$x + $width / 2.0}]
+        set low [bias::track_y pair $net]
+        set high [bias::track_y main $net]
+        bias::rect m5 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
+        foreach channel {pair main} y [list $low $high] {
+            if {$net eq "vss"} {
+                bias::via $x $y metal4 metal5 2 2
+            } else {
+                bias::via $x $y metal4 metal5
+            }
+            bias::land $channel $net $x [expr {max($width / 2.0, 0.3)}]
+        }
+        set x [expr {$x + $width / 2.0 + 0.9}]
+    }
+
     # Tie the n-well above the first pMOS row, then lay out the upper channel
     set ntap_low [bias::snap [expr {$bias::top(pmos) + 1.0}]]
     bias::tie ntap [expr {$left + 0.3}] [expr {$bias::cursor(pmos) - 0.3}] $ntap_low
@@ -429,20 +495,17 @@ proc draw_bias_block {} {
     bias::mirror MP_REF {*}$leg 34 [concat vdd [lrepeat 4 {*}$abba] vdd vdd] \
         [concat vdd [lrepeat 32 pgate] vdd]
 
-    # Place the legs that copy it beside it: the code legs MP_LEG_FIX (4 of
-    # its 5 fingers), MP_LEG1 and MP_LEG2 in one diffusion, then the driver's
-    # leg. Legs of one finger go in pairs, the fifth finger of MP_LEG_FIX with
-    # MP_LEG0 and MP_SD with MP_BOOST_REF. Their end dummies touch a drain, so
-    # their gates go to that drain too, because LVS drops a dummy only when
-    # its gate and both strips share one net.
-    bias::mirror MP_LEG_CODE {*}$leg 12 \
-        [concat vdd vdd [lrepeat 2 rep_top vdd] leg1 vdd [lrepeat 2 leg2 vdd] vdd] \
-        [concat vdd [lrepeat 10 pgate] vdd]
-    bias::mirror MP_LEG_ODD {*}$leg 4 {rep_top rep_top vdd leg0 leg0} {rep_top pgate pgate leg0}
+    # Place the legs that copy it beside it: the code legs MP_LEG_FIX (8 of
+    # its 9 fingers), MP_LEG0, MP_LEG1 and MP_LEG2 in one diffusion, then the
+    # ninth finger of MP_LEG_FIX with MP_SD, end dummies on the drains as in
+    # MP_LEG_BOOST, then the driver's leg
+    bias::mirror MP_LEG_CODE {*}$leg 24 \
+        [concat vdd vdd [lrepeat 4 rep_top vdd] leg0 vdd [lrepeat 2 leg1 vdd] [lrepeat 4 leg2 vdd] vdd] \
+        [concat vdd [lrepeat 22 pgate] vdd]
+    bias::mirror MP_LEG_ODD {*}$leg 4 {rep_top rep_top vdd sink_gate sink_gate} \
+        {rep_top pgate pgate sink_gate}
     bias::mirror MP_LEG_DRV {*}$leg 22 [concat vdd vdd [lrepeat 10 drv_top vdd] vdd] \
         [concat vdd [lrepeat 20 pgate] vdd]
-    bias::mirror MP_LEG_SENSE {*}$leg 4 {sink_gate sink_gate vdd boost_gate boost_gate} \
-        {sink_gate pgate pgate boost_gate}
 
     # Tie the n-well above the mirror row and draw the well over both rows
     set pmos_end [expr {max($bias::cursor(pmos), $bias::cursor(mirror))}]
@@ -484,7 +547,7 @@ proc draw_bias_block {} {
     }
     set edge [lindex $chain end 3]
     set apart {}
-    foreach {name w l} {R_VC 0.5 32.0 R_BP 0.5 42.6 R_REF 2.0 9.85} {
+    foreach {name w l} {R_VC 0.5 32.0 R_BP 0.5 42.6 R_REF 2.0 9.0} {
         set x [expr {$edge + 2.5}]
         set placed [bias::rppd $name $w $l $x $res_y]
         bias::rect m1 [expr {$edge - 0.5}] 6.0 [expr {$x + 0.3}] 7.0
@@ -550,6 +613,9 @@ proc draw_bias_block {} {
         lappend plates $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.8}]
         set x [expr {$x2 + 0.4}]
     }
+    if {$x > $pair_x} {
+        error "capacitors reach x = $x, into the pair at $pair_x"
+    }
 
     # Lead each top plate up on TopMetal1 to a riser over the resistors.
     # A plate further right takes a higher line and a riser further right,
@@ -610,8 +676,9 @@ proc draw_bias_block {} {
         }
     }
 
-    puts [format "bias_block rows end at x = %.2f (nMOS), %.2f (pMOS), %.2f (mirror)" \
-        $bias::cursor(nmos) $bias::cursor(pmos) $bias::cursor(mirror)]
+    puts [format "bias_block rows end at x = %.2f (nMOS), %.2f (pMOS), %.2f (mirror), %.2f and %.2f (pair)" \
+        $bias::cursor(nmos) $bias::cursor(pmos) $bias::cursor(mirror) \
+        $bias::cursor(pair_low) $bias::cursor(pair_high)]
     select top cell
     puts "bias_block: [box values]"
     select clear

@@ -4,7 +4,7 @@
 set stage_nmos {w 2.5 l 0.13}
 set stage_fingers 160
 set stage_rows 2
-set replica_fingers 2
+set replica_fingers 8
 set clamp_nmos {w 2.0 l 0.13 nf 2}
 set driver_nmos {w 1.25 l 0.13 nf 20}
 set rg2 {w 1 l 11.3}
@@ -23,9 +23,10 @@ set decap_pa {w 30 l 30 nx 8 ny 3}
 set decap_vdd {w 30 l 30 nx 8 ny 1}
 set decap_damp {w 30 l 30 nx 8 ny 1}
 
-# Bias block: reserved area at the origin. Its nets leave the top edge
-# on Metal3 where the block puts its stubs.
-set bias_size {200 150}
+# Bias block: reserved area at the origin, up to the vss strip of the
+# decoupling, with R_DAMP below its gm-setting pair. Its nets leave the top
+# edge on Metal3 where the block puts its stubs.
+set bias_size {228 150}
 
 # Typical sheet resistance in ohm per square, from the SG13G2 interconnect
 # technology file of the PDK (sg13g2_typ, CONDUCTOR RPSQ)
@@ -306,8 +307,11 @@ strap vss_pa {m6 m7} $column_right $vss_y $stage_right [expr {$vss_y + $bus}] x
 strap vss_pa {m6 m7} $column_x [lindex $vss_rail 0] $column_right $vss_y
 strap vss_pa {m6 m7} $column_x $vss_y $column_right $core_top y
 
-# Stage lc: both buses on both top metals into a joiner at the right
-set joiner_x [expr {$vrep_pa_x + 3.3}]
+# Stage lc: both buses on both top metals into a joiner at the right. The
+# joiner stands a fixed 6.82 um right of the rows, over the replica's
+# Metal3 lines, so that the output match keeps its place whatever the
+# replica's width.
+set joiner_x [expr {$stage_right + 6.82}]
 set joiner_right [expr {$joiner_x + 12}]
 strap lc {m6 m7} $stage_x $stage_y $joiner_x [expr {$stage_y + $bus}]
 strap lc {m6 m7} $stage_x $lc_b $joiner_x $stage_top x
