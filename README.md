@@ -93,7 +93,7 @@ The RF source and the load return to the bench ground. The pad capacitors return
 
 ![pa_core layout](doc/layout.png)
 
-pa_core is 519.3 by 277.0 um (143,850 um2). `layout/pa_core.tcl` draws it with the kit's Magic device generators, and `layout/pa_bias.tcl` draws the bias cell that it places at the lower left. The power stage sits at the upper right, with M1 and M2 in two mirrored rows of 80 fingers around the vss_pa source bus and the M1 replica with its cascode at the end of the lower rows, in the same finger width, length and orientation. The driver and input match are at the upper left, the output match at the right, and pa_decap fills the lower right. In the bias cell, the gm-setting pair is drawn in M1's unit finger: MN_REF1's four fingers stand in two islands among four islands of MN_REF2's sixteen, in a common-centroid row with a dummy at each end, and the cascodes follow in the same row with MN_CAS1 split around MN_CAS2. The pMOS mirror is interleaved ABBA in one diffusion with a dummy at each end, in a second pMOS row over a routing channel of its own, and the code and driver legs sit beside it in the same orientation. The cascode of the M1 replica feeds rep_top back to the code legs on a track of its own, and the driver replica stays in the bias cell.
+pa_core is 519.3 by 277.0 um (143,850 um2). `layout/pa_core.tcl` draws it with the kit's Magic device generators, and `layout/pa_bias.tcl` draws the bias cell that it places at the lower left. The power stage sits at the upper right, with M1 and M2 in two mirrored rows of 80 fingers around the vss_pa source bus and the M1 replica with its cascode at the end of the lower rows, in the same finger width, length and orientation. The driver and input match are at the upper left, the output match at the right, and pa_decap fills the lower right. The M1 replica and its cascode have 8 fingers each, and the lc joiner lies over the replica's lines to the bias cell. In the bias cell, the gm-setting pair is drawn in M1's unit finger, right of the capacitors, in two mirrored rows around a routing channel of their own. Each row holds 4 of MN_REF1's 8 fingers in two islands, at a quarter and three quarters of 64 of MN_REF2's 128, with a dummy at each end, and the cascodes follow with MN_CAS1's 4 fingers split around MN_CAS2's 4. The pMOS mirror is interleaved ABBA in one diffusion, 16 fingers of 5.2 um for each side with a dummy at each end, in a second pMOS row over a routing channel of its own. The code legs (MP_LEG_FIX at 9 fingers, MP_LEG0, MP_LEG1 and MP_LEG2 at 2, 4 and 8) and the driver leg at 20 sit beside it with the same finger and orientation. The cascode of the M1 replica feeds rep_top back to the code legs on a track of its own, and the driver replica (2 fingers each) stays in the bias cell. R_DAMP lies below the pair.
 
 The ground rail under the RF chain is split by a 4 um gap: vss runs left of it, from the driver to the vss pin at the left edge, and vss_pa right of it, over the decoupling and up the stage column to the vss_pa pin at the top edge. vss alone taps the substrate. The substrate tie under the stage's source bus has a Metal1 line of its own to the vss part of the rail, and the M1 replica's source lands on that line, because the replica returns to vss in pa_bias. Metal1 shields on vss_pa lie under the lc buses, the joiner, the output match and the vdd_pa strap, in strips of at most 20 um, so that the output nets see vss_pa rather than the substrate.
 
@@ -109,7 +109,7 @@ The stage source, vss_pa, vss and the drain to rfout path run on TopMetal1 and T
 
 Every coil terminal (lg1, lg2, ld, lc, lo1), rfin, rfout, the supplies, both grounds, pd and the code bits are labelled pins at the core edge, and the nets that the benches probe (g1, d1, d3, vcas, gclamp, vrep_pa, vrep_drv) are labelled in the top cell.
 
-Magic extracts each finger as a device, 576 MOS in all. `scripts/merge_fingers.py` merges each device's fingers (widths, finger counts and junction areas summed, every capacitor kept) into 85 MOS, six of them merged dummies, and signoff matches the merged netlist with the schematic before it simulates it. One pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist. With the coils as they were before the retune for the extraction (Ld 7.9 nH, Lc 2.8 nH), the merged netlist gave 9.77 dBm and 45.0% drain efficiency at tt and Magic's 9.53 dBm and 42.1%. At ss_hot, with the 0.1 ohm on lo1 added, they gave 6.82 and 6.49 dBm, 36.2% and 33.3%. The difference is the MOS model's outer fringe capacitance, which the kit divides by the finger count, so Magic's netlist counts it on every finger and the merged netlist once per device, as the schematic does.
+Magic extracts each finger as a device, 723 MOS in all. `scripts/merge_fingers.py` merges each device's fingers (widths, finger counts and junction areas summed, every capacitor kept) into 85 MOS, six of them merged dummies, and signoff matches the merged netlist with the schematic before it simulates it. On the core of commit 838f321, whose Magic netlist held 472 MOS, one pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist. With the coils as they were before the retune for the extraction (Ld 7.9 nH, Lc 2.8 nH), the merged netlist gave 9.77 dBm and 45.0% drain efficiency at tt and Magic's 9.53 dBm and 42.1%. At ss_hot, with the 0.1 ohm on lo1 added, they gave 6.82 and 6.49 dBm, 36.2% and 33.3%. The difference is the MOS model's outer fringe capacitance, which the kit divides by the finger count, so Magic's netlist counts it on every finger and the merged netlist once per device, as the schematic does.
 
 ## Ports
 
