@@ -119,7 +119,7 @@ N 20 140 50 140 {}
 C {lab_pin.sym} 50 140 0 1 {name=l39 sig_type=std_logic lab=vss}
 N -20 140 -40 140 {}
 C {lab_pin.sym} -40 140 0 0 {name=l40 sig_type=std_logic lab=en}
-T {opens the 4x side in power-down} 70 120 0 0 0.2 0.2 {}
+T {opens the 16x side in power-down} 70 120 0 0 0.2 0.2 {}
 N 20 170 20 250 {lab=ref_drain}
 C {lab_pin.sym} 20 210 0 1 {name=l41 sig_type=std_logic lab=ref_drain}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MN_CAS2 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -327,7 +327,7 @@ N 620 1620 650 1620 {}
 C {lab_pin.sym} 650 1620 0 1 {name=l113 sig_type=std_logic lab=vss}
 N 580 1620 560 1620 {}
 C {lab_pin.sym} 560 1620 0 0 {name=l114 sig_type=std_logic lab=sink_gate}
-T {4 units} 670 1600 0 0 0.2 0.2 {}
+T {2 units of MN_SD} 670 1600 0 0 0.2 0.2 {}
 N 620 1650 620 1695 {}
 C {lab_pin.sym} 620 1695 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {Stage replica: M1 and M2 units at M1's density, M2's replica in saturation} 1200 950 0 0 0.4 0.4 {}
