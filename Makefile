@@ -57,14 +57,20 @@ test: netlist
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 	$(MAKE) signoff
 
+# Run the configurations side by side, because the faults of signoff/pa.toml
+# leave cores idle, then print each log and fail unless it ends PASS or OPEN
 signoff: netlist extract
 	@echo "== signoff/pending"; cat signoff/pending
-	@for config in $(CONFIGS); do \
-		case $$config in *.limits.toml) continue;; esac; \
-		echo "== signoff run $$config"; \
-		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	@mkdir -p build
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "== signoff run $$config, log in build/signoff-$$(basename $$config .toml).log"; \
+		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		echo "== signoff run $$config"; cat $$log; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 # Run outside CI, recorded in doc/crossings.rst. Each bench at its deck's own
 # code (4, and 7 for pdown and pdedge) with no mismatch samples, since the rows

@@ -33,11 +33,12 @@ FIT_LEVELS = 6
 STRESS_NAMES = [f"{device}_{pair}_peak" for device in post.DEVICES for pair in ("vds", "vgs", "vgd")]
 
 # ngspice runs at once, each on one thread
-JOBS = 2
+JOBS = 3
 
-# A 6 ps step in place of the pa bench's 2 ps halves the run time. At tt and
-# rated drive it moved the output power by 0.001 dB and the phase by 1 degree,
-# and the AM-PM is read against the lowest level, run with the same step.
+# A 6 ps step in place of the pa bench's 4 ps cuts the run time by a third.
+# Against 2 ps, at tt and rated drive, it moved the output power by 0.001 dB
+# and the phase by 1 degree, and the AM-PM is read against the lowest level,
+# run with the same step.
 MAX_STEP = "6p"
 
 TRAN = re.compile(r"^(tran \S+ \S+ 0 )(\S+)$", re.M)

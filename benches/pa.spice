@@ -43,11 +43,13 @@ rload pad_out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* run 120 periods of drive after the 10 ns bias interval
+* run 120 periods of drive after the 10 ns bias interval. A 4 ps step limit
+* halves the run time of 2 ps, and moved the output power by 0.014 dB and
+* the stress peaks by 1 mV at most (extracted core, ss_hot, and ff_hot at code 0).
 save v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
 + v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_vss_pa) v(xdut.core_lc) v(xdut.xcore.vcas)
 + v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld)
-tran 1p 58.9796e-9 0 2p
+tran 1p 58.9796e-9 0 4p
 
 * record the bias code of this run
 let bias_code = code_value + 0 * time

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The faults below were found in the plan before any circuit existed, by reading and hand calculation against the specification. R11 came from a second reading of the plan, R12 to R17 from a reading of the first circuit's netlists and waveforms, R18 from runs of the drawn core with a ground return in place of the ideal ground, and R19 to R23 from a reading of the plans for the split ground and the 405 MHz variant. Each row gives the failing case, its severity, the fix that is in the design, and the bench or test in this repository that covers it. Benches are named as in ``signoff/pa.toml``. The pa, backoff, stab, startup and pdedge benches run at all five corners, the pdown bench at ff_hot, and the mc bench at the typical process with 1.08 V and 70 C.
+The faults below were found in the plan before any circuit existed, by reading and hand calculation against the specification. R11 came from a second reading of the plan, R12 to R17 from a reading of the first circuit's netlists and waveforms, R18 from runs of the drawn core with a ground return in place of the ideal ground, R19 to R23 from a reading of the plans for the split ground and the 405 MHz variant, and R24 to R28 from a reading of the plan for the gain-holding bias cell. Each row gives the failing case, its severity, the fix that is in the design, and the bench or test in this repository that covers it. Benches are named as in ``signoff/pa.toml``. The pa, backoff, stab, startup and pdedge benches run at all five corners, the pdown bench at ff_hot, and the mc bench at the typical process with 1.08 V and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,28 @@ The faults below were found in the plan before any circuit existed, by reading a
      - medium
      - The variant's pa record is as long as its settling needs (about 25 to 30 periods, checked to 0.02 dB), and one run is timed before the configuration is committed.
      - none yet: the 405 MHz variant is not built
+   * - R24
+     - Code 4, ss_cold against ff_hot. A gm held at 1/R_REF still moves 1.6 dB with the rppd corner, and M1's replica ran at about 0.49 V of drain while M1's drain sits at vdd less M2's Vgs, so M1 ran 12 to 25% above 80 times its replica. Together about 3 dB on the power stage alone.
+     - high
+     - The gm-setting pair is drawn in M1's unit finger with low-voltage cascodes. M1's replica (8 fingers, 20:1) sits under its own cascode on vcas, fed by a common-gate pull-up, so its drain follows d1, and M3's replica (2 fingers, 10:1) sits under a cascode likewise. The rppd term is part of the 3 dB budget of S21.
+     - ``make replicas`` (stage and driver current against 20 and 10 times their replicas at the five corners and four crossings, codes 0, 4 and 7); stab bench S21 at f0 at the five corners. The budget of 3 dB is missed, as the datasheet states.
+   * - R25
+     - ff_hot, code 7, a part one sigma high. A minimum-length pair of one finger has a sigma of 7.6 mV against a defining drop of about 55 mV, so S21 moves about 1.3 dB per sigma against about 0.6 dB of mu margin, and no run judged mu with mismatch.
+     - high
+     - MN_REF1 has 8 fingers against 128 of MN_REF2, in two common-centroid rows with dummies at the ends, and the cascodes likewise.
+     - row ``stability_mu_mismatch`` (stab bench, ff_hot, code 7, 30 fixed-seed mismatch samples, every sample above 1)
+   * - R26
+     - One quiescent-current window of 1.5 to 6 mA for every code. Code 0 at ss_cold and code 7 at ff_hot fall outside, so mu is not printed, and at a lower nominal the startup floor and the quiescent-current row would fail a bias that starts correctly.
+     - medium
+     - One table of design stage current per code and corner (``benches/stage_current.py``). The stab bench's window (half to twice), the startup floor (25%) and the quiescent-current row of ``signoff/pa_core.toml`` follow it.
+     - stab bench at codes 0, 4 and 7 (rows ``stability_mu``, ``stability_mu_codes_0_7``, ``stability_mu_mismatch``), startup bench at code 4 (row ``bias_settling``), quiescent-current row of ``signoff/pa_core.toml``; ``tests/test_stage_current.py`` and ``tests/test_post.py``
+   * - R27
+     - The model's drive sweep taken to +3 dBm to find compression at ss_hot puts M3's gate at 1.5 to 1.85 V, so P1dB would be stated past the device rating and overstressed levels would enter the fit.
+     - medium
+     - The sweep prints the stress peaks at each level and ends at the first level where any peak reaches 1.5 V, which stays out of the fit. P1dB is taken 1 dB below the gain peak, and where the sweep ends first, ``p1db_output`` prints the output power at the stress limit and the model bench says so.
+     - model bench at the five corners (row ``p1db_output``); ``tests/test_model_bench.py`` and ``tests/test_pa_model.py``
+   * - R28
+     - Code 0 at ff_hot. M1's gate-drain peak was 1.473 V against the 1.45 V target, and meeting the code-7 gain cap by less current would have raised it.
+     - low
+     - The code-7 gain cap is met by the lower stage current of the gm-holding cell, and the full code range 0 to 7 is kept.
+     - pa bench at codes 0 and 7 (rows ``stress_pa_*_codes_0_7``) and at code 4, pdedge bench at code 7 (rows ``stress_pdedge_*``)

@@ -290,3 +290,21 @@ With the kick mended, the stage settled to 5% in 355 ns at ss_cold and code 0.
 Cause: vrep_pa is charged only by MP_CG, with the excess of four units (about 12 uA at ss_cold), into C_REP_PA and Rg2's load of Ccpl and M1's gate.
 
 Fix: source-follower boosts on both replica gates, as the old cell had on vrep_pa. Each turns off where its sense device, a replica finger at half (vrep_pa, below the code-0 density) or 70% (vrep_drv) of the replica's density, takes its reference. In the exploration deck the stage then settles in at most 154 ns and the vdd current in at most 157 ns, both at ss_cold.
+
+Code 7 unstable at a third of the stage current
+-----------------------------------------------
+
+The one-third trial (the M1 replica and its cascode at 6 fingers, Rd at 720 ohm, the old 1 um beta multiplier) was run again on the extracted core of commit 7e58557 with the package model. At code 4 it held mu at 1.022 or more at every corner, with 6.36 dBm and 33.9% at ss_hot. At code 7 and ff_hot, with 2.67 mA in the stage, mu fell to 0.987 at 2.19 GHz, and at code 0 and ff_hot M1's gate-drain peak reached 1.473 V. S21 at 2.45 GHz spanned 7.7 dB at ss_cold to 18.3 dB at ff_hot.
+
+Cause: the bias code adds 2.3 dB of gain on top of the corner spread, and the corner spread was 10.6 dB because the stage current still scaled as 1/R squared with the rppd corner and followed the gm of the 1 um pair, not that of M1. The ground loop of the package oscillates once the gain at ff_hot passes about 18 dB.
+
+Fix: the gm-holding bias cell of the following entries, whose pair is drawn in M1's unit finger, so the stage's gm follows 1/R_REF. Its figures at codes 0, 4 and 7 are in the datasheet.
+
+Third ground pin for the substrate, not adopted
+-----------------------------------------------
+
+In a copy of the extracted netlist of the one-third trial, a third ground pin took the substrate tap and the pads alone, through a 0.5 nH bondwire of its own. It cleared the 2.19 GHz dip at code 7 (mu 1.024), but at the full stage current of commit 7e58557 it opened a dip of 0.90 at 5.9 GHz.
+
+Cause: the substrate's capacitance to the signal nets resonates with its own bondwire near 5.9 GHz, and the loop through it then gains where the two-pin package had none. Separately, with 1 nH per ground pin the one-third trial fell to 0.91 at 3.7 GHz at ff_hot, and returning the rfout pad to vss_pa did not change that.
+
+Fix: none adopted. The core keeps two ground pins, and ``make package`` states the ground inductance per pin at which every figure still holds.
