@@ -3,7 +3,7 @@ Crossings of the ranges
 
 The five sign-off corners pair slow process with low supply and fast process with high supply, and they take the passives from the same side as the transistors. The four runs below cross those pairings, once each, outside CI. They run the shortest bench of each block: pa for the driver, stage and matching networks, startup for the bias cell, pdown for power-down, pdedge for the enable and disable sequence, and stab for stability, the driver tank and the supply impedance.
 
-You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. They were run three times: first on the schematic (transistors with estimated wire loads) at commit 846e854, before the core was drawn, then on the extracted core of commit 7caaccc after Ld and Lc were retuned for the extraction, both with the single ground, and last on the extracted core with the split ground and the package model, the circuit of the CI run in the README.
+You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. They were run three times: first on the schematic (transistors with estimated wire loads) at commit 846e854, before the core was drawn, then on the extracted core of commit 7caaccc after Ld and Lc were retuned for the extraction, both with the single ground, then on the extracted core with the split ground and the package model, and last on the extracted core with the gm-holding bias cell, the circuit of the CI run in the README.
 
 .. list-table::
    :header-rows: 1
@@ -307,4 +307,105 @@ Extracted core with the split ground and the package model
      -
 
 
-Every row holds at every crossing but one. At ff_1v08_hot, fast transistors with a low supply, the least mu is 0.998 at 2.09 GHz, which belongs to the ``stability_mu`` row that is pending at ff_hot and ff_cold (see the failure log). The lowest output power is at ss_bcs_hot (6.69 dBm), and the highest stress is 1.33 V (M1 gate to drain at rated drive and M4 gate to drain across the pd edges, at ff_wcs_cold). These runs are ``make crossings`` on commit e8bc785, whose circuit and layout are those of the README.
+Every row holds at every crossing but one. At ff_1v08_hot, fast transistors with a low supply, the least mu is 0.998 at 2.09 GHz, which belongs to the ``stability_mu`` row that is pending at ff_hot and ff_cold (see the failure log). The lowest output power is at ss_bcs_hot (6.69 dBm), and the highest stress is 1.33 V (M1 gate to drain at rated drive and M4 gate to drain across the pd edges, at ff_wcs_cold). These runs are ``make crossings`` on commit e8bc785, with the first bias cell.
+
+Extracted core with the gm-holding bias cell
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v32_cold
+     - ff_1v08_hot
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - Limit
+   * - Output power (dBm)
+     - 10.45
+     - 7.68
+     - 6.15
+     - 10.73
+     - at least 5
+   * - Drain efficiency (%)
+     - 41.6
+     - 39.9
+     - 34.8
+     - 41.7
+     - at least 22
+   * - Total supply power (mW)
+     - 29.5
+     - 17.1
+     - 13.9
+     - 31.3
+     - at most 36 at tt
+   * - Second harmonic (dBc)
+     - -16.7
+     - -16.6
+     - -13.9
+     - -18.3
+     - at most -30 (stretch)
+   * - Input mismatch loss (dB)
+     - 0.01
+     - 0.19
+     - 0.22
+     - 0.02
+     - at most 1 (project)
+   * - Highest stress peak, rated drive (V)
+     - 1.27 (M2 Vds)
+     - 1.01 (M3 Vgs)
+     - 1.12 (M3 Vgs)
+     - 1.38 (M1 Vgd)
+     - at most 1.5 (project)
+   * - Highest stress peak, across pd edges, code 7 (V)
+     - 1.33 (M4 Vgd)
+     - 1.09 (M4 Vgd)
+     - 1.11 (M3 Vgs)
+     - **1.51 (M1 Vgd), missed**
+     - at most 1.5 (project)
+   * - Bias settling after enable (ns)
+     - 71.1
+     - 56.2
+     - 79.1
+     - 48.4
+     - at most 200
+   * - Quiescent current of M1 and M2 (mA)
+     - 1.48
+     - 2.03
+     - 1.72
+     - 1.50
+     - 
+   * - S21 at 2.45 GHz (dB)
+     - 13.40
+     - 14.34
+     - 12.32
+     - 13.36
+     - 
+   * - Power-down current, code 7 (uA)
+     - 0.061
+     - 0.108
+     - 0.016
+     - 0.072
+     - at most 1 at ff_hot
+   * - Least mu, 0.1 to 10 GHz
+     - 1.034
+     - 1.024
+     - 1.024
+     - 1.034
+     - above 1
+   * - Driver tank centre (GHz), loaded Q
+     - 2.51, 2.60
+     - 2.51, 2.31
+     - 2.54, 2.29
+     - 2.50, 2.58
+     - 
+   * - Peak supply impedance at the die, vdd / vdd_pa (ohm)
+     - 23.6 / 34.6
+     - 29.0 / 35.0
+     - 29.6 / 36.4
+     - 23.3 / 34.5
+     - 
+
+One row is missed at one crossing. At ff_wcs_cold (fast transistors, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.511 V, over the 1.5 V rating, 20 ns after pd is released. The gate clamp holds M1's gate at vss through power-down and releases about 8 ns after pd falls. The gate's mean then climbs to its bias of 0.51 V through Rg2 over about 30 ns (0.16 V at 215 ns, 0.36 V at 220 ns), while the drive reaches the gate at full swing at once, so the gate swings down to -0.58 V against 0.94 V on d1. Once the bias has settled, the peak is 1.33 V. At the five sign-off corners the same peak is 1.46 V at most (ff_hot). The case is not mended in this release and stands in ``signoff/pending``. Releasing the driver's gate clamp about 30 ns after M1's, so that the drive arrives once M1's gate has reached its bias, would remove it.
+
+Every other row holds at every crossing, and mu is above 1 at each of them (1.024 at least). The lowest output power is at ss_bcs_hot (6.15 dBm), where the bcs resistors raise the stage current but the slow transistors at 1.08 V limit the swing. The quiescent current at ss_1v32_cold (1.48 mA) is 23% above that of ss_cold (1.21 mA), the supply term of the gain spread in the failure log. These runs are ``make crossings`` on commit 940eb26, whose circuit and layout are those of the README, at code 4 for pa, startup and stab and code 7 for pdown and pdedge, without mismatch samples.

@@ -40,7 +40,7 @@ Summary
      - 26.4 to 28.4 ohm in series with -11.0 to -13.5 ohm at f0
    * - Driver
      - one device, biased through an external bias-T
-     - cascoded (M3, M4), tank damped by 525 ohm rppd
+     - cascoded (M3, M4), tank damped by 650 ohm rppd
    * - Bias
      - 30 kohm feed resistor, off-chip first-stage bias
      - on-chip beta multiplier with start-up, replica mirrors, 3-bit code, pd
@@ -179,10 +179,25 @@ The published design biased its first stage through an external bias-T and its
 power stage through a 30 kohm resistor. This macro must start from pd within
 200 ns, to 5% of its current, and draw at most 1 uA in power-down, so it has
 its own constant-gm beta multiplier with a start-up that pd disarms, replica
-mirrors for M1 (with its cascode) and M3, and a 3-bit code for the stage
-current. The gate feed of the power stage is 3 kohm, which with the coupling
-capacitor and M1's gate gives a time constant of about 8 ns. Bias settles in
-134 ns at worst (ss_cold), and power-down draws 0.110 uA at ff_hot.
+mirrors for M1 and M3, and a 3-bit code for the stage current. The gate feed of
+the power stage is 3 kohm, which with the coupling capacitor and M1's gate
+gives a time constant of about 8 ns.
+
+The first beta multiplier held the gm of its own 1 um devices, so the stage
+current ran from 1.9 mA at ss_cold to 5.0 mA at ff_hot, and the small-signal
+gain spread over 7.8 dB. In the package that spread made the fast corners
+unstable. The present cell builds the gm-setting pair from M1's unit finger
+(2.5 by 0.13 um, 8 against 128 fingers in two common-centroid rows), with
+low-voltage cascodes that hold both drains near 0.2 V, so the gm of M1 follows
+1/R_REF and only the rppd corner of R_REF moves it. The replicas of M1 (8
+fingers, 20:1) and M3 (2 fingers, 10:1) sit under cascodes on vcas, fed by
+common-gate pull-ups, so that each runs at the drain voltage of the device that
+it copies. The stage and driver currents then stay within 2.5% of 20 and 10
+times their replicas at every corner, crossing and code (``make replicas``,
+schematic). The start-up senses current rather than a gate voltage, because
+with cascodes in the pair a gate can sit high while no current flows, and
+ngspice's S-parameter analysis found that zero-current state as its own
+operating point.
 
 Coils, decoupling and supply pins
 ---------------------------------
@@ -190,11 +205,12 @@ Coils, decoupling and supply pins
 The four coils are lumped models with a Q of 10 outside the core. The drain
 tank's f0 current closes on the die through pa_decap (33 pF on vdd_pa), and
 every bench feeds vdd and vdd_pa through 1 nH and 0.1 ohm. The driver tank is
-damped by a 525 ohm rppd across Ld to a loaded Q near 2, because the
+damped by a 650 ohm rppd across Ld to a loaded Q near 2.3, because the
 extracted MOS model lowers M1's gate capacitance, which tunes that tank through
-the coupling capacitor, and a sharper tank moved the stage drive by up to 3 dB. The damping was first
-720 ohm, for a loaded Q near 2.7, and went to 525 ohm for stability in the
-package (next section).
+the coupling capacitor, and a sharper tank moved the stage drive by up to 3 dB.
+The damping was first 720 ohm, for a loaded Q near 2.7, went to 525 ohm for
+stability in the package (next section), and came back to 650 ohm once the
+gm-holding bias cell had narrowed the gain's spread over the corners.
 
 Two grounds in a package
 ------------------------
@@ -213,9 +229,11 @@ off the substrate. Every bench reaches the pins through
 The split is not enough on its own. Whatever couples the output side to the
 substrate (the rfout pad, M2's drain junction, the remaining output wiring)
 still returns through the vss bondwire into the input match. On the extracted
-core the least mu with the package model stays below 1 at the fast corners,
-where the gain is highest, and the damping that would hold it above 1 costs the
-output power at ss_hot. The stability row is therefore pending. The figures and
-the three attempts are in the failure log, and ``doc/package.rst`` gives the
-figures against the ground inductance (every swept figure holds up to 0.25 nH
-per pin).
+core with the first bias cell, the least mu with the package model stayed below
+1 at the fast corners, where the gain was highest, and the damping that would
+have held it above 1 cost the output power at ss_hot. The gm-holding bias cell
+(see Bias and start-up) removed most of the gain's spread instead, and mu is now
+above 1 at every corner and at codes 0, 4 and 7, and in each of 30 mismatch
+samples at ff_hot and code 7. The failure log has the attempts that came
+before, and ``doc/package.rst`` gives the figures against the ground
+inductance (every swept figure holds up to 0.5 nH per pin).

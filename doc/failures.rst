@@ -308,3 +308,12 @@ In a copy of the extracted netlist of the one-third trial, a third ground pin to
 Cause: the substrate's capacitance to the signal nets resonates with its own bondwire near 5.9 GHz, and the loop through it then gains where the two-pin package had none. Separately, with 1 nH per ground pin the one-third trial fell to 0.91 at 3.7 GHz at ff_hot, and returning the rfout pad to vss_pa did not change that.
 
 Fix: none adopted. The core keeps two ground pins, and ``make package`` states the ground inductance per pin at which every figure still holds.
+
+Gain spread of 4.8 dB against a budget of 3 dB
+----------------------------------------------
+
+With the gm-holding bias cell, S21 at 2.45 GHz and code 4 (stab bench, extracted core, package model) runs from 10.70 dB at ss_cold to 15.47 dB at ff_hot, a spread of 4.77 dB over the five corners against the 3 dB budget of the plan. The rows that the budget protects hold: S21 at code 7 is 17.11 dB at most, under the 18.5 dB cap, and mu is above 1 at every corner and code.
+
+Cause: the crossings separate the terms. The rppd corner of R_REF accounts for 1.45 dB (ss_hot against ss_bcs_hot, 10.87 and 12.32 dB), as planned. The supply accounts for more than the budget allows. At ss and 0 C, S21 rises by 2.70 dB from 1.08 V (ss_cold) to 1.32 V (ss_1v32_cold), because the stage current rises from 1.208 to 1.483 mA. In the replica bench on the schematic, the two sides of the reference carry 65.0 and 65.2 uA at 1.08 V but 78.2 and 72.8 uA at 1.32 V. At 1.32 V the diode side of the pMOS mirror has 0.58 V across it and the side that feeds MN_REF1 0.75 V (0.56 and 0.52 V at 1.08 V), and the drain of MN_REF2 rises from 0.127 to 0.171 V behind a cascode of minimum length, so the mirror ratio and the pair's drain voltages move with vdd. The stage and driver copy the reference within 2.5% at every corner, so the spread is the reference's own.
+
+Fix: not in this release. A pMOS mirror with a cascode of its own, or MN_CAS1 and MN_CAS2 at a longer channel, would hold both sides of the reference at one current over the supply range. The datasheet states the spread.

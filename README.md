@@ -10,7 +10,7 @@ nahcascode-pa is a 2.4 GHz class-AB power amplifier hard macro on IHP SG13G2 for
         pa_bias: beta multiplier + start-up + pd + bias_code0..2 legs → vrep_drv, vrep_pa, vcas, gclamp
 ```
 
-The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the line vcas, so no device sees more than the 1.5 V rating of sg13_lv while the drain swings above the supply. A constant-gm beta multiplier sets the stage currents through replicas of M1 (with its cascode) and M3. An rppd across Ld (Rd) damps the driver tank to a loaded Q near 2, so that the stage gate capacitance no longer tunes it. On power-down the gates of M1 and M3 are clamped at once and vcas falls at least 50 ns later. On enable vcas comes up first, and the clamps release only once an inverter sees it near vdd. pa_decap decouples vdd and vdd_pa on the die, so the drain tank's RF current closes there and not through the supply pins. The core has two ground pins: the power stage, the output match and the vdd_pa decoupling return to vss_pa, and the rest to vss, so that the load's return current stays out of the input loop in a package.
+The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the line vcas, so no device sees more than the 1.5 V rating of sg13_lv while the drain swings above the supply. A constant-gm beta multiplier whose pair is built from M1's own unit finger sets the stage currents through replicas of M1 and M3, each under a cascode on vcas, so that the gm of the devices that amplify follows 1/R_REF over the corners. An rppd across Ld (Rd) damps the driver tank to a loaded Q near 2, so that the stage gate capacitance no longer tunes it. On power-down the gates of M1 and M3 are clamped at once and vcas falls at least 50 ns later. On enable vcas comes up first, and the clamps release only once an inverter sees it near vdd. pa_decap decouples vdd and vdd_pa on the die, so the drain tank's RF current closes there and not through the supply pins. The core has two ground pins: the power stage, the output match and the vdd_pa decoupling return to vss_pa, and the rest to vss, so that the load's return current stays out of the input loop in a package.
 
 ## Results
 
@@ -67,9 +67,8 @@ What stays pending, in `signoff/pending`:
 
 | Item | Why |
 | --- | --- |
-| `pa:spec:stability_mu` | With the package model, the least mu on the extracted core is 0.936 at ff_hot and 0.976 at ff_cold near 2.1 GHz. Current at the output's phase reaches the vss substrate through the rfout pad, M2's drain junction and the output wiring, and the vss bondwire carries it into the input match. Three recorded attempts (lower driver damping, vss_pa shields, more damping at the cost of output power at ss_hot) did not close it, and `doc/failures.rst` has them with the lead for the next one, a stage current that rises less from the slow to the fast corners. |
-| `pa:faults:merged_grounds` | Its row, `stability_mu`, already fails without the fault. |
 | `variant_405mhz` | The 405 MHz variant with a bondwire coil model is not built. |
+| `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.511 V, 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
 
 The second harmonic is a stretch row that is missed at tt and the slow corners, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run on the extracted core of this circuit with `make crossings` (`doc/crossings.rst`). Every row holds there but mu at ff_1v08_hot, 0.998, which belongs to the pending row. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
 
@@ -122,7 +121,7 @@ Magic extracts each finger as a device, 723 MOS in all. `scripts/merge_fingers.p
 | vss | ground | ground of the input match, driver, bias cell and vdd decoupling, and the substrate |
 | vss_pa | ground | ground of the power stage, output match and vdd_pa decoupling, on metal alone |
 | pd | input | power-down, active high, CMOS levels of vdd |
-| bias_code0, 1, 2 | input | power-stage quiescent current of (4 + code)/8 times nominal, 3 mA at code 4 and tt |
+| bias_code0, 1, 2 | input | power-stage quiescent current of (4 + code)/8 times nominal, 1.64 mA at code 4 and tt |
 
 ## Getting started
 
@@ -165,13 +164,13 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 
 | Bench | What it runs | Figures |
 | --- | --- | --- |
-| pa | 2.45 GHz at -7 dBm available, 120 periods, figures over the last 40 | pout_dbm, de_pct, pdc_total_mw, h2_dbc, h3_dbc, gain_db, pae_pct, mismatch_db, iq_pa_ma, stress peaks of M1 to M4 |
+| pa | 2.45 GHz at -7 dBm available, 120 periods at a step of at most 4 ps, figures over the last 40 | pout_dbm, de_pct, pdc_total_mw, h2_dbc, h3_dbc, gain_db, pae_pct, mismatch_db, iq_pa_ma, stress peaks of M1 to M4 |
 | backoff | the same 6 dB below rated drive | gain_db, mismatch_db |
 | mc | pa at 1.08 V and 70 C, 30 samples of mismatch plus global process draws | above_4dbm, pout_dbm |
-| stab | S-parameters from 0.1 to 10 GHz at the quiescent point (no mu outside 1.5 to 6 mA); the driver tank from the M3 gate to its drain; the supply impedance at the die and the load at the M2 drain, each from a 1 A test current | mu_min, iq_pa_ma, tank_f0_ghz, tank_q, zvdd_peak_ohm, zvdd_pa_peak_ohm, zdrain_r_ohm, zdrain_x_ohm |
+| stab | S-parameters from 0.1 to 10 GHz at the quiescent point (no mu where the stage current lies outside half to twice its design value in `benches/stage_current.py`), and S21 at f0; the driver tank from the M3 gate to its drain; the supply impedance at the die and the load at the M2 drain, each from a 1 A test current | mu_min, s21_db, iq_pa_ma, tank_f0_ghz, tank_q, zvdd_peak_ohm, zvdd_pa_peak_ohm, zdrain_r_ohm, zdrain_x_ohm |
 | startup | enable at 50 ns, RF off, 400 ns | settle_ns, iq_final_ma, gate_error_mv |
 | pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
-| pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7 | stress peaks of M1 to M4 |
+| pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 6 ps | stress peaks of M1 to M4 |
 | core_iq | pa_core alone in signoff/pa_core.toml: enable at 50 ns, RF off | iq_pa_ma |
 | model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (6 ps step, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and 200-symbol O-QPSK records through it. P1dB is taken 1 dB below the peak gain. Where the sweep reaches the stress limit first, p1db_out_dbm is the output power at that limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc, oqpsk_mask_margin_db and the band-limited record's |
 | band | `benches/plots.toml`, outside CI: the pa bench at a set frequency | pout_dbm, gain_db, de_pct |
@@ -185,6 +184,6 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `tests/faults/late_vcas_on_enable.patch` | delays vcas on enable as on disable and releases the gate clamps on pd alone, in the schematic and the layout | row stress_pdedge_m2_vds |
 | `tests/faults/stage_source_via.patch` | stops the via stack over the stage source bus at Metal5 | LVS of pa_core |
 | `tests/faults/no_vcas_rf_ground.patch` | leaves out the four 1 pF RF-ground capacitors of vcas in pa_stage, in the schematic and the layout | row p1db_output (the model's 1 dB compression point) |
-| `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model; pending, because that row already fails without it |
+| `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model |
 
 On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the split-ground core of this release it falls below 5 dBm at two corners, to -2.85 dBm at ff_hot, in the CI run of 23380fd, which also gave 1.80 V across M2 at ff_hot under the late-vcas fault and 400 ns of settling under the start-up fault. The fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
