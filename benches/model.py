@@ -35,11 +35,11 @@ STRESS_NAMES = [f"{device}_{pair}_peak" for device in post.DEVICES for pair in (
 # ngspice runs at once, each on one thread
 JOBS = 3
 
-# A 6 ps step in place of the pa bench's 4 ps cuts the run time by a third.
-# Against 2 ps, at tt and rated drive, it moved the output power by 0.001 dB
-# and the phase by 1 degree, and the AM-PM is read against the lowest level,
-# run with the same step.
-MAX_STEP = "6p"
+# An 8 ps step in place of the pa bench's 4 ps cuts the run time. Against
+# 6 ps, at tt and ff_hot, it moved the output power by 0.006 dB, P1dB by
+# 0.004 dB and the AM-PM by 0.9 degree, and the AM-PM is read against the
+# lowest level, run with the same step.
+MAX_STEP = "8p"
 
 TRAN = re.compile(r"^(tran \S+ \S+ 0 )(\S+)$", re.M)
 SOURCE = re.compile(r"^(vsrc src 0 dc 0 sin\(0 )([0-9.eE+-]+)( .*)$", re.M)

@@ -44,11 +44,11 @@ rload pad_out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* run through both edges and 120 ns past the release. A 6 ps step limit in
+* run through both edges and 120 ns past the release. An 8 ps step limit in
 * place of 4 ps moved no stress peak by more than 1.3 mV (extracted core, ff_hot).
 save v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_vss_pa) v(xdut.core_lc) v(xdut.xcore.vcas)
 + v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld) v(xdut.xcore.gclamp)
-tran 2p 320n 10n 6p
+tran 2p 320n 10n 8p
 
 * record the bias code of this run
 let bias_code = code_value + 0 * time

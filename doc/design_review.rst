@@ -100,8 +100,8 @@ The faults below were found in the plan before any circuit existed, by reading a
    * - R18
      - vss was the ideal ground of every bench. The load's return current and the driver's input loop shared the core's single vss, so package inductance there fed the output back into the input. On the extracted core, mu fell to 0.58 at ff_cold with 0.25 nH and to -0.21 with 1 nH.
      - high
-     - The core's ground is split into vss (input match, driver, bias, vdd decoupling, and the substrate) and vss_pa (power stage, output match, vdd_pa decoupling, on metal alone), and every bench reaches both through ``benches/package.spice`` (0.5 nH and 0.05 ohm each, k = 0.3). Lo went to 1.2 nH and Rd to 525 ohm, and Metal1 shields on vss_pa sit under the output nets. The least mu with the package model is still below 1 at ff_hot and ff_cold on the extracted core, so ``stability_mu`` is pending, with three attempts in doc/failures.rst.
-     - stab bench at every corner with the package model (row ``stability_mu``, pending); rows ``stress_pa_m2_vds`` and ``stress_pdedge_m2_vds`` at ff_cold; the planted fault ``tests/faults/merged_grounds.patch`` on ``stability_mu``; ``make package`` (doc/package.rst), where every swept figure holds up to 0.25 nH per ground pin
+     - The core's ground is split into vss (input match, driver, bias, vdd decoupling, and the substrate) and vss_pa (power stage, output match, vdd_pa decoupling, on metal alone), and every bench reaches both through ``benches/package.spice`` (0.5 nH and 0.05 ohm each, k = 0.3). Lo went to 1.2 nH, and Metal1 shields on vss_pa sit under the output nets. With those alone the least mu stayed below 1 at ff_hot and ff_cold on the extracted core (three attempts in doc/failures.rst). The gm-holding bias cell of R24 narrowed the gain's spread over the corners, and mu is now above 1 at every corner and at codes 0, 4 and 7, with Rd at 650 ohm.
+     - stab bench at every corner with the package model (rows ``stability_mu`` and ``stability_mu_codes_0_7``); rows ``stress_pa_m2_vds`` and ``stress_pdedge_m2_vds`` at ff_cold; the planted fault ``tests/faults/merged_grounds.patch``, which takes ``stability_mu`` below 1 at every corner; ``make package`` (doc/package.rst), where every swept figure holds up to 0.5 nH per ground pin at codes 4 and 7
    * - R19
      - The 405 MHz variant's driver tank, a 4.5 nH bondwire loaded only by Rg2 and its own loss, has a loaded Q near 21. The worst-case capacitors put it 4.7% low at ss_hot, and the output falls about 3 dB, below 5 dBm.
      - high
@@ -131,7 +131,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - Code 4, ss_cold against ff_hot. A gm held at 1/R_REF still moves 1.6 dB with the rppd corner, and M1's replica ran at about 0.49 V of drain while M1's drain sits at vdd less M2's Vgs, so M1 ran 12 to 25% above 80 times its replica. Together about 3 dB on the power stage alone.
      - high
      - The gm-setting pair is drawn in M1's unit finger with low-voltage cascodes. M1's replica (8 fingers, 20:1) sits under its own cascode on vcas, fed by a common-gate pull-up, so its drain follows d1, and M3's replica (2 fingers, 10:1) sits under a cascode likewise. The rppd term is part of the 3 dB budget of S21.
-     - ``make replicas`` (stage and driver current against 20 and 10 times their replicas at the five corners and four crossings, codes 0, 4 and 7); stab bench S21 at f0 at the five corners. The budget of 3 dB is missed, as the datasheet states.
+     - ``make replicas`` (stage and driver current against 20 and 10 times their replicas at the five corners and four crossings, codes 0, 4 and 7); stab bench S21 at f0 at the five corners. The stage and driver copy their replicas within 2.5% everywhere, but S21 at code 4 spans 10.70 dB (ss_cold) to 15.47 dB (ff_hot), 4.77 dB against the 3 dB budget, mostly from the reference's own supply dependence (doc/failures.rst, doc/crossings.rst).
    * - R25
      - ff_hot, code 7, a part one sigma high. A minimum-length pair of one finger has a sigma of 7.6 mV against a defining drop of about 55 mV, so S21 moves about 1.3 dB per sigma against about 0.6 dB of mu margin, and no run judged mu with mismatch.
      - high
@@ -150,5 +150,5 @@ The faults below were found in the plan before any circuit existed, by reading a
    * - R28
      - Code 0 at ff_hot. M1's gate-drain peak was 1.473 V against the 1.45 V target, and meeting the code-7 gain cap by less current would have raised it.
      - low
-     - The code-7 gain cap is met by the lower stage current of the gm-holding cell, and the full code range 0 to 7 is kept.
+     - The code-7 gain cap is met by the lower stage current of the gm-holding cell (S21 at code 7 is 17.11 dB at most, against 18.5 dB), and the full code range 0 to 7 is kept. M1's gate-drain peak at code 0 and ff_hot is now 1.408 V.
      - pa bench at codes 0 and 7 (rows ``stress_pa_*_codes_0_7``) and at code 4, pdedge bench at code 7 (rows ``stress_pdedge_*``)

@@ -172,7 +172,7 @@ To save CI time, the drive sweep was first one transient whose amplitude stepped
 
 Cause: the gain expansion moves the stage's bias, which settles with a time constant near 40 periods, as a single run from rest does.
 
-Fix: each level is a separate run of the pa bench's own deck, two at a time, with a 6 ps step in place of 2 ps. The step moved the output power at rated drive by 0.001 dB at tt, and halves the run time.
+Fix: each level is a separate run of the pa bench's own deck, two at a time, with a 6 ps step in place of 2 ps. The step moved the output power at rated drive by 0.001 dB at tt, and halves the run time. With the gm-holding bias cell, whose larger netlist made every run slower, the step went to 8 ps and the pa bench's to 4 ps, to keep CI within 30 minutes.
 
 Stage ground shorted to vss through the substrate tie
 -----------------------------------------------------

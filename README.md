@@ -47,7 +47,7 @@ The extracted figures come from the CI run of `.ci/run` on a clean clone of comm
 | Largest ground inductance per pin at which every figure of the package sweep holds | `make package`, extracted | 0.25 nH (mu 1.024 at ff_cold in the sweep, and at ff_hot in one more stab run) | |
 | Quiescent current on pa_core alone | tt, ss_hot, ff_cold (signoff/pa_core.toml) | 2.51 to 3.82 mA | 1.5 to 6 mA (project) |
 
-The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to nine drive levels of the transistors, from -25 to -4 dBm available, with the rated -7 dBm left out and run on its own. The figures below come from the model bench of the same CI run, and `make records` on the same circuit printed the same figures.
+The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to the drive levels of the transistors from -25 dBm available up to the last level below the stress limit, with the rated -7 dBm left out and run on its own. The sweep ends at the first level where a stress peak of M1 to M4 reaches 1.5 V (0 dBm at four corners and -2 dBm at ff_hot, with M3's gate-source peak leading at tt and the slow corners and M1's gate-drain peak at the fast ones), so ten levels up to -2 dBm enter the fit at four corners and nine up to -4 dBm at ff_hot. P1dB is read 1 dB below the peak of the gain curve, and it lies below the stress limit at every corner. The figures below come from the model bench of the same CI run.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -70,7 +70,11 @@ What stays pending, in `signoff/pending`:
 | `variant_405mhz` | The 405 MHz variant with a bondwire coil model is not built. |
 | `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.511 V, 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
 
-The second harmonic is a stretch row that is missed at tt and the slow corners, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run on the extracted core of this circuit with `make crossings` (`doc/crossings.rst`). Every row holds there but mu at ff_1v08_hot, 0.998, which belongs to the pending row. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
+The second harmonic is a stretch row that is missed at every corner, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run on the extracted core of this circuit with `make crossings` on commit 940eb26 (`doc/crossings.rst`). Every row holds there, mu included, except M1's gate-drain peak across the enable edge at ff_wcs_cold and code 7 (1.511 V), which is listed above. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
+
+The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against a design budget of 3 dB. The rppd corner of R_REF accounts for 1.45 dB, and most of the rest is the bias reference's own supply dependence, which raises the stage current by 23% from 1.08 to 1.32 V at ss and 0 C. No row of the specification is missed by it, since mu holds at every code and corner and S21 at code 7 stays at 17.11 dB at most. `doc/failures.rst` has the analysis and the remedy for a next release.
+
+`make replicas` prints the stage and driver currents against 20 and 10 times their replicas on the schematic, at the five corners, the four crossings and codes 0, 4 and 7. The ratios run from 1.008 to 1.024 for the stage and 1.004 to 1.007 for the driver.
 
 ## Supply, pad and wiring models
 
@@ -170,9 +174,9 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | stab | S-parameters from 0.1 to 10 GHz at the quiescent point (no mu where the stage current lies outside half to twice its design value in `benches/stage_current.py`), and S21 at f0; the driver tank from the M3 gate to its drain; the supply impedance at the die and the load at the M2 drain, each from a 1 A test current | mu_min, s21_db, iq_pa_ma, tank_f0_ghz, tank_q, zvdd_peak_ohm, zvdd_pa_peak_ohm, zdrain_r_ohm, zdrain_x_ohm |
 | startup | enable at 50 ns, RF off, 400 ns | settle_ns, iq_final_ma, gate_error_mv |
 | pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
-| pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 6 ps | stress peaks of M1 to M4 |
+| pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 8 ps | stress peaks of M1 to M4 |
 | core_iq | pa_core alone in signoff/pa_core.toml: enable at 50 ns, RF off | iq_pa_ma |
-| model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (6 ps step, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and 200-symbol O-QPSK records through it. P1dB is taken 1 dB below the peak gain. Where the sweep reaches the stress limit first, p1db_out_dbm is the output power at that limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc, oqpsk_mask_margin_db and the band-limited record's |
+| model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (8 ps step, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and 200-symbol O-QPSK records through it. P1dB is taken 1 dB below the peak gain. Where the sweep reaches the stress limit first, p1db_out_dbm is the output power at that limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc, oqpsk_mask_margin_db and the band-limited record's |
 | band | `benches/plots.toml`, outside CI: the pa bench at a set frequency | pout_dbm, gain_db, de_pct |
 | rugged | `benches/ruggedness.toml`, outside CI: the pa bench at code 7 into a set load reflection and drive | stress peaks, delivered power |
 
