@@ -37,7 +37,7 @@ def test_deck_scales_the_source_and_keeps_the_rest(tmp_path):
     sources = re.findall(r"^vsrc src 0 dc 0 sin\(0 (\S+) 2\.45e9 10n\)$", deck, re.M)
     print(f"sources in the deck: {sources}")
     assert [float(v) for v in sources] == [pytest.approx(0.3990, abs=3e-4)]
-    assert re.search(r"^tran 1p \S+ 0 6p$", deck, re.M)
+    assert re.search(r"^tran 1p \S+ 0 8p$", deck, re.M)
     assert deck.splitlines()[0] == TEMPLATE.splitlines()[0]
     assert deck.splitlines()[1] == ".include /h/header.spice"
     assert f".include {ROOT / 'spice' / 'pa_top.spice'}" in deck
