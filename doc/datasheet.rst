@@ -16,9 +16,9 @@ Every transistor figure on this page comes from the extracted core: Magic's
 capacitance-only extraction of pa_core with each device's fingers merged, in
 pa_top with the coils, the wiring resistors and the pad and package models
 below. Unless a line names another run, the figures come from the CI run of
-``.ci/run`` on commit 23380fd, whose circuit and layout are those of this
-release. Model figures come from the model bench of the same run and say so.
-``make records`` on the same circuit gave the same model figures.
+``.ci/run`` on a clean clone of commit ef5082e, whose circuit and layout are those
+of this release. Model figures come from the model bench of the same run and
+say so.
 
 Pins
 ----
@@ -52,7 +52,7 @@ Pins
      - power-down, active high, CMOS levels of vdd
    * - bias_code0, 1, 2
      - input
-     - power-stage quiescent current of (4 + code)/8 times nominal, default 4
+     - power-stage quiescent current of (4 + code)/8 times nominal, default 4 (1.64 mA at tt); every code is stable, see Bias code
    * - lg1, lg2, ld, lc, lo1
      - coil terminals
      - Lg from lg1 to lg2, Ld from vdd to ld, Lc from vdd_pa to lc, Lo from lo1 to rfout
@@ -79,7 +79,11 @@ Operating conditions and ratings
      - -4 dBm available into a matched 50 ohm load (ff_cold, code 7); see Ruggedness
 
 No figure was simulated above 1.32 V, and none is claimed there. The highest
-stress peak at rated drive into 50 ohm is 1.34 V (M2, across a pd edge, ff_cold).
+stress peak at rated drive into 50 ohm, over the five corners and codes 0, 4
+and 7, is 1.46 V (M1 Vgd, across a pd edge at code 7, ff_hot). At the crossing
+ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) M1's gate-drain peak
+reaches 1.511 V across the enable edge at code 7, over the rating, which is
+listed as open (``doc/crossings.rst``).
 
 Models that the figures assume
 ------------------------------
@@ -107,16 +111,18 @@ Models that the figures assume
 The input and output are specified at the pads, rfin and rfout, with the pad
 model above. vss and vss_pa need bondwires of their own. Joined on the die or
 in the package, they close a loop from the load's return current into the
-input match, and the amplifier is unstable with as little as 0.25 nH in the
-shared return.
+input match. With vss_pa joined to vss inside the core, the least mu falls to
+0.912 at ff_hot with the package model (the planted fault
+``tests/faults/merged_grounds.patch`` in the same CI run).
 
 The rows assume 0.5 nH per ground pin. Every figure that the package sweep
 covers (mu at ff_cold and ss_cold, output power and drain efficiency at ss_hot,
-drain efficiency and M2's peak at ff_cold) holds up to 0.25 nH per pin, and a
-stab run at ff_hot with 0.25 nH gave a least mu of 1.024. At 0.5 nH mu misses at
-the fast corners (see Electrical characteristics), and at 1 nH it misses at
-ss_cold too. ``doc/package.rst`` has the sweep (``make package``, extracted
-core, commit 0fa5f30). The other rows were not run at 0.25 nH.
+drain efficiency and M2's peak at ff_cold), at codes 4 and 7, holds up to
+0.5 nH per pin, which is therefore the largest ground inductance that this
+datasheet allows. At 1 nH per pin mu falls to 0.894 at ff_cold and 0.949 at
+ss_cold (code 7), and the output power at ss_hot to 4.39 dBm (code 4).
+``doc/package.rst`` has the sweep (``make package``, extracted core, commit
+940eb26, the circuit of this release). The other rows were run at 0.5 nH only.
 
 Electrical characteristics
 --------------------------
@@ -136,45 +142,45 @@ Slow corners take the worst-case resistors and capacitors, fast ones the best.
      - Unit
      - Source
    * - Output power
-     - 6.53 (ss_hot)
-     - 9.61
-     - 11.29 (ff_cold)
+     - 6.10 (ss_hot)
+     - 9.23
+     - 10.80 (ff_cold)
      - dBm
      - pa bench
    * - Transducer gain
-     - 13.53 (ss_hot)
-     - 16.61
-     - 18.29 (ff_cold)
+     - 13.10 (ss_hot)
+     - 16.23
+     - 17.80 (ff_cold)
      - dB
      - pa bench
    * - Drain efficiency (power stage)
-     - 33.3 (ss_hot)
-     - 42.1
-     - 45.9 (ff_cold)
+     - 32.5 (ss_hot)
+     - 41.5
+     - 44.9 (ff_cold)
      - %
      - pa bench
    * - PAE over all supply power
-     - 28.3 (ss_hot)
-     - 36.9
-     - 40.4 (ff_cold)
+     - 27.1 (ss_hot)
+     - 35.9
+     - 39.3 (ff_cold)
      - %
      - pa bench
    * - Total supply power
-     - 15.2 (ss_hot)
-     - 24.3
-     - 32.8 (ff_cold)
+     - 14.3 (ss_hot)
+     - 22.8
+     - 30.1 (ff_cold)
      - mW
      - pa bench
    * - Quiescent current of M1 and M2
-     - 1.88 (ss_cold)
-     - 2.99
-     - 4.99 (ff_hot)
+     - 1.21 (ss_cold)
+     - 1.64
+     - 2.14 (ff_hot)
      - mA
-     - pa bench
+     - stab bench
    * - Second harmonic
-     - -27.2 (ff_cold)
-     - -19.2
-     - -14.4 (ss_cold)
+     - -21.2 (ff_cold)
+     - -16.8
+     - -13.3 (ss_hot)
      - dBc
      - pa bench
    * - Input mismatch loss
@@ -183,79 +189,232 @@ Slow corners take the worst-case resistors and capacitors, fast ones the best.
      - 0.16 (ff_hot)
      - dB
      - pa bench
-   * - Small-signal gain
-     - 14.0 (ss_cold)
-     - 17.4
-     - 21.3 (ff_hot)
+   * - S21 at 2.45 GHz, small signal
+     - 10.70 (ss_cold)
+     - 13.44
+     - 15.47 (ff_hot)
      - dB
-     - model fit
+     - stab bench
    * - Output power at 1 dB compression
-     - 5.84 (ss_hot)
-     - 9.69
-     - 11.01 (ff_cold)
+     - 6.09 (ss_hot)
+     - 9.02
+     - 10.51 (ff_cold)
      - dBm
      - model
    * - Input power at 1 dB compression (available)
-     - -10.26 (ff_hot)
-     - -6.74
-     - -5.62 (ss_cold)
+     - -7.86 (ff_cold)
+     - -7.70
+     - -6.98 (ss_hot)
      - dBm
      - model
    * - AM-PM at rated drive, from -25 dBm
-     - 7.5 (ff_hot)
-     - 11.7
-     - 14.4 (ss_cold)
+     - 9.8 (ff_hot)
+     - 14.9
+     - 17.6 (ss_cold)
      - degrees
      - model
    * - Model against transistors, output power
-     - 0.018 (ss_hot)
-     - 0.033
-     - 0.033 (tt)
+     - 0.028 (ss_cold)
+     - 0.061
+     - 0.061 (tt)
      - dB
      - model bench
    * - Least Edwards-Sinsky mu, 0.1 to 10 GHz
-     - 0.936 (ff_hot), missed
+     - 1.024 (ff_hot, ff_cold)
      - 1.029
      - 1.034 (ss_hot, ss_cold)
-     -
+     - 
      - stab bench
    * - Load at the M2 drain at f0, quiescent
-     - 26.4 - j13.4 (ss_hot)
-     - 27.7 - j12.3
-     - 28.4 - j11.0 (ff_cold)
+     - 28.6 - j14.2 (ss_hot)
+     - 30.3 - j12.7
+     - 32.0 - j11.0 (ff_cold)
      - ohm
      - stab bench
 
-Across the band at tt, the output power runs from 9.67 dBm at 2.400 GHz to
-9.56 dBm at 2.4835 GHz (band bench, the commands of ``make plots`` on commit
-23380fd). With 30 samples of
-process and mismatch at 1.08 V and 70 C, every sample gave 4 dBm or more, from
-6.20 to 8.44 dBm (mc bench).
+Across the band at tt, the output power runs from 9.29 dBm at 2.400 GHz to
+9.17 dBm at 2.4835 GHz (band bench, the commands of ``make plots`` on commit
+940eb26, the circuit of this release). With 30 samples of process and mismatch
+at 1.08 V and 70 C, 30 of 30 samples gave 4 dBm or more, from 5.85 to
+7.95 dBm (mc bench).
 
-The least mu misses the specification's limit of 1 at the fast corners, at
-0.936 (ff_hot) and 0.976 (ff_cold) near 2.1 GHz, so the macro is not
-unconditionally stable there in the stated package. The startup bench, with the
-50 ohm source and load and no drive, settles to within 5% at every corner, so no
-oscillation into 50 ohm moves the stage current by more than that. You must not
-present the macro with
-source or load impedances other than 50 ohm at the fast corners until this row
-is met. ``doc/failures.rst`` gives the cause.
+With the package model, the least mu from 0.1 to 10 GHz is 1.024 (ff_cold) at
+code 4, and it lies at the low end of the sweep at every corner and code, so
+the amplifier is unconditionally stable over the band and its harmonics. Over
+30 fixed-seed mismatch samples at ff_hot and code 7, the corner and code of the
+most gain, the least mu is 1.0049 and every sample stays above 1 (stab
+bench, row ``stability_mu_mismatch``).
+
+Bias code
+---------
+
+The code scales the power stage's quiescent current by (4 + code)/8 of its
+value at code 4. The bias cell holds the gm of M1 near 1/R_REF rather than a
+fixed current. The table gives each code at the corners of least and most gain (stab bench for
+the quiescent current, S21 and mu; pa bench at rated drive for the rest).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Quiescent current (mA)
+     - S21 at 2.45 GHz (dB)
+     - Least mu
+     - Output power (dBm)
+     - Drain efficiency (%)
+     - Highest stress peak (V)
+   * - ss_cold
+     - 0
+     - 0.61
+     - 5.79
+     - 1.034
+     - 6.34
+     - 34.2
+     - 1.12 (M3 Vgs)
+   * - ss_cold
+     - 4
+     - 1.21
+     - 10.70
+     - 1.034
+     - 6.87
+     - 35.4
+     - 1.11 (M3 Vgs)
+   * - ss_cold
+     - 7
+     - 1.65
+     - 12.63
+     - 1.034
+     - 7.11
+     - 35.8
+     - 1.11 (M3 Vgs)
+   * - ss_hot
+     - 0
+     - 0.71
+     - 5.87
+     - 1.034
+     - 5.34
+     - 30.6
+     - 1.11 (M3 Vgs)
+   * - ss_hot
+     - 4
+     - 1.40
+     - 10.87
+     - 1.034
+     - 6.10
+     - 32.5
+     - 1.11 (M3 Vgs)
+   * - ss_hot
+     - 7
+     - 1.91
+     - 12.79
+     - 1.034
+     - 6.44
+     - 33.2
+     - 1.10 (M3 Vgs)
+   * - tt
+     - 0
+     - 0.83
+     - 8.87
+     - 1.029
+     - 8.80
+     - 40.8
+     - 1.15 (M4 Vds)
+   * - tt
+     - 4
+     - 1.64
+     - 13.44
+     - 1.029
+     - 9.23
+     - 41.5
+     - 1.13 (M4 Vds)
+   * - tt
+     - 7
+     - 2.25
+     - 15.20
+     - 1.029
+     - 9.44
+     - 41.7
+     - 1.12 (M2 Vds)
+   * - ff_hot
+     - 0
+     - 1.08
+     - 11.15
+     - 1.024
+     - 9.83
+     - 42.0
+     - 1.41 (M1 Vgd)
+   * - ff_hot
+     - 4
+     - 2.14
+     - 15.47
+     - 1.024
+     - 10.24
+     - 42.7
+     - 1.36 (M1 Vgd)
+   * - ff_hot
+     - 7
+     - 2.93
+     - 17.11
+     - 1.024
+     - 10.45
+     - 42.9
+     - 1.34 (M1 Vgd)
+   * - ff_cold
+     - 0
+     - 0.94
+     - 10.99
+     - 1.024
+     - 10.46
+     - 44.6
+     - 1.37 (M1 Vgd)
+   * - ff_cold
+     - 4
+     - 1.87
+     - 15.22
+     - 1.024
+     - 10.80
+     - 44.9
+     - 1.32 (M1 Vgd)
+   * - ff_cold
+     - 7
+     - 2.57
+     - 16.89
+     - 1.024
+     - 10.97
+     - 45.0
+     - 1.30 (M1 Vgd)
+
+At code 4, S21 spans 10.70 dB (ss_cold) to 15.47 dB (ff_hot), 4.77 dB over the
+corners. The design's budget was 3 dB. The rppd corner of R_REF takes 1.45 dB of
+it, as planned, and most of the rest is the reference's own supply dependence:
+at ss and 0 C the stage current rises by 23% from 1.08 to 1.32 V
+(``doc/crossings.rst``, ``doc/failures.rst``). At code 7, S21 is 17.11 dB at
+most. The stage and driver currents stay within 2.5% of 20 and 10 times their
+replicas at every corner, crossing and code (``make replicas``, schematic).
+The pd-edge stress rows run at code 7 only. One more pdedge run at code 0
+(``signoff sim signoff/pa.toml pdedge --at code=0`` at ff_hot and ff_cold,
+commit ef5082e) gave M1's gate-drain peak at 1.46 V at both corners, against
+1.46 and 1.45 V at code 7. Codes 1 to 6 were not run across the edges.
+
 
 Power-down and start-up
 -----------------------
 
 pd high clamps the gates of M1 and M3 at once, lets vcas fall at least 50 ns
 later, and holds the beta multiplier at zero current with its start-up
-disarmed. In power-down, vdd and vdd_pa together draw 0.110 uA at ff_hot
+disarmed. In power-down, vdd and vdd_pa together draw 0.128 uA at ff_hot
 (fast, 1.32 V, 70 C), the corner that the specification names (pdown bench,
 pd held for 1 us, code 7).
 
 Every enable is a start-up. After pd falls, vcas comes up first and the gate
 clamps release only once an inverter sees vcas near vdd. The power-stage
-current settles to within 5% of its final value in 66.0 ns (ff_hot) to 134.0 ns
-(ss_cold), 91.1 ns at tt (startup bench). The peaks across pd edges under rated
-drive stay within 1.5 V at every corner, at 1.34 V at most (M2, ff_cold,
-pdedge bench).
+current settles to within 5% of its final value in 40.7 ns (ff_hot) to 90.9 ns
+(ss_hot), 54.6 ns at tt (startup bench, code 4). The peaks across pd edges under rated
+drive and code 7 stay within 1.5 V at every corner, at 1.46 V at most (M1 Vgd, ff_hot,
+pdedge bench). At the crossing ff_wcs_cold the same peak reaches 1.511 V, 20 ns
+after enable, while M1's gate recovers from its clamp (see Operating
+conditions).
 
 O-QPSK
 ------
@@ -266,22 +425,23 @@ so the model passes it unchanged: ACPR at 5 MHz offset is -40.0 dBc and the
 margin to the relative transmit mask (-20 dB beyond 3.5 MHz, 100 kHz
 resolution) is 15.9 dB at every corner, both set by the half-sine chips alone.
 A band-limited variant (peak-to-average 2.13 dB) shows what the compression
-and AM-PM add. Its ACPR is -76.3 dBc at worst (ss_cold) and its
-mask margin 41.8 dB at least (ff_hot). The long records (10,000 symbols per corner) and
-their method are in ``doc/records.rst``.
+and AM-PM add. Its ACPR is -69.3 dBc at worst (tt) and its mask margin 44.3 dB
+at least (ff_hot). These figures are the 10,000-symbol records of ``make
+records`` on commit 940eb26, the circuit of this release, and
+``doc/records.rst`` has them with their method.
 
 Ruggedness
 ----------
 
-At ff_cold and code 7, the corner and code of the highest stress, every peak
-stays at or below 1.5 V only with a matched load, up to 3 dB above rated drive
-(M2 at 1.34 V drain to source at rated drive and 1.41 V at -4 dBm). A load of
-VSWR 2:1 takes M2 past 1.5 V at five of eight phases, up to 1.67 V at 90
-degrees, and 3:1 up to 1.85 V at 135 degrees, so you must keep the load matched
-at the fast corners, for example with an attenuator or isolator between the
-macro and an antenna that tissue can detune. The sweep and every case, misses
-included, are in ``doc/ruggedness.rst`` (``make ruggedness``, extracted core
-with the package model, commit 23380fd).
+At ff_cold and code 7, every peak stays at or below 1.5 V only with a matched
+load, up to 3 dB above rated drive (M2 at 1.13 V drain to source at rated
+drive and 1.15 V at -4 dBm). A load of VSWR 2:1 takes M2 past 1.5 V at three
+of eight phases, up to 1.60 V at 90 degrees, and 3:1 at five, up to 1.81 V at
+135 degrees, so you must keep the load matched, for example with an
+attenuator or isolator between the macro and an antenna that tissue can
+detune. The sweep and every case, misses included, are in
+``doc/ruggedness.rst`` (``make ruggedness``, extracted core with the package
+model, commit ef5082e).
 
 Plots
 -----
@@ -291,31 +451,31 @@ Plots
    Output power, gain, drain efficiency and PAE against available input power
    at tt and ss_hot. Dots are transistor runs on the extracted core, the star
    is the rated-drive run that the fit leaves out, and lines are the fitted
-   model (model bench of ``make records``, commit e8bc785, the circuit of this
+   model (model bench of ``make records``, commit 940eb26, the circuit of this
    release).
 
 .. figure:: pout_supply.png
 
    Output power and drain efficiency against supply at tt and at ss 70 C,
    extracted (pa bench with ``--at vdd``, the commands of ``make plots``,
-   commit 23380fd).
+   commit 940eb26).
 
 .. figure:: band.png
 
    Output power and gain across 2.400 to 2.4835 GHz at tt, extracted (band
-   bench, the commands of ``make plots``, commit 23380fd).
+   bench, the commands of ``make plots``, commit 940eb26).
 
 .. figure:: mu.png
 
    Edwards-Sinsky mu from 0.1 to 10 GHz at the five corners, extracted, with
    the package model (stab bench, the commands of ``make plots``, commit
-   23380fd). The fast corners dip below 1 near 2.1 GHz.
+   940eb26). mu is least at the low end of the sweep at every corner.
 
 .. figure:: spectrum.png
 
    Spectrum of the band-limited O-QPSK record at the input and at the output
    of the tt model, against the relative mask (``make records``, commit
-   e8bc785, model).
+   940eb26, model).
 
 .. figure:: layout.png
 

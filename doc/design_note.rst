@@ -12,7 +12,7 @@ what had to change to carry it to IHP SG13G2 and a rail that sags to 1.08 V,
 and why.
 
 Unless a line says otherwise, the figures of this design come from the CI run
-of ``.ci/run`` on commit 23380fd (extracted core, Magic's capacitance-only
+of ``.ci/run`` on commit ef5082e (extracted core, Magic's capacitance-only
 extraction with merged fingers, in pa_top with coils, pads and the package
 model). The drain loads come from that run's stab bench, and the compression
 figures from its model bench.
@@ -37,7 +37,7 @@ Summary
      - 160 fingers of 2.5 um each (400 um)
    * - Load at the drain
      - R\ :sub:`OPT` of 100 ohm targeted
-     - 26.4 to 28.4 ohm in series with -11.0 to -13.5 ohm at f0
+     - 28.6 to 32.0 ohm in series with -11.0 to -14.2 ohm at f0
    * - Driver
      - one device, biased through an external bias-T
      - cascoded (M3, M4), tank damped by 650 ohm rppd
@@ -46,10 +46,10 @@ Summary
      - on-chip beta multiplier with start-up, replica mirrors, 3-bit code, pd
    * - Output power at rated drive
      - 7.2 dBm at 1 dB compression, 1.4 V
-     - 9.61 dBm at tt, 6.53 dBm at ss_hot (1.08 V, 70 C)
+     - 9.23 dBm at tt, 6.10 dBm at ss_hot (1.08 V, 70 C)
    * - Drain efficiency
      - 32% at most
-     - 42.1% at tt, 33.3% at ss_hot
+     - 41.5% at tt, 32.5% at ss_hot
 
 The lower supply
 ----------------
@@ -70,14 +70,14 @@ Three changes follow from it:
   series resistance, so Lc is 3.2 nH, tuned at f0 by Cd (1.35 pF), with a
   loaded Q near 2.
 - The driver is sized for a voltage gain of 2 to 3 at rated drive, not for the
-  published 24 dB of small-signal gain. The small-signal gain is now
-  19.6 dB at tt (model fit, extracted). A larger driver would also have loaded
+  published 24 dB of small-signal gain. S21 at f0 is now 13.4 dB at tt
+  (stab bench, extracted), with the stage at 1.64 mA. A larger driver would also have loaded
   the input match with its Miller capacitance.
 
 The reference measured its output power at the 1 dB compression point. Here
-the rated drive of -7 dBm is near that point at tt and a little past it at
-ss_hot, where the model puts the 1 dB compression point at -6.7 and -8.5 dBm of
-available input power. The project holds the output power at the 1 dB compression point
+the rated drive of -7 dBm is near that point at tt and at ss_hot, where the
+model puts the 1 dB compression point at -7.7 and -7.0 dBm of available input
+power. The project holds the output power at the 1 dB compression point
 to at least 5 dBm at every corner (row p1db_output), so that the
 specification's output power is reached within 1 dB of compression.
 
@@ -104,15 +104,15 @@ point and prints the impedance there at 2.45 GHz:
      - ff_hot
      - ff_cold
    * - Drain load, real part (ohm)
-     - 27.7
-     - 26.4
-     - 27.7
-     - 26.7
-     - 28.4
+     - 30.3
+     - 28.6
+     - 29.1
+     - 31.4
+     - 32.0
    * - Drain load, imaginary part (ohm)
-     - -12.3
-     - -13.4
-     - -13.5
+     - -12.7
+     - -14.2
+     - -14.0
      - -11.5
      - -11.0
 
@@ -143,17 +143,17 @@ and every peak \|Vds\|, \|Vgs\| and \|Vgd\| of M1 to M4 is a project row, held t
      - ff_hot
      - ff_cold
    * - Rated drive, pa bench
-     - 1.14
-     - 0.93
+     - 1.11
+     - 0.91
      - 1.00
-     - 1.24
-     - 1.32
-   * - Across pd edges, pdedge bench
-     - 1.16
-     - 0.95
-     - 1.02
-     - 1.26
-     - 1.34
+     - 1.12
+     - 1.23
+   * - Across pd edges, pdedge bench, code 7
+     - 1.12
+     - 0.93
+     - 1.01
+     - 1.15
+     - 1.25
 
 The stress limited four choices:
 
@@ -163,12 +163,12 @@ The stress limited four choices:
 - Power-down is sequenced. pd clamps the gates of M1 and M3 at once and lets
   vcas fall at least 50 ns later, and on enable the clamps release only once
   vcas is near vdd. The planted fault that releases the clamps on pd alone and
-  delays vcas drives M2 to 1.80 V at ff_hot (pdedge bench, extracted, CI run
-  on commit 23380fd).
+  delays vcas drives M2 to 2.00 V at ff_cold (pdedge bench, extracted, CI run
+  on commit ef5082e).
 - A series 2 f0 trap at the drain was not adopted. The drain's second and third
   harmonics now pull its peak down, and the review of the first circuit found
   that shorting the second would raise M2 to about 1.55 V at ff_cold. The second harmonic therefore stays a missed stretch row,
-  at -14.4 dBc at ss_cold.
+  at -13.3 dBc at ss_hot.
 - Overdrive and load mismatch raise the peaks further. The datasheet states the
   mismatch and drive under which every peak stays at 1.5 V.
 

@@ -151,4 +151,4 @@ The faults below were found in the plan before any circuit existed, by reading a
      - Code 0 at ff_hot. M1's gate-drain peak was 1.473 V against the 1.45 V target, and meeting the code-7 gain cap by less current would have raised it.
      - low
      - The code-7 gain cap is met by the lower stage current of the gm-holding cell (S21 at code 7 is 17.11 dB at most, against 18.5 dB), and the full code range 0 to 7 is kept. M1's gate-drain peak at code 0 and ff_hot is now 1.408 V.
-     - pa bench at codes 0 and 7 (rows ``stress_pa_*_codes_0_7``) and at code 4, pdedge bench at code 7 (rows ``stress_pdedge_*``)
+     - pa bench at codes 0 and 7 (rows ``stress_pa_*_codes_0_7``) and at code 4, pdedge bench at code 7 (rows ``stress_pdedge_*``); one pdedge run at code 0 outside CI (ff_hot and ff_cold, 1.46 V on M1's gate to drain at both)

@@ -14,54 +14,70 @@ The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the li
 
 ## Results
 
-The extracted figures come from the CI run of `.ci/run` on a clean clone of commit 23380fd on 2026-12-23, with an empty HOME. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils and wiring resistors, reached through the package and pad models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C` at the same commit, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates.
+The extracted figures come from the CI run of `.ci/run` on a clean clone of commit ef5082e on 2026-12-23, with an empty HOME. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils and wiring resistors, reached through the package and pad models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C --at code=4` on commit 6c80f3f, whose schematics and pa deck are those of ef5082e, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
 | Supply, temperature | 1.2 V, 27 C | 1.08 V, 70 C | 1.08 V, 0 C | 1.32 V, 70 C | 1.32 V, 0 C | |
-| Output power, extracted (dBm) | 9.61 | 6.53 | 6.89 | 10.99 | 11.29 | at least 5 |
-| Output power, schematic (dBm) | 9.45 | 6.17 | 6.50 | 10.90 | 11.20 | |
-| Drain efficiency, extracted (%) | 42.1 | 33.3 | 34.9 | 44.5 | 45.9 | at least 22 (30 at tt, stretch) |
-| Drain efficiency, schematic (%) | 41.7 | 32.2 | 33.6 | 44.3 | 45.6 | |
-| Second harmonic, extracted (dBc) | -19.2 | -14.5 | -14.4 | -25.6 | -27.2 | at most -30 (stretch) |
-| Second harmonic, schematic (dBc) | -19.6 | -14.6 | -14.3 | -26.4 | -28.7 | |
-| Peak Vds of M2 at rated drive, extracted / schematic (V) | 1.14 / 1.13 | 0.93 / 0.91 | 1.00 / 0.97 | 1.24 / 1.25 | 1.32 / 1.33 | at most 1.5 (project) |
-| Peak Vds of M2 across pd edges, extracted (V) | 1.16 | 0.95 | 1.02 | 1.26 | 1.34 | at most 1.5 (project) |
-| Highest stress peak at rated drive / across pd edges, extracted (V) | 1.14 / 1.21 | 1.15 / 1.15 | 1.14 / 1.14 | 1.30 / 1.33 | 1.32 / 1.34 | at most 1.5 (project) |
-| Gain, transducer, extracted (dB) | 16.61 | 13.53 | 13.89 | 17.99 | 18.29 | |
-| PAE over all supply power, extracted (%) | 36.9 | 28.3 | 30.1 | 38.7 | 40.4 | |
-| Total supply power, extracted (mW) | 24.3 | 15.2 | 15.6 | 32.0 | 32.8 | at most 36 at tt |
-| Quiescent current of M1 and M2, extracted (mA) | 2.99 | 2.51 | 1.88 | 4.99 | 3.82 | |
-| Least mu, 0.1 to 10 GHz, extracted (at GHz) | 1.029 (0.10) | 1.034 (0.10) | 1.034 (0.10) | **0.936 (2.09), missed** | **0.976 (2.09), missed** | above 1 |
-| Bias settling to 5% after enable, extracted (ns) | 91.1 | 119.1 | 134.0 | 66.0 | 70.8 | at most 200 |
-| Input mismatch loss, rated / 6 dB below, extracted (dB) | 0.04 / 0.03 | 0.00 / 0.01 | 0.00 / 0.01 | 0.16 / 0.12 | 0.15 / 0.12 | at most 1 (project) |
-| Driver tank centre (GHz) and loaded Q, extracted | 2.48, 2.22 | 2.49, 2.35 | 2.48, 2.35 | 2.46, 2.01 | 2.45, 2.04 | |
-| Peak supply impedance at the die, vdd / vdd_pa, extracted (ohm) | 26.5 / 30.3 | 24.6 / 31.6 | 24.2 / 33.0 | 30.1 / 26.9 | 29.3 / 28.3 | |
-| Load at the M2 drain at f0, extracted (ohm) | 27.7 - j12.3 | 26.4 - j13.4 | 27.7 - j13.5 | 26.7 - j11.5 | 28.4 - j11.0 | |
+| Output power, extracted (dBm) | 9.23 | 6.10 | 6.87 | 10.24 | 10.80 | at least 5 |
+| Output power, schematic (dBm) | 8.93 | 5.53 | 6.39 | 9.95 | 10.57 |  |
+| Drain efficiency, extracted (%) | 41.5 | 32.5 | 35.4 | 42.7 | 44.9 | at least 22 (30 at tt, stretch) |
+| Drain efficiency, schematic (%) | 40.4 | 30.6 | 33.6 | 41.4 | 43.8 |  |
+| Second harmonic, extracted (dBc) | -16.8 | -13.3 | -13.8 | -19.2 | -21.2 | at most -30 (stretch) |
+| Second harmonic, schematic (dBc) | -16.5 | -12.8 | -13.4 | -18.6 | -20.8 |  |
+| Peak Vds of M2 at rated drive, extracted / schematic (V) | 1.11 / 1.09 | 0.91 / 0.87 | 1.00 / 0.96 | 1.12 / 1.11 | 1.23 / 1.22 | at most 1.5 (project) |
+| Peak Vds of M2 across pd edges, code 7, extracted (V) | 1.12 | 0.93 | 1.01 | 1.15 | 1.25 | at most 1.5 (project) |
+| Highest stress peak at rated drive / across pd edges, extracted (V) | 1.13 / 1.21 | 1.11 / 1.10 | 1.11 / 1.11 | 1.36 / 1.46 | 1.32 / 1.45 | at most 1.5 (project) |
+| Gain, transducer, extracted (dB) | 16.23 | 13.10 | 13.87 | 17.24 | 17.80 |  |
+| S21 at 2.45 GHz, small signal, extracted (dB) | 13.44 | 10.87 | 10.70 | 15.47 | 15.22 |  |
+| PAE over all supply power, extracted (%) | 35.9 | 27.1 | 30.1 | 36.9 | 39.3 |  |
+| Total supply power, extracted (mW) | 22.8 | 14.3 | 15.5 | 28.1 | 30.1 | at most 36 at tt |
+| Quiescent current of M1 and M2, extracted (mA) | 1.64 | 1.40 | 1.21 | 2.14 | 1.87 |  |
+| Least mu, 0.1 to 10 GHz, extracted (at GHz) | 1.029 (0.10) | 1.034 (0.10) | 1.034 (0.10) | 1.024 (0.10) | 1.024 (0.10) | above 1 |
+| Bias settling to 5% after enable, extracted (ns) | 54.6 | 90.9 | 89.4 | 40.7 | 53.2 | at most 200 |
+| Input mismatch loss, rated / 6 dB below, extracted (dB) | 0.04 / 0.03 | 0.00 / 0.01 | 0.01 / 0.01 | 0.16 / 0.13 | 0.15 / 0.13 | at most 1 (project) |
+| Driver tank centre (GHz) and loaded Q, extracted | 2.52, 2.46 | 2.54, 2.57 | 2.50, 2.55 | 2.52, 2.30 | 2.50, 2.31 |  |
+| Peak supply impedance at the die, vdd / vdd_pa, extracted (ohm) | 25.9 / 35.4 | 24.2 / 36.3 | 23.9 / 36.4 | 28.7 / 34.1 | 28.3 / 34.3 |  |
+| Load at the M2 drain at f0, extracted (ohm) | 30.3 - j12.7 | 28.6 - j14.2 | 29.1 - j14.0 | 31.4 - j11.5 | 32.0 - j11.0 |  |
 
 | Figure | Condition | Value | Limit |
 | --- | --- | --- | --- |
-| Power-down current, vdd and vdd_pa | ff_hot, pd held 1 us, extracted | 0.110 uA | at most 1 uA |
-| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C, extracted | 30 of 30 at 4 dBm or more (6.20 to 8.44 dBm) | at least 28 of 30 |
-| Highest stress peak of any of M1 to M4 | every corner, pa and pdedge benches, extracted | 1.34 V (M2, pdedge, ff_cold) | at most 1.5 V (project) |
-| Largest ground inductance per pin at which every figure of the package sweep holds | `make package`, extracted | 0.25 nH (mu 1.024 at ff_cold in the sweep, and at ff_hot in one more stab run) | |
-| Quiescent current on pa_core alone | tt, ss_hot, ff_cold (signoff/pa_core.toml) | 2.51 to 3.82 mA | 1.5 to 6 mA (project) |
+| Power-down current, vdd and vdd_pa | ff_hot, code 7, pd held 1 us, extracted | 0.128 uA | at most 1 uA |
+| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C, extracted | 30 of 30 at 4 dBm or more (5.85 to 7.95 dBm) | at least 28 of 30 |
+| Least mu over 30 mismatch samples | ff_hot, code 7, extracted | 1.0049 | every sample above 1 (project) |
+| Highest stress peak of any of M1 to M4 | every corner, codes 0, 4 and 7 (pa bench) and code 7 (pdedge bench), extracted | 1.46 V (M1 Vgd, pdedge, ff_hot) | at most 1.5 V (project) |
+| Largest ground inductance per pin at which every figure of the package sweep holds | `make package` at codes 4 and 7, extracted, commit 940eb26 | 0.5 nH | |
+| Quiescent current on pa_core alone, over its design value | tt, ss_hot, ff_cold (signoff/pa_core.toml) | 1.000 (1.40 to 1.87 mA) | 0.5 to 2 (project) |
 
 The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to the drive levels of the transistors from -25 dBm available up to the last level below the stress limit, with the rated -7 dBm left out and run on its own. The sweep ends at the first level where a stress peak of M1 to M4 reaches 1.5 V (0 dBm at four corners and -2 dBm at ff_hot, with M3's gate-source peak leading at tt and the slow corners and M1's gate-drain peak at the fast ones), so ten levels up to -2 dBm enter the fit at four corners and nine up to -4 dBm at ff_hot. P1dB is read 1 dB below the peak of the gain curve, and it lies below the stress limit at every corner. The figures below come from the model bench of the same CI run.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Model against transistors, output power at rated drive (dB) | 0.033 | 0.018 | 0.028 | 0.025 | 0.028 | at most 0.5 |
-| Output power, model / transistors (dBm) | 9.64 / 9.60 | 6.51 / 6.49 | 6.87 / 6.84 | 11.01 / 10.99 | 11.32 / 11.29 | |
-| Drain efficiency, model / transistors (%) | 42.1 / 42.0 | 33.1 / 33.1 | 34.8 / 34.8 | 44.5 / 44.5 | 46.0 / 45.9 | |
-| Output power at 1 dB compression, model (dBm) | 9.69 | 5.84 | 7.34 | 10.02 | 11.01 | at least 5 (project) |
-| AM-PM at rated drive from -25 dBm, model (degrees) | 11.7 | 11.3 | 14.4 | 7.5 | 8.6 | |
-| O-QPSK ACPR at 5 MHz, constant / band-limited, model (dBc) | -40.0 / -78.2 | -40.0 / -79.8 | -40.0 / -76.4 | -40.0 / -81.2 | -40.0 / -83.0 | |
-| Margin to the relative PSD mask, constant / band-limited, model (dB) | 15.8 / 47.4 | 15.8 / 52.9 | 15.8 / 52.4 | 15.8 / 42.1 | 15.8 / 43.8 | |
+| Model against transistors, output power at rated drive (dB) | 0.061 | 0.031 | 0.028 | 0.043 | 0.035 | at most 0.5 |
+| Output power, model / transistors (dBm) | 9.28 / 9.22 | 6.08 / 6.05 | 6.84 / 6.81 | 10.28 / 10.24 | 10.83 / 10.79 |  |
+| Drain efficiency, model / transistors (%) | 41.5 / 41.5 | 32.2 / 32.3 | 35.0 / 35.2 | 42.7 / 42.8 | 44.9 / 45.0 |  |
+| Output power at 1 dB compression, model (dBm) | 9.02 | 6.09 | 6.69 | 10.05 | 10.51 | at least 5 (project) |
+| AM-PM at rated drive from -25 dBm, model (degrees) | 14.9 | 15.7 | 17.6 | 9.8 | 10.8 |  |
+| O-QPSK ACPR at 5 MHz, constant / band-limited, model (dBc) | -40.0 / -69.3 | -40.0 / -72.4 | -40.0 / -71.7 | -40.0 / -70.5 | -40.0 / -70.2 | |
+| Margin to the relative PSD mask, constant / band-limited, model (dB) | 15.8 / 44.4 | 15.8 / 44.4 | 15.8 / 45.2 | 15.8 / 44.3 | 15.8 / 45.9 | |
 
 These ACPR and mask figures come from the 200-symbol records of CI. The 10,000-symbol records of `make records` are in `doc/records.rst`. The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
 
-The closing CI run, `.ci/run` on a clean clone of commit 94fc464 with an empty HOME, exited 0 in 991 s (16 min 31 s) on 8 cores, with the circuit of 23380fd and the same figures to the printed digits. pytest passed 301 tests. `signoff/pa.toml` ended `SIGNOFF OPEN`: 36 of its 37 gating rows passed (the stretch rows are printed) with `stability_mu` open, in 340 s, and three of its four planted faults were caught, in 275 s. The fourth, `merged_grounds`, cannot be judged while `stability_mu` fails without it. `signoff/pa_core.toml` ended `SIGNOFF PASS`, with zero DRC errors, an LVS match of 136 devices and 15 ports, its quiescent-current row at 2.51 to 3.82 mA (limit 1.5 to 6 mA), and the layout fault caught. An earlier CI run on 23380fd, before the two open items were listed, ended `SIGNOFF FAIL` on the unlisted fault and did not reach `signoff/pa_core.toml`.
+The bias code scales the stage current by (4 + code)/8 of its code-4 value. Every code is stable at every corner with the package model. The table gives codes 0, 4 and 7 at the corners of least gain (ss_cold), least output power (ss_hot) and most gain and stress (ff_hot), from the same CI run (stab bench for the current, S21 and mu, pa bench at rated drive for the rest). The datasheet has all five corners.
+
+| Corner | Code | Stage current (mA) | S21 at 2.45 GHz (dB) | Least mu | Output power (dBm) | Drain efficiency (%) | Highest stress peak (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_hot | 0 | 0.71 | 5.87 | 1.034 | 5.34 | 30.6 | 1.11 (M3 Vgs) |
+| ss_hot | 4 | 1.40 | 10.87 | 1.034 | 6.10 | 32.5 | 1.10 (M3 Vgs) |
+| ss_hot | 7 | 1.91 | 12.79 | 1.034 | 6.44 | 33.2 | 1.10 (M3 Vgs) |
+| ss_cold | 0 | 0.61 | 5.79 | 1.034 | 6.34 | 34.2 | 1.12 (M3 Vgs) |
+| ss_cold | 4 | 1.21 | 10.70 | 1.034 | 6.87 | 35.4 | 1.11 (M3 Vgs) |
+| ss_cold | 7 | 1.65 | 12.63 | 1.034 | 7.11 | 35.8 | 1.11 (M3 Vgs) |
+| ff_hot | 0 | 1.08 | 11.15 | 1.024 | 9.83 | 42.0 | 1.41 (M1 Vgd) |
+| ff_hot | 4 | 2.14 | 15.47 | 1.024 | 10.24 | 42.7 | 1.36 (M1 Vgd) |
+| ff_hot | 7 | 2.93 | 17.11 | 1.024 | 10.45 | 42.9 | 1.33 (M1 Vgd) |
+
+The closing CI run, `.ci/run` on a clean clone of commit ef5082e with a copy of the shared documents beside it and an empty HOME, exited 0 in 1833 s (30 min 33 s) on 8 cores, 33 s over the 30 minutes that CI aims at. pytest passed 424 tests. `signoff/pa.toml` ended `SIGNOFF PASS`: all 52 gating rows passed (the stretch rows are printed), in 1130 s, and all four planted faults were caught, in 632 s. `signoff/pa_core.toml`, run beside it, ended `SIGNOFF PASS`, with zero DRC errors, an LVS match, its quiescent-current row at 0.99995 to 1.00003 of the design value (limit 0.5 to 2), and the layout fault caught. The run is bound by CPU: the extracted core now has 85 MOS in place of 60, and the rows at codes 0 and 7 and the longer drive sweep add runs. The previous CI run, on commit 6c80f3f with the pdedge and model decks at 6 ps, took 1842 s with the same verdicts.
 
 What stays pending, in `signoff/pending`:
 
@@ -190,4 +206,4 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `tests/faults/no_vcas_rf_ground.patch` | leaves out the four 1 pF RF-ground capacitors of vcas in pa_stage, in the schematic and the layout | row p1db_output (the model's 1 dB compression point) |
 | `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model |
 
-On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the split-ground core of this release it falls below 5 dBm at two corners, to -2.85 dBm at ff_hot, in the CI run of 23380fd, which also gave 1.80 V across M2 at ff_hot under the late-vcas fault and 400 ns of settling under the start-up fault. The fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
+On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the core of this release it falls below 5 dBm at two corners, to 4.48 dBm at ss_hot against 6.09 dBm without the fault, in the CI run of ef5082e. The same run gave 2.00 V across M2 at ff_cold under the late-vcas fault, 400 ns of settling at every corner under the start-up fault, and a least mu of 0.912 at ff_hot under the merged-ground fault, below 1 at every corner. The vcas fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
