@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 LEAVES := pa_imatch pa_driver pa_stage pa_omatch pa_bias pa_decap
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 .PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness plots package replicas
@@ -62,11 +62,12 @@ test: netlist
 signoff: netlist extract
 	@echo "== signoff/pending"; cat signoff/pending
 	@mkdir -p build
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-		echo "== signoff run $$config, log in build/signoff-$$(basename $$config .toml).log"; \
-		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	@for config in $(CONFIGS); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		echo "== signoff run $$config, log in $$log"; \
+		signoff run $$config > $$log 2>&1 & \
 	done; wait
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@status=0; for config in $(CONFIGS); do \
 		log=build/signoff-$$(basename $$config .toml).log; \
 		echo "== signoff run $$config"; cat $$log; \
 		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \

@@ -86,6 +86,27 @@ proc bias::land {channel net x {half 0.3}} {
     dict set reach $channel $net [list $lo $hi]
 }
 
+# Join each net's tracks in two channels with a Metal5 riser, the supply 1 um
+# wide and the rest 0.3 um, stepping from x in direction (1 right, -1 left)
+proc bias::link {low high nets x direction supply} {
+    foreach net $nets {
+        set width [expr {$net eq $supply ? 1.0 : 0.3}]
+        set x [expr {$x + $direction * $width / 2.0}]
+        set y_low [track_y $low $net]
+        set y_high [track_y $high $net]
+        rect m5 [expr {$x - $width / 2.0}] $y_low [expr {$x + $width / 2.0}] $y_high
+        foreach channel [list $low $high] y [list $y_low $y_high] {
+            if {$net eq $supply} {
+                via $x $y metal4 metal5 2 2
+            } else {
+                via $x $y metal4 metal5
+            }
+            land $channel $net $x [expr {max($width / 2.0, 0.3)}]
+        }
+        set x [expr {$x + $direction * ($width / 2.0 + 0.9)}]
+    }
+}
+
 # Run a 0.2 um wire from x y to the net's track and drop a via onto it.
 # Metal3 comes down from above a channel, Metal5 comes up from below. Rows
 # on both sides of one channel share the via where their wires meet.
@@ -464,22 +485,7 @@ proc draw_bias_block {} {
     if {$x < $nmos_end + 1.0} {
         error "pair links at x = $x would cross the nMOS row, which ends at $nmos_end"
     }
-    foreach net {vss ref_source ngate ref_drain vcn} {
-        set width [expr {$net eq "vss" ? 1.0 : 0.3}]
-        set x [expr {$x + $width / 2.0}]
-        set low [bias::track_y pair $net]
-        set high [bias::track_y main $net]
-        bias::rect m5 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
-        foreach channel {pair main} y [list $low $high] {
-            if {$net eq "vss"} {
-                bias::via $x $y metal4 metal5 2 2
-            } else {
-                bias::via $x $y metal4 metal5
-            }
-            bias::land $channel $net $x [expr {max($width / 2.0, 0.3)}]
-        }
-        set x [expr {$x + $width / 2.0 + 0.9}]
-    }
+    bias::link pair main {vss ref_source ngate ref_drain vcn} $x 1 vss
 
     # Tie the n-well above the first pMOS row, then lay out the upper channel
     set ntap_low [bias::snap [expr {$bias::top(pmos) + 1.0}]]
@@ -517,23 +523,7 @@ proc draw_bias_block {} {
     set top_y [bias::snap [expr {$ntap_high + 2.0}]]
 
     # Link each net of the upper channel down to its main track on Metal5
-    set x [expr {$left - 2.0}]
-    foreach net $upper {
-        set width [expr {$net eq "vdd" ? 1.0 : 0.3}]
-        set x [expr {$x - $width / 2.0}]
-        set low [bias::track_y main $net]
-        set high [bias::track_y upper $net]
-        bias::rect m5 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
-        foreach channel {main upper} y [list $low $high] {
-            if {$net eq "vdd"} {
-                bias::via $x $y metal4 metal5 2 2
-            } else {
-                bias::via $x $y metal4 metal5
-            }
-            bias::land $channel $net $x [expr {max($width / 2.0, 0.3)}]
-        }
-        set x [expr {$x - $width / 2.0 - 0.9}]
-    }
+    bias::link main upper $upper [expr {$left - 2.0}] -1 vdd
 
     # Place the resistors in the left column: R_OK and R_DLY1..8 abutted so
     # that neighbours share one guard-ring side, then R_VC, R_BP and R_REF
