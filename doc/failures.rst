@@ -317,3 +317,12 @@ With the gm-holding bias cell, S21 at 2.45 GHz and code 4 (stab bench, extracted
 Cause: the crossings separate the terms. The rppd corner of R_REF accounts for 1.45 dB (ss_hot against ss_bcs_hot, 10.87 and 12.32 dB), as planned. The supply accounts for more than the budget allows. At ss and 0 C, S21 rises by 2.70 dB from 1.08 V (ss_cold) to 1.32 V (ss_1v32_cold), because the stage current rises from 1.208 to 1.483 mA. In the replica bench on the schematic, the two sides of the reference carry 65.0 and 65.2 uA at 1.08 V but 78.2 and 72.8 uA at 1.32 V. At 1.32 V the diode side of the pMOS mirror has 0.58 V across it and the side that feeds MN_REF1 0.75 V (0.56 and 0.52 V at 1.08 V), and the drain of MN_REF2 rises from 0.127 to 0.171 V behind a cascode of minimum length, so the mirror ratio and the pair's drain voltages move with vdd. The stage and driver copy the reference within 2.5% at every corner, so the spread is the reference's own.
 
 Fix: not in this release. A pMOS mirror with a cascode of its own, or MN_CAS1 and MN_CAS2 at a longer channel, would hold both sides of the reference at one current over the supply range. The datasheet states the spread.
+
+M1 over 1.5 V across the enable edge at one crossing
+----------------------------------------------------
+
+``make crossings`` on the gm-holding bias cell gave M1 a gate-drain peak of 1.511 V at ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7 in the pdedge bench, 20 ns after pd was released. The five sign-off corners stay at 1.46 V at most.
+
+Cause: M1's gate clamp releases about 8 ns after pd falls, and the gate then climbs to its bias of 0.51 V through Rg2 over about 30 ns, while the drive reaches it at full swing at once. The gate swings down to -0.58 V against 0.94 V on d1.
+
+Fix: not in this release. The case stands in ``signoff/pending``. Releasing the driver's gate clamp about 30 ns after M1's, so that the drive arrives once M1's gate has reached its bias, would remove it. ``doc/crossings.rst`` has the figures.
