@@ -9,12 +9,18 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness plots package replicas
+.PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness plots package replicas bondwires
 
 all: netlist extract
 	signoff sim signoff/pa.toml pa --corner tt
 
 netlist: $(NETLISTS)
+
+# Package of pa405 from the pin and coil tables of the README
+bondwires: spice/pa405_coil.spice
+
+spice/pa405_coil.spice: README.md scripts/bondwires.py
+	$(PYTHON) scripts/bondwires.py README.md $@
 
 # Create ~/.xschem first, because xschem exits 1 without a netlist where HOME has none.
 build/netlist/%.spice: xschem/%.sch

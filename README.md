@@ -171,13 +171,13 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | Path | Contents |
 | --- | --- |
 | `xschem/` | the six leaf cells: pa_imatch, pa_driver, pa_stage, pa_omatch, pa_bias, pa_decap |
-| `spice/` | pa_core (the leaves), pa_top (core, coils, wiring resistance), pa_coil |
+| `spice/` | pa_core (the leaves), pa_top (core, coils, wiring resistance), pa_coil, and pa405_coil (the bondwire package of pa405, written by `scripts/bondwires.py`) |
 | `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
 | `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK records, the spectrum and ACPR code, and the records page script |
-| `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots, and the ruggedness and package page scripts with their common post.log reader |
+| `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots, the ruggedness and package page scripts with their common post.log reader, and the bondwire generator of pa405 |
 | `benches/` | one ngspice deck per bench, the model bench's command, the package model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
 | `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge and the GDS fix-up, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge, the GDS fix-up and the bondwire generator, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design note, the design review table, the log of design failures, the crossings, the records and the ruggedness sweep |
 
 ## Benches
@@ -207,3 +207,63 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model |
 
 On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the core of this release it falls below 5 dBm at two corners, to 4.48 dBm at ss_hot against 6.09 dBm without the fault, in the CI run of ef5082e. The same run gave 2.00 V across M2 at ff_cold under the late-vcas fault, 400 ns of settling at every corner under the start-up fault, and a least mu of 0.912 at ff_hot under the merged-ground fault, below 1 at every corner. The vcas fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
+
+## pa405 package
+
+pa405 is the 405 MHz variant of the amplifier, judged at 403.5 MHz, and it is designed beside the 2.4 GHz macro. Its coils Ld and Lc are bondwires, each one to three loops of 25 um gold wire in series through pads on the die. Each coil runs from a die pad to a die pad, so its tank current closes on the die and not through the board. The subcircuit pa405_package in `spice/pa405_coil.spice` holds the coils with the supply and ground wires, with the ports board_vdd, board_vdd_pa, board, die_vdd, die_vdd_pa, die_vss, die_vss_pa, ld and lc. `scripts/bondwires.py` writes that file from the two tables below. To retune a loop or move a pad, you edit the tables, run `make bondwires` and commit the netlist as the script writes it. A test fails when the committed file differs from the script's output.
+
+| Element | Value |
+| --- | --- |
+| Coil loop | 1 nH and 0.08 ohm per mm, at most 5 mm |
+| Supply wire, vdd and vdd_pa each | 1 nH and 0.1 ohm, from the board |
+| Ground wire, vss and vss_pa each | ground_nh (0.5 nH by default) and 0.05 ohm, to the board ground |
+| Die pad with a wire | 60 fF to die_vss |
+| Loops of one coil | k = 0.3 between every pair |
+| Wires of different nets on one edge, 1, 2, and 3 or more pad positions apart | k = 0.3, 0.1 and 0.03 |
+
+The loop resistance is the skin-effect value at 403.5 MHz (a Q near 30), and the model keeps it at DC as well, which overstates the DC drop. The supply and ground wires take the values of the 2.4 GHz package. The pad capacitors return to die_vss because vss is the substrate, and the vss pad itself has none, since it sits on that node. The distance between two wires is the least difference in position between their pads on a common edge, a loop having the two pads it joins. Wires with no pads on a common edge do not couple. Every k is positive, with the dot at the first node of each inductor, which is the board end of a supply or ground wire and the From pad of a loop. The script stops with a message on a malformed or missing table, an unknown edge, a loop over 5 mm, a coil of more than three loops, a pad used twice, or an inductance matrix that is not positive definite.
+
+### pa405 pins
+
+Positions count from the top on the west and east edges, from the left on the north edge and from the right on the south edge. Only the supplies, the grounds and the coil pads carry wires in the model. rfin and rfout keep the benches' own pad model and the control pins are driven on the die, but each keeps its place on the edge. The die net of a coil's end pad is the port it is joined to (ld_top to vdd and lc_top to vdd_pa), and an inner pad is a net of its own.
+
+| Pin | Edge | Position | Bondwire | Die net |
+| --- | --- | --- | --- | --- |
+| vdd | west | 1 | supply | vdd |
+| rfin | west | 2 | none | rfin |
+| vss | west | 3 | ground | vss |
+| pd | west | 4 | none | pd |
+| bias_code0 | west | 5 | none | bias_code0 |
+| bias_code1 | west | 6 | none | bias_code1 |
+| bias_code2 | west | 7 | none | bias_code2 |
+| ld_top | north | 1 | Ld | vdd |
+| ld_1 | north | 2 | Ld | ld_1 |
+| ld_2 | north | 3 | Ld | ld_2 |
+| ld | north | 4 | Ld | ld |
+| vdd_pa | east | 1 | supply | vdd_pa |
+| rfout | east | 2 | none | rfout |
+| vss_pa | east | 3 | ground | vss_pa |
+| lc_top | south | 1 | Lc | vdd_pa |
+| lc | south | 2 | Lc | lc |
+
+### pa405 coils
+
+Ld is the driver's drain coil and Lc the power stage's. The loops of a coil are numbered from its supply end.
+
+| Coil | Loop | From pad | To pad | Length (mm) |
+| --- | --- | --- | --- | --- |
+| Ld | 1 | ld_top | ld_1 | 2.5 |
+| Ld | 2 | ld_1 | ld_2 | 2.5 |
+| Ld | 3 | ld_2 | ld | 2.5 |
+| Lc | 1 | lc_top | lc | 4.5 |
+
+### pa405 coil figures
+
+The deck `tests/cases/bondwires/coils.spice` drives each coil with 1 A at 403.5 MHz in ngspice, with every other port of pa405_package grounded, and `tests/test_bondwires.py` runs it. The pad capacitors raise the effective inductance and resistance slightly over the series values. Ld has the higher Q because the coupling between its loops adds inductance but no resistance.
+
+| Coil | Loops | Series inductance (nH) | Series resistance (ohm) | Effective inductance at 403.5 MHz (nH) | Resistance at 403.5 MHz (ohm) | Q at 403.5 MHz |
+| --- | --- | --- | --- | --- | --- | --- |
+| Ld | three of 2.5 mm | 12.0 | 0.60 | 12.09 | 0.609 | 50.3 |
+| Lc | one of 4.5 mm | 4.5 | 0.36 | 4.51 | 0.361 | 31.6 |
+
+The largest off-diagonal row sum of the normalised coupling matrix is 0.6, in each loop of Ld. The matrix is therefore diagonally dominant, and the inductance matrix stays positive definite for any ground_nh.
