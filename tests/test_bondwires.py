@@ -17,6 +17,7 @@ README = ROOT / "README.md"
 NETLIST = ROOT / "spice" / "pa405_coil.spice"
 SCRIPT = ROOT / "scripts" / "bondwires.py"
 DECK = ROOT / "tests" / "cases" / "bondwires" / "coils.spice"
+TABLES = ROOT / "tests" / "cases" / "bondwires" / "tables.md"
 
 F0 = 403.5e6
 OMEGA = 2 * math.pi * F0
@@ -31,7 +32,7 @@ def wire(name, *pads, group=None):
 
 
 def readme_text():
-    return README.read_text()
+    return TABLES.read_text()
 
 
 def pa405_wires(text=None):
@@ -378,7 +379,14 @@ def test_ladder_impedance_of_one_loop():
 
 def test_ngspice_impedance_across_the_coils(tmp_path):
     found = ngspice_figures(tmp_path)
-    for coil, nh, ohm, loops in [("Ld", 12.0, 0.6, [2.5] * 3), ("Lc", 4.5, 0.36, [4.5])]:
+
+    # The deck includes the committed netlist, so take the loops from the README
+    _, _, wires = bondwires.generate(README.read_text())
+    inductance = bondwires.inductance_matrix(wires)
+    for coil in ("Ld", "Lc"):
+        loops = [w.nh for w in wires if w.group == coil]
+        nh = bondwires.coil_inductance(wires, inductance, coil)
+        ohm = 0.08 * sum(loops)
         z = found[coil]
         henry = z.imag / OMEGA
         print(f"ngspice: {coil} {henry * 1e9:.4g} nH, {z.real:.4g} ohm, Q {z.imag / z.real:.4g} at 403.5 MHz")

@@ -252,9 +252,9 @@ Ld is the driver's drain coil and Lc the power stage's. The loops of a coil are 
 
 | Coil | Loop | From pad | To pad | Length (mm) |
 | --- | --- | --- | --- | --- |
-| Ld | 1 | ld_top | ld_1 | 2.5 |
-| Ld | 2 | ld_1 | ld_2 | 2.5 |
-| Ld | 3 | ld_2 | ld | 2.5 |
+| Ld | 1 | ld_top | ld_1 | 3.5 |
+| Ld | 2 | ld_1 | ld_2 | 3.5 |
+| Ld | 3 | ld_2 | ld | 3.5 |
 | Lc | 1 | lc_top | lc | 4.5 |
 
 ### pa405 coil figures
@@ -263,7 +263,7 @@ The deck `tests/cases/bondwires/coils.spice` drives each coil with 1 A at 403.5 
 
 | Coil | Loops | Series inductance (nH) | Series resistance (ohm) | Effective inductance at 403.5 MHz (nH) | Resistance at 403.5 MHz (ohm) | Q at 403.5 MHz |
 | --- | --- | --- | --- | --- | --- | --- |
-| Ld | three of 2.5 mm | 12.0 | 0.60 | 12.09 | 0.609 | 50.3 |
+| Ld | three of 3.5 mm | 16.8 | 0.84 | 16.97 | 0.857 | 50.2 |
 | Lc | one of 4.5 mm | 4.5 | 0.36 | 4.51 | 0.361 | 31.6 |
 
 The largest off-diagonal row sum of the normalised coupling matrix is 0.6, in each loop of Ld. The matrix is therefore diagonally dominant, and the inductance matrix stays positive definite for any ground_nh.
