@@ -5,6 +5,8 @@ export PDK := ihp-sg13g2
 
 LEAVES := pa_imatch pa_driver pa_stage pa_omatch pa_bias pa_decap
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LEAVES_405 := pa405_imatch pa405_driver pa405_stage pa405_omatch
+NETLISTS_405 := $(LEAVES_405:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
@@ -14,7 +16,7 @@ PYTHON ?= python3
 all: netlist extract
 	signoff sim signoff/pa.toml pa --corner tt
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(NETLISTS_405)
 
 # Create ~/.xschem first, because xschem exits 1 without a netlist where HOME has none.
 build/netlist/%.spice: xschem/%.sch
@@ -26,6 +28,11 @@ build/netlist/%.spice: xschem/%.sch
 # Core netlist for LVS: the leaves and pa_core in one file
 build/netlist/pa_core.spice: $(NETLISTS) spice/pa_core.spice
 	cat $(NETLISTS) spice/pa_core.spice > $@
+
+# Core netlist of the 405 MHz variant, with the shared bias and decoupling cells
+build/netlist/pa405_core.spice: $(NETLISTS_405) build/netlist/pa_bias.spice build/netlist/pa_decap.spice \
+		spice/pa405_core.spice
+	cat $^ > $@
 
 # Magic writes the GDS without EXTBlock on rppd; fix_gds.py adds it
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
