@@ -62,6 +62,7 @@ C {sg13g2_pr/cap_cmim.sym} 240 -240 2 1 {name=C1 model=cap_cmim w=52.3e-6 l=52.3
 C {sg13g2_pr/cap_cmim.sym} 480 -240 2 1 {name=C2 model=cap_cmim w=52.3e-6 l=52.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 1 {name=l9 sig_type=std_logic lab=drain}
 T {Ctank 2 x 4.1 pF across Ld (three 3.5 mm bondwire loops,
-16.8 nH) tunes the tank to 404 MHz. It sits across its own
-coil, so the tank current never crosses a pin} 160 -380 0 0 0.2 0.2 {}
+16.8 nH) tunes the tank to 404 MHz with M4's drain and
+M1's gate through Ccpl. It sits across its own coil, so
+the tank current never crosses a pin} 160 -380 0 0 0.2 0.2 {}
 T {Ld off-cell} 560 -310 0 0 0.2 0.2 {}

@@ -78,8 +78,8 @@ C {lab_pin.sym} -160 70 0 0 {name=l10 sig_type=std_logic lab=gclamp}
 T {M3 gate clamp in power-down} -300 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -240 -360 0 1 {name=R2 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -240 -430 0 0 {name=l11 sig_type=std_logic lab=vcas}
-T {Rcas 520 ohm from vcas:
-tau = 16 ns with the 30 pF on g2} -640 -420 0 0 0.2 0.2 {}
+T {Rcas 590 ohm from vcas:
+tau = 18 ns with the 30 pF on g2} -640 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -400 -270 0 0 {name=C2 model=cap_cmim w=63.25e-6 l=63.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -620 -270 0 0 {name=C3 model=cap_cmim w=63.25e-6 l=63.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -840 -270 0 0 {name=C4 model=cap_cmim w=63.25e-6 l=63.25e-6 m=1 spiceprefix=X}

@@ -52,7 +52,7 @@ C {lab_pin.sym} 60 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 70 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -120 140 0 0 {name=l3 sig_type=std_logic lab=vss_pa}
 T {M1 400u/0.13u, 160 x 2.5 um: about 35 mA peak
-at a 0.25 V knee; 80:1 to its replica.
+at a 0.25 V knee; 20:1 to its replica.
 Source on vss_pa, body on the substrate (vss)} 160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=400u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -180 0 1 {name=l5 sig_type=std_logic lab=drain}
