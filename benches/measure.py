@@ -214,12 +214,12 @@ def worst_peak(time, traces, start=None, stop=None):
     return name, peaks[name]
 
 
-def settle_time(time, current, enable_time, band, design_current, floor_share, run_length):
+def settle_time(time, current, enable_time, band, floor, run_length):
     """Time in ns from enable_time until the current stays within band of its final value.
 
     The final value is the time average over the last FINAL_SHARE of the record.
-    run_length (ns) is returned when the final value is below floor_share of
-    design_current or when the trace is still outside the band at the end.
+    run_length (ns) is returned when the final value is below floor in
+    magnitude or when the trace is still outside the band at the end.
     """
     time = np.asarray(time, dtype=float)
     if not time[0] <= enable_time < time[-1]:
@@ -232,7 +232,7 @@ def settle_time(time, current, enable_time, band, design_current, floor_share, r
 
     # A cell stuck near zero never leaves its own band, so report it as
     # the whole run to make it fail instead of reading 0 ns.
-    if abs(final) < floor_share * abs(design_current):
+    if abs(final) < abs(floor):
         return run_length
 
     # find the last sample outside the band

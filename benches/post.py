@@ -228,8 +228,8 @@ def startup(wave, corner):
     gate = vectors["v(xdut.xcore.g1)"]
     tail = time[-1] - 20e-9
     report("iq_final_ma", 1e3 * measure.average(time, current, tail, time[-1]))
-    report("settle_ns", measure.settle_time(time, current, ENABLE_TIME, SETTLE_BAND, design,
-                                            SETTLE_FLOOR, SETTLE_RUN_NS))
+    report("settle_ns", measure.settle_time(time, current, ENABLE_TIME, SETTLE_BAND,
+                                            SETTLE_FLOOR * design, SETTLE_RUN_NS))
     final_gate = measure.average(time, gate, tail, time[-1])
     report("gate_error_mv", 1e3 * (np.interp(ENABLE_TIME + GATE_ERROR_AT, time, gate) - final_gate))
 

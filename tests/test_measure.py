@@ -156,7 +156,7 @@ RUN_NS = 400.0
 
 
 def settle(time, current, enable=ENABLE):
-    return measure.settle_time(time, current, enable, 0.05, DESIGN, 0.25, RUN_NS)
+    return measure.settle_time(time, current, enable, 0.05, 0.25 * DESIGN, RUN_NS)
 
 
 @pytest.fixture
