@@ -1,8 +1,5 @@
 * backoff: drive 6 dB below rated, for gain and input match
-.include ../spice/pa_coil.spice
-.include ../spice/pa_core.spice
-.include ../spice/pa_top.spice
-.include package.spice
+.include dut_pa.spice
 
 * bias code: an inverter drives each pin, so its input is low where the bit is set
 .param code = 4
@@ -11,10 +8,9 @@
 .param code_bit2 = {floor(code/4) - 2*floor(code/8)}
 .csparam code_value = {code}
 
-* supplies, each from its own source, and the grounds through the package
+* supplies, each from its own source, reaching the die through the package in dut
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled
@@ -28,13 +24,13 @@ vcode2_in code2_in 0 {vdd*(1 - code_bit2)}
 xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 
 * 50 ohm source, -13 dBm available from 10 ns on
-vsrc src 0 dc 0 sin(0 0.1416 2.45e9 10n)
+vsrc src 0 dc 0 sin(0 0.1416 {f0} 10n)
 rsrc src pad_in 50
 
 * 80 um TopMetal2 pads: 60 fF to the substrate (vss on the die), 0.3 ohm to the core
 cpad_in pad_in pin_vss 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
+xdut vdd vdd_pa 0 pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2 dut
 rpad_out rfout pad_out 0.3
 cpad_out pad_out pin_vss 60f
 rload pad_out 0 50
@@ -43,18 +39,34 @@ rload pad_out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* run 120 periods of drive after the 10 ns bias interval. A 4 ps step limit
-* halves the run time of 2 ps, and moved the output power by 0.014 dB and
-* the stress peaks by 1 mV at most (extracted core, ss_hot, and ff_hot at code 0).
+* run the drive record after the 10 ns bias interval
+let drive_stop = 10e-9 + drive_periods_value / f0_value
 save v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
-+ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_vss_pa) v(xdut.core_lc) v(xdut.xcore.vcas)
-+ v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld)
-tran 1p 58.9796e-9 0 4p
++ v($m1_drain) v($m1_gate) v($m1_source) v($m2_drain) v($m2_gate) v($m2_source)
++ v($m3_drain) v($m3_gate) v($m3_source) v($m4_drain) v($m4_gate) v($m4_source)
+tran 1p $&drive_stop 0 $&drive_step
 
-* record the bias code of this run
+* name the device terminals
+let m1_drain = v($m1_drain)
+let m1_gate = v($m1_gate)
+let m1_source = v($m1_source)
+let m2_drain = v($m2_drain)
+let m2_gate = v($m2_gate)
+let m2_source = v($m2_source)
+let m3_drain = v($m3_drain)
+let m3_gate = v($m3_gate)
+let m3_source = v($m3_source)
+let m4_drain = v($m4_drain)
+let m4_gate = v($m4_gate)
+let m4_source = v($m4_source)
+
+* record the bias code, f0 and drive record of this run
 let bias_code = code_value + 0 * time
+let f0 = f0_value + 0 * time
+let drive_periods = drive_periods_value + 0 * time
+let window_periods = window_periods_value + 0 * time
 wrdata backoff_wave.txt v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
-+ v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_vss_pa) v(xdut.core_lc) v(xdut.xcore.vcas)
-+ v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld) bias_code
++ m1_drain m1_gate m1_source m2_drain m2_gate m2_source m3_drain m3_gate m3_source m4_drain m4_gate m4_source
++ bias_code f0 drive_periods window_periods
 .endc
 .end

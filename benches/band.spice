@@ -1,10 +1,7 @@
-* band: rated drive across the 2.4 GHz band into 50 ohm
-.include ../spice/pa_coil.spice
-.include ../spice/pa_core.spice
-.include ../spice/pa_top.spice
-.include package.spice
+* band: rated drive across the band around f0 into 50 ohm
+.include dut_pa.spice
 
-.param freq=2.45e9
+.param freq = {f0}
 .csparam rf_freq={freq}
 
 * bias code: an inverter drives each pin, so its input is low where the bit is set
@@ -14,10 +11,9 @@
 .param code_bit2 = {floor(code/4) - 2*floor(code/8)}
 .csparam code_value = {code}
 
-* supplies, each from its own source, and the grounds through the package
+* supplies, each from its own source, reaching the die through the package in dut
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled
@@ -37,7 +33,7 @@ rsrc src pad_in 50
 * 80 um TopMetal2 pads: 60 fF to the substrate (vss on the die), 0.3 ohm to the core
 cpad_in pad_in pin_vss 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
+xdut vdd vdd_pa 0 pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2 dut
 rpad_out rfout pad_out 0.3
 cpad_out pad_out pin_vss 60f
 rload pad_out 0 50
@@ -46,17 +42,20 @@ rload pad_out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* run 120 periods of drive after the 10 ns bias interval
-let stop = 10e-9 + 120 / rf_freq
+* run the drive record after the 10 ns bias interval, in periods of freq
+let drive_stop = 10e-9 + drive_periods_value / rf_freq
 save v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa)
-tran 1p $&stop 0 2p
+tran 1p $&drive_stop 0 $&fine_step
 
 * The wave carries its own frequency, so the figures never rest on a
 * frequency that the post script assumes.
 let freq_hz = rf_freq + 0 * time
 
-* record the bias code of this run
+* record the bias code and drive record of this run
 let bias_code = code_value + 0 * time
+let drive_periods = drive_periods_value + 0 * time
+let window_periods = window_periods_value + 0 * time
 wrdata band_wave.txt v(src) v(pad_in) v(pad_out) v(vdd) v(vdd_pa) i(vdd) i(vdd_pa) freq_hz bias_code
++ drive_periods window_periods
 .endc
 .end

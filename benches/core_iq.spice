@@ -1,8 +1,5 @@
 * core_iq: power-stage quiescent current of the core, RF off
-.include ../spice/pa_coil.spice
-.include ../spice/pa_core.spice
-.include ../spice/pa_top.spice
-.include package.spice
+.include dut_pa.spice
 
 * bias code: an inverter drives each pin, so its input is low where the bit is set
 .param code = 4
@@ -11,10 +8,9 @@
 .param code_bit2 = {floor(code/4) - 2*floor(code/8)}
 .csparam code_value = {code}
 
-* supplies, each from its own source, and the grounds through the package
+* supplies, each from its own source, reaching the die through the package in dut
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
 * pd high from the start, released at 50 ns with a 100 ps edge
@@ -29,7 +25,7 @@ xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 
 * quiet 50 ohm source and load
 rsrc rfin 0 50
-xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
+xdut vdd vdd_pa 0 pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2 dut
 rload rfout 0 50
 
 .control

@@ -35,11 +35,9 @@ STRESS_NAMES = [f"{device}_{pair}_peak" for device in post.DEVICES for pair in (
 # ngspice runs at once, each on one thread
 JOBS = 3
 
-# An 8 ps step in place of the pa bench's 4 ps cuts the run time. Against
-# 6 ps, at tt and ff_hot, it moved the output power by 0.006 dB, P1dB by
-# 0.004 dB and the AM-PM by 0.9 degree, and the AM-PM is read against the
-# lowest level, run with the same step.
-MAX_STEP = "8p"
+# Step limit of the variant include in place of the pa bench's own. The
+# AM-PM is read against the lowest level, run with the same step.
+MAX_STEP = "$&model_step"
 
 TRAN = re.compile(r"^(tran \S+ \S+ 0 )(\S+)$", re.M)
 SOURCE = re.compile(r"^(vsrc src 0 dc 0 sin\(0 )([0-9.eE+-]+)( .*)$", re.M)
@@ -53,8 +51,22 @@ def source_amplitude(available_dbm):
     return np.sqrt(8 * post.SOURCE_OHMS * 1e-3 * 10 ** (available_dbm / 10))
 
 
+def read_includes(text, folder, provided):
+    """Deck text with each included file read in place, and the files that define a cell of provided left out."""
+    def include(match):
+        path = (folder / match[1]).resolve()
+        body = path.read_text()
+        if provided & set(SUBCKT.findall(body)):
+            return f"* {match[1]} is in the netlist under test"
+        return read_includes(body, path.parent, provided)
+
+    return INCLUDE.sub(include, text)
+
+
 def drive_deck(template, available_dbm, header, netlist):
-    """The pa bench's own deck at another drive level, with signoff's models and cells."""
+    """The pa bench's own deck at another drive level, with signoff's models, variant include and cells.
+
+    The header carries the configuration's variant include."""
     text, count = SOURCE.subn(lambda m: f"{m[1]}{source_amplitude(available_dbm):.6g}{m[3]}", template)
     if count != 1:
         raise ValueError("benches/pa.spice: no single 50 ohm sine source to scale")
@@ -64,14 +76,8 @@ def drive_deck(template, available_dbm, header, netlist):
     provided = set(SUBCKT.findall(Path(netlist).read_text()))
 
     # keep the deck's own levels above the cells, drop its copies of them
-    def include(match):
-        path = (ROOT / "benches" / match[1]).resolve()
-        if provided & set(SUBCKT.findall(path.read_text())):
-            return f"* {match[1]} is in the netlist under test"
-        return f".include {path}"
-
     title, body = text.split("\n", 1)
-    body = INCLUDE.sub(include, body)
+    body = read_includes(body, ROOT / "benches", provided)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 

@@ -1,8 +1,5 @@
 * pdedge: device stress across pd edges under rated drive
-.include ../spice/pa_coil.spice
-.include ../spice/pa_core.spice
-.include ../spice/pa_top.spice
-.include package.spice
+.include dut_pa.spice
 
 * bias code, 7 for the most swing. An inverter drives each pin, so its input
 * is low where the bit is set.
@@ -12,10 +9,9 @@
 .param code_bit2 = {floor(code/4) - 2*floor(code/8)}
 .csparam code_value = {code}
 
-* supplies, each from its own source, and the grounds through the package
+* supplies, each from its own source, reaching the die through the package in dut
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
 * pd asserted at 40 ns and released at 200 ns, 100 ps edges
@@ -29,13 +25,13 @@ vcode2_in code2_in 0 {vdd*(1 - code_bit2)}
 xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 
 * 50 ohm source, -7 dBm available from 10 ns on
-vsrc src 0 dc 0 sin(0 0.2825 2.45e9 10n)
+vsrc src 0 dc 0 sin(0 0.2825 {f0} 10n)
 rsrc src pad_in 50
 
 * 80 um TopMetal2 pads: 60 fF to the substrate (vss on the die), 0.3 ohm to the core
 cpad_in pad_in pin_vss 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
+xdut vdd vdd_pa 0 pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2 dut
 rpad_out rfout pad_out 0.3
 cpad_out pad_out pin_vss 60f
 rload pad_out 0 50
@@ -44,15 +40,30 @@ rload pad_out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* run through both edges and 120 ns past the release. An 8 ps step limit in
-* place of 4 ps moved no stress peak by more than 1.3 mV (extracted core, ff_hot).
-save v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_vss_pa) v(xdut.core_lc) v(xdut.xcore.vcas)
-+ v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld) v(xdut.xcore.gclamp)
-tran 2p 320n 10n 8p
+* run through both edges and 120 ns past the release
+save v($m1_drain) v($m1_gate) v($m1_source) v($m2_drain) v($m2_gate) v($m2_source)
++ v($m3_drain) v($m3_gate) v($m3_source) v($m4_drain) v($m4_gate) v($m4_source) v($gclamp)
+tran 2p 320n 10n $&edge_step
 
-* record the bias code of this run
+* name the device terminals
+let m1_drain = v($m1_drain)
+let m1_gate = v($m1_gate)
+let m1_source = v($m1_source)
+let m2_drain = v($m2_drain)
+let m2_gate = v($m2_gate)
+let m2_source = v($m2_source)
+let m3_drain = v($m3_drain)
+let m3_gate = v($m3_gate)
+let m3_source = v($m3_source)
+let m4_drain = v($m4_drain)
+let m4_gate = v($m4_gate)
+let m4_source = v($m4_source)
+let gclamp = v($gclamp)
+
+* record the bias code and f0 of this run
 let bias_code = code_value + 0 * time
-wrdata pdedge_wave.txt v(xdut.xcore.d1) v(xdut.xcore.g1) v(xdut.core_vss) v(xdut.core_vss_pa) v(xdut.core_lc)
-+ v(xdut.xcore.vcas) v(xdut.xcore.d3) v(xdut.lg2) v(xdut.ld) v(xdut.xcore.gclamp) bias_code
+let f0 = f0_value + 0 * time
+wrdata pdedge_wave.txt m1_drain m1_gate m1_source m2_drain m2_gate m2_source
++ m3_drain m3_gate m3_source m4_drain m4_gate m4_source gclamp bias_code f0
 .endc
 .end

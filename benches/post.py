@@ -10,13 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import stage_current  # noqa: E402
 
-F0 = 2.45e9
-PERIOD = 1 / F0
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 AVAILABLE_DBM = -7.0
 RF_START = 10e-9
-WINDOW_PERIODS = 40
+
+# Shortfall of a drive record, in periods, still read as whole. ngspice
+# rounds the stop time to six digits.
+RECORD_SLACK_PERIODS = 1e-3
 
 # Bias points outside these shares of the design stage current print no mu
 IQ_WINDOW_SHARES = (0.5, 2.0)
@@ -31,14 +32,10 @@ PDOWN_WINDOW = 200e-9
 
 CORE_IQ_WINDOW = (300e-9, 350e-9)
 
-# Device terminals (drain, gate, source) in the pa_top instance xdut, each
-# source on its own ground at the core
-DEVICES = {
-    "m1": ("xdut.xcore.d1", "xdut.xcore.g1", "xdut.core_vss_pa"),
-    "m2": ("xdut.core_lc", "xdut.xcore.vcas", "xdut.xcore.d1"),
-    "m3": ("xdut.xcore.d3", "xdut.lg2", "xdut.core_vss"),
-    "m4": ("xdut.ld", "xdut.xcore.vcas", "xdut.xcore.d3"),
-}
+# Device terminals (drain, gate, source) as the decks name them, from the
+# nodes of the variant include, each source on its own ground at the core
+DEVICES = {device: tuple(f"{device}_{terminal}" for terminal in ("drain", "gate", "source"))
+           for device in ("m1", "m2", "m3", "m4")}
 
 
 def report(name, value):
@@ -67,6 +64,39 @@ def run_code(path):
     return int(round(code))
 
 
+def run_setting(path, vectors, name):
+    """One positive number that the run wrote as the column name, the same in every row."""
+    if name not in vectors:
+        raise ValueError(f"{path}: no {name} vector, so the run's {name} is unknown")
+    column = vectors[name]
+    value = float(np.real(column[0]))
+    if np.any(np.imag(column) != 0) or not value > 0 or np.ptp(np.real(column)) > 1e-9 * value:
+        raise ValueError(f"{path}: {name} is not one positive number")
+    return value
+
+
+def run_periods(path, vectors, name):
+    """A whole number of periods that the run wrote as the column name."""
+    value = run_setting(path, vectors, name)
+    if value != round(value):
+        raise ValueError(f"{path}: {name} is {value:g}, not a whole number of periods")
+    return int(round(value))
+
+
+def drive_window(path, time, vectors, freq):
+    """Whole periods of freq over which a drive record is read, and the time where they start.
+
+    The record must hold the drive_periods that the deck asked for after
+    RF_START, and window_periods must leave some of them for settling."""
+    drive = run_periods(path, vectors, "drive_periods")
+    window = run_periods(path, vectors, "window_periods")
+    if window >= drive:
+        raise ValueError(f"{path}: a window of {window} periods leaves no settling in {drive} periods of drive")
+    if time[-1] < RF_START + (drive - RECORD_SLACK_PERIODS) / freq:
+        raise ValueError(f"{path}: the record ends before {drive} periods of drive")
+    return window, time[-1] - window / freq
+
+
 def bias_window(code, corner):
     """Quiescent currents in A between which the stab bench prints mu."""
     design = stage_current.design_current(code, corner)
@@ -77,7 +107,7 @@ def stress_peak_values(time, vectors, start):
     """Peak |Vds|, |Vgs| and |Vgd| of M1 to M4 from start on, by figure name."""
     peaks = {}
     for device, (drain, gate, source) in DEVICES.items():
-        d, g, s = (vectors[f"v({node})"] for node in (drain, gate, source))
+        d, g, s = (vectors[name] for name in (drain, gate, source))
         for label, trace in (("vds", d - s), ("vgs", g - s), ("vgd", g - d)):
             peaks[f"{device}_{label}_peak"] = measure.peak_abs(time, trace, start, time[-1])
     return peaks
@@ -89,27 +119,29 @@ def stress_peaks(time, vectors, start):
         report(name, value)
 
 
-DRIVE_VECTORS = ["v(src)", "v(pad_in)", "v(pad_out)", "v(vdd)", "v(vdd_pa)", "i(vdd)", "i(vdd_pa)"]
+DRIVE_VECTORS = ["v(src)", "v(pad_in)", "v(pad_out)", "v(vdd)", "v(vdd_pa)", "i(vdd)", "i(vdd_pa)",
+                 "drive_periods", "window_periods"]
 
 
-def drive_figures(wave, available_dbm=AVAILABLE_DBM, freq=F0, record=None):
-    """Output, harmonics, phase, supply power and efficiency over the last whole periods.
+def drive_figures(wave, available_dbm=AVAILABLE_DBM, freq=None, record=None):
+    """Output, harmonics, phase, supply power and efficiency over the window of the record.
 
-    record is the wave already read, as (time, vectors)."""
+    freq is the drive frequency, by default the run's f0 column. record is
+    the wave already read, as (time, vectors)."""
     time, vectors = record if record is not None else measure.read_wrdata(wave, DRIVE_VECTORS)
+    if freq is None:
+        freq = run_setting(wave, vectors, "f0")
+    periods, start = drive_window(wave, time, vectors, freq)
     stop = time[-1]
-    start = stop - WINDOW_PERIODS / freq
-    if start <= RF_START:
-        raise ValueError(f"{wave}: the record ends before {WINDOW_PERIODS} periods of drive")
 
     # output and its harmonics
-    out = measure.harmonics(time, vectors["v(pad_out)"], freq, WINDOW_PERIODS, 3)
+    out = measure.harmonics(time, vectors["v(pad_out)"], freq, periods, 3)
     pout = measure.load_power(out[1], LOAD_OHMS)
     pout_dbm = measure.dbm(pout)
 
     # input power delivered past the source resistor
-    source = measure.harmonics(time, vectors["v(src)"], freq, WINDOW_PERIODS, 1)[1]
-    pad = measure.harmonics(time, vectors["v(pad_in)"], freq, WINDOW_PERIODS, 1)[1]
+    source = measure.harmonics(time, vectors["v(src)"], freq, periods, 1)[1]
+    pad = measure.harmonics(time, vectors["v(pad_in)"], freq, periods, 1)[1]
     pin = 0.5 * np.real(pad * np.conj((source - pad) / SOURCE_OHMS))
 
     # supply power, vdd_pa alone for drain efficiency
@@ -136,7 +168,7 @@ def drive_figures(wave, available_dbm=AVAILABLE_DBM, freq=F0, record=None):
 
 def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
     """Print the drive figures, or for mc only whether the output clears above_dbm."""
-    time, vectors = measure.read_wrdata(wave, DRIVE_VECTORS)
+    time, vectors = measure.read_wrdata(wave, DRIVE_VECTORS + ["f0"])
     figures = drive_figures(wave, available_dbm, record=(time, vectors))
     report("pout_dbm", figures["pout_dbm"])
     if above_dbm is not None:
@@ -145,8 +177,8 @@ def rated_drive(wave, above_dbm=None, available_dbm=AVAILABLE_DBM):
     for name, value in figures.items():
         if name not in ("pout_dbm", "phase_deg"):
             report(name, value)
-    start = time[-1] - WINDOW_PERIODS * PERIOD
-    report("vdrain_peak", measure.peak_abs(time, vectors["v(xdut.core_lc)"], start, time[-1]))
+    _, start = drive_window(wave, time, vectors, run_setting(wave, vectors, "f0"))
+    report("vdrain_peak", measure.peak_abs(time, vectors["m2_drain"], start, time[-1]))
     stress_peaks(time, vectors, RF_START)
 
 
@@ -161,7 +193,8 @@ def band_drive(wave, available_dbm=AVAILABLE_DBM):
 
     # The source must read the rated drive at this frequency; a wave whose
     # frequency column disagrees with its source reads low and stops here.
-    source = measure.harmonics(time, vectors["v(src)"], freq, WINDOW_PERIODS, 1)[1]
+    periods, _ = drive_window(wave, time, vectors, freq)
+    source = measure.harmonics(time, vectors["v(src)"], freq, periods, 1)[1]
     drive_dbm = measure.dbm(np.abs(source) ** 2 / (8 * SOURCE_OHMS))
     if abs(drive_dbm - available_dbm) > 0.05:
         raise ValueError(f"{wave}: the source gives {drive_dbm:.2f} dBm at {freq:.6g} Hz, "
@@ -172,9 +205,20 @@ def band_drive(wave, available_dbm=AVAILABLE_DBM):
         report(name, figures[name])
 
 
+def stab_settings(op_file):
+    """f0 and the ends of the S-parameter sweep that the stab run wrote beside its bias point."""
+    _, op = measure.read_wrdata(op_file)
+    settings = {name: run_setting(op_file, op, name) for name in ("f0", "sweep_start", "sweep_stop")}
+    if not settings["sweep_start"] < settings["f0"] < settings["sweep_stop"]:
+        raise ValueError(f"{op_file}: f0 {settings['f0']:.6g} Hz lies outside the sweep "
+                         f"{settings['sweep_start']:.6g} to {settings['sweep_stop']:.6g} Hz")
+    return settings
+
+
 def stability(op_file, sp_file, corner):
-    """Least mu over 0.1 to 10 GHz, printed only at a sane bias point for the run's code and corner."""
+    """Least mu over the run's sweep, printed only at a sane bias point for the run's code and corner."""
     code = run_code(op_file)
+    settings = stab_settings(op_file)
     low, high = bias_window(code, corner)
     _, op = measure.read_wrdata(op_file, ["i(vdd_pa)"])
     iq = -float(op["i(vdd_pa)"][0])
@@ -184,36 +228,42 @@ def stability(op_file, sp_file, corner):
         print(f"bias point outside {low * 1e3:.4g} to {high * 1e3:.4g} mA at code {code}, {corner}: no mu")
         return
     freq, s = measure.read_wrdata(sp_file, ["s_1_1", "s_1_2", "s_2_1", "s_2_2"])
-    least, where = measure.mu_min(freq, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"], 0.1e9, 10e9)
+    start, stop = settings["sweep_start"], settings["sweep_stop"]
+    if freq[0] > start * (1 + 1e-6) or freq[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"{sp_file}: the sweep {freq[0]:.6g} to {freq[-1]:.6g} Hz does not cover "
+                         f"{start:.6g} to {stop:.6g} Hz")
+    least, where = measure.mu_min(freq, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"], start, stop)
     report("mu_min", least)
     report("mu_min_ghz", where / 1e9)
-    report("s21_db", 20 * np.log10(abs(np.interp(F0, freq, s["s_2_1"]))))
+    report("s21_db", 20 * np.log10(abs(np.interp(settings["f0"], freq, s["s_2_1"]))))
 
 
 def driver_tank(tank_file):
-    """Centre and loaded Q of the driver tank, from the gain of M3's gate to its drain."""
-    freq, v = measure.read_wrdata(tank_file, ["v(xdut.lg2)", "v(xdut.ld)"])
-    centre, q = measure.resonance(freq, v["v(xdut.ld)"] / v["v(xdut.lg2)"])
+    """Centre and loaded Q of the driver tank, from the gain of its input (M3's gate) to its output."""
+    freq, v = measure.read_wrdata(tank_file, ["tank_in", "tank_out"])
+    centre, q = measure.resonance(freq, v["tank_out"] / v["tank_in"])
     report("tank_f0_ghz", centre / 1e9)
     report("tank_q", q)
 
 
-def supply_impedance(name, z_file):
-    """Peak impedance of one supply at the die, from a 1 A test current."""
+def supply_impedance(name, z_file, f0):
+    """Peak impedance of one supply at the die, from a 1 A test current, and its value at f0."""
     vector = f"z{name}"
     freq, v = measure.read_wrdata(z_file, [vector])
+    if not freq[0] <= f0 <= freq[-1]:
+        raise ValueError(f"{z_file}: the sweep does not reach {f0 / 1e9:g} GHz")
     ohms, where = measure.peak(freq, v[vector])
     report(f"z{name}_peak_ohm", ohms)
     report(f"z{name}_peak_ghz", where / 1e9)
-    report(f"z{name}_f0_ohm", float(np.abs(np.interp(F0, freq, v[vector]))))
+    report(f"z{name}_f0_ohm", float(np.abs(np.interp(f0, freq, v[vector]))))
 
 
-def drain_load(z_file):
+def drain_load(z_file, f0):
     """Impedance that M2's drain sees at f0, from a 1 A test current."""
     freq, v = measure.read_wrdata(z_file, ["zdrain"])
-    if not freq[0] <= F0 <= freq[-1]:
-        raise ValueError(f"{z_file}: the sweep does not reach {F0 / 1e9:g} GHz")
-    z = np.interp(F0, freq, v["zdrain"])
+    if not freq[0] <= f0 <= freq[-1]:
+        raise ValueError(f"{z_file}: the sweep does not reach {f0 / 1e9:g} GHz")
+    z = np.interp(f0, freq, v["zdrain"])
     report("zdrain_r_ohm", float(np.real(z)))
     report("zdrain_x_ohm", float(np.imag(z)))
 
@@ -222,10 +272,10 @@ def startup(wave, corner):
     """Settling of the vdd_pa current after enable, and the M1 gate error at 200 ns."""
     code = run_code(wave)
     design = stage_current.design_current(code, corner)
-    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "v(xdut.xcore.g1)"])
+    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "m1_gate"])
     report("bias_code", code)
     current = -vectors["i(vdd_pa)"]
-    gate = vectors["v(xdut.xcore.g1)"]
+    gate = vectors["m1_gate"]
     tail = time[-1] - 20e-9
     report("iq_final_ma", 1e3 * measure.average(time, current, tail, time[-1]))
     report("settle_ns", measure.settle_time(time, current, ENABLE_TIME, SETTLE_BAND,
@@ -274,11 +324,12 @@ def main():
         report("bias_code", run_code(folder / "mc_wave.txt"))
         rated_drive(folder / "mc_wave.txt", above_dbm=4)
     elif bench == "stab":
+        f0 = stab_settings(folder / "stab_op.txt")["f0"]
         stability(folder / "stab_op.txt", folder / "stab_sp.txt", run_corner())
         driver_tank(folder / "stab_tank.txt")
-        supply_impedance("vdd", folder / "stab_zvdd.txt")
-        supply_impedance("vdd_pa", folder / "stab_zvdd_pa.txt")
-        drain_load(folder / "stab_zdrain.txt")
+        supply_impedance("vdd", folder / "stab_zvdd.txt", f0)
+        supply_impedance("vdd_pa", folder / "stab_zvdd_pa.txt", f0)
+        drain_load(folder / "stab_zdrain.txt", f0)
     elif bench == "startup":
         startup(folder / "startup_wave.txt", run_corner())
     elif bench == "core_iq":

@@ -37,12 +37,12 @@ def available_power(source_voltage, resistance=SOURCE_OHMS):
 
 def mismatched_drive(wave):
     time, vectors = measure.read_wrdata(wave, ["v(src)", "v(pad_out)", "i(vload)"])
-    if time[-1] - post.WINDOW_PERIODS * post.PERIOD <= post.RF_START:
-        raise ValueError(f"{wave}: the record ends before {post.WINDOW_PERIODS} periods of drive")
+    f0 = post.run_setting(wave, vectors, "f0")
+    periods, _ = post.drive_window(wave, time, vectors, f0)
 
-    # fundamentals over the last whole periods
+    # fundamentals over the window of the record
     def fundamental(name):
-        return measure.harmonics(time, vectors[name], post.F0, post.WINDOW_PERIODS, 1)[1]
+        return measure.harmonics(time, vectors[name], f0, periods, 1)[1]
 
     source = fundamental("v(src)")
     voltage = fundamental("v(pad_out)")

@@ -1,8 +1,5 @@
 * stab: Edwards-Sinsky mu at the quiescent point
-.include ../spice/pa_coil.spice
-.include ../spice/pa_core.spice
-.include ../spice/pa_top.spice
-.include package.spice
+.include dut_pa.spice
 
 * bias code: an inverter drives each pin, so its input is low where the bit is set
 .param code = 4
@@ -11,19 +8,10 @@
 .param code_bit2 = {floor(code/4) - 2*floor(code/8)}
 .csparam code_value = {code}
 
-* supplies, each from its own source, and the grounds through the package
+* supplies, each from its own source, reaching the die through the package in dut
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 
-* 1 A test currents across each supply at the die, from its own ground,
-* off until their sweep
-iz_vdd pin_vss pin_vdd dc 0 ac 0
-iz_vdd_pa pin_vss_pa pin_vdd_pa dc 0 ac 0
-
-* 1 A test current into the M2 drain from the stage ground, for the load
-* that the stage sees
-iz_drain xdut.core_vss_pa xdut.core_lc dc 0 ac 0
 vlogic vlogic 0 {vdd}
 
 * control pins from kit inverters: enabled
@@ -40,7 +28,7 @@ xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 vport1 pad_in 0 dc 0 ac 1 portnum 1 z0 50
 cpad_in pad_in pin_vss 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
+xdut vdd vdd_pa 0 pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2 dut
 rpad_out rfout pad_out 0.3
 cpad_out pad_out pin_vss 60f
 vport2 pad_out 0 dc 0 ac 1 portnum 2 z0 50
@@ -49,37 +37,44 @@ vport2 pad_out 0 dc 0 ac 1 portnum 2 z0 50
 set wr_singlescale
 set wr_vecnames
 
-* check the bias point, with the bias code of this run
+* check the bias point, with the bias code, f0 and sweep of this run
 op
+let vrep_pa = v($vrep_pa)
+let vcas = v($vcas)
 let bias_code = code_value
-wrdata stab_op.txt v(vdd_pa) i(vdd_pa) v(xdut.xcore.vrep_pa) v(xdut.xcore.vcas) bias_code
+let f0 = f0_value
+let sweep_start = stab_start
+let sweep_stop = stab_stop
+wrdata stab_op.txt v(vdd_pa) i(vdd_pa) vrep_pa vcas bias_code f0 sweep_start sweep_stop
 
-* sweep 0.1 to 10 GHz
-sp dec 100 0.1e9 10e9
+* sweep the S-parameters
+sp dec 100 $&stab_start $&stab_stop
 wrdata stab_sp.txt s_1_1 s_1_2 s_2_1 s_2_2
 
 * driver tank: gain from the M3 gate to the driver drain, input port alone
 alter vport2 ac = 0
-ac lin 801 1e9 5e9
-wrdata stab_tank.txt v(xdut.lg2) v(xdut.ld)
+ac lin 801 $&tank_start $&tank_stop
+let tank_in = v($tank_in)
+let tank_out = v($tank_out)
+wrdata stab_tank.txt tank_in tank_out
 
-* supply impedance at the die, one pin at a time
+* supply impedance at the die, one pin at a time, with the test currents of the variant include
 alter vport1 ac = 0
 alter iz_vdd ac = 1
-ac dec 100 0.1e9 10e9
-let zvdd = v(pin_vdd) - v(pin_vss)
+ac dec 100 $&stab_start $&stab_stop
+let zvdd = v($die_vdd) - v(pin_vss)
 wrdata stab_zvdd.txt zvdd
 alter iz_vdd ac = 0
 alter iz_vdd_pa ac = 1
-ac dec 100 0.1e9 10e9
-let zvdd_pa = v(pin_vdd_pa) - v(pin_vss_pa)
+ac dec 100 $&stab_start $&stab_stop
+let zvdd_pa = v($die_vdd_pa) - v(pin_vss_pa)
 wrdata stab_zvdd_pa.txt zvdd_pa
 
 * load at the M2 drain near f0, M2 and M1 biased
 alter iz_vdd_pa ac = 0
 alter iz_drain ac = 1
-ac lin 11 2.4e9 2.5e9
-let zdrain = v(xdut.core_lc) - v(xdut.core_vss_pa)
+ac lin 11 $&drain_start $&drain_stop
+let zdrain = v($m2_drain) - v($m1_source)
 wrdata stab_zdrain.txt zdrain
 .endc
 .end

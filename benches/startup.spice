@@ -1,8 +1,5 @@
 * startup: bias settling after enable, RF off
-.include ../spice/pa_coil.spice
-.include ../spice/pa_core.spice
-.include ../spice/pa_top.spice
-.include package.spice
+.include dut_pa.spice
 
 * bias code: an inverter drives each pin, so its input is low where the bit is set
 .param code = 4
@@ -11,10 +8,9 @@
 .param code_bit2 = {floor(code/4) - 2*floor(code/8)}
 .csparam code_value = {code}
 
-* supplies, each from its own source, and the grounds through the package
+* supplies, each from its own source, reaching the die through the package in dut
 vdd vdd 0 {vdd}
 vdd_pa vdd_pa 0 {vdd}
-xpackage vdd vdd_pa 0 pin_vdd pin_vdd_pa pin_vss pin_vss_pa package
 vlogic vlogic 0 {vdd}
 
 * pd high from the start, released at 50 ns with a 100 ps edge
@@ -31,7 +27,7 @@ xinv_code2 bias_code2 code2_in vlogic 0 sg13g2_inv_1
 rsrc 0 pad_in 50
 cpad_in pad_in pin_vss 60f
 rpad_in pad_in rfin 0.3
-xdut rfin rfout pin_vdd pin_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
+xdut vdd vdd_pa 0 pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2 dut
 rpad_out rfout pad_out 0.3
 cpad_out pad_out pin_vss 60f
 rload pad_out 0 50
@@ -41,11 +37,14 @@ set wr_singlescale
 set wr_vecnames
 
 * run 400 ns past the enable edge
-save i(vdd_pa) v(xdut.xcore.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp)
+save i(vdd_pa) v($m1_gate) v($vcas) v($gclamp)
 tran 0.1n 450n 0 0.5n
 
-* record the bias code of this run
+* record the bias nodes and the bias code of this run
+let m1_gate = v($m1_gate)
+let vcas = v($vcas)
+let gclamp = v($gclamp)
 let bias_code = code_value + 0 * time
-wrdata startup_wave.txt i(vdd_pa) v(xdut.xcore.g1) v(xdut.xcore.vcas) v(xdut.xcore.gclamp) bias_code
+wrdata startup_wave.txt i(vdd_pa) m1_gate vcas gclamp bias_code
 .endc
 .end

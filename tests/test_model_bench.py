@@ -34,26 +34,51 @@ def test_source_amplitude_of_rated_drive():
 
 def test_deck_scales_the_source_and_keeps_the_rest(tmp_path):
     deck = model.drive_deck(TEMPLATE, -4.0, "/h/header.spice", netlist(tmp_path))
-    sources = re.findall(r"^vsrc src 0 dc 0 sin\(0 (\S+) 2\.45e9 10n\)$", deck, re.M)
+    sources = re.findall(r"^vsrc src 0 dc 0 sin\(0 (\S+) \{f0\} 10n\)$", deck, re.M)
     print(f"sources in the deck: {sources}")
     assert [float(v) for v in sources] == [pytest.approx(0.3990, abs=3e-4)]
-    assert re.search(r"^tran 1p \S+ 0 8p$", deck, re.M)
+    assert re.search(r"^tran 1p \$&drive_stop 0 \$&model_step$", deck, re.M)
     assert deck.splitlines()[0] == TEMPLATE.splitlines()[0]
     assert deck.splitlines()[1] == ".include /h/header.spice"
-    assert f".include {ROOT / 'spice' / 'pa_top.spice'}" in deck
-    assert not re.search(r"^\.include .*pa_core\.spice", deck, re.M)
+    assert deck.splitlines()[2] == f".include {tmp_path / 'cells.spice'}"
+
+    # the deck's own levels are read in, its copy of the core is not
+    assert re.search(r"^\.subckt pa_top ", deck, re.M)
+    assert re.search(r"^\.subckt dut ", deck, re.M)
+    assert re.search(r"^\.subckt package ", deck, re.M)
+    assert not re.search(r"^\.subckt pa_core ", deck, re.M)
+    assert [line for line in deck.splitlines() if line.startswith(".include")][2:] == []
 
 
 def test_deck_keeps_a_level_that_the_netlist_lacks(tmp_path):
     deck = model.drive_deck(TEMPLATE, -7.0, "/h/header.spice", netlist(tmp_path, ("sg13g2_inv_1",)))
-    assert f".include {ROOT / 'spice' / 'pa_core.spice'}" in deck
+    assert re.search(r"^\.subckt pa_core ", deck, re.M)
+
+
+def test_includes_are_read_from_their_own_folder(tmp_path):
+    print("includes: a.spice reads sub/b.spice, which reads ../c.spice with a cell and ../d.spice without")
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "b.spice").write_text(".include ../c.spice\n.include ../d.spice\n.subckt b x\n.ends b\n")
+    (tmp_path / "c.spice").write_text(".subckt cell x\n.ends cell\n")
+    (tmp_path / "d.spice").write_text(".subckt d x\n.ends d\n")
+    text = model.read_includes(".include sub/b.spice\nr1 a 0 1\n", tmp_path, {"cell"})
+    print(text)
+    assert ".subckt b x" in text and ".subckt d x" in text and "r1 a 0 1" in text
+    assert ".subckt cell" not in text and ".include" not in text
+    assert "../c.spice is in the netlist under test" in text
+
+
+def test_missing_include_fails(tmp_path):
+    print("includes: a file that is not there must fail")
+    with pytest.raises(OSError):
+        model.read_includes(".include absent.spice\n", tmp_path, set())
 
 
 @pytest.mark.parametrize("damage", ["no source", "two sources", "no transient"])
 def test_deck_refuses_a_template_it_cannot_scale(tmp_path, damage):
     template = {
         "no source": TEMPLATE.replace("vsrc src 0 dc 0 sin(", "vsrc src 0 dc 0 pulse("),
-        "two sources": TEMPLATE + "vsrc src 0 dc 0 sin(0 0.1 2.45e9 10n)\n",
+        "two sources": TEMPLATE + "vsrc src 0 dc 0 sin(0 0.1 {f0} 10n)\n",
         "no transient": re.sub(r"(?m)^tran .*$", "op", TEMPLATE),
     }[damage]
     print(f"broken template: {damage}")

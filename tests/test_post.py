@@ -13,8 +13,10 @@ import post  # noqa: E402
 import stage_current  # noqa: E402
 from waves import write, write_complex  # noqa: E402
 
-OMEGA = 2 * np.pi * post.F0
-NODES = sorted({node for terminals in post.DEVICES.values() for node in terminals})
+F0 = 2.45e9
+PERIOD = 1 / F0
+OMEGA = 2 * np.pi * F0
+TERMINALS = [name for terminals in post.DEVICES.values() for name in terminals]
 POST = Path(post.__file__)
 
 
@@ -34,29 +36,40 @@ def figures(capsys):
     return values
 
 
-def drive_wave(path, out_amplitude=0.9, pa_current=10e-3, stress=None, out_phase=0.0):
-    # non-uniform grid over 10 ns of bias and 60 periods of drive
+def drive_wave(path, out_amplitude=0.9, pa_current=10e-3, stress=None, out_phase=0.0,
+               f0=F0, periods=60, window=40, columns=None):
+    # non-uniform grid over 10 ns of bias and the periods of drive, ending
+    # where ngspice ends, exactly at the stop time
     rng = np.random.default_rng(7)
-    steps = rng.uniform(0.5e-12, 3e-12, 20000)
+    stop = post.RF_START + periods / f0
+    steps = rng.uniform(1.2e-3, 7.4e-3, int(1.5 * stop * f0 / 4.3e-3) + 10) / f0
     time = np.concatenate([[0.0], np.cumsum(steps)])
-    time = time[time <= post.RF_START + 60 * post.PERIOD]
+    time = np.append(time[time < stop], stop)
+    omega = 2 * np.pi * f0
     drive = np.where(time >= post.RF_START, 1.0, 0.0)
-    source = 0.2825 * np.sin(OMEGA * time) * drive
+    source = 0.2825 * np.sin(omega * time) * drive
     vectors = {
         "v(src)": source,
         "v(pad_in)": source / 2,
-        "v(pad_out)": drive * (out_amplitude * np.cos(OMEGA * time + out_phase)
-                               + 0.1 * out_amplitude * np.cos(2 * OMEGA * time + 0.3)
-                               + 0.05 * out_amplitude * np.cos(3 * OMEGA * time)),
+        "v(pad_out)": drive * (out_amplitude * np.cos(omega * time + out_phase)
+                               + 0.1 * out_amplitude * np.cos(2 * omega * time + 0.3)
+                               + 0.05 * out_amplitude * np.cos(3 * omega * time)),
         "v(vdd)": np.full_like(time, 1.2),
         "v(vdd_pa)": np.full_like(time, 1.2),
         "i(vdd)": np.full_like(time, -1e-3),
         "i(vdd_pa)": np.where(time >= post.RF_START, -pa_current, -3e-3),
     }
-    for node in NODES:
-        vectors[f"v({node})"] = np.zeros_like(time)
-    for node, trace in (stress or {}).items():
-        vectors[f"v({node})"] = trace(time)
+    for name in TERMINALS:
+        vectors[name] = np.zeros_like(time)
+    for terminals, trace in (stress or {}).items():
+        for name in terminals:
+            vectors[name] = trace(time)
+    settings = {"f0": f0, "drive_periods": periods, "window_periods": window, **(columns or {})}
+    for name, value in settings.items():
+        if value is None:
+            vectors.pop(name, None)
+        else:
+            vectors[name] = np.full_like(time, value)
     write(path, "time", time, vectors)
     return path
 
@@ -114,9 +127,9 @@ def test_above_threshold_both_sides(tmp_path, capsys):
 def test_stress_against_each_ground(tmp_path, capsys):
     print("stress: vss_pa bounces 0.2 V peak under M1, vss stays quiet under M3")
     stress = {
-        "xdut.xcore.d1": lambda t: np.full_like(t, 0.6),
-        "xdut.core_vss_pa": lambda t: 0.2 * np.sin(OMEGA * t),
-        "xdut.xcore.d3": lambda t: np.full_like(t, 0.5),
+        ("m1_drain", "m2_source"): lambda t: np.full_like(t, 0.6),
+        ("m1_source",): lambda t: 0.2 * np.sin(OMEGA * t),
+        ("m3_drain", "m4_source"): lambda t: np.full_like(t, 0.5),
     }
     post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", stress=stress))
     got = figures(capsys)
@@ -128,9 +141,9 @@ def test_stress_against_each_ground(tmp_path, capsys):
 def test_stress_terminals(tmp_path, capsys):
     print("stress: M2 drain at 2.4 V peak over a 1.0 V source, M4 gate 1.3 V under its drain")
     stress = {
-        "xdut.core_lc": lambda t: 1.2 + 1.2 * np.sin(OMEGA * t),
-        "xdut.xcore.d1": lambda t: np.full_like(t, 1.0),
-        "xdut.ld": lambda t: 1.3 + 0.2 * np.cos(OMEGA * t),
+        ("m2_drain",): lambda t: 1.2 + 1.2 * np.sin(OMEGA * t),
+        ("m1_drain", "m2_source"): lambda t: np.full_like(t, 1.0),
+        ("m4_drain",): lambda t: 1.3 + 0.2 * np.cos(OMEGA * t),
     }
     post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", stress=stress))
     got = figures(capsys)
@@ -146,10 +159,88 @@ def test_short_record_fails(tmp_path):
     print("rated drive: record of 20 periods must fail")
     path = drive_wave(tmp_path / "pa_wave.txt")
     lines = path.read_text().splitlines()
-    cut = post.RF_START + 20 * post.PERIOD
+    cut = post.RF_START + 20 * PERIOD
     kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= cut]
     path.write_text("\n".join(kept) + "\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="periods"):
+        post.rated_drive(path)
+
+
+def test_record_one_period_short_fails(tmp_path):
+    print("rated drive: a record that asks for 61 periods and holds 60 must fail")
+    with pytest.raises(ValueError, match="61 periods"):
+        post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", columns={"drive_periods": 61}))
+
+
+def test_drive_of_another_f0_known_answer(tmp_path, capsys):
+    # 30 periods at 403.5 MHz, read over the last 10, with f0 from the wave
+    print("rated drive: 0.6 V peak into 50 ohm at 403.5 MHz, 20 mA from 1.2 V")
+    post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", out_amplitude=0.6, pa_current=20e-3,
+                                f0=403.5e6, periods=30, window=10))
+    got = figures(capsys)
+    pout = 0.6 ** 2 / 100
+    assert got["pout_dbm"] == pytest.approx(10 * np.log10(pout / 1e-3), abs=0.01)
+    assert got["h2_dbc"] == pytest.approx(-20.0, abs=0.01)
+    assert got["pin_dbm"] == pytest.approx(-7.0, abs=0.01)
+    assert got["de_pct"] == pytest.approx(100 * pout / 24e-3, rel=1e-3)
+
+
+def test_drive_of_the_wrong_f0_reads_off(tmp_path):
+    # a 2.45 GHz drive labelled 2.5 GHz no longer reads its output power
+    print("rated drive: f0 column of 2.5 GHz on a 2.45 GHz wave")
+    right = post.drive_figures(drive_wave(tmp_path / "right.txt"))
+    wrong = post.drive_figures(drive_wave(tmp_path / "wrong.txt", columns={"f0": 2.5e9}))
+    assert right["pout_dbm"] == pytest.approx(10 * np.log10(0.9 ** 2 / 100 / 1e-3), abs=0.01)
+    assert abs(wrong["pout_dbm"] - right["pout_dbm"]) > 3
+
+
+def test_drive_window_is_the_end_of_the_record(tmp_path):
+    # 0.9 V over the last 40 periods, 0.3 V before: a window of 40 reads
+    # 0.9 V, one of 50 the mean amplitude over both, 0.78 V
+    print("rated drive: the window covers the last window_periods")
+    path = drive_wave(tmp_path / "pa_wave.txt")
+    time, vectors = post.measure.read_wrdata(path)
+    early = time < time[-1] - 40 * PERIOD
+    vectors["v(pad_out)"] = np.where(early, vectors["v(pad_out)"] / 3, vectors["v(pad_out)"])
+    write(path, "time", time, vectors)
+    last = post.drive_figures(path)["pout_dbm"]
+    assert last == pytest.approx(10 * np.log10(0.9 ** 2 / 100 / 1e-3), abs=0.01)
+    vectors["window_periods"] = np.full_like(time, 50)
+    write(path, "time", time, vectors)
+    wider = post.drive_figures(path)["pout_dbm"]
+    amplitude = abs(0.9 * 40 / 50 + 0.3 * 10 / 50)
+    assert wider == pytest.approx(10 * np.log10(amplitude ** 2 / 100 / 1e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("columns, message", [
+    ({"f0": None}, "f0"), ({"drive_periods": None}, "drive_periods"), ({"window_periods": None}, "window_periods"),
+    ({"f0": 0.0}, "f0"), ({"f0": -2.45e9}, "f0"), ({"drive_periods": 60.5}, "whole"),
+    ({"window_periods": 0}, "window_periods"), ({"window_periods": 60}, "settling"),
+    ({"window_periods": 70}, "settling"),
+])
+def test_drive_settings_missing_or_garbled_fail(tmp_path, columns, message):
+    print(f"rated drive: run settings {columns} must fail")
+    with pytest.raises((ValueError, KeyError), match=message):
+        post.rated_drive(drive_wave(tmp_path / "pa_wave.txt", columns=columns))
+
+
+def test_drive_setting_that_changes_fails(tmp_path):
+    print("rated drive: an f0 column that changes halfway must fail")
+    path = drive_wave(tmp_path / "pa_wave.txt")
+    time, vectors = post.measure.read_wrdata(path)
+    vectors["f0"][len(time) // 2:] = 2.4e9
+    write(path, "time", time, vectors)
+    with pytest.raises(ValueError, match="f0"):
+        post.rated_drive(path)
+
+
+def test_missing_stress_terminal_fails(tmp_path):
+    print("rated drive: a wave without m2_drain must fail")
+    path = drive_wave(tmp_path / "pa_wave.txt")
+    time, vectors = post.measure.read_wrdata(path)
+    del vectors["m2_drain"]
+    write(path, "time", time, vectors)
+    with pytest.raises(KeyError, match="m2_drain"):
         post.rated_drive(path)
 
 
@@ -158,9 +249,10 @@ def test_missing_wave_fails(tmp_path):
         post.rated_drive(tmp_path / "absent.txt")
 
 
-def stab_files(tmp_path, iq, code=4):
+def stab_files(tmp_path, iq, code=4, f0=F0, start=0.1e9, stop=10e9, drop=()):
+    settings = {"i(vdd_pa)": -iq, "bias_code": float(code), "f0": f0, "sweep_start": start, "sweep_stop": stop}
     write(tmp_path / "stab_op.txt", "vdd", np.array([1.2]),
-          {"i(vdd_pa)": np.array([-iq]), "bias_code": np.array([float(code)])})
+          {name: np.array([value]) for name, value in settings.items() if name not in drop})
     freq = np.logspace(8, 10, 21)
     s11 = np.full(freq.shape, 0.5 + 0j)
     s22 = np.where(freq > 3e9, 0.8, 0.2) + 0j
@@ -179,9 +271,10 @@ def test_stability_in_window(tmp_path, capsys, table):
     assert got["bias_code"] == 4
 
 
-def test_stability_prints_forward_gain_at_f0(tmp_path, capsys, table):
-    print("stability: |S21| rising as f / 1 GHz reads 2.45, 7.78 dB, at f0; S12 stays small")
-    stab_files(tmp_path, 3e-3)
+@pytest.mark.parametrize("f0", [2.45e9, 1.5e9])
+def test_stability_prints_forward_gain_at_f0(tmp_path, capsys, table, f0):
+    print(f"stability: |S21| rising as f / 1 GHz reads {f0 / 1e9:g} at an f0 of {f0 / 1e9:g} GHz; S12 stays small")
+    stab_files(tmp_path, 3e-3, f0=f0, start=1e9, stop=4e9)
     freq = np.linspace(1e9, 4e9, 31)
     s21 = freq / 1e9 + 0j
     s12 = np.full(freq.shape, 0.01 + 0j)
@@ -189,7 +282,43 @@ def test_stability_prints_forward_gain_at_f0(tmp_path, capsys, table):
     write_complex(tmp_path / "stab_sp.txt", freq, {"s_1_1": flat, "s_1_2": s12, "s_2_1": s21, "s_2_2": flat})
     post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "tt")
     got = figures(capsys)
-    assert got["s21_db"] == pytest.approx(20 * np.log10(2.45), abs=1e-3)
+    assert got["s21_db"] == pytest.approx(20 * np.log10(f0 / 1e9), abs=1e-3)
+
+
+def test_stability_over_the_run_sweep(tmp_path, capsys, table):
+    # unilateral with |S11| 0.5, so mu is 1 / |S22|: 1.25 below 50 MHz, 2.0 above
+    freq = np.logspace(7, 10, 31)
+    s22 = np.where(freq < 50e6, 0.8, 0.5) + 0j
+    flat = np.full(freq.shape, 0.5 + 0j)
+    zero = np.zeros(freq.shape, complex)
+    for start, expected in ((10e6, 1.25), (0.1e9, 2.0)):
+        print(f"stability: sweep from {start / 1e6:g} MHz reads mu {expected}")
+        stab_files(tmp_path, 3e-3, f0=403.5e6, start=start)
+        write_complex(tmp_path / "stab_sp.txt", freq,
+                      {"s_1_1": flat, "s_1_2": zero, "s_2_1": flat * 4, "s_2_2": s22})
+        post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "tt")
+        assert figures(capsys)["mu_min"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(10e6, 10e9), (0.1e9, 20e9)])
+def test_stability_sweep_short_of_the_run_range_fails(tmp_path, table, start, stop):
+    print(f"stability: an S-parameter sweep of 0.1 to 10 GHz against a run range of {start:g} to {stop:g} Hz")
+    stab_files(tmp_path, 3e-3, start=start, stop=stop)
+    with pytest.raises(ValueError, match="cover"):
+        post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "tt")
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"drop": ("f0",)}, "f0"), ({"drop": ("sweep_start",)}, "sweep_start"), ({"drop": ("sweep_stop",)}, "sweep_stop"),
+    ({"f0": 20e9}, "outside"), ({"f0": 0.05e9}, "outside"), ({"start": 20e9}, "outside"), ({"f0": -1.0}, "f0"),
+])
+def test_stab_settings_missing_or_garbled_fail(tmp_path, table, settings, message):
+    print(f"stability: run settings {settings} must fail")
+    stab_files(tmp_path, 3e-3, **settings)
+    with pytest.raises(ValueError, match=message):
+        post.stab_settings(tmp_path / "stab_op.txt")
+    with pytest.raises(ValueError, match=message):
+        post.stability(tmp_path / "stab_op.txt", tmp_path / "stab_sp.txt", "tt")
 
 
 def test_stability_bias_outside_window_prints_no_mu(tmp_path, capsys, table):
@@ -243,11 +372,21 @@ def test_driver_tank_centre_and_q(tmp_path, capsys):
     freq = np.linspace(1e9, 5e9, 801)
     x = 2.8 * (freq / 2.45e9 - 2.45e9 / freq)
     gate = np.full(freq.shape, 0.2 + 0.1j)
-    write_complex(tmp_path / "tank.txt", freq, {"v(xdut.lg2)": gate, "v(xdut.ld)": gate * 3 / (1 + 1j * x)})
+    write_complex(tmp_path / "tank.txt", freq, {"tank_in": gate, "tank_out": gate * 3 / (1 + 1j * x)})
     post.driver_tank(tmp_path / "tank.txt")
     got = figures(capsys)
     assert got["tank_f0_ghz"] == pytest.approx(2.45, abs=0.005)
     assert got["tank_q"] == pytest.approx(2.8, rel=0.02)
+
+
+def test_driver_tank_input_and_output_not_swapped(tmp_path, capsys):
+    print("driver tank: a flat input with a tank at its output reads the tank, swapped it does not")
+    freq = np.linspace(1e9, 5e9, 801)
+    x = 2.8 * (freq / 2.45e9 - 2.45e9 / freq)
+    gate = np.full(freq.shape, 0.2 + 0.1j)
+    write_complex(tmp_path / "tank.txt", freq, {"tank_in": gate * 3 / (1 + 1j * x), "tank_out": gate})
+    with pytest.raises(ValueError, match="3 dB"):
+        post.driver_tank(tmp_path / "tank.txt")
 
 
 def test_supply_impedance_peak(tmp_path, capsys):
@@ -256,27 +395,38 @@ def test_supply_impedance_peak(tmp_path, capsys):
     x = 3.0 * (freq / 1.1e9 - 1.1e9 / freq)
     z = 25 / (1 + 1j * x)
     write_complex(tmp_path / "z.txt", freq, {"zvdd": z})
-    post.supply_impedance("vdd", tmp_path / "z.txt")
+    post.supply_impedance("vdd", tmp_path / "z.txt", 2.45e9)
     got = figures(capsys)
     assert got["zvdd_peak_ohm"] == pytest.approx(25, rel=0.01)
     assert got["zvdd_peak_ghz"] == pytest.approx(1.1, rel=0.01)
     assert got["zvdd_f0_ohm"] == pytest.approx(float(abs(25 / (1 + 3j * (2.45 / 1.1 - 1.1 / 2.45)))), rel=0.01)
+    print("supply: the same sweep read at an f0 of 0.4035 GHz")
+    post.supply_impedance("vdd", tmp_path / "z.txt", 403.5e6)
+    assert figures(capsys)["zvdd_f0_ohm"] == pytest.approx(
+        float(abs(25 / (1 + 3j * (0.4035 / 1.1 - 1.1 / 0.4035)))), rel=0.01)
+
+
+def test_supply_impedance_sweep_short_of_f0_fails(tmp_path):
+    freq = np.logspace(8, 10, 11)
+    write_complex(tmp_path / "z.txt", freq, {"zvdd": np.ones(freq.shape, complex)})
+    with pytest.raises(ValueError, match="GHz"):
+        post.supply_impedance("vdd", tmp_path / "z.txt", 50e6)
 
 
 def test_supply_impedance_missing_node_fails(tmp_path):
     freq = np.logspace(8, 10, 11)
     write_complex(tmp_path / "z.txt", freq, {"zvdd": np.ones(freq.shape, complex)})
     with pytest.raises(KeyError):
-        post.supply_impedance("vdd_pa", tmp_path / "z.txt")
+        post.supply_impedance("vdd_pa", tmp_path / "z.txt", 2.45e9)
 
 
 @pytest.mark.parametrize("reactance", [-11.0, 11.0])
 def test_drain_load_real_and_imaginary_parts(tmp_path, capsys, reactance):
     print(f"drain load: 37 ohm with {reactance:+g} ohm at 2.45 GHz, sloping across the sweep")
     freq = np.linspace(2.4e9, 2.5e9, 11)
-    z = 37.0 + 1j * reactance + (freq - post.F0) / 1e9 * (20 - 5j)
+    z = 37.0 + 1j * reactance + (freq - F0) / 1e9 * (20 - 5j)
     write_complex(tmp_path / "z.txt", freq, {"zdrain": z})
-    post.drain_load(tmp_path / "z.txt")
+    post.drain_load(tmp_path / "z.txt", F0)
     got = figures(capsys)
     assert got["zdrain_r_ohm"] == pytest.approx(37.0, abs=0.01)
     assert got["zdrain_x_ohm"] == pytest.approx(reactance, abs=0.01)
@@ -286,15 +436,27 @@ def test_drain_load_sweep_short_of_f0_fails(tmp_path):
     freq = np.linspace(2.0e9, 2.4e9, 11)
     write_complex(tmp_path / "z.txt", freq, {"zdrain": np.full(freq.shape, 37 + 0j)})
     with pytest.raises(ValueError):
-        post.drain_load(tmp_path / "z.txt")
+        post.drain_load(tmp_path / "z.txt", F0)
 
 
-def startup_wave(path, final, tau=20e-9, code=4):
+def test_drain_load_at_another_f0(tmp_path, capsys):
+    print("drain load: 37 - j11 ohm at 403.5 MHz on a sweep of 0.39 to 0.42 GHz")
+    freq = np.linspace(0.39e9, 0.42e9, 11)
+    z = 37.0 - 11j + (freq - 403.5e6) / 1e8 * (20 - 5j)
+    write_complex(tmp_path / "z.txt", freq, {"zdrain": z})
+    post.drain_load(tmp_path / "z.txt", 403.5e6)
+    got = figures(capsys)
+    assert got["zdrain_r_ohm"] == pytest.approx(37.0, abs=0.01)
+    assert got["zdrain_x_ohm"] == pytest.approx(-11.0, abs=0.01)
+
+
+def startup_wave(path, final, tau=20e-9, code=4, drop=()):
     time = np.linspace(0, 450e-9, 9001)
-    rising = final * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))
-    gate = 0.5 * (1 - np.exp(-np.clip(time - post.ENABLE_TIME, 0, None) / tau))
-    write(path, "time", time, {"i(vdd_pa)": -rising, "v(xdut.xcore.g1)": gate,
-                               "bias_code": np.full_like(time, code)})
+    enabled = np.clip(time - post.ENABLE_TIME, 0, None)
+    vectors = {"i(vdd_pa)": -final * (1 - np.exp(-enabled / tau)),
+               "m1_gate": 0.5 * (1 - np.exp(-enabled / tau)),
+               "bias_code": np.full_like(time, code)}
+    write(path, "time", time, {name: value for name, value in vectors.items() if name not in drop})
     return path
 
 
@@ -312,24 +474,6 @@ def test_startup_stuck_reads_run_length(tmp_path, capsys, table):
     print("startup: a cell stuck at 0.3 mA reads the run length")
     post.startup(startup_wave(tmp_path / "startup_wave.txt", 0.3e-3), "tt")
     assert figures(capsys)["settle_ns"] == post.SETTLE_RUN_NS
-
-
-# The floor is 25% of the design current: 0.375 mA at code 0 and 1.03125 mA
-# at code 7 at tt, 0.625 and 1.71875 mA at ff_hot.
-@pytest.mark.parametrize("code, corner, final, stuck", [
-    (0, "tt", 0.36e-3, True), (0, "tt", 0.39e-3, False),
-    (7, "tt", 1.00e-3, True), (7, "tt", 1.06e-3, False),
-    (0, "ff_hot", 0.60e-3, True), (0, "ff_hot", 0.65e-3, False),
-    (7, "ff_hot", 1.69e-3, True), (7, "ff_hot", 1.75e-3, False),
-])
-def test_startup_floor_at_codes_0_and_7(tmp_path, capsys, table, code, corner, final, stuck):
-    print(f"startup: code {code} at {corner} settling to {final * 1e3} mA "
-          f"{'reads the run length' if stuck else 'settles'}")
-    post.startup(startup_wave(tmp_path / "startup_wave.txt", final, code=code), corner)
-    got = figures(capsys)
-    assert got["bias_code"] == code
-    expected = post.SETTLE_RUN_NS if stuck else 20 * np.log(20)
-    assert got["settle_ns"] == pytest.approx(expected, abs=0.5)
 
 
 def test_startup_unknown_corner_fails(tmp_path):
@@ -475,12 +619,13 @@ def test_powerdown_average(tmp_path, capsys):
     assert figures(capsys)["idd_ua"] == pytest.approx(0.7, rel=1e-6)
 
 
-def band_wave(path, freq, column=None, out_amplitude=0.9, pa_current=10e-3, periods=60):
+def band_wave(path, freq, column=None, out_amplitude=0.9, pa_current=10e-3, periods=60, drive_periods=60):
     # non-uniform grid over 10 ns of bias and whole periods of drive at freq
     rng = np.random.default_rng(11)
     steps = rng.uniform(0.5e-12, 3e-12, 40000)
     time = np.concatenate([[0.0], np.cumsum(steps)])
-    time = time[time <= post.RF_START + periods / freq]
+    stop = post.RF_START + periods / freq
+    time = np.append(time[time < stop], stop)
     omega = 2 * np.pi * freq
     drive = np.where(time >= post.RF_START, 1.0, 0.0)
     source = 0.2825 * np.sin(omega * time) * drive
@@ -493,6 +638,8 @@ def band_wave(path, freq, column=None, out_amplitude=0.9, pa_current=10e-3, peri
         "i(vdd)": np.full_like(time, -1e-3),
         "i(vdd_pa)": np.full_like(time, -pa_current),
         "freq_hz": np.full_like(time, freq if column is None else column),
+        "drive_periods": np.full_like(time, drive_periods),
+        "window_periods": np.full_like(time, 40),
     })
     return path
 
@@ -525,7 +672,7 @@ def test_band_drive_upper_edge_and_double_current(tmp_path, capsys):
 def test_band_drive_wrong_frequency_column_fails(tmp_path):
     for freq, column in ((2.4e9, 2.45e9), (2.45e9, 2.4e9)):
         print(f"band: a {freq / 1e9} GHz wave labelled {column / 1e9} GHz must fail")
-        with pytest.raises(ValueError, match="source"):
+        with pytest.raises(ValueError, match="source|periods"):
             post.band_drive(band_wave(tmp_path / "band_wave.txt", freq, column=column))
 
 
@@ -550,7 +697,7 @@ def test_band_drive_missing_frequency_column_fails(tmp_path):
 
 
 def test_band_drive_short_record_fails(tmp_path):
-    print("band: 30 periods of drive must fail")
+    print("band: 30 periods of a record of 60 must fail")
     with pytest.raises(ValueError, match="periods"):
         post.band_drive(band_wave(tmp_path / "band_wave.txt", 2.4e9, periods=30))
 

@@ -10,8 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import post  # noqa: E402
 import rugged  # noqa: E402
 
-OMEGA = 2 * np.pi * post.F0
-NODES = sorted({node for terminals in post.DEVICES.values() for node in terminals})
+F0 = 2.45e9
+OMEGA = 2 * np.pi * F0
+TERMINALS = [name for terminals in post.DEVICES.values() for name in terminals]
 
 
 def write(path, vectors, time):
@@ -23,12 +24,15 @@ def write(path, vectors, time):
     return path
 
 
-def load_wave(path, impedance, current=0.02, current_deg=30.0, periods=60, stress=None, drop=()):
-    # non-uniform grid over 10 ns of bias and the given periods of drive
+def load_wave(path, impedance, current=0.02, current_deg=30.0, periods=60, stress=None, drop=(),
+              drive_periods=60):
+    # non-uniform grid over 10 ns of bias and the given periods of drive,
+    # ending exactly at the stop time
     rng = np.random.default_rng(11)
     steps = rng.uniform(0.5e-12, 3e-12, 40000)
     time = np.concatenate([[0.0], np.cumsum(steps)])
-    time = time[time <= post.RF_START + periods * post.PERIOD]
+    stop = post.RF_START + periods / F0
+    time = np.append(time[time < stop], stop)
     drive = np.where(time >= post.RF_START, 1.0, 0.0)
     phasor = current * np.exp(1j * np.radians(current_deg))
     voltage = impedance * phasor
@@ -37,10 +41,14 @@ def load_wave(path, impedance, current=0.02, current_deg=30.0, periods=60, stres
         "v(pad_out)": drive * np.abs(voltage) * np.cos(OMEGA * time + np.angle(voltage)),
         "i(vload)": drive * np.abs(phasor) * np.cos(OMEGA * time + np.angle(phasor)),
     }
-    for node in NODES:
-        vectors[f"v({node})"] = np.zeros_like(time)
-    for node, trace in (stress or {}).items():
-        vectors[f"v({node})"] = trace(time)
+    for name in TERMINALS:
+        vectors[name] = np.zeros_like(time)
+    for terminals, trace in (stress or {}).items():
+        for name in terminals:
+            vectors[name] = trace(time)
+    vectors["f0"] = np.full_like(time, F0)
+    vectors["drive_periods"] = np.full_like(time, drive_periods)
+    vectors["window_periods"] = np.full_like(time, 40)
     for name in drop:
         del vectors[name]
     return write(path, vectors, time)
@@ -118,9 +126,9 @@ def test_capacitive_load_reads_270_degrees(tmp_path, capsys):
 def test_stress_terminals(tmp_path, capsys):
     print("rugged: M2 drain at 2.6 V peak over a 0.9 V source, M1 gate at 1.1 V")
     stress = {
-        "xdut.core_lc": lambda t: 1.32 + 1.28 * np.cos(OMEGA * t),
-        "xdut.xcore.d1": lambda t: np.full_like(t, 0.9),
-        "xdut.xcore.g1": lambda t: 0.5 + 0.6 * np.cos(OMEGA * t),
+        ("m2_drain",): lambda t: 1.32 + 1.28 * np.cos(OMEGA * t),
+        ("m1_drain", "m2_source"): lambda t: np.full_like(t, 0.9),
+        ("m1_gate",): lambda t: 0.5 + 0.6 * np.cos(OMEGA * t),
     }
     rugged.mismatched_drive(load_wave(tmp_path / "rugged_wave.txt", 50.0, stress=stress))
     got = figures(capsys)
@@ -151,13 +159,28 @@ def test_missing_current_fails(tmp_path):
 def test_missing_stress_node_fails(tmp_path):
     print("rugged: no M2 drain must fail")
     with pytest.raises(KeyError):
-        rugged.mismatched_drive(load_wave(tmp_path / "rugged_wave.txt", 50.0, drop=["v(xdut.core_lc)"]))
+        rugged.mismatched_drive(load_wave(tmp_path / "rugged_wave.txt", 50.0, drop=["m2_drain"]))
 
 
 def test_short_record_fails(tmp_path):
-    print("rugged: a record of 30 periods must fail")
+    print("rugged: a record of 30 periods where the deck asked for 60 must fail")
     with pytest.raises(ValueError, match="periods"):
         rugged.mismatched_drive(load_wave(tmp_path / "rugged_wave.txt", 50.0, periods=30))
+
+
+@pytest.mark.parametrize("column", ["f0", "drive_periods", "window_periods"])
+def test_missing_run_setting_fails(tmp_path, column):
+    print(f"rugged: no {column} must fail")
+    with pytest.raises(ValueError, match=column):
+        rugged.mismatched_drive(load_wave(tmp_path / "rugged_wave.txt", 50.0, drop=[column]))
+
+
+def test_shorter_record_of_its_own_length_reads_the_load(tmp_path, capsys):
+    print("rugged: 50 periods with a window of 40 read the 30 + j40 ohm load")
+    rugged.mismatched_drive(load_wave(tmp_path / "rugged_wave.txt", 30 + 40j, periods=50, drive_periods=50))
+    got = figures(capsys)
+    assert got["gamma_mag"] == pytest.approx(0.5, abs=1e-3)
+    assert got["gamma_deg"] == pytest.approx(90.0, abs=0.1)
 
 
 def test_garbled_file_fails(tmp_path):
