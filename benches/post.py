@@ -26,6 +26,11 @@ ENABLE_TIME = 50e-9
 SETTLE_BAND = 0.05
 SETTLE_FLOOR = 0.25
 SETTLE_RUN_NS = 400.0
+
+# A bias cell stuck at zero leaves vdd with leakage alone, microamps, where
+# the driver and bias cell draw about 1.4 mA at tt, so the vdd current is
+# timed only above this floor.
+SETTLE_VDD_FLOOR = 0.1e-3
 GATE_ERROR_AT = 200e-9
 
 PDOWN_WINDOW = 200e-9
@@ -269,10 +274,10 @@ def drain_load(z_file, f0):
 
 
 def startup(wave, corner):
-    """Settling of the vdd_pa current after enable, and the M1 gate error at 200 ns."""
+    """Settling of the vdd_pa and vdd currents after enable, and the M1 gate error at 200 ns."""
     code = run_code(wave)
     design = stage_current.design_current(code, corner)
-    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "m1_gate"])
+    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "i(vdd)", "m1_gate"])
     report("bias_code", code)
     current = -vectors["i(vdd_pa)"]
     gate = vectors["m1_gate"]
@@ -280,6 +285,8 @@ def startup(wave, corner):
     report("iq_final_ma", 1e3 * measure.average(time, current, tail, time[-1]))
     report("settle_ns", measure.settle_time(time, current, ENABLE_TIME, SETTLE_BAND,
                                             SETTLE_FLOOR * design, SETTLE_RUN_NS))
+    report("settle_vdd_ns", measure.settle_time(time, -vectors["i(vdd)"], ENABLE_TIME, SETTLE_BAND,
+                                                SETTLE_VDD_FLOOR, SETTLE_RUN_NS))
     final_gate = measure.average(time, gate, tail, time[-1])
     report("gate_error_mv", 1e3 * (np.interp(ENABLE_TIME + GATE_ERROR_AT, time, gate) - final_gate))
 

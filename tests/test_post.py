@@ -450,10 +450,11 @@ def test_drain_load_at_another_f0(tmp_path, capsys):
     assert got["zdrain_x_ohm"] == pytest.approx(-11.0, abs=0.01)
 
 
-def startup_wave(path, final, tau=20e-9, code=4, drop=()):
+def startup_wave(path, final, tau=20e-9, code=4, vdd_final=1.4e-3, vdd_tau=30e-9, drop=()):
     time = np.linspace(0, 450e-9, 9001)
     enabled = np.clip(time - post.ENABLE_TIME, 0, None)
-    vectors = {"i(vdd_pa)": -final * (1 - np.exp(-enabled / tau)),
+    vectors = {"i(vdd)": -vdd_final * (1 - np.exp(-enabled / vdd_tau)),
+               "i(vdd_pa)": -final * (1 - np.exp(-enabled / tau)),
                "m1_gate": 0.5 * (1 - np.exp(-enabled / tau)),
                "bias_code": np.full_like(time, code)}
     write(path, "time", time, {name: value for name, value in vectors.items() if name not in drop})
@@ -461,10 +462,11 @@ def startup_wave(path, final, tau=20e-9, code=4, drop=()):
 
 
 def test_startup_settles(tmp_path, capsys, table):
-    print("startup: 20 ns time constant settles to 5% in 59.9 ns")
+    print("startup: 20 ns time constant on vdd_pa settles to 5% in 59.9 ns, 30 ns on vdd in 89.9 ns")
     post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3), "tt")
     got = figures(capsys)
     assert got["settle_ns"] == pytest.approx(20 * np.log(20), abs=0.5)
+    assert got["settle_vdd_ns"] == pytest.approx(30 * np.log(20), abs=0.5)
     assert got["iq_final_ma"] == pytest.approx(3.0, rel=1e-3)
     assert got["gate_error_mv"] == pytest.approx(-500 * np.exp(-10), abs=0.01)
     assert got["bias_code"] == 4
@@ -474,6 +476,72 @@ def test_startup_stuck_reads_run_length(tmp_path, capsys, table):
     print("startup: a cell stuck at 0.3 mA reads the run length")
     post.startup(startup_wave(tmp_path / "startup_wave.txt", 0.3e-3), "tt")
     assert figures(capsys)["settle_ns"] == post.SETTLE_RUN_NS
+
+
+@pytest.mark.parametrize("vdd_tau, tau", [(10e-9, 40e-9), (40e-9, 10e-9)])
+def test_startup_vdd_and_vdd_pa_apart(tmp_path, capsys, table, vdd_tau, tau):
+    print(f"startup: vdd at {vdd_tau * 1e9:g} ns and vdd_pa at {tau * 1e9:g} ns time constants")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3, tau=tau, vdd_tau=vdd_tau), "tt")
+    got = figures(capsys)
+    assert got["settle_ns"] == pytest.approx(tau * 1e9 * np.log(20), abs=0.5)
+    assert got["settle_vdd_ns"] == pytest.approx(vdd_tau * 1e9 * np.log(20), abs=0.5)
+
+
+# The vdd floor is 0.1 mA at every code and corner: a bias cell stuck at
+# zero leaves vdd with leakage alone.
+@pytest.mark.parametrize("code, corner, vdd_final, stuck", [
+    (4, "tt", 1e-6, True), (4, "tt", 0.09e-3, True), (4, "tt", 0.11e-3, False),
+    (0, "ff_hot", 0.09e-3, True), (7, "ff_hot", 0.11e-3, False), (7, "tt", 1.4e-3, False),
+])
+def test_startup_vdd_floor(tmp_path, capsys, table, code, corner, vdd_final, stuck):
+    print(f"startup: vdd settling to {vdd_final * 1e3:g} mA at code {code}, {corner} "
+          f"{'reads the run length' if stuck else 'settles'}")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3, code=code, vdd_final=vdd_final), corner)
+    got = figures(capsys)
+    expected = post.SETTLE_RUN_NS if stuck else 30 * np.log(20)
+    assert got["settle_vdd_ns"] == pytest.approx(expected, abs=0.5)
+    assert got["settle_ns"] == pytest.approx(20 * np.log(20), abs=0.5)
+
+
+def test_startup_vdd_floor_stated_once():
+    print("startup: the vdd floor is 0.1 mA, beside the stage floor of a quarter of the design current")
+    assert post.SETTLE_VDD_FLOOR == pytest.approx(0.1e-3)
+    assert post.SETTLE_FLOOR == pytest.approx(0.25)
+
+
+def test_startup_vdd_ringing_reads_late(tmp_path, capsys, table):
+    print("startup: vdd current ringing 20% to the end reads past 390 ns")
+    path = startup_wave(tmp_path / "startup_wave.txt", 3e-3)
+    time, vectors = post.measure.read_wrdata(path)
+    vectors["i(vdd)"] = vectors["i(vdd)"] * (1 + 0.2 * np.sin(2 * np.pi * time / 3e-9))
+    write(path, "time", time, vectors)
+    post.startup(path, "tt")
+    assert figures(capsys)["settle_vdd_ns"] > 390
+
+
+@pytest.mark.parametrize("column", ["i(vdd)", "i(vdd_pa)", "m1_gate"])
+def test_startup_missing_column_fails(tmp_path, table, column):
+    print(f"startup: a wave without {column} must fail")
+    with pytest.raises(KeyError, match=column.replace("(", r"\(").replace(")", r"\)")):
+        post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3, drop=(column,)), "tt")
+
+
+# The floor is 25% of the design current: 0.375 mA at code 0 and 1.03125 mA
+# at code 7 at tt, 0.625 and 1.71875 mA at ff_hot.
+@pytest.mark.parametrize("code, corner, final, stuck", [
+    (0, "tt", 0.36e-3, True), (0, "tt", 0.39e-3, False),
+    (7, "tt", 1.00e-3, True), (7, "tt", 1.06e-3, False),
+    (0, "ff_hot", 0.60e-3, True), (0, "ff_hot", 0.65e-3, False),
+    (7, "ff_hot", 1.69e-3, True), (7, "ff_hot", 1.75e-3, False),
+])
+def test_startup_floor_at_codes_0_and_7(tmp_path, capsys, table, code, corner, final, stuck):
+    print(f"startup: code {code} at {corner} settling to {final * 1e3} mA "
+          f"{'reads the run length' if stuck else 'settles'}")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", final, code=code), corner)
+    got = figures(capsys)
+    assert got["bias_code"] == code
+    expected = post.SETTLE_RUN_NS if stuck else 20 * np.log(20)
+    assert got["settle_ns"] == pytest.approx(expected, abs=0.5)
 
 
 def test_startup_unknown_corner_fails(tmp_path):
