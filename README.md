@@ -175,7 +175,7 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
 | `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK records, the spectrum and ACPR code, and the records page script |
 | `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots, and the ruggedness and package page scripts with their common post.log reader |
-| `benches/` | one ngspice deck per bench, the model bench's command, the package model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
+| `benches/` | one ngspice deck per bench, the variant include and the macro in its package, the model bench's command, the package model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
 | `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge and the GDS fix-up, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design note, the design review table, the log of design failures, the crossings, the records and the ruggedness sweep |
@@ -188,13 +188,58 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | backoff | the same 6 dB below rated drive | gain_db, mismatch_db |
 | mc | pa at 1.08 V and 70 C, 30 samples of mismatch plus global process draws | above_4dbm, pout_dbm |
 | stab | S-parameters from 0.1 to 10 GHz at the quiescent point (no mu where the stage current lies outside half to twice its design value in `benches/stage_current.py`), and S21 at f0; the driver tank from the M3 gate to its drain; the supply impedance at the die and the load at the M2 drain, each from a 1 A test current | mu_min, s21_db, iq_pa_ma, tank_f0_ghz, tank_q, zvdd_peak_ohm, zvdd_pa_peak_ohm, zdrain_r_ohm, zdrain_x_ohm |
-| startup | enable at 50 ns, RF off, 400 ns | settle_ns, iq_final_ma, gate_error_mv |
+| startup | enable at 50 ns, RF off, 400 ns | settle_ns (vdd_pa current), settle_vdd_ns (vdd current), iq_final_ma, gate_error_mv |
 | pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
 | pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 8 ps | stress peaks of M1 to M4 |
 | core_iq | pa_core alone in signoff/pa_core.toml: enable at 50 ns, RF off | iq_pa_ma |
 | model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (8 ps step, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and 200-symbol O-QPSK records through it. P1dB is taken 1 dB below the peak gain. Where the sweep reaches the stress limit first, p1db_out_dbm is the output power at that limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc, oqpsk_mask_margin_db and the band-limited record's |
 | band | `benches/plots.toml`, outside CI: the pa bench at a set frequency | pout_dbm, gain_db, de_pct |
 | rugged | `benches/ruggedness.toml`, outside CI: the pa bench at code 7 into a set load reflection and drive | stress peaks, delivered power |
+
+Both settling figures use a band of 5% around the mean of the last 2% of the record, timed from the enable edge. A current that ends below its floor reads the whole run of 400 ns, so that a bias cell stuck at zero fails. The floor of the vdd_pa current is a quarter of the design stage current of the run's code and corner, and that of the vdd current is 0.1 mA, against about 1.4 mA that the driver and the bias cell draw at tt.
+
+### Variant include
+
+The decks take every number that depends on the macro, and the names of the inner nodes that they probe, from `benches/variant_pa.spice`. The configurations name it under `[spice] include` (`signoff/pa.toml`, and `signoff/pa_core.toml` for core_iq; the configurations in `benches/` inherit it from `signoff/pa.toml`), and signoff places it ahead of the deck, so its control block runs first. The model bench reads it through `$SIGNOFF_HEADER`, which carries it too.
+
+| Parameter | Value | Used by |
+| --- | --- | --- |
+| f0 | 2.45 GHz | RF sources, the load of rugged, every figure at f0 |
+| drive_periods | 120 | drive record after the 10 ns bias interval: pa, backoff, mc, band, rugged, model |
+| window_periods | 40 | periods at the end of the drive record over which the figures are read |
+| drive_step | 4 ps | step limit of pa, backoff and mc |
+| edge_step | 8 ps | step limit of pdedge |
+| model_step | 8 ps | step limit of the model bench's runs |
+| fine_step | 2 ps | step limit of band and rugged |
+| stab_start, stab_stop | 0.1 and 10 GHz | S-parameter and supply-impedance sweeps of stab, and the range of mu_min |
+| tank_start, tank_stop | 1 and 5 GHz | driver-tank sweep of stab (801 points) |
+| drain_start, drain_stop | 2.4 and 2.5 GHz | sweep of the load at the M2 drain (11 points) |
+
+The control blocks read these as vectors of the same names, except f0, drive_periods and window_periods, which they read as f0_value, drive_periods_value and window_periods_value, because the decks write columns under the plain names. The include also holds the 1 A test currents of stab (iz_vdd, iz_vdd_pa and iz_drain), since their nodes lie inside dut. They return to the decks' pin_vss and pin_vss_pa.
+
+| Variable | Node of the 2.45 GHz macro |
+| --- | --- |
+| m1_drain, m1_gate, m1_source | d1, g1, core_vss_pa |
+| m2_drain, m2_gate, m2_source | core_lc, vcas, d1 |
+| m3_drain, m3_gate, m3_source | d3, lg2, core_vss |
+| m4_drain, m4_gate, m4_source | ld, vcas, d3 |
+| vcas, gclamp, vrep_pa, vrep_drv | the bias lines of the same names |
+| tank_in, tank_out | lg2 and ld, the driver tank's input and output |
+| die_vdd, die_vdd_pa | the die side of the supply bondwires |
+| stage_ids, stage_replica_ids, driver_ids, driver_replica_ids | drain currents of M1, its replica, M3 and its replica, as whole vector expressions (replica bench, schematic only) |
+| stage_replica_drain, driver_replica_drain | rep_mid and drv_mid in the bias cell (replica bench) |
+
+Each deck includes `benches/dut_pa.spice`, which holds the macro in its package as the subcircuit dut, because signoff supplies the extracted cells only where the deck's own text reaches them and does not read the configuration's include.
+
+| dut port | Connects to |
+| --- | --- |
+| vdd, vdd_pa | the supply sources, on the board side of the bondwires |
+| board | the bench ground |
+| pin_vss, pin_vss_pa | the die side of the ground bondwires, where the pad capacitors and test currents return |
+| rfin, rfout | the RF pads |
+| pd, bias_code0, bias_code1, bias_code2 | the control inverters |
+
+The drive decks write f0, drive_periods and window_periods beside bias_code, and stab writes f0 and the ends of its sweep (sweep_start, sweep_stop) beside its bias point. `benches/post.py` takes them from the files and fails on a record that is shorter than its drive_periods, a window that leaves no periods for settling, a sweep that does not cover its range, or a column that is missing or not one positive number.
 
 ## Planted faults
 
