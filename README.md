@@ -198,9 +198,17 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 
 Both settling figures use a band of 5% around the mean of the last 2% of the record, timed from the enable edge. A current that ends below its floor reads the whole run of 400 ns, so that a bias cell stuck at zero fails. The floor of the vdd_pa current is a quarter of the design stage current of the run's code and corner, and that of the vdd current is 0.1 mA, against about 1.4 mA that the driver and the bias cell draw at tt.
 
+The row bias_settling_vdd holds the vdd current to 200 ns at every corner. `signoff sim signoff/pa.toml startup --corner C --at code=4 --samples 0` on commit 3485ac8 gave these figures on the extracted core, beside settle_ns of the same runs:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| settle_vdd_ns, vdd current (ns) | 68.6 | 100.7 | 100.6 | 54.9 | 51.4 | at most 200 (project) |
+| settle_ns, vdd_pa current (ns) | 54.6 | 90.9 | 89.4 | 40.7 | 53.2 | at most 200 |
+| Final vdd current (mA) | 1.41 | 1.20 | 1.05 | 1.82 | 1.61 | |
+
 ### Variant include
 
-The decks take every number that depends on the macro, and the names of the inner nodes that they probe, from `benches/variant_pa.spice`. The configurations name it under `[spice] include` (`signoff/pa.toml`, and `signoff/pa_core.toml` for core_iq; the configurations in `benches/` inherit it from `signoff/pa.toml`), and signoff places it ahead of the deck, so its control block runs first. The model bench reads it through `$SIGNOFF_HEADER`, which carries it too.
+The decks take every number that depends on the macro, and the names of the inner nodes that they probe, from `benches/variant_pa.spice`. It is named under `[spice] include` in `signoff/pa.toml` and, for core_iq, in `signoff/pa_core.toml`, and the configurations in `benches/` inherit it from `signoff/pa.toml`. signoff places it ahead of the deck, so its control block runs first. The model bench reads it through `$SIGNOFF_HEADER`, which carries it too.
 
 | Parameter | Value | Used by |
 | --- | --- | --- |
