@@ -15,6 +15,7 @@ PYTHON ?= python3
 
 all: netlist extract
 	signoff sim signoff/pa.toml pa --corner tt
+	signoff sim signoff/pa405.toml pa --corner tt
 
 netlist: $(NETLISTS) $(NETLISTS_405)
 
@@ -92,10 +93,15 @@ signoff: netlist extract
 CROSSINGS := signoff sim benches/crossings.toml --corner ss_1v32_cold,ff_1v08_hot,ss_bcs_hot,ff_wcs_cold \
 	--samples 0 -j 3
 
+CROSSINGS_405 := signoff sim benches/crossings_pa405.toml --corner ss_1v32_cold,ff_1v08_hot,ss_bcs_hot,ff_wcs_cold \
+	--samples 0 -j 3
+
 crossings: netlist extract
 	rm -rf build/crossings
 	$(CROSSINGS) pa startup stab --at code=4 --out build/crossings/code_4
 	$(CROSSINGS) pdown pdedge --at code=7 --out build/crossings/code_7
+	$(CROSSINGS_405) pa startup stab --at code=4 --out build/crossings/pa405/code_4
+	$(CROSSINGS_405) pdown pdedge --at code=7 --out build/crossings/pa405/code_7
 
 # Stage and driver currents against 20 and 10 times their replicas, on the
 # schematic, since the bench reads devices by their schematic names

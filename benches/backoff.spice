@@ -1,5 +1,5 @@
 * backoff: drive 6 dB below rated, for gain and input match
-.include dut_pa.spice
+.include macros.spice
 
 * bias code: an inverter drives each pin, so its input is low where the bit is set
 .param code = 4

@@ -1,5 +1,5 @@
 * band: rated drive across the band around f0 into 50 ohm
-.include dut_pa.spice
+.include macros.spice
 
 .param freq = {f0}
 .csparam rf_freq={freq}

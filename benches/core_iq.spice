@@ -1,5 +1,5 @@
 * core_iq: power-stage quiescent current of the core, RF off
-.include dut_pa.spice
+.include macros.spice
 
 * bias code: an inverter drives each pin, so its input is low where the bit is set
 .param code = 4

@@ -1,5 +1,5 @@
 * pa: rated drive at f0 into 50 ohm
-.include dut_pa.spice
+.include macros.spice
 
 * bias code: an inverter drives each pin, so its input is low where the bit is set
 .param code = 4

@@ -1,5 +1,5 @@
 * pdedge: device stress across pd edges under rated drive
-.include dut_pa.spice
+.include macros.spice
 
 * bias code, 7 for the most swing. An inverter drives each pin, so its input
 * is low where the bit is set.

@@ -1,5 +1,5 @@
 * pdown: supply current with pd held high, RF off
-.include dut_pa.spice
+.include macros.spice
 
 * bias code, 7 for the most leakage. An inverter drives each pin, so its input
 * is low where the bit is set.

@@ -1,5 +1,5 @@
 * rugged: code 7 into a mismatched load, drive set in dB over rated
-.include dut_pa.spice
+.include macros.spice
 
 * load reflection (magnitude, degrees) against 50 ohm, and drive over -7 dBm available
 .param gamma = 0

@@ -1,5 +1,5 @@
 * stab: Edwards-Sinsky mu at the quiescent point
-.include dut_pa.spice
+.include macros.spice
 
 * bias code: an inverter drives each pin, so its input is low where the bit is set
 .param code = 4

@@ -45,6 +45,14 @@
 .csparam drain_start = {drain_start}
 .csparam drain_stop = {drain_stop}
 
+* Macro in its package, from the definitions of benches/macros.spice. The
+* pad capacitors return to pin_vss, the die side of the vss bondwire,
+* because vss taps the substrate under the pads.
+.subckt dut vdd vdd_pa board pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2
+xpackage vdd vdd_pa board die_vdd die_vdd_pa pin_vss pin_vss_pa package
+xtop rfin rfout die_vdd die_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
+.ends dut
+
 * 1 A test currents of the stab deck, off until its sweeps: across each
 * supply at the die from its own ground, and into the M2 drain from the
 * stage ground for the load that the stage sees. They need inner nodes, so

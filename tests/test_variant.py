@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 INCLUDE = BENCHES / "variant_pa.spice"
+INCLUDES = [BENCHES / "variant_pa.spice", BENCHES / "variant_pa405.spice"]
 DECKS = ["pa", "backoff", "mc", "stab", "startup", "pdown", "pdedge", "band", "rugged", "core_iq", "replica"]
 DUT_PORTS = ["vdd", "vdd_pa", "board", "pin_vss", "pin_vss_pa", "rfin", "rfout", "pd",
              "bias_code0", "bias_code1", "bias_code2"]
@@ -36,9 +37,10 @@ def missing_names(deck, variables, vectors):
     return sorted((wanted_variables - variables) | (wanted_vectors - vectors - lets))
 
 
+@pytest.mark.parametrize("include", INCLUDES, ids=lambda path: path.stem)
 @pytest.mark.parametrize("bench", DECKS)
-def test_deck_reads_only_names_of_the_include(bench):
-    variables, vectors = include_names(INCLUDE.read_text())
+def test_deck_reads_only_names_of_the_include(bench, include):
+    variables, vectors = include_names(include.read_text())
     missing = missing_names((BENCHES / f"{bench}.spice").read_text(), variables, vectors)
     print(f"{bench}: names missing from the include: {missing}")
     assert missing == []
@@ -60,14 +62,22 @@ def test_deck_instantiates_dut_with_its_ports(bench):
     print(f"{bench}: xdut {lines}")
     assert len(lines) == 1
     assert len(lines[0].split()) == len(DUT_PORTS)
-    assert ".include dut_pa.spice" in text
+    assert ".include macros.spice" in text
 
 
-def test_dut_ports():
-    text = joined((BENCHES / "dut_pa.spice").read_text())
+@pytest.mark.parametrize("path", INCLUDES + [BENCHES / "macros.spice"], ids=lambda path: path.stem)
+def test_dut_ports(path):
+    text = joined(path.read_text())
     ports = re.findall(r"^\.subckt dut (.*)$", text, re.M)
-    print(f"dut ports: {ports}")
+    print(f"{path.name}: dut ports {ports}")
     assert [port.split() for port in ports] == [DUT_PORTS]
+
+
+def test_the_variant_include_comes_before_the_decks_dut():
+    print("signoff puts the include ahead of the deck, and ngspice keeps the first dut")
+    for include in INCLUDES:
+        assert ".include" not in include.read_text()
+        assert "pa405_top" in include.read_text() or "pa_top" in include.read_text()
 
 
 def test_macro_numbers_stay_in_the_include():

@@ -1,0 +1,95 @@
+* variant_pa405: the 403.5 MHz macro in the benches
+
+* centre frequency
+.param f0 = 403.5e6
+
+* Drive record of the pa, backoff, mc, band, rugged and model decks, in
+* periods after the 10 ns bias interval, with the figures over the last
+* window_periods of it
+.param drive_periods = 30
+.param window_periods = 10
+
+* Step limits: pa, backoff and mc; pdedge; model; band and rugged. The
+* drive record is 30 periods, where the output power has settled to within
+* 0.02 dB, because 120 periods of 403.5 MHz would cost six times the 2.45 GHz
+* record.
+.param drive_step = 20p
+.param edge_step = 20p
+.param model_step = 40p
+.param fine_step = 10p
+
+* sweeps of the stab deck
+.param stab_start = 10e6
+.param stab_stop = 10e9
+.param tank_start = 200e6
+.param tank_stop = 600e6
+.param drain_start = 380e6
+.param drain_stop = 430e6
+
+* Hand the numbers to the control blocks. Those that the decks also write
+* as columns take a name of their own here, because a let of the column
+* would otherwise overwrite the constant.
+.csparam f0_value = {f0}
+.csparam drive_periods_value = {drive_periods}
+.csparam window_periods_value = {window_periods}
+.csparam drive_step = {drive_step}
+.csparam edge_step = {edge_step}
+.csparam model_step = {model_step}
+.csparam fine_step = {fine_step}
+.csparam stab_start = {stab_start}
+.csparam stab_stop = {stab_stop}
+.csparam tank_start = {tank_start}
+.csparam tank_stop = {tank_stop}
+.csparam drain_start = {drain_start}
+.csparam drain_stop = {drain_stop}
+
+* Macro in its package, from the definitions of benches/macros.spice. The
+* pad capacitors return to pin_vss, the die side of the vss bondwire,
+* because vss taps the substrate under the pads. The coils are
+* bondwires, so the package holds them.
+.subckt dut vdd vdd_pa board pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2
+xpackage vdd vdd_pa board die_vdd die_vdd_pa pin_vss pin_vss_pa die_ld die_lc pa405_package
+xtop rfin rfout die_vdd die_vdd_pa pin_vss pin_vss_pa die_ld die_lc pd bias_code0 bias_code1 bias_code2 pa405_top
+.ends dut
+
+* 1 A test currents of the stab deck, off until its sweeps: across each
+* supply at the die from its own ground, and into the M2 drain from the
+* stage ground for the load that the stage sees. They need inner nodes, so
+* they are placed here, and they return to the decks' pin_vss and pin_vss_pa.
+iz_vdd pin_vss xdut.die_vdd dc 0 ac 0
+iz_vdd_pa pin_vss_pa xdut.die_vdd_pa dc 0 ac 0
+iz_drain xdut.xtop.core_vss_pa xdut.xtop.core_lc dc 0 ac 0
+
+.control
+* name the inner nodes that the decks probe
+set m1_drain = "xdut.xtop.xcore.d1"
+set m1_gate = "xdut.xtop.xcore.g1"
+set m1_source = "xdut.xtop.core_vss_pa"
+set m2_drain = "xdut.xtop.core_lc"
+set m2_gate = "xdut.xtop.xcore.g2"
+set m2_source = "xdut.xtop.xcore.d1"
+set m3_drain = "xdut.xtop.xcore.d3"
+set m3_gate = "xdut.xtop.xcore.g3"
+set m3_source = "xdut.xtop.core_vss"
+set m4_drain = "xdut.xtop.core_ld"
+set m4_gate = "xdut.xtop.xcore.vcas"
+set m4_source = "xdut.xtop.xcore.d3"
+set vcas = "xdut.xtop.xcore.vcas"
+set gclamp = "xdut.xtop.xcore.gclamp"
+set vrep_pa = "xdut.xtop.xcore.vrep_pa"
+set vrep_drv = "xdut.xtop.xcore.vrep_drv"
+set tank_in = "xdut.xtop.xcore.g3"
+set tank_out = "xdut.xtop.core_ld"
+set die_vdd = "xdut.die_vdd"
+set die_vdd_pa = "xdut.die_vdd_pa"
+
+* Name the schematic's devices and replica nodes for the replica deck. The
+* device vectors are whole expressions, because ngspice reads $name[ids]
+* as an element of a list.
+set stage_ids = "@n.xdut.xtop.xcore.xstage.xm1.nsg13_lv_nmos[ids]"
+set stage_replica_ids = "@n.xdut.xtop.xcore.xbias.xmn_rep_pa.nsg13_lv_nmos[ids]"
+set driver_ids = "@n.xdut.xtop.xcore.xdriver.xm3.nsg13_lv_nmos[ids]"
+set driver_replica_ids = "@n.xdut.xtop.xcore.xbias.xmn_rep_drv.nsg13_lv_nmos[ids]"
+set stage_replica_drain = "xdut.xtop.xcore.xbias.rep_mid"
+set driver_replica_drain = "xdut.xtop.xcore.xbias.drv_mid"
+.endc
