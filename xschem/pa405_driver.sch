@@ -40,7 +40,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=120u ng=96 m=1 model=s
 C {lab_pin.sym} 100 -60 0 1 {name=l1 sig_type=std_logic lab=d3}
 C {lab_pin.sym} -320 0 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -120 140 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {M3 100u/0.13u, 80 x 1.25 um: about 3.8 mA at tt, 40:1 to the
+T {M3 120u/0.13u, 96 x 1.25 um: about 4.5 mA at tt, 48:1 to the
 driver replica in the bias cell, gain near 5 into the tank} 160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M4 l=0.13u w=120u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 -120 0 0 {name=l4 sig_type=std_logic lab=vcas}
@@ -56,12 +56,12 @@ C {lab_pin.sym} -160 70 0 0 {name=l7 sig_type=std_logic lab=gclamp}
 T {M5 gate clamp in power-down} -300 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 -240 0 0 {name=R2 w=4e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -310 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {Rdamp about 270 ohm: loaded Q 4.6, so the 10%
-capacitor corners cost under 1 dB of drive} -420 -300 0 0 0.2 0.2 {}
+T {Rdamp about 220 ohm: loaded Q 4.0 to 5.0 over the corners,
+so the 10% capacitor corners cost about 1 dB of drive} -420 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 240 -240 2 1 {name=C1 model=cap_cmim w=53.4e-6 l=53.4e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 480 -240 2 1 {name=C2 model=cap_cmim w=53.4e-6 l=53.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 1 {name=l9 sig_type=std_logic lab=drain}
-T {Ctank 2 x 4.1 pF across Ld (three 3.5 mm bondwire loops,
+T {Ctank 2 x 4.3 pF across Ld (three 3.5 mm bondwire loops,
 16.8 nH) tunes the tank to 404 MHz with M4's drain and
 M1's gate through Ccpl. It sits across its own coil, so
 the tank current never crosses a pin} 160 -380 0 0 0.2 0.2 {}
