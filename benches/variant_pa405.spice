@@ -10,9 +10,9 @@
 .param window_periods = 10
 
 * Step limits: pa, backoff and mc; pdedge; model; band and rugged. The
-* drive record is 30 periods, where the output power has settled to within
-* 0.02 dB, because 120 periods of 403.5 MHz would cost six times the 2.45 GHz
-* record.
+* drive record is 30 periods, because 120 periods of 403.5 MHz would cost
+* six times the 2.45 GHz record. At 30 periods the output power lies 0.008 dB
+* (tt) and 0.005 dB (ss_hot) above its value at 60 periods.
 .param drive_step = 20p
 .param edge_step = 20p
 .param model_step = 40p

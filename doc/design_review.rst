@@ -105,28 +105,28 @@ The faults below were found in the plan before any circuit existed, by reading a
    * - R19
      - The 405 MHz variant's driver tank, a 4.5 nH bondwire loaded only by Rg2 and its own loss, has a loaded Q near 21. The worst-case capacitors put it 4.7% low at ss_hot, and the output falls about 3 dB, below 5 dBm.
      - high
-     - Every tank of the variant keeps a loaded Q of 5 or less, with coils of up to three bondwire loops in series (about 12 nH), and the supply power at tt is budgeted to 30 mW.
-     - none yet: the 405 MHz variant is not built (``variant_405mhz`` in ``signoff/pending``)
+     - Every tank of the variant keeps a loaded Q of 5 or less, with coils of up to three bondwire loops in series, and the supply power at tt is budgeted to 30 mW. Ld is three 3.5 mm loops (16.97 nH at 403.5 MHz), damped by an rppd of about 220 ohm across it, and M3 is 120 um at about 4.5 mA. Lc is one 4.5 mm loop, loaded by the 50 ohm load line to a Q near 3.5.
+     - stab bench at the five corners (driver tank 386 MHz with a loaded Q of 4.92 at ss_hot, 422 MHz and 3.91 at ff_hot), pa bench at ss_hot (6.61 dBm) and every corner, mc bench (30 of 30 samples, 6.26 to 8.28 dBm), supply power 23.6 mW at tt, all from ``signoff run signoff/pa405.toml`` on the schematic leaves; the first cut's Q of 5.2 to 5.4 is in doc/failures.rst
    * - R20
      - With both tank capacitors of the variant returned to ground, the 50 to 80 mA circulating at f0 would cross the decoupling and the package, and put about 80 mV on vss in series with a 0.14 V input.
      - high
-     - Each tank capacitor sits across its own coil, and every coil runs pad to pad on the die.
-     - none yet: the 405 MHz variant is not built
+     - Each tank capacitor sits across its own coil (driver drain to vdd in pa405_driver, stage drain to vdd_pa in pa405_omatch), and every coil runs pad to pad on the die in the package model.
+     - stab bench supply impedance at the die (peak 23.1 ohm on vdd and 60.3 ohm on vdd_pa, near 0.95 and 0.71 GHz, 4.2 and 4.6 ohm at f0, tt) and mu with the package model and the bondwire coupling at the five corners; pa bench at every corner, all from ``signoff run signoff/pa405.toml`` on the schematic leaves
    * - R21
      - A 50 ohm input termination to vrep_drv needs an RF ground of about 80 pF there and a 40 pF DC block, which the driver replica charges in about 600 ns on enable. The startup bench reads only the vdd_pa current, so it would pass.
      - high
-     - A DC block of 40 pF or more at rfin, then a 50 ohm rppd to vss, the gate coupled from there through about 2 pF and fed from vrep_drv through about 5 kohm. The startup bench prints the settling of the vdd current beside vdd_pa's.
-     - none yet: the 405 MHz variant is not built
+     - A DC block of 44 pF at rfin, then a 50 ohm rppd to vss, the gate coupled from there through 2 pF and fed from vrep_drv through 5.2 kohm. The startup bench prints the settling of the vdd current beside vdd_pa's, with the project row ``bias_settling_vdd`` for both macros. Ccpl was cut from 10 pF to 3 pF, because the bias cell charges it through Rg2 (doc/failures.rst).
+     - startup bench at every corner (vdd_pa current within 5% at 98.0 ns at most, vdd current at 131.9 ns at most, ss_cold), pdedge bench at every corner, input mismatch at most 0.05 dB, all from ``signoff run signoff/pa405.toml`` on the schematic leaves
    * - R22
      - The bondwire's small DC drop and a drain tank of Q 4, which removes the harmonics that lower the 2.45 GHz drain peak, would put M2 near 1.58 to 1.65 V at ff_cold.
      - high
-     - M2's gate follows about 20% of the drain swing through a node of its own, and M4 stays on the quiet vcas.
-     - none yet: the 405 MHz variant is not built
+     - M2's gate follows about 20% of the drain swing through its own node g2 (590 ohm from vcas, 24 pF to vss_pa and 6 pF from the drain), and M4 stays on the quiet vcas.
+     - rows ``stress_pa_m2_vds`` and ``stress_pdedge_m2_vds`` at ff_cold (1.36 and 1.41 V), stab bench mu at every corner, from ``signoff run signoff/pa405.toml`` on the schematic leaves; the planted fault ``tests/faults/pa405_vcas_rf_ground.patch`` (g2's RF ground at 4 pF) takes ``pout_slow_hot`` to 3.64 dBm
    * - R23
      - A second configuration with 120-period records at 403.5 MHz would cost six times the 2.45 GHz transient and take CI to 36 to 50 minutes.
      - medium
-     - The variant's pa record is as long as its settling needs (about 25 to 30 periods, checked to 0.02 dB), and one run is timed before the configuration is committed.
-     - none yet: the 405 MHz variant is not built
+     - The variant's pa record is 30 periods at a 20 ps step, settled to 0.01 dB: the output power read over periods 20 to 30 lies 0.008 dB above that over periods 50 to 60 at tt and 0.005 dB at ss_hot, in runs of the CI run deck with a 60-period record outside CI, and ``signoff run signoff/pa405.toml`` was timed before the configuration was committed: 116 s of wall time and 775 s of CPU on 8 cores.
+     - CI wall time in the closing note and in the README
    * - R24
      - Code 4, ss_cold against ff_hot. A gm held at 1/R_REF still moves 1.6 dB with the rppd corner, and M1's replica ran at about 0.49 V of drain while M1's drain sits at vdd less M2's Vgs, so M1 ran 12 to 25% above 80 times its replica. Together about 3 dB on the power stage alone.
      - high

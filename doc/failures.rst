@@ -326,3 +326,30 @@ M1 over 1.5 V across the enable edge at one crossing
 Cause: M1's gate clamp releases about 8 ns after pd falls, and the gate then climbs to its bias of 0.51 V through Rg2 over about 30 ns, while the drive reaches it at full swing at once. The gate swings down to -0.58 V against 0.94 V on d1.
 
 Fix: not in this release. The case stands in ``signoff/pending``. Releasing the driver's gate clamp about 30 ns after M1's, so that the drive arrives once M1's gate has reached its bias, would remove it. ``doc/crossings.rst`` has the figures.
+
+pa405: start-up past 200 ns with a 10 pF Ccpl
+---------------------------------------------
+
+The variant's first cut coupled the driver tank to M1's gate through 10 pF, as planned, with Rg2 of about 800 ohm from vrep_pa. In an exploration deck of the variant (schematic leaves, the bondwire package, tt), the output power fell by 0.19 dB over 100 ns of drive and went on falling, and vrep_pa fell from 0.464 to 0.430 V. A low-pass of 2 kohm and 10 pF between vrep_pa and Rg2 stopped the drift, but the stage current then took 331 ns at tt and more than 400 ns at ss_cold to settle within 5% after enable.
+
+Cause: vrep_pa is held only by the bias cell's 1 pF and the replica loop, about 390 ohm at 403.5 MHz, so 800 ohm from a gate that swings 0.65 V put a large RF voltage on it, which the replica rectified. Every capacitor behind Rg2 is charged on enable by the replica loop alone, whose final time constant was about 36 ns with 8.8 pF to charge.
+
+Fix: Ccpl of 3 pF and Rg2 of 2.65 kohm, which keeps the gate feed's time constant at 10 ns, with no low-pass. vrep_pa now moves by 18 mV under drive, and the output power read at 30 periods lies within 0.01 dB of its value at 60 periods. The stage current settles in 98 ns at ss_cold, and the output power at ss_hot is 0.24 dB lower than with 5 pF and a low-pass, within the plan's budget.
+
+pa405: driver tank over a loaded Q of 5 at the slow corners
+-----------------------------------------------------------
+
+With an rppd of about 280 ohm across Ld and M3 at 100 um, the stab bench gave the driver tank a loaded Q of 5.22 at tt, and 5.38 at ss_hot after it was re-centred, against the plan's limit of 5. At ss_hot the tank also sits 4.4% low from the worst-case capacitors, and the output fell to 6.23 dBm.
+
+Cause: the rppd's worst-case corner raises its resistance with the capacitors' and the slow MOS lowers M4's output conductance, so the damping is weakest where the tank is also detuned.
+
+Fix: the rppd at about 220 ohm and M3 and M4 at 120 um (about 4.5 mA), which restores the gain. The tank's loaded Q is 3.9 to 4.9 over the corners and the output at ss_hot is 6.61 dBm.
+
+pa405: one deck for two macros
+------------------------------
+
+The benches take the macro from a variant include that the configuration names. A first version chose the package and top inside the decks' dut with an ngspice ``.if`` on a parameter of that include. The run decks simulated the other macro. Even ``.if (1 == 1)`` was ignored in them, though the same construct worked in small decks, and it worked again when any one of the kit's corner libraries was left out.
+
+Cause: not found. ngspice's ``.if`` handling is unreliable in a deck of this size with the kit's libraries.
+
+Fix: each variant include defines dut itself. ``benches/macros.spice`` holds a second dut that instantiates both tops, which only leads signoff to the cells of either configuration, and ngspice ignores it as a redefinition because the include comes first in every run deck.

@@ -83,7 +83,8 @@ What stays pending, in `signoff/pending`:
 
 | Item | Why |
 | --- | --- |
-| `variant_405mhz` | The 405 MHz variant with a bondwire coil model is not built. |
+| `pa405_core_layout` | The core of pa405 is not drawn yet, so the rows that the specification states on the extracted core (pout_slow_hot, drain_efficiency, second_harmonic) judge the schematic leaves in `signoff/pa405.toml`. |
+| `pa405:spec:model_agreement`, `pa405:spec:p1db_output` | The model bench does not run for pa405 yet; the model is fitted at 2.45 GHz only. |
 | `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.511 V, 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
 
 The second harmonic is a stretch row that is missed at every corner, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run on the extracted core of this circuit with `make crossings` on commit 940eb26 (`doc/crossings.rst`). Every row holds there, mu included, except M1's gate-drain peak across the enable edge at ff_wcs_cold and code 7 (1.511 V), which is listed above. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
@@ -91,6 +92,36 @@ The second harmonic is a stretch row that is missed at every corner, because a d
 The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against a design budget of 3 dB. The rppd corner of R_REF accounts for 1.45 dB, and most of the rest is the bias reference's own supply dependence, which raises the stage current by 23% from 1.08 to 1.32 V at ss and 0 C. No row of the specification is missed by it, since mu holds at every code and corner and S21 at code 7 stays at 17.11 dB at most. `doc/failures.rst` has the analysis and the remedy for a next release.
 
 `make replicas` prints the stage and driver currents against 20 and 10 times their replicas on the schematic, at the five corners, the four crossings and codes 0, 4 and 7. The ratios run from 1.008 to 1.024 for the stage and 1.004 to 1.007 for the driver.
+
+### pa405, the 405 MHz variant
+
+pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below), and its core is not drawn yet, so every figure here comes from the schematic leaves (pa405_imatch, pa405_driver, pa405_stage, pa405_omatch with the shared pa_bias and pa_decap), from `signoff run signoff/pa405.toml` on the circuit of commit 1fd3c42, at code 4 unless a row says otherwise. That run ended `SIGNOFF OPEN`, 51 of 53 rows met, with the two model rows pending, in 116 s of wall time and 775 s of CPU on 8 cores. The planted fault (g2's RF ground at the 2.45 GHz value) was caught by `pout_slow_hot` at 3.64 dBm.
+
+| Figure, schematic | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output power (dBm) | 9.32 | 6.61 | 6.89 | 9.84 | 10.22 | at least 5 |
+| Drain efficiency (%) | 50.3 | 39.3 | 40.4 | 46.9 | 49.1 | at least 22 (30 at tt, stretch) |
+| Second harmonic (dBc) | -19.6 | -19.0 | -19.5 | -15.8 | -15.9 | at most -30 (stretch) |
+| Total supply power (mW) | 23.6 | 16.7 | 16.7 | 29.8 | 29.8 | at most 36 at tt |
+| Transducer gain (dB) | 16.32 | 13.61 | 13.89 | 16.84 | 17.22 |  |
+| Quiescent current of M1 (mA) | 1.66 | 1.41 | 1.22 | 2.16 | 1.89 |  |
+| S21 at 403.5 MHz, small signal (dB) | 14.15 | 11.39 | 11.35 | 14.46 | 14.32 |  |
+| Least mu, 10 MHz to 10 GHz, codes 0 / 4 / 7 | 1.0006 / 1.0006 / 1.0006 | 1.0007 / 1.0007 / 1.0007 | 1.0007 / 1.0007 / 1.0007 | 1.0005 / 1.0005 / 1.0005 | 1.0005 / 1.0005 / 1.0005 | above 1 |
+| Frequency of least mu at code 4 (GHz) | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |  |
+| Driver tank centre (MHz) and loaded Q | 403, 4.40 | 386, 4.92 | 386, 4.90 | 422, 3.91 | 422, 3.90 |  |
+| Settling of the vdd_pa / vdd current after enable (ns) | 63.7 / 73.0 | 97.3 / 131.0 | 98.0 / 131.9 | 45.6 / 46.6 | 42.7 / 42.5 | at most 200 (vdd: project) |
+| Peak Vds of M2, rated drive / across pd edges (V) | 1.19 / 1.21 | 0.95 / 0.96 | 1.02 / 1.03 | 1.26 / 1.31 | 1.36 / 1.41 | at most 1.5 (project) |
+| Highest stress peak, codes 0, 4 and 7 and pd edges (V) | 1.37 (M4 Vds) | 1.27 (M4 Vds) | 1.29 (M4 Vds) | 1.46 (M1 Vgd) | 1.41 (M2 Vds) | at most 1.5 (project) |
+| Input mismatch loss, rated / 6 dB below (dB) | 0.03 / 0.02 | 0.03 / 0.02 | 0.03 / 0.02 | 0.05 / 0.04 | 0.05 / 0.04 | at most 1 (project) |
+| Output power at code 0 / 7 (dBm) | 8.87 / 9.52 | 6.06 / 6.85 | 6.45 / 7.09 | 9.16 / 10.17 | 9.54 / 10.52 | at least 5 at ss_hot, code 0 (project) |
+
+| Figure, schematic | Condition | Value | Limit |
+| --- | --- | --- | --- |
+| Power-down current, vdd and vdd_pa | ff_hot, code 7 | 0.065 uA | at most 1 uA |
+| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C | 30 of 30 at 4 dBm or more (6.26 to 8.28 dBm) | at least 28 of 30 |
+| Least mu over 30 mismatch samples | ff_hot, code 7 | 1.0005 (at 10 MHz) | every sample above 1 (project) |
+
+The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.038 or more. The driver tank sits 4.3% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.9 to 4.9.
 
 ## Supply, pad and wiring models
 
@@ -208,36 +239,36 @@ The row bias_settling_vdd holds the vdd current to 200 ns at every corner. `sign
 
 ### Variant include
 
-The decks take every number that depends on the macro, and the names of the inner nodes that they probe, from `benches/variant_pa.spice`. It is named under `[spice] include` in `signoff/pa.toml` and, for core_iq, in `signoff/pa_core.toml`, and the configurations in `benches/` inherit it from `signoff/pa.toml`. signoff places it ahead of the deck, so its control block runs first. The model bench reads it through `$SIGNOFF_HEADER`, which carries it too.
+The decks take every number that depends on the macro, the macro itself and the names of the inner nodes that they probe from a variant include: `benches/variant_pa.spice` for the 2.45 GHz macro and `benches/variant_pa405.spice` for pa405. It is named under `[spice] include` in `signoff/pa.toml` and `signoff/pa405.toml` and, for core_iq, in `signoff/pa_core.toml`, and the configurations in `benches/` inherit it from the configuration that they include. signoff places it ahead of the deck, so its control block runs first. The model bench reads it through `$SIGNOFF_HEADER`, which carries it too.
 
-| Parameter | Value | Used by |
-| --- | --- | --- |
-| f0 | 2.45 GHz | RF sources, the load of rugged, every figure at f0 |
-| drive_periods | 120 | drive record after the 10 ns bias interval: pa, backoff, mc, band, rugged, model |
-| window_periods | 40 | periods at the end of the drive record over which the figures are read |
-| drive_step | 4 ps | step limit of pa, backoff and mc |
-| edge_step | 8 ps | step limit of pdedge |
-| model_step | 8 ps | step limit of the model bench's runs |
-| fine_step | 2 ps | step limit of band and rugged |
-| stab_start, stab_stop | 0.1 and 10 GHz | S-parameter and supply-impedance sweeps of stab, and the range of mu_min |
-| tank_start, tank_stop | 1 and 5 GHz | driver-tank sweep of stab (801 points) |
-| drain_start, drain_stop | 2.4 and 2.5 GHz | sweep of the load at the M2 drain (11 points) |
+| Parameter | pa | pa405 | Used by |
+| --- | --- | --- | --- |
+| f0 | 2.45 GHz | 403.5 MHz | RF sources, the load of rugged, every figure at f0 |
+| drive_periods | 120 | 30 | drive record after the 10 ns bias interval: pa, backoff, mc, band, rugged, model |
+| window_periods | 40 | 10 | periods at the end of the drive record over which the figures are read |
+| drive_step | 4 ps | 20 ps | step limit of pa, backoff and mc |
+| edge_step | 8 ps | 20 ps | step limit of pdedge |
+| model_step | 8 ps | 40 ps | step limit of the model bench's runs |
+| fine_step | 2 ps | 10 ps | step limit of band and rugged |
+| stab_start, stab_stop | 0.1 and 10 GHz | 10 MHz and 10 GHz | S-parameter and supply-impedance sweeps of stab, and the range of mu_min |
+| tank_start, tank_stop | 1 and 5 GHz | 200 and 600 MHz | driver-tank sweep of stab (801 points) |
+| drain_start, drain_stop | 2.4 and 2.5 GHz | 380 and 430 MHz | sweep of the load at the M2 drain (11 points) |
 
 The control blocks read these as vectors of the same names, except f0, drive_periods and window_periods, which they read as f0_value, drive_periods_value and window_periods_value, because the decks write columns under the plain names. The include also holds the 1 A test currents of stab (iz_vdd, iz_vdd_pa and iz_drain), since their nodes lie inside dut. They return to the decks' pin_vss and pin_vss_pa.
 
-| Variable | Node of the 2.45 GHz macro |
-| --- | --- |
-| m1_drain, m1_gate, m1_source | d1, g1, core_vss_pa |
-| m2_drain, m2_gate, m2_source | core_lc, vcas, d1 |
-| m3_drain, m3_gate, m3_source | d3, lg2, core_vss |
-| m4_drain, m4_gate, m4_source | ld, vcas, d3 |
-| vcas, gclamp, vrep_pa, vrep_drv | the bias lines of the same names |
-| tank_in, tank_out | lg2 and ld, the driver tank's input and output |
-| die_vdd, die_vdd_pa | the die side of the supply bondwires |
-| stage_ids, stage_replica_ids, driver_ids, driver_replica_ids | drain currents of M1, its replica, M3 and its replica, as whole vector expressions (replica bench, schematic only) |
-| stage_replica_drain, driver_replica_drain | rep_mid and drv_mid in the bias cell (replica bench) |
+| Variable | Node of the 2.45 GHz macro | Node of pa405, where it differs |
+| --- | --- | --- |
+| m1_drain, m1_gate, m1_source | d1, g1, core_vss_pa | |
+| m2_drain, m2_gate, m2_source | core_lc, vcas, d1 | M2's own gate g2 |
+| m3_drain, m3_gate, m3_source | d3, lg2, core_vss | gate g3 |
+| m4_drain, m4_gate, m4_source | ld, vcas, d3 | drain core_ld |
+| vcas, gclamp, vrep_pa, vrep_drv | the bias lines of the same names | |
+| tank_in, tank_out | lg2 and ld, the driver tank's input and output | g3 and core_ld |
+| die_vdd, die_vdd_pa | the die side of the supply bondwires | |
+| stage_ids, stage_replica_ids, driver_ids, driver_replica_ids | drain currents of M1, its replica, M3 and its replica, as whole vector expressions (replica bench, schematic only) | |
+| stage_replica_drain, driver_replica_drain | rep_mid and drv_mid in the bias cell (replica bench) | |
 
-Each deck includes `benches/dut_pa.spice`, which holds the macro in its package as the subcircuit dut, because signoff supplies the extracted cells only where the deck's own text reaches them and does not read the configuration's include.
+The variant include also holds the macro in its package as the subcircuit dut. signoff supplies the cells only where the deck's own text reaches them and does not read the configuration's include, so each deck includes `benches/macros.spice` as well, which holds both macros and a second dut that instantiates both tops. ngspice keeps the first definition of a subcircuit and ignores a later one with a warning (`redefinition of .subckt dut, ignored` in every run log), so the include's dut is the one that runs, and the second only leads signoff to the cells. An ngspice `.if` on a parameter of the include was tried first, and ngspice ignored it in the run decks (doc/failures.rst).
 
 | dut port | Connects to |
 | --- | --- |
