@@ -13,6 +13,8 @@
 * drive record is 30 periods, because 120 periods of 403.5 MHz would cost
 * six times the 2.45 GHz record. At 30 periods the output power lies 0.008 dB
 * (tt) and 0.005 dB (ss_hot) above its value at 60 periods.
+* A 20 ps step in place of 10 ps moved the output power by 0.014 dB and the
+* stress peaks by 2 mV at most (schematic, ss_hot and ff_cold).
 .param drive_step = 20p
 .param edge_step = 20p
 .param model_step = 40p

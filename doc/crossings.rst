@@ -3,7 +3,7 @@ Crossings of the ranges
 
 The five sign-off corners pair slow process with low supply and fast process with high supply, and they take the passives from the same side as the transistors. The four runs below cross those pairings, once each, outside CI. They run the shortest bench of each block: pa for the driver, stage and matching networks, startup for the bias cell, pdown for power-down, pdedge for the enable and disable sequence, and stab for stability, the driver tank and the supply impedance.
 
-You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. They were run three times: first on the schematic (transistors with estimated wire loads) at commit 846e854, before the core was drawn, then on the extracted core of commit 7caaccc after Ld and Lc were retuned for the extraction, both with the single ground, then on the extracted core with the split ground and the package model, and last on the extracted core with the gm-holding bias cell, the circuit of the CI run in the README.
+You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. They were run three times: first on the schematic (transistors with estimated wire loads) at commit 846e854, before the core was drawn, then on the extracted core of commit 7caaccc after Ld and Lc were retuned for the extraction, both with the single ground, then on the extracted core with the split ground and the package model, and last on the extracted core with the gm-holding bias cell, the circuit of the CI run in the README. The 405 MHz variant ran once, on its schematic leaves, through ``benches/crossings_pa405.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -409,3 +409,91 @@ Extracted core with the gm-holding bias cell
 One row is missed at one crossing. At ff_wcs_cold (fast transistors, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.511 V, over the 1.5 V rating, 20 ns after pd is released. The gate clamp holds M1's gate at vss through power-down and releases about 8 ns after pd falls. The gate's mean then climbs to its bias of 0.51 V through Rg2 over about 30 ns (0.16 V at 215 ns, 0.36 V at 220 ns), while the drive reaches the gate at full swing at once, so the gate swings down to -0.58 V against 0.94 V on d1. Once the bias has settled, the peak is 1.33 V. At the five sign-off corners the same peak is 1.46 V at most (ff_hot). The case is not mended in this release and stands in ``signoff/pending``. Releasing the driver's gate clamp about 30 ns after M1's, so that the drive arrives once M1's gate has reached its bias, would remove it.
 
 Every other row holds at every crossing, and mu is above 1 at each of them (1.024 at least). The lowest output power is at ss_bcs_hot (6.15 dBm), where the bcs resistors raise the stage current but the slow transistors at 1.08 V limit the swing. The quiescent current at ss_1v32_cold (1.48 mA) is 23% above that of ss_cold (1.21 mA), the supply term of the gain spread in the failure log. These runs are ``make crossings`` on commit 940eb26, whose circuit and layout are those of the README, at code 4 for pa, startup and stab and code 7 for pdown and pdedge, without mismatch samples.
+pa405 on the schematic
+----------------------
+
+The variant's crossings ran with ``make crossings``, which runs the same benches through ``benches/crossings_pa405.toml``, on the schematic leaves of the circuit of commit 1fd3c42, at code 4 for pa, startup and stab and code 7 for pdown and pdedge, without mismatch samples. Its core is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v32_cold
+     - ff_1v08_hot
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - Limit
+   * - Output power (dBm)
+     - 10.26
+     - 7.57
+     - 5.85
+     - 10.53
+     - at least 5
+   * - Drain efficiency (%)
+     - 48.1
+     - 44.0
+     - 36.6
+     - 49.3
+     - at least 22
+   * - Total supply power (mW)
+     - 29.0
+     - 20.0
+     - 16.5
+     - 29.9
+     - 
+   * - Second harmonic (dBc)
+     - -20.4
+     - -15.9
+     - -14.9
+     - -20.8
+     - at most -30 (stretch)
+   * - Quiescent current of M1 (mA)
+     - 1.50
+     - 2.05
+     - 1.73
+     - 1.51
+     - 
+   * - Highest stress peak at rated drive (V)
+     - 1.45 (M4 Vds)
+     - 1.22 (M4 Vds)
+     - 1.24 (M4 Vds)
+     - 1.44 (M1 Vgd)
+     - at most 1.5
+   * - Highest stress peak across pd edges, code 7 (V)
+     - 1.45 (M4 Vds)
+     - 1.22 (M4 Vds)
+     - 1.24 (M4 Vds)
+     - 1.42 (M1 Vgd)
+     - at most 1.5
+   * - Settling of the vdd_pa / vdd current (ns)
+     - 88.3 / 97.4
+     - 57.9 / 67.9
+     - 76.6 / 105.1
+     - 67.6 / 66.9
+     - at most 200
+   * - Power-down current, code 7 (uA)
+     - 0.037
+     - 0.058
+     - 0.007
+     - 0.045
+     - at most 1
+   * - Least mu, 10 MHz to 10 GHz
+     - 1.0007
+     - 1.0005
+     - 1.0005
+     - 1.0007
+     - above 1
+   * - S21 at 403.5 MHz (dB)
+     - 14.01
+     - 13.28
+     - 11.35
+     - 13.95
+     - 
+   * - Driver tank centre (MHz), loaded Q
+     - 386, 4.90
+     - 422, 3.93
+     - 423, 3.95
+     - 386, 4.87
+     - 
+
+Every row holds at every crossing of the variant, and mu is above 1 at each of them. The lowest output power is at ss_bcs_hot (5.85 dBm, 0.76 dB below ss_hot), where the bcs capacitors move both bondwire tanks about 4.6% above 403.5 MHz while the slow transistors at 1.08 V give the least gain. The highest stress is M4's drain to source at ss_1v32_cold (1.45 V), where the worst-case capacitors move the driver tank low and its swing rises with the 1.32 V supply. The second harmonic is the stretch row, missed as at the sign-off corners.

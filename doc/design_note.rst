@@ -237,3 +237,42 @@ above 1 at every corner and at codes 0, 4 and 7, and in each of 30 mismatch
 samples at ff_hot and code 7. The failure log has the attempts that came
 before, and ``doc/package.rst`` gives the figures against the ground
 inductance (every swept figure holds up to 0.5 nH per pin).
+
+The 405 MHz variant
+-------------------
+
+pa405 serves the MICS band at 403.5 MHz with the pins, bias cell, decoupling
+cell and package of the 2.45 GHz macro. The published 405 MHz amplifier
+(Section 6.4 of the reference) was one common-source stage with an off-chip
+bias-T, 2.4 nH at the gate and 24.6 nH of on-chip load, measured at 8 dBm and
+40.7% drain efficiency from 1.4 V. Four things changed, and the figures below
+come from ``signoff run signoff/pa405.toml`` on the schematic leaves (the
+variant's core is not drawn yet).
+
+Two stages remain. A single stage needs 600 to 900 ohm at its gate, and a
+step-up match from 50 ohm to that level takes 60 to 80 nH, which no bondwire
+coil reaches. The input is terminated in 50 ohm (an rppd behind a 44 pF DC
+block, held at 0 V so that nothing large charges on enable), and a cascoded
+driver lifts the 0.13 V at its gate to about 0.6 V at M1's gate.
+
+The coils are bondwires, and every tank is held to a loaded Q of 5 or less.
+cap_cmim moves by 10% at its corners, which moves a tank by 5%, and a sharp tank
+would lose its gain at ss_hot. The driver's Ld is three 3.5 mm loops (17 nH),
+damped by an rppd across it, and the stage's Lc is one 4.5 mm loop loaded by the
+50 ohm load line. Each tank capacitor sits across its own coil and every coil
+runs from die pad to die pad, so the 50 to 80 mA that circulates at f0 never
+crosses a supply or ground pin. Ld and Lc sit on different edges of the die,
+because adjacent bondwires couple with k = 0.3.
+
+M2's gate follows part of the drain swing. The bondwire drops only a few mV at
+DC and a tank of Q 4 removes the harmonics that lower the 2.45 GHz drain peak,
+so a fixed cascode gate would put M2 near 1.6 V at ff_cold. M2's gate sits on its
+own node, fed from vcas through 590 ohm, with 24 pF to vss_pa and 6 pF from the
+drain, so it follows about 20% of the drain swing and M1 takes the rest. M2's
+peak at ff_cold is 1.36 V at rated drive and 1.41 V across the pd edges.
+
+The supply is lower. From 1.08 V at ss_hot the variant delivers 6.61 dBm at
+39.3% drain efficiency, and at tt 9.32 dBm at 50.3% from 1.2 V, for 23.6 mW in
+all. The coupling capacitor into M1's gate is 3 pF, not the 10 pF first
+planned, because the bias cell charges it through Rg2 on enable and 10 pF took
+the start-up past 200 ns.
