@@ -287,8 +287,9 @@ The drive decks write f0, drive_periods and window_periods beside bias_code, and
 | `tests/faults/no_startup.patch` | removes the start-up device MN_KICK from the bias cell, in the schematic and the layout | row bias_settling |
 | `tests/faults/late_vcas_on_enable.patch` | delays vcas on enable as on disable and releases the gate clamps on pd alone, in the schematic and the layout | row stress_pdedge_m2_vds |
 | `tests/faults/stage_source_via.patch` | stops the via stack over the stage source bus at Metal5 | LVS of pa_core |
-| `tests/faults/no_vcas_rf_ground.patch` | leaves out the four 1 pF RF-ground capacitors of vcas in pa_stage, in the schematic and the layout | row p1db_output (the model's 1 dB compression point) |
+| `tests/faults/no_vcas_rf_ground.patch` | leaves out the four 1 pF RF-ground capacitors of vcas in pa_stage, in the schematic and the layout | row p1db_output_slow_hot (the model's 1 dB compression point at ss_hot, where the fault shows first; p1db_output holds every corner) |
 | `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model |
+| `tests/faults/pa405_vcas_rf_ground.patch` | leaves the RF ground of M2's gate node g2 in pa405_stage at the 2.45 GHz value, four 1 pF cap_cmim in place of four 6 pF (signoff/pa405.toml) | row pout_slow_hot of pa405 (3.64 dBm against 6.61 dBm) |
 
 On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the core of this release it falls below 5 dBm at two corners, to 4.48 dBm at ss_hot against 6.09 dBm without the fault, in the CI run of ef5082e. The same run gave 2.00 V across M2 at ff_cold under the late-vcas fault, 400 ns of settling at every corner under the start-up fault, and a least mu of 0.912 at ff_hot under the merged-ground fault, below 1 at every corner. The vcas fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
 
