@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import stage_current  # noqa: E402
 
-CONFIGS = ["signoff/pa.limits.toml", "signoff/pa_core.toml", "benches/crossings.toml"]
+CONFIGS = ["signoff/pa.limits.toml", "signoff/pa_core.toml", "benches/crossing_corners.toml"]
 
 
 @pytest.fixture
