@@ -2,6 +2,8 @@
 
 nahcascode-pa is a 2.4 GHz class-AB power amplifier hard macro on IHP SG13G2 for the transmitter of a battery-powered implant radio. It delivers at least 5 dBm into 50 ohm at a rated drive of -7 dBm, from a rail of 1.08 to 1.32 V. The design carries the two-stage cascode amplifier of Power Amplifiers and Antennas for Implantable Biomedical Transceivers (S. M. Abdelsayed, McMaster University, 2006), Section 6.3, down from 1.4 V to a sagging cell. Every device is sg13_lv MOS, cap_cmim or rppd, and the four coils are lumped models with a Q of 10, kept off the core. The core is drawn in Magic and every sign-off row runs on its extraction.
 
+A variant, pa405, serves the 402 to 405 MHz MICS implant band with the same pins, bias cell, decoupling cell and package, and is held to the same rows at 403.5 MHz. Its coils are bondwires, modelled with their coupling in the package, and its core is judged on its schematic leaves until it is drawn (see the results below and "pa405 package").
+
 ```
                                  Ld ─ vdd                        Lc ─ vdd_pa
  rfin ─ pad ─ Cdc_in ─ Lg ─┬─ M3 ─ M4 ┴─ drv_drain ─ Ccpl ─┬─ M1 ─ M2 ┴─ pa_drain ─ Cdc_out ─ Lo ─┬─ rfout ─ pad ─ 50 ohm
@@ -178,7 +180,7 @@ Magic extracts each finger as a device, 723 MOS in all. `scripts/merge_fingers.p
 
 You need ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout with its Python module, the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the amplifier at the typical corner (netlists the schematics, draws and extracts the core, and prints the pa bench's figures on the extraction):
+Run the amplifier at the typical corner (netlists the schematics, draws and extracts the core, and prints the pa bench's figures on the extraction, then those of pa405 on its schematic leaves):
 
     make
 
@@ -186,7 +188,7 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 
     make test
 
-`make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER`, and on the schematic with `--schematic`. `make layout` draws the core into `build/layout/pa_core.gds`, `make layout-png` redraws `doc/layout.png` from it, and `make crossings` runs the blocks' shortest benches at the crossings of the ranges.
+`make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER` (`signoff/pa405.toml` for the variant), and on the schematic with `--schematic`. `make layout` draws the core into `build/layout/pa_core.gds`, `make layout-png` redraws `doc/layout.png` from it, and `make crossings` runs the blocks' shortest benches of both macros at the crossings of the ranges.
 
 Four longer runs stay outside CI, and each writes what it finds into `doc/`, misses included:
 
