@@ -79,7 +79,7 @@ The bias code scales the stage current by (4 + code)/8 of its code-4 value. Ever
 | ff_hot | 4 | 2.14 | 15.47 | 1.024 | 10.24 | 42.7 | 1.36 (M1 Vgd) |
 | ff_hot | 7 | 2.93 | 17.11 | 1.024 | 10.45 | 42.9 | 1.33 (M1 Vgd) |
 
-The closing CI run, `.ci/run` on a clean clone of commit ef5082e with a copy of the shared documents beside it and an empty HOME, exited 0 in 1833 s (30 min 33 s) on 8 cores, 33 s over the 30 minutes that CI aims at. pytest passed 424 tests. `signoff/pa.toml` ended `SIGNOFF PASS`: all 52 gating rows passed (the stretch rows are printed), in 1130 s, and all four planted faults were caught, in 632 s. `signoff/pa_core.toml`, run beside it, ended `SIGNOFF PASS`, with zero DRC errors, an LVS match, its quiescent-current row at 0.99995 to 1.00003 of the design value (limit 0.5 to 2), and the layout fault caught. The run is bound by CPU: the extracted core now has 85 MOS in place of 60, and the rows at codes 0 and 7 and the longer drive sweep add runs. The previous CI run, on commit 6c80f3f with the pdedge and model decks at 6 ps, took 1842 s with the same verdicts.
+The closing CI run, `.ci/run` on a clean clone of commit 056c9bf with a copy of the shared documents beside it and an empty HOME, exited 0 in 966 s (16 min 6 s) on 8 cores, with both macros. pytest passed 566 tests. `signoff/pa.toml` ended `SIGNOFF PASS`: all 54 gating rows passed (the stretch rows are printed), in 596 s, and all four planted faults were caught, in 318 s. It reproduced every 2.45 GHz figure of the tables above, which come from the CI run of ef5082e on the same circuit. `signoff/pa405.toml` ended `SIGNOFF OPEN`, 51 of 53 rows met, with the variant's two model rows pending, and its fault caught. `signoff/pa_core.toml` ended `SIGNOFF PASS`, with zero DRC errors, an LVS match, its quiescent-current row at 0.99995 to 1.00003 of the design value (limit 0.5 to 2), and the layout fault caught. The three configurations run side by side. The vcas fault now reruns the model's sweep at ss_hot alone (row p1db_output_slow_hot), where it was caught at 4.48 dBm, in place of five corners. The CI run of ef5082e, with one macro, took 1833 s.
 
 What stays pending, in `signoff/pending`:
 
@@ -97,7 +97,7 @@ The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against
 
 ### pa405, the 405 MHz variant
 
-pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below), and its core is not drawn yet, so every figure here comes from the schematic leaves (pa405_imatch, pa405_driver, pa405_stage, pa405_omatch with the shared pa_bias and pa_decap), from `signoff run signoff/pa405.toml` on the circuit of commit 1fd3c42, at code 4 unless a row says otherwise. That run ended `SIGNOFF OPEN`, 51 of 53 rows met, with the two model rows pending, in 116 s of wall time and 775 s of CPU on 8 cores. The planted fault (g2's RF ground at the 2.45 GHz value) was caught by `pout_slow_hot` at 3.64 dBm.
+pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below), and its core is not drawn yet, so every figure here comes from the schematic leaves (pa405_imatch, pa405_driver, pa405_stage, pa405_omatch with the shared pa_bias and pa_decap), from the CI run of commit 056c9bf, at code 4 unless a row says otherwise. It ended `SIGNOFF OPEN`, 51 of 53 rows met, with the two model rows pending. A run of `signoff run signoff/pa405.toml` alone on the same circuit (commit 1fd3c42) gave the same figures in 116 s of wall time and 775 s of CPU on 8 cores. The planted fault (g2's RF ground at the 2.45 GHz value) was caught by `pout_slow_hot` at 3.64 dBm.
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
