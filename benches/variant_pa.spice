@@ -28,23 +28,6 @@
 .param drain_start = 2.4e9
 .param drain_stop = 2.5e9
 
-* Hand the numbers to the control blocks. Those that the decks also write
-* as columns take a name of their own here, because a let of the column
-* would otherwise overwrite the constant.
-.csparam f0_value = {f0}
-.csparam drive_periods_value = {drive_periods}
-.csparam window_periods_value = {window_periods}
-.csparam drive_step = {drive_step}
-.csparam edge_step = {edge_step}
-.csparam model_step = {model_step}
-.csparam fine_step = {fine_step}
-.csparam stab_start = {stab_start}
-.csparam stab_stop = {stab_stop}
-.csparam tank_start = {tank_start}
-.csparam tank_stop = {tank_stop}
-.csparam drain_start = {drain_start}
-.csparam drain_stop = {drain_stop}
-
 * Macro in its package, from the definitions of benches/macros.spice. The
 * pad capacitors return to pin_vss, the die side of the vss bondwire,
 * because vss taps the substrate under the pads.
@@ -52,14 +35,6 @@
 xpackage vdd vdd_pa board die_vdd die_vdd_pa pin_vss pin_vss_pa package
 xtop rfin rfout die_vdd die_vdd_pa pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
 .ends dut
-
-* 1 A test currents of the stab deck, off until its sweeps: across each
-* supply at the die from its own ground, and into the M2 drain from the
-* stage ground for the load that the stage sees. They need inner nodes, so
-* they are placed here, and they return to the decks' pin_vss and pin_vss_pa.
-iz_vdd pin_vss xdut.die_vdd dc 0 ac 0
-iz_vdd_pa pin_vss_pa xdut.die_vdd_pa dc 0 ac 0
-iz_drain xdut.xtop.core_vss_pa xdut.xtop.core_lc dc 0 ac 0
 
 .control
 * name the inner nodes that the decks probe

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 INCLUDE = BENCHES / "variant_pa.spice"
 INCLUDES = [BENCHES / "variant_pa.spice", BENCHES / "variant_pa405.spice"]
+MACROS = BENCHES / "macros.spice"
 DECKS = ["pa", "backoff", "mc", "stab", "startup", "pdown", "pdedge", "band", "rugged", "core_iq", "replica"]
 DUT_PORTS = ["vdd", "vdd_pa", "board", "pin_vss", "pin_vss_pa", "rfin", "rfout", "pd",
              "bias_code0", "bias_code1", "bias_code2"]
@@ -40,7 +41,7 @@ def missing_names(deck, variables, vectors):
 @pytest.mark.parametrize("include", INCLUDES, ids=lambda path: path.stem)
 @pytest.mark.parametrize("bench", DECKS)
 def test_deck_reads_only_names_of_the_include(bench, include):
-    variables, vectors = include_names(include.read_text())
+    variables, vectors = include_names(include.read_text() + MACROS.read_text())
     missing = missing_names((BENCHES / f"{bench}.spice").read_text(), variables, vectors)
     print(f"{bench}: names missing from the include: {missing}")
     assert missing == []
@@ -48,7 +49,7 @@ def test_deck_reads_only_names_of_the_include(bench, include):
 
 def test_a_name_missing_from_the_include_is_found():
     print("an include without m2_gate and edge_step leaves pdedge short of both")
-    text = INCLUDE.read_text().replace('set m2_gate = ', 'set m2_gate_moved = ').replace(
+    text = (INCLUDE.read_text() + MACROS.read_text()).replace('set m2_gate = ', 'set m2_gate_moved = ').replace(
         ".csparam edge_step = ", ".csparam edge_step_moved = ")
     variables, vectors = include_names(text)
     missing = missing_names((BENCHES / "pdedge.spice").read_text(), variables, vectors)
@@ -86,3 +87,13 @@ def test_macro_numbers_stay_in_the_include():
         text = joined((BENCHES / f"{bench}.spice").read_text())
         assert "2.45e9" not in text and "58.9796" not in text, bench
     assert re.search(r"^\.param f0 = 2\.45e9$", INCLUDE.read_text(), re.M)
+
+
+@pytest.mark.parametrize("path", INCLUDES + [MACROS], ids=lambda path: path.stem)
+def test_every_top_sits_in_a_package(path):
+    text = joined(path.read_text())
+    body = re.search(r"^\.subckt dut .*?^\.ends", text, re.M | re.S).group(0)
+    tops = re.findall(r"^x\w+ .* (pa\w*_top)$", body, re.M)
+    packages = re.findall(r"^x\w+ .* (package|pa405_package)$", body, re.M)
+    print(f"{path.name}: tops {tops}, packages {packages}")
+    assert tops and len(packages) == len(tops)

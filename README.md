@@ -256,7 +256,7 @@ The decks take every number that depends on the macro, the macro itself and the 
 | tank_start, tank_stop | 1 and 5 GHz | 200 and 600 MHz | driver-tank sweep of stab (801 points) |
 | drain_start, drain_stop | 2.4 and 2.5 GHz | 380 and 430 MHz | sweep of the load at the M2 drain (11 points) |
 
-The control blocks read these as vectors of the same names, except f0, drive_periods and window_periods, which they read as f0_value, drive_periods_value and window_periods_value, because the decks write columns under the plain names. The include also holds the 1 A test currents of stab (iz_vdd, iz_vdd_pa and iz_drain), since their nodes lie inside dut. They return to the decks' pin_vss and pin_vss_pa.
+The control blocks read these as vectors of the same names, handed over by `benches/macros.spice`, except f0, drive_periods and window_periods, which they read as f0_value, drive_periods_value and window_periods_value, because the decks write columns under the plain names. `benches/macros.spice` also holds the 1 A test currents of stab (iz_vdd, iz_vdd_pa and iz_drain), whose nodes lie inside dut and are named alike in both variant includes. They return to the decks' pin_vss and pin_vss_pa.
 
 | Variable | Node of the 2.45 GHz macro | Node of pa405, where it differs |
 | --- | --- | --- |
@@ -270,7 +270,7 @@ The control blocks read these as vectors of the same names, except f0, drive_per
 | stage_ids, stage_replica_ids, driver_ids, driver_replica_ids | drain currents of M1, its replica, M3 and its replica, as whole vector expressions (replica bench, schematic only) | |
 | stage_replica_drain, driver_replica_drain | rep_mid and drv_mid in the bias cell (replica bench) | |
 
-The variant include also holds the macro in its package as the subcircuit dut. signoff supplies the cells only where the deck's own text reaches them and does not read the configuration's include, so each deck includes `benches/macros.spice` as well, which holds both macros and a second dut that instantiates both tops. ngspice keeps the first definition of a subcircuit and ignores a later one with a warning (`redefinition of .subckt dut, ignored` in every run log), so the include's dut is the one that runs, and the second only leads signoff to the cells. An ngspice `.if` on a parameter of the include was tried first, and ngspice ignored it in the run decks (doc/failures.rst).
+The variant include also holds the macro in its package as the subcircuit dut. signoff supplies the cells only where the deck's own text reaches them and does not read the configuration's include, so each deck includes `benches/macros.spice` as well, which holds both macros and a second dut that instantiates both tops, each in its package. ngspice keeps the first definition of a subcircuit and ignores a later one with a warning (`redefinition of .subckt dut, ignored` in every run log), so the include's dut is the one that runs, and the second only leads signoff to the cells. An ngspice `.if` on a parameter of the include was tried first, and ngspice ignored it in the run decks (doc/failures.rst).
 
 | dut port | Connects to |
 | --- | --- |
