@@ -19,8 +19,8 @@
 .subckt dut vdd vdd_pa board pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2
 xpackage_pa vdd vdd_pa board die_vdd_1 die_vdd_pa_1 pin_vss pin_vss_pa package
 xtop_pa rfin rfout die_vdd_1 die_vdd_pa_1 pin_vss pin_vss_pa pd bias_code0 bias_code1 bias_code2 pa_top
-xpackage_pa405 vdd vdd_pa board die_vdd_2 die_vdd_pa_2 pin_vss pin_vss_pa die_ld die_lc pa405_package
-xtop_pa405 rfin rfout die_vdd_2 die_vdd_pa_2 pin_vss pin_vss_pa die_ld die_lc pd bias_code0 bias_code1 bias_code2 pa405_top
+xpackage_pa405 vdd vdd_pa board die_vdd_2 die_vdd_pa_2 pin_vss pin_vss_pa die_ld die_lc die_ld_1 die_ld_2 pa405_package
+xtop_pa405 rfin rfout die_vdd_2 die_vdd_pa_2 pin_vss pin_vss_pa die_ld_1 die_ld_2 die_ld die_lc pd bias_code0 bias_code1 bias_code2 pa405_top
 .ends dut
 
 * Hand the numbers of the variant include to the control blocks. Those that

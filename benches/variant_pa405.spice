@@ -33,8 +33,8 @@
 * because vss taps the substrate under the pads. The coils are
 * bondwires, so the package holds them.
 .subckt dut vdd vdd_pa board pin_vss pin_vss_pa rfin rfout pd bias_code0 bias_code1 bias_code2
-xpackage vdd vdd_pa board die_vdd die_vdd_pa pin_vss pin_vss_pa die_ld die_lc pa405_package
-xtop rfin rfout die_vdd die_vdd_pa pin_vss pin_vss_pa die_ld die_lc pd bias_code0 bias_code1 bias_code2 pa405_top
+xpackage vdd vdd_pa board die_vdd die_vdd_pa pin_vss pin_vss_pa die_ld die_lc die_ld_1 die_ld_2 pa405_package
+xtop rfin rfout die_vdd die_vdd_pa pin_vss pin_vss_pa die_ld_1 die_ld_2 die_ld die_lc pd bias_code0 bias_code1 bias_code2 pa405_top
 .ends dut
 
 .control

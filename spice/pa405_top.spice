@@ -3,8 +3,8 @@
 * The coils are bondwires, so they sit in the package model (pa405_package)
 * with the supply and ground wires that they couple to; ld and lc are the
 * die pads of their far ends.
-.subckt pa405_top rfin rfout vdd vdd_pa vss vss_pa ld lc pd bias_code0 bias_code1 bias_code2
-xcore rfin core_ld core_lc core_rfout vdd vdd_pa core_vss core_vss_pa pd bias_code0 bias_code1 bias_code2 pa405_core
+.subckt pa405_top rfin rfout vdd vdd_pa vss vss_pa ld_1 ld_2 ld lc pd bias_code0 bias_code1 bias_code2
+xcore rfin ld_1 ld_2 core_ld core_lc core_rfout vdd vdd_pa core_vss core_vss_pa pd bias_code0 bias_code1 bias_code2 pa405_core
 
 * Ground, drain and output wiring, estimated at the 0.1 ohm floor that the
 * 2.4 GHz layout holds, until the variant's core is drawn

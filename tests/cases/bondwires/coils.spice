@@ -2,11 +2,11 @@
 .include ../../../spice/pa405_coil.spice
 
 * Ld, every other port grounded
-xld 0 0 0 0 0 0 0 ld_test 0 pa405_package
+xld 0 0 0 0 0 0 0 ld_test 0 ld_1 ld_2 pa405_package
 ild 0 ld_test dc 0 ac 1
 
 * Lc, every other port grounded
-xlc 0 0 0 0 0 0 0 0 lc_test pa405_package
+xlc 0 0 0 0 0 0 0 0 lc_test lc_ld_1 lc_ld_2 pa405_package
 ilc 0 lc_test dc 0 ac 1
 
 .control

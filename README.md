@@ -297,7 +297,7 @@ On the core before the split ground, vcas swung 0.23 V at f0 without its RF grou
 
 ## pa405 package
 
-pa405 is the 405 MHz variant of the amplifier, judged at 403.5 MHz, and it is designed beside the 2.4 GHz macro. Its coils Ld and Lc are bondwires, each one to three loops of 25 um gold wire in series through pads on the die. Each coil runs from a die pad to a die pad, so its tank current closes on the die and not through the board. The subcircuit pa405_package in `spice/pa405_coil.spice` holds the coils with the supply and ground wires, with the ports board_vdd, board_vdd_pa, board, die_vdd, die_vdd_pa, die_vss, die_vss_pa, ld and lc. `scripts/bondwires.py` writes that file from the two tables below. To retune a loop or move a pad, you edit the tables, run `make bondwires` and commit the netlist as the script writes it. A test fails when the committed file differs from the script's output.
+pa405 is the 405 MHz variant of the amplifier, judged at 403.5 MHz, and it is designed beside the 2.4 GHz macro. Its coils Ld and Lc are bondwires, each one to three loops of 25 um gold wire in series through pads on the die. Each coil runs from a die pad to a die pad, so its tank current closes on the die and not through the board. The subcircuit pa405_package in `spice/pa405_coil.spice` holds the coils with the supply and ground wires, with the ports board_vdd, board_vdd_pa, board, die_vdd, die_vdd_pa, die_vss, die_vss_pa, ld and lc, followed by the inner pads of the coils in loop order (ld_1 and ld_2), which the core lands on pins of their own. `scripts/bondwires.py` writes that file from the two tables below. To retune a loop or move a pad, you edit the tables, run `make bondwires` and commit the netlist as the script writes it. A test fails when the committed file differs from the script's output.
 
 | Element | Value |
 | --- | --- |
@@ -312,7 +312,7 @@ The loop resistance is the skin-effect value at 403.5 MHz (a Q near 30), and the
 
 ### pa405 pins
 
-Positions count from the top on the west and east edges, from the left on the north edge and from the right on the south edge. Only the supplies, the grounds and the coil pads carry wires in the model. rfin and rfout keep the benches' own pad model and the control pins are driven on the die, but each keeps its place on the edge. The die net of a coil's end pad is the port it is joined to (ld_top to vdd and lc_top to vdd_pa), and an inner pad is a net of its own.
+Positions count from the top on the west and east edges, from the left on the north edge and from the right on the south edge. Only the supplies, the grounds and the coil pads carry wires in the model. rfin and rfout keep the benches' own pad model and the control pins are driven on the die, but each keeps its place on the edge. The die net of a coil's end pad is the port it is joined to (ld_top to vdd and lc_top to vdd_pa), and an inner pad is a net of its own, a pin of the core that nothing on the die joins.
 
 | Pin | Edge | Position | Bondwire | Die net |
 | --- | --- | --- | --- | --- |
