@@ -40,6 +40,12 @@ def mismatched_drive(wave):
     f0 = post.run_setting(wave, vectors, "f0")
     periods, _ = post.drive_window(wave, time, vectors, f0)
 
+    # settings of the run, for the page
+    post.report("bias_code", post.run_code(wave))
+    post.report("f0_mhz", f0 / 1e6)
+    post.report("drive_periods", post.run_periods(wave, vectors, "drive_periods"))
+    post.report("window_periods", periods)
+
     # fundamentals over the window of the record
     def fundamental(name):
         return measure.harmonics(time, vectors[name], f0, periods, 1)[1]

@@ -25,30 +25,33 @@ def write(path, vectors, time):
 
 
 def load_wave(path, impedance, current=0.02, current_deg=30.0, periods=60, stress=None, drop=(),
-              drive_periods=60):
+              drive_periods=60, f0=F0, window_periods=40):
     # non-uniform grid over 10 ns of bias and the given periods of drive,
-    # ending exactly at the stop time
+    # ending exactly at the stop time, with about 160 steps a period
     rng = np.random.default_rng(11)
-    steps = rng.uniform(0.5e-12, 3e-12, 40000)
+    stop = post.RF_START + periods / f0
+    mean_step = 1 / (160 * f0)
+    steps = rng.uniform(0.25 * mean_step, 1.75 * mean_step, int(1.2 * stop / mean_step))
     time = np.concatenate([[0.0], np.cumsum(steps)])
-    stop = post.RF_START + periods / F0
     time = np.append(time[time < stop], stop)
     drive = np.where(time >= post.RF_START, 1.0, 0.0)
     phasor = current * np.exp(1j * np.radians(current_deg))
     voltage = impedance * phasor
+    omega = 2 * np.pi * f0
     vectors = {
-        "v(src)": 0.2825 * np.sin(OMEGA * time) * drive,
-        "v(pad_out)": drive * np.abs(voltage) * np.cos(OMEGA * time + np.angle(voltage)),
-        "i(vload)": drive * np.abs(phasor) * np.cos(OMEGA * time + np.angle(phasor)),
+        "v(src)": 0.2825 * np.sin(omega * time) * drive,
+        "v(pad_out)": drive * np.abs(voltage) * np.cos(omega * time + np.angle(voltage)),
+        "i(vload)": drive * np.abs(phasor) * np.cos(omega * time + np.angle(phasor)),
     }
     for name in TERMINALS:
         vectors[name] = np.zeros_like(time)
     for terminals, trace in (stress or {}).items():
         for name in terminals:
             vectors[name] = trace(time)
-    vectors["f0"] = np.full_like(time, F0)
+    vectors["bias_code"] = np.full_like(time, 7)
+    vectors["f0"] = np.full_like(time, f0)
     vectors["drive_periods"] = np.full_like(time, drive_periods)
-    vectors["window_periods"] = np.full_like(time, 40)
+    vectors["window_periods"] = np.full_like(time, window_periods)
     for name in drop:
         del vectors[name]
     return write(path, vectors, time)
@@ -115,6 +118,27 @@ def test_mismatched_drive_known_answer(tmp_path, capsys):
     assert got["drive_dbm"] == pytest.approx(-7.0, abs=0.01)
 
 
+def test_settings_of_the_run_are_printed(tmp_path, capsys):
+    print("rugged: code 7, 2450 MHz, 60 periods read over the last 40")
+    rugged.mismatched_drive(load_wave(tmp_path / "rugged_wave.txt", 50.0))
+    got = figures(capsys)
+    assert (got["bias_code"], got["f0_mhz"], got["drive_periods"], got["window_periods"]) == (7, 2450, 60, 40)
+
+
+def test_variant_frequency_known_answer(tmp_path, capsys):
+    print("rugged at 403.5 MHz: 30 + j40 ohm load, 20 mA peak, 30 periods read over the last 10")
+    wave = load_wave(tmp_path / "rugged_wave.txt", 30 + 40j, periods=30, drive_periods=30, f0=403.5e6,
+                     window_periods=10)
+    rugged.mismatched_drive(wave)
+    got = figures(capsys)
+    assert got["f0_mhz"] == pytest.approx(403.5)
+    assert (got["drive_periods"], got["window_periods"]) == (30, 10)
+    assert got["gamma_mag"] == pytest.approx(0.5, abs=1e-3)
+    assert got["gamma_deg"] == pytest.approx(90.0, abs=0.1)
+    assert got["pload_dbm"] == pytest.approx(10 * np.log10(0.5 * 0.02 ** 2 * 30 / 1e-3), abs=0.01)
+    assert got["drive_dbm"] == pytest.approx(-7.0, abs=0.01)
+
+
 def test_capacitive_load_reads_270_degrees(tmp_path, capsys):
     print("rugged: 30 - j40 ohm load")
     rugged.mismatched_drive(load_wave(tmp_path / "rugged_wave.txt", 30 - 40j, current_deg=-60))
@@ -168,7 +192,7 @@ def test_short_record_fails(tmp_path):
         rugged.mismatched_drive(load_wave(tmp_path / "rugged_wave.txt", 50.0, periods=30))
 
 
-@pytest.mark.parametrize("column", ["f0", "drive_periods", "window_periods"])
+@pytest.mark.parametrize("column", ["f0", "drive_periods", "window_periods", "bias_code"])
 def test_missing_run_setting_fails(tmp_path, column):
     print(f"rugged: no {column} must fail")
     with pytest.raises(ValueError, match=column):
