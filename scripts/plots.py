@@ -5,6 +5,7 @@ import csv
 import re
 import sys
 import textwrap
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import runs  # noqa: E402
+from post_log import RunError  # noqa: E402
+from runs import conditions, frequency_text  # noqa: E402
 
 # 600 x 400 px
 SIZE = (6.0, 4.0)
@@ -23,7 +29,6 @@ DPI = 100
 # Characters of a caption line at 7 pt across 600 px
 CAPTION_WIDTH = 100
 
-BAND = (2.400e9, 2.4835e9)
 STAB_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 DRIVE_CORNERS = ("tt", "ss_hot")
 
@@ -34,11 +39,23 @@ TEXT_COLUMNS = ("worst_peak", "source")
 CURVE_HEADER = ["available_dbm", "pout_dbm", "gain_db", "phase_deg", "de_pct"]
 SPECTRUM_HEADER = ["freq_hz", "input_db", "output_db"]
 
-CARRIER_HZ = 2.45e9
+# Configurations that the runs of each macro come from
+CONFIGS = {"pa": "signoff/pa.toml", "pa405": "signoff/pa405.toml"}
+BAND_CONFIGS = {"pa": "benches/plots.toml", "pa405": "benches/plots_pa405.toml"}
 
-# Relative O-QPSK mask of the 2.4 GHz band
-MASK_OFFSET_HZ = 3.5e6
-MASK_DB = -20.0
+# Sweep over which each macro's mu is judged
+STAB_SPANS = {"pa": (0.1e9, 10e9), "pa405": (10e6, 10e9)}
+
+
+@dataclass(frozen=True)
+class Mask:
+    record: str
+    offset_hz: float
+    level_db: float
+
+
+# Relative mask of each macro's band-limited records
+MASKS = {"pa": Mask("O-QPSK", 3.5e6, -20.0)}
 
 # Bias code of every run that make plots narrows its sweeps to
 CODE = "4"
@@ -46,11 +63,7 @@ CODE = "4"
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple",
            "ff_hot": "tab:orange", "ff_cold": "tab:green"}
 
-RUN_LINE = re.compile(r"^\* run at (\w+), ([-+0-9.eE]+) V, ([-+0-9.eE]+) C")
-
-
-class PlotError(Exception):
-    pass
+PlotError = RunError
 
 
 # Run folders of signoff sim
@@ -80,31 +93,72 @@ def figures(folder, names):
     return values
 
 
-def conditions(folder):
-    """Process, supply and temperature from the title line of a run's deck."""
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise PlotError(f"{folder}: no run.sp")
-    with deck.open() as handle:
-        match = RUN_LINE.match(handle.readline())
+def run_setting(path, name):
+    """One positive number that a run wrote as the column name of a wrdata file, the same in every row."""
+    if not Path(path).is_file():
+        raise PlotError(f"{path}: missing")
+    _, vectors = measure.read_wrdata(path, [name])
+    column = np.real(vectors[name])
+    value = float(column[0])
+    if not value > 0 or np.ptp(column) > 1e-9 * value:
+        raise PlotError(f"{path}: {name} is not one positive number")
+    return value
+
+
+def macro_netlist(folders, macro):
+    """The netlist that a set of runs simulated, which must be one of macro."""
+    netlist = runs.one_netlist(folders)
+    if netlist.macro.name != macro:
+        raise PlotError(f"runs simulate {netlist.macro.name}, not {macro}")
+    return netlist
+
+
+def carrier(frequencies, macro, source):
+    """The one carrier of a set of runs, which must lie in the macro's band."""
+    found = sorted(set(frequencies))
+    if len(found) != 1:
+        raise PlotError(f"{source}: runs at {', '.join(frequency_text(f) for f in found)}, not one carrier")
+    low, high = runs.MACROS[macro].band
+    if not low <= found[0] <= high:
+        raise PlotError(f"{source}: runs at {frequency_text(found[0])}, outside the "
+                        f"{runs.MACROS[macro].band_name} of {macro}")
+    return found[0]
+
+
+def axis_unit(hz):
+    """Unit and scale of a frequency axis that reaches up to hz."""
+    return ("GHz", 1e9) if hz >= 1e9 else ("MHz", 1e6)
+
+
+def span_text(low, high):
+    """A frequency span as a title gives it, one unit for both ends where the low end allows."""
+    unit, scale = axis_unit(high)
+    if low >= 0.1 * scale:
+        return f"{low / scale:g} to {high / scale:g} {unit}"
+    return f"{frequency_text(low)} to {frequency_text(high)}"
+
+
+def log_ticks(low, high):
+    """Ticks of a log axis: 1, 2 and 5 in each decade over two decades or less, else 1 and 3."""
+    mantissas = (1, 2, 5) if high <= 100 * low * (1 + 1e-9) else (1, 3)
+    ticks = []
+    for exponent in range(int(np.floor(np.log10(low))), int(np.ceil(np.log10(high))) + 1):
+        for mantissa in mantissas:
+            tick = round(mantissa * 10.0 ** exponent, 12)
+            if low * (1 - 1e-9) <= tick <= high * (1 + 1e-9):
+                ticks.append(tick)
+    return ticks
+
+
+def variant_f0(macro):
+    """f0 of a macro from its variant include."""
+    path = ROOT / "benches" / f"variant_{macro}.spice"
+    if not path.is_file():
+        raise PlotError(f"{path}: missing")
+    match = re.search(r"^\.param f0 = (\S+)$", path.read_text(), re.M)
     if not match:
-        raise PlotError(f"{deck}: first line does not name the process, supply and temperature")
-    return match.group(1), float(match.group(2)), float(match.group(3))
-
-
-def netlist(folder):
-    """Which netlist of pa_core a run simulated."""
-    cells = folder / "cells.spice"
-    if not cells.is_file():
-        raise PlotError(f"{folder}: no cells.spice")
-    # signoff heads an extracted cell with a line of its own and a schematic
-    # with the bare name
-    lines = [line.strip() for line in cells.read_text().splitlines()]
-    if any(line.startswith("* pa_core, extracted") for line in lines):
-        return "extracted layout"
-    if "* pa_core" in lines:
-        return "schematic"
-    raise PlotError(f"{cells}: holds no pa_core")
+        raise PlotError(f"{path}: no '.param f0 = ' line")
+    return float(match[1])
 
 
 def command(config, bench, corners, source, sweep=""):
@@ -116,24 +170,6 @@ def command(config, bench, corners, source, sweep=""):
     if source == "schematic":
         line += " --schematic"
     return line
-
-
-def configured_netlist(out):
-    """Which netlist of pa_core a command bench was given, from the run's netlists folder."""
-    folder = Path(out) / "netlists"
-    extracted = folder / "pa_core.spice"
-    if extracted.is_file() and extracted.read_text().startswith("* pa_core, extracted"):
-        return "extracted layout"
-    if (folder / "pa_core.schematic.spice").is_file():
-        return "schematic"
-    raise PlotError(f"{folder}: holds no netlist of pa_core")
-
-
-def one_netlist(folders):
-    kinds = {netlist(folder) for folder in folders}
-    if len(kinds) != 1:
-        raise PlotError(f"runs mix netlists: {', '.join(sorted(kinds))}")
-    return kinds.pop()
 
 
 def sweep_values(text):
@@ -201,9 +237,10 @@ def corner_label(folder, corner, supply=True):
 
 # Output power and drain efficiency against supply
 
-def draw_supply(out, corners, supplies, path):
+def draw_supply(out, corners, supplies, path, macro="pa"):
     figure, (power, efficiency) = new_figure(1, 2)
     folders = []
+    carriers = []
     for corner in corners:
         rows = []
         for supply in supplies:
@@ -212,6 +249,7 @@ def draw_supply(out, corners, supplies, path):
             _, vdd, _ = conditions(folder)
             if abs(vdd - float(supply)) > 1e-9:
                 raise PlotError(f"{folder}: deck runs at {vdd} V, not {supply} V")
+            carriers.append(run_setting(folder / "pa_wave.txt", "f0"))
             rows.append((vdd, got["pout_dbm"], got["de_pct"]))
             folders.append(folder)
             print(f"plots: supply {corner} {vdd:g} V: {got['pout_dbm']:.2f} dBm, {got['de_pct']:.1f}%")
@@ -226,26 +264,29 @@ def draw_supply(out, corners, supplies, path):
         axes.set_xlabel("Supply (V)", fontsize=9)
         style(axes)
     power.legend(fontsize=8)
-    source = one_netlist(folders)
-    run = command("signoff/pa.toml", "pa", corners, source, f"vdd={','.join(supplies)}")
+    source = macro_netlist(folders, macro).kind
+    f0 = carrier(carriers, macro, out)
+    run = command(CONFIGS[macro], "pa", corners, source, f"vdd={','.join(supplies)}")
     save(figure, f"Output power and drain efficiency against supply, {source}",
-         f"{run}\n-7 dBm available at 2.45 GHz into 50 ohm", path)
+         f"{run}\n-7 dBm available at {frequency_text(f0)} into 50 ohm", path)
 
 
 # Output power and gain across the band
 
-def draw_band(out, corner, frequencies, path):
+def draw_band(out, corner, frequencies, path, macro="pa"):
     rows = []
     folders = []
     for freq in frequencies:
         folder = run_folder(out, "band", run_name(corner, "freq", freq))
         got = figures(folder, ["freq_ghz", "pout_dbm", "gain_db"])
-        if abs(got["freq_ghz"] * 1e9 - float(freq)) > 1e-6 * float(freq):
+        ran = got["freq_ghz"] * 1e9
+        if abs(ran - float(freq)) > 1e-6 * float(freq):
             raise PlotError(f"{folder}: wave runs at {got['freq_ghz']} GHz, not {freq} Hz")
-        rows.append((got["freq_ghz"], got["pout_dbm"], got["gain_db"]))
+        rows.append((ran, got["pout_dbm"], got["gain_db"]))
         folders.append(folder)
-        print(f"plots: band {got['freq_ghz']:.4f} GHz: {got['pout_dbm']:.2f} dBm, {got['gain_db']:.2f} dB")
+        print(f"plots: band {frequency_text(ran)}: {got['pout_dbm']:.2f} dBm, {got['gain_db']:.2f} dB")
     freq, pout, gain = np.array(sorted(rows)).T
+    source = macro_netlist(folders, macro).kind
 
     # The drive is fixed, so gain sits a constant offset above output power;
     # one line then carries both, with gain on the right-hand axis.
@@ -253,16 +294,19 @@ def draw_band(out, corner, frequencies, path):
     if np.ptp(offset) > 1e-3:
         raise PlotError(f"{out}: gain and output power differ by {offset.min():.3f} to "
                         f"{offset.max():.3f} dB, not by one available power")
-    if freq[0] * 1e9 > BAND[0] * (1 + 1e-9) or freq[-1] * 1e9 < BAND[1] * (1 - 1e-9):
-        raise PlotError(f"{out}: runs span {freq[0]:g} to {freq[-1]:g} GHz, not the whole band")
+    band = runs.MACROS[macro].band
+    if freq[0] > band[0] * (1 + 1e-9) or freq[-1] < band[1] * (1 - 1e-9):
+        raise PlotError(f"{out}: runs span {frequency_text(freq[0])} to {frequency_text(freq[-1])}, "
+                        f"not the whole {runs.MACROS[macro].band_name}")
+    unit, scale = axis_unit(band[1])
     figure, power = new_figure()
-    power.plot(freq, pout, "o-", color=COLOURS.get(corner), markersize=4)
+    power.plot(freq / scale, pout, "o-", color=COLOURS.get(corner), markersize=4)
 
     # label the band edges
     for index, align, rise in ((0, "left", -14), (-1, "right", 8)):
-        power.annotate(f"{pout[index]:.2f} dBm, {gain[index]:.2f} dB", (freq[index], pout[index]),
+        power.annotate(f"{pout[index]:.2f} dBm, {gain[index]:.2f} dB", (freq[index] / scale, pout[index]),
                        textcoords="offset points", xytext=(0, rise), ha=align, fontsize=7)
-    power.set_xlabel("Frequency (GHz)", fontsize=9)
+    power.set_xlabel(f"Frequency ({unit})", fontsize=9)
     power.set_ylabel("Output power (dBm)", fontsize=9)
     low, high = pout.min(), pout.max()
     margin = max(0.25, 0.5 * (high - low))
@@ -273,46 +317,54 @@ def draw_band(out, corner, frequencies, path):
     gain_axis.tick_params(labelsize=8)
     style(power)
     process, vdd, temp = conditions(folders[0])
-    source = one_netlist(folders)
-    run = command("benches/plots.toml", "band", [corner], source, f"freq={','.join(frequencies)}")
-    save(figure, f"Output power and gain across the band, {source}",
+    run = command(BAND_CONFIGS[macro], "band", [corner], source, f"freq={','.join(frequencies)}")
+    save(figure, f"Output power and gain across the {runs.MACROS[macro].band_name}, {source}",
          f"{run}\n{corner}: {process}, {vdd:g} V, {temp:g} C, -7 dBm available into 50 ohm", path)
 
 
 # Edwards-Sinsky mu
 
-def draw_mu(out, corners, path):
+def draw_mu(out, corners, path, macro="pa"):
     figure, axes = new_figure()
+    low, high = STAB_SPANS[macro]
+    unit, scale = axis_unit(high)
     folders = []
+    carriers = []
     for corner in corners:
         folder = run_folder(out, "stab", run_name(corner))
         got = figures(folder, ["mu_min", "mu_min_ghz"])
+        start, stop = (run_setting(folder / "stab_op.txt", name) for name in ("sweep_start", "sweep_stop"))
+        if start > low * (1 + 1e-9) or stop < high * (1 - 1e-9):
+            raise PlotError(f"{folder}: the bench swept {span_text(start, stop)}, "
+                            f"not all of {span_text(low, high)}")
+        carriers.append(run_setting(folder / "stab_op.txt", "f0"))
         freq, s = measure.read_wrdata(folder / "stab_sp.txt", ["s_1_1", "s_1_2", "s_2_1", "s_2_2"])
-        if freq[0] > 0.1e9 * (1 + 1e-9) or freq[-1] < 10e9 * (1 - 1e-9):
+        if freq[0] > start * (1 + 1e-9) or freq[-1] < stop * (1 - 1e-9):
             raise PlotError(f"{folder}/stab_sp.txt: sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz "
-                            "does not cover 0.1 to 10 GHz")
+                            f"does not cover {span_text(start, stop)}")
         mu = measure.mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
         least = int(np.argmin(mu))
         if abs(mu[least] - got["mu_min"]) > 1e-4 * got["mu_min"]:
             raise PlotError(f"{folder}: least mu {mu[least]:.5f} of stab_sp.txt is not the bench's "
                             f"{got['mu_min']:.5f}")
         folders.append(folder)
-        print(f"plots: mu {corner}: least {mu[least]:.4f} at {freq[least] / 1e9:.3g} GHz")
+        print(f"plots: mu {corner}: least {mu[least]:.4f} at {frequency_text(freq[least])}")
         colour = COLOURS.get(corner)
-        axes.semilogx(freq / 1e9, mu, color=colour, linewidth=1.2,
+        axes.semilogx(freq / scale, mu, color=colour, linewidth=1.2,
                       label=f"{corner_label(folder, corner)}, least {mu[least]:.4f}")
-        axes.plot(freq[least] / 1e9, mu[least], "o", color=colour, markersize=4)
+        axes.plot(freq[least] / scale, mu[least], "o", color=colour, markersize=4)
 
     axes.axhline(1.0, color="k", linewidth=0.8, linestyle="--")
-    ticks = [0.1, 0.2, 0.5, 1, 2, 5, 10]
+    ticks = log_ticks(low / scale, high / scale)
     axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
-    axes.set_xlabel("Frequency (GHz)", fontsize=9)
+    axes.set_xlabel(f"Frequency ({unit})", fontsize=9)
     axes.set_ylabel("mu", fontsize=9)
     axes.legend(fontsize=7, loc="upper left")
     style(axes)
-    source = one_netlist(folders)
-    run = command("signoff/pa.toml", "stab", corners, source)
-    save(figure, f"Edwards-Sinsky mu, 0.1 to 10 GHz, {source}",
+    source = macro_netlist(folders, macro).kind
+    carrier(carriers, macro, out)
+    run = command(CONFIGS[macro], "stab", corners, source)
+    save(figure, f"Edwards-Sinsky mu, {span_text(low, high)}, {source}",
          f"{run}\nS-parameters at the quiescent point, 50 ohm ports outside the pads", path)
 
 
@@ -362,7 +414,15 @@ def model_files(out, corner):
     return found["sweep.csv"], found["model_curve.csv"]
 
 
-def draw_drive(out, corners, path):
+def draw_drive(out, corners, path, macro="pa"):
+    """Drive sweep of a macro's model bench runs in a records folder.
+
+    out is the --out folder of signoff sim on the macro's model bench: its
+    netlists folder names the macro and netlist, and each corner's run folder
+    holds sweep.csv and model_curve.csv."""
+    configured = runs.configured_netlist(out)
+    if configured.macro.name != macro:
+        raise PlotError(f"{out}: runs simulate {configured.macro.name}, not {macro}")
     figure, grid = new_figure(2, 2, sharex=True)
     panels = [("pout_dbm", "Output power (dBm)"), ("gain_db", "Gain (dB)"),
               ("de_pct", "Drain efficiency (%)"), ("pae_pct", "PAE (%)")]
@@ -396,50 +456,53 @@ def draw_drive(out, corners, path):
     for axes in grid[1]:
         axes.set_xlabel("Available input power (dBm)", fontsize=8)
     grid[0][0].legend(fontsize=6)
-    source = configured_netlist(out)
-    save(figure, f"Drive sweep: transistors ({source}) and the fitted model",
-         f"model bench runs of make records in {out}, {', '.join(corners)}\n"
+    save(figure, f"Drive sweep: transistors ({configured.kind}) and the fitted model",
+         f"model bench runs of {CONFIGS[macro]} in {out}, {', '.join(corners)}\n"
          "transistor runs as dots (star: rated drive, cross: stress peak at 1.5 V or more, "
          "both left out of the fit), model as lines", path)
 
 
-# O-QPSK spectrum against the mask
+# Spectrum of a band-limited record against the mask
 
-def draw_spectrum(csv_path, corner, path):
+def draw_spectrum(csv_path, corner, path, macro="pa"):
+    if macro not in MASKS:
+        raise PlotError(f"no relative mask is set for the records of {macro}")
+    mask = MASKS[macro]
     rows = read_table(csv_path, SPECTRUM_HEADER)
     freq = np.array([row["freq_hz"] for row in rows])
     if not np.all(np.diff(freq) > 0):
         raise PlotError(f"{csv_path}: freq_hz does not increase")
 
     # A record without negative frequencies is read as absolute, around
-    # the 2.45 GHz carrier.
-    offset = freq - CARRIER_HZ if freq.min() > 0 else freq
-    if offset[0] > -MASK_OFFSET_HZ or offset[-1] < MASK_OFFSET_HZ:
+    # the macro's f0.
+    offset = freq - variant_f0(macro) if freq.min() > 0 else freq
+    if offset[0] > -mask.offset_hz or offset[-1] < mask.offset_hz:
         raise PlotError(f"{csv_path}: record of {offset[0] / 1e6:.2f} to {offset[-1] / 1e6:.2f} MHz "
-                        f"does not reach the mask at +-{MASK_OFFSET_HZ / 1e6:g} MHz")
+                        f"does not reach the mask at +-{mask.offset_hz / 1e6:g} MHz")
     traces = {}
     for name in ("input_db", "output_db"):
         trace = np.array([row[name] for row in rows])
         if abs(trace.max()) > 0.5:
             raise PlotError(f"{csv_path}: {name} peaks at {trace.max():.2f} dB, not 0 dB")
         traces[name] = trace
-        outside = np.abs(offset) > MASK_OFFSET_HZ
+        outside = np.abs(offset) > mask.offset_hz
         print(f"plots: spectrum {name}: highest {trace[outside].max():.2f} dB beyond the mask edge")
 
     figure, axes = new_figure()
     axes.plot(offset / 1e6, traces["input_db"], color="0.5", linewidth=1, label="input")
     axes.plot(offset / 1e6, traces["output_db"], color="tab:blue", linewidth=1, label="output")
     span = np.abs(offset).max() / 1e6
-    edge = MASK_OFFSET_HZ / 1e6
-    axes.plot([-span, -edge, -edge, edge, edge, span], [MASK_DB, MASK_DB, 0, 0, MASK_DB, MASK_DB],
+    edge = mask.offset_hz / 1e6
+    level = mask.level_db
+    axes.plot([-span, -edge, -edge, edge, edge, span], [level, level, 0, 0, level, level],
               color="tab:red", linewidth=1, linestyle="--", label="mask")
     axes.set_xlabel("Offset from carrier (MHz)", fontsize=9)
     axes.set_ylabel("Relative density (dB, 100 kHz RBW)", fontsize=9)
     axes.legend(fontsize=8)
     style(axes)
-    save(figure, "Band-limited O-QPSK spectrum against the relative mask, model",
-         f"{csv_path} from make records, {corner}, model\n"
-         f"mask {MASK_DB:g} dB beyond +-{MASK_OFFSET_HZ / 1e6:g} MHz", path)
+    save(figure, f"Band-limited {mask.record} spectrum against the relative mask, model",
+         f"{csv_path} from the records of {macro}, {corner}, model\n"
+         f"mask {level:g} dB beyond +-{edge:g} MHz", path)
 
 
 def main():
@@ -473,21 +536,24 @@ def main():
     spectrum.add_argument("png")
     spectrum.add_argument("--corner", default="tt")
 
+    for command_parser in (supply, band, mu, drive, spectrum):
+        command_parser.add_argument("--macro", default="pa", choices=sorted(runs.MACROS))
+
     args = parser.parse_args()
     try:
         if args.plot == "supply":
             supplies = sweep_values(args.vdd)
             if len(supplies) < 5:
                 raise PlotError(f"{len(supplies)} supply points, at least 5 are drawn")
-            draw_supply(args.out, sweep_values(args.corners), supplies, args.png)
+            draw_supply(args.out, sweep_values(args.corners), supplies, args.png, args.macro)
         elif args.plot == "band":
-            draw_band(args.out, args.corner, sweep_values(args.freq), args.png)
+            draw_band(args.out, args.corner, sweep_values(args.freq), args.png, args.macro)
         elif args.plot == "mu":
-            draw_mu(args.out, sweep_values(args.corners), args.png)
+            draw_mu(args.out, sweep_values(args.corners), args.png, args.macro)
         elif args.plot == "drive":
-            draw_drive(args.out, sweep_values(args.corners), args.png)
+            draw_drive(args.out, sweep_values(args.corners), args.png, args.macro)
         else:
-            draw_spectrum(args.csv, args.corner, args.png)
+            draw_spectrum(args.csv, args.corner, args.png, args.macro)
     except (PlotError, OSError, KeyError, ValueError) as error:
         raise SystemExit(f"plots: {args.plot}: {error}")
 

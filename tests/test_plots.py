@@ -3,15 +3,22 @@
 import sys
 from pathlib import Path
 
+import matplotlib.pyplot as plt
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import plots  # noqa: E402
-from waves import write_complex  # noqa: E402
+from waves import write, write_complex  # noqa: E402
 
 EXTRACTED = "* The cells of bench pa\n* pa_core, extracted by the project\n* pa_core\n.subckt pa_core a b\n"
 SCHEMATIC = "* The cells of bench pa\n* pa_core\n.subckt pa_core a b\n"
+LEAVES_405 = "* The cells of bench pa\n" + "".join(
+    f"* {name}\n.subckt {name} a b\n.ends\n"
+    for name in ("pa_bias", "pa_decap", "pa405_imatch", "pa405_driver", "pa405_stage", "pa405_omatch"))
+CELLS = {"pa": EXTRACTED, "pa405": LEAVES_405}
+F0 = {"pa": 2.45e9, "pa405": 403.5e6}
+SUPPLIES = ["1.08", "1.14", "1.20", "1.26", "1.32"]
 
 
 def make_run(out, bench, name, figures, process="tt", vdd=1.2, temp=27, cells=EXTRACTED):
@@ -24,14 +31,16 @@ def make_run(out, bench, name, figures, process="tt", vdd=1.2, temp=27, cells=EX
     return folder
 
 
-def supply_runs(out, skip=None):
+def supply_runs(out, skip=None, macro="pa", f0=None):
     for corner, process, temp, drop in (("tt", "tt", 27, 0.0), ("ss_hot", "ss", 70, 1.0)):
         for vdd in ("1.08", "1.14", "1.2", "1.26", "1.32"):
             if (corner, vdd) == skip:
                 continue
-            make_run(out, "pa", f"{corner}_code_4.0_vdd_{vdd}", {"pout_dbm": 8 + 10 * (float(vdd) - 1.08) - drop,
-                                                       "de_pct": 40 - 4 * drop},
-                     process=process, vdd=vdd, temp=temp)
+            folder = make_run(out, "pa", f"{corner}_code_4.0_vdd_{vdd}",
+                              {"pout_dbm": 8 + 10 * (float(vdd) - 1.08) - drop, "de_pct": 40 - 4 * drop},
+                              process=process, vdd=vdd, temp=temp, cells=CELLS[macro])
+            time = np.linspace(0, 1e-9, 5)
+            write(folder / "pa_wave.txt", "time", time, {"f0": np.full(5, f0 or F0[macro])})
 
 
 def test_figures_read_and_missing(tmp_path):
@@ -58,19 +67,46 @@ def test_conditions_from_deck_title(tmp_path):
         plots.conditions(folder)
 
 
-def test_netlist_both_kinds_and_a_mix(tmp_path):
-    print("netlist: extracted and schematic told apart, a mix fails")
-    extracted = make_run(tmp_path, "stab", "tt", {}, cells=EXTRACTED)
+def test_netlist_of_the_wrong_macro_fails(tmp_path):
+    print("netlist: pa405 runs asked for as pa fail, and a mix of kinds fails")
+    variant = make_run(tmp_path, "stab", "tt", {}, cells=LEAVES_405)
+    assert plots.macro_netlist([variant], "pa405").kind == "schematic"
+    with pytest.raises(plots.PlotError, match="simulate pa405, not pa"):
+        plots.macro_netlist([variant], "pa")
+    extracted = make_run(tmp_path, "stab", "ff_hot", {}, cells=EXTRACTED)
     schematic = make_run(tmp_path, "stab", "ss_hot", {}, cells=SCHEMATIC)
-    assert plots.netlist(extracted) == "extracted layout"
-    assert plots.netlist(schematic) == "schematic"
-    assert plots.one_netlist([extracted]) == "extracted layout"
     for order in ([extracted, schematic], [schematic, extracted]):
         with pytest.raises(plots.PlotError, match="mix"):
-            plots.one_netlist(order)
-    (extracted / "cells.spice").write_text("* The cells of bench stab\n")
-    with pytest.raises(plots.PlotError, match="no pa_core"):
-        plots.netlist(extracted)
+            plots.macro_netlist(order, "pa")
+
+
+def test_carrier_must_be_one_frequency_in_the_band():
+    print("carrier: 403.5 MHz is in the MICS band, 2.45 GHz is not, two carriers fail")
+    assert plots.carrier([403.5e6, 403.5e6], "pa405", "runs") == 403.5e6
+    with pytest.raises(plots.PlotError, match="outside the MICS band of pa405"):
+        plots.carrier([2.45e9], "pa405", "runs")
+    with pytest.raises(plots.PlotError, match="outside the 2.4 GHz ISM band of pa"):
+        plots.carrier([403.5e6], "pa", "runs")
+    with pytest.raises(plots.PlotError, match="not one carrier"):
+        plots.carrier([403.5e6, 404e6], "pa405", "runs")
+
+
+def test_axis_unit_span_and_ticks():
+    print("axes: MHz for the MICS band, GHz for mu; ticks 1-2-5 over two decades, 1-3 over three")
+    assert plots.axis_unit(405e6) == ("MHz", 1e6)
+    assert plots.axis_unit(2.4835e9) == ("GHz", 1e9)
+    assert plots.span_text(0.1e9, 10e9) == "0.1 to 10 GHz"
+    assert plots.span_text(10e6, 10e9) == "10 MHz to 10 GHz"
+    assert plots.log_ticks(0.1, 10) == [0.1, 0.2, 0.5, 1, 2, 5, 10]
+    assert plots.log_ticks(0.01, 10) == [0.01, 0.03, 0.1, 0.3, 1, 3, 10]
+
+
+def test_variant_f0_from_the_includes():
+    print("f0 of each macro from its variant include")
+    assert plots.variant_f0("pa") == 2.45e9
+    assert plots.variant_f0("pa405") == 403.5e6
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.variant_f0("nomacro")
 
 
 def test_swept_value_as_folder_name():
@@ -96,8 +132,38 @@ def test_supply_plot_written(tmp_path):
     print("supply: ten runs draw a plot")
     supply_runs(tmp_path)
     png = tmp_path / "pout_supply.png"
-    plots.draw_supply(tmp_path, ["tt", "ss_hot"], ["1.08", "1.14", "1.20", "1.26", "1.32"], png)
+    plots.draw_supply(tmp_path, ["tt", "ss_hot"], SUPPLIES, png)
     assert png.read_bytes()[:4] == b"\x89PNG"
+
+
+def test_variant_supply_plot_reads_its_carrier(tmp_path, capsys, monkeypatch):
+    print("supply of pa405: the caption names 403.5 MHz and signoff/pa405.toml, the drawn points are the runs'")
+    supply_runs(tmp_path, macro="pa405")
+    saved = {}
+    monkeypatch.setattr(plots, "save", lambda figure, title, caption, path: saved.update(
+        title=title, caption=caption, lines=[line.get_ydata().tolist() for line in figure.axes[0].lines]))
+    plots.draw_supply(tmp_path, ["tt", "ss_hot"], SUPPLIES, tmp_path / "p.png", "pa405")
+    assert saved["title"].endswith(", schematic")
+    assert "-7 dBm available at 403.5 MHz into 50 ohm" in saved["caption"]
+    assert saved["caption"].startswith("signoff sim signoff/pa405.toml pa --corner tt,ss_hot")
+    assert saved["lines"][0] == pytest.approx([8.0, 8.6, 9.2, 9.8, 10.4])
+    assert saved["lines"][1] == pytest.approx([7.0, 7.6, 8.2, 8.8, 9.4])
+    assert "supply ss_hot 1.08 V: 7.00 dBm, 36.0%" in capsys.readouterr().out
+    plt.close("all")
+
+
+def test_variant_supply_at_the_wrong_frequency_fails(tmp_path):
+    print("supply of pa405: runs at 2.45 GHz fail")
+    supply_runs(tmp_path, macro="pa405", f0=2.45e9)
+    with pytest.raises(plots.PlotError, match="2.45 GHz, outside the MICS band"):
+        plots.draw_supply(tmp_path, ["tt", "ss_hot"], SUPPLIES, tmp_path / "p.png", "pa405")
+
+
+def test_supply_without_wave_fails(tmp_path):
+    supply_runs(tmp_path, macro="pa405")
+    (tmp_path / "spec" / "pa" / "tt_code_4.0_vdd_1.2" / "pa_wave.txt").unlink()
+    with pytest.raises(plots.PlotError, match="pa_wave.txt: missing"):
+        plots.draw_supply(tmp_path, ["tt", "ss_hot"], SUPPLIES, tmp_path / "p.png", "pa405")
 
 
 def test_supply_missing_run_fails(tmp_path):
@@ -115,11 +181,52 @@ def test_supply_deck_at_other_voltage_fails(tmp_path):
         plots.draw_supply(tmp_path, ["tt"], ["1.08"], tmp_path / "p.png")
 
 
-def band_runs(out, frequencies, offset=7.0):
+def band_runs(out, frequencies, offset=7.0, macro="pa"):
     for freq in frequencies:
-        pout = 10 + 1e-9 * (freq - 2.45e9)
+        pout = 10 + 1e-9 * (freq - F0[macro])
         make_run(out, "band", f"tt_code_4.0_freq_{float(freq)}",
-                 {"freq_ghz": freq / 1e9, "pout_dbm": pout, "gain_db": pout + offset})
+                 {"freq_ghz": freq / 1e9, "pout_dbm": pout, "gain_db": pout + offset}, cells=CELLS[macro])
+
+
+MICS = [402e6, 402.5e6, 403e6, 403.5e6, 404e6, 404.5e6, 405e6]
+
+
+def test_variant_band_in_mhz(tmp_path, monkeypatch):
+    print("band of pa405: seven runs across 402 to 405 MHz drawn in MHz at their output power")
+    band_runs(tmp_path, MICS, macro="pa405")
+    saved = {}
+
+    def keep(figure, title, caption, path):
+        axes = figure.axes[0]
+        saved.update(title=title, caption=caption, xlabel=axes.get_xlabel(),
+                     x=axes.lines[0].get_xdata().tolist(), y=axes.lines[0].get_ydata().tolist())
+
+    monkeypatch.setattr(plots, "save", keep)
+    plots.draw_band(tmp_path, "tt", [f"{f:g}" for f in MICS], tmp_path / "b.png", "pa405")
+    assert saved["xlabel"] == "Frequency (MHz)"
+    assert saved["x"] == pytest.approx([402, 402.5, 403, 403.5, 404, 404.5, 405])
+    assert saved["y"] == pytest.approx([10 - 1.5e-3, 10 - 1e-3, 10 - 0.5e-3, 10, 10 + 0.5e-3, 10 + 1e-3, 10 + 1.5e-3])
+    assert saved["title"] == "Output power and gain across the MICS band, schematic"
+    assert saved["caption"].startswith("signoff sim benches/plots_pa405.toml band --corner tt")
+    plt.close("all")
+
+
+def test_variant_band_wrong_frequency_or_short_fails(tmp_path):
+    print("band of pa405: a run at 2.45 GHz, or runs short of 405 MHz, fail")
+    band_runs(tmp_path, MICS[:-1], macro="pa405")
+    names = [f"{f:g}" for f in MICS[:-1]]
+    with pytest.raises(plots.PlotError, match="not the whole MICS band"):
+        plots.draw_band(tmp_path, "tt", names, tmp_path / "b.png", "pa405")
+    folder = tmp_path / "spec" / "band" / "tt_code_4.0_freq_403500000.0"
+    (folder / "post.log").write_text("freq_ghz = 2.45\npout_dbm = 10\ngain_db = 17\n")
+    with pytest.raises(plots.PlotError, match="not 4.035e"):
+        plots.draw_band(tmp_path, "tt", names, tmp_path / "b.png", "pa405")
+
+
+def test_variant_band_missing_run_fails(tmp_path):
+    band_runs(tmp_path, [f for f in MICS if f != 404e6], macro="pa405")
+    with pytest.raises(plots.PlotError, match="tt_code_4.0_freq_404000000.0: no run"):
+        plots.draw_band(tmp_path, "tt", [f"{f:g}" for f in MICS], tmp_path / "b.png", "pa405")
 
 
 def test_band_plot_and_wrong_frequency(tmp_path):
@@ -137,7 +244,7 @@ def test_band_plot_and_wrong_frequency(tmp_path):
 
 def test_band_short_of_an_edge_fails(tmp_path):
     band_runs(tmp_path, [2.4e9, 2.45e9])
-    with pytest.raises(plots.PlotError, match="whole band"):
+    with pytest.raises(plots.PlotError, match="not the whole 2.4 GHz ISM band"):
         plots.draw_band(tmp_path, "tt", ["2.4e9", "2.45e9"], tmp_path / "band.png")
 
 
@@ -151,9 +258,13 @@ def test_band_gain_not_tracking_power_fails(tmp_path):
         plots.draw_band(tmp_path, "tt", ["2.4e9", "2.4835e9"], tmp_path / "band.png")
 
 
-def stab_run(out, corner, mu_min, start=0.1e9):
-    folder = make_run(out, "stab", f"{corner}_code_4.0", {"mu_min": mu_min, "mu_min_ghz": 10})
-    freq = np.logspace(np.log10(start), 10, 21)
+def stab_run(out, corner, mu_min, start=0.1e9, macro="pa", f0=None, file_start=None):
+    folder = make_run(out, "stab", f"{corner}_code_4.0", {"mu_min": mu_min, "mu_min_ghz": 10},
+                      cells=CELLS[macro])
+    write(folder / "stab_op.txt", "pin_vss", np.zeros(1),
+          {"bias_code": np.full(1, 4.0), "f0": np.full(1, f0 or F0[macro]),
+           "sweep_start": np.full(1, start), "sweep_stop": np.full(1, 10e9)})
+    freq = np.logspace(np.log10(file_start or start), 10, 21)
     s11 = np.full(freq.shape, 0.5 + 0j)
     s22 = np.where(freq > 3e9, 0.8, 0.2) + 0j
     s21 = np.full(freq.shape, 2.0 + 0j)
@@ -195,10 +306,41 @@ def test_mu_run_without_code_in_its_name_fails(tmp_path):
 
 def test_mu_short_sweep_and_missing_corner_fail(tmp_path):
     stab_run(tmp_path, "tt", 1.25, start=1e9)
-    with pytest.raises(plots.PlotError, match="does not cover"):
+    with pytest.raises(plots.PlotError, match="not all of 0.1 to 10 GHz"):
         plots.draw_mu(tmp_path, ["tt"], tmp_path / "mu.png")
     with pytest.raises(plots.PlotError, match="ff_cold"):
         plots.draw_mu(tmp_path, ["ff_cold"], tmp_path / "mu.png")
+
+
+def test_mu_file_short_of_the_bench_sweep_fails(tmp_path):
+    stab_run(tmp_path, "tt", 1.25, file_start=1e9)
+    with pytest.raises(plots.PlotError, match="does not cover"):
+        plots.draw_mu(tmp_path, ["tt"], tmp_path / "mu.png")
+
+
+def test_variant_mu_from_10_mhz(tmp_path, capsys, monkeypatch):
+    print("mu of pa405: two corners from 10 MHz, least 1.25 each, titled 10 MHz to 10 GHz")
+    for corner in ("tt", "ff_hot"):
+        stab_run(tmp_path, corner, 1.25, start=10e6, macro="pa405")
+    saved = {}
+    monkeypatch.setattr(plots, "save", lambda figure, title, caption, path: saved.update(
+        title=title, caption=caption, ticks=list(figure.axes[0].get_xticks())))
+    plots.draw_mu(tmp_path, ["tt", "ff_hot"], tmp_path / "mu.png", "pa405")
+    assert saved["title"] == "Edwards-Sinsky mu, 10 MHz to 10 GHz, schematic"
+    assert saved["ticks"] == pytest.approx([0.01, 0.03, 0.1, 0.3, 1, 3, 10])
+    assert saved["caption"].startswith("signoff sim signoff/pa405.toml stab --corner tt,ff_hot")
+    assert "mu ff_hot: least 1.2500 at" in capsys.readouterr().out
+    plt.close("all")
+
+
+def test_variant_mu_swept_from_100_mhz_or_at_2450_mhz_fails(tmp_path):
+    print("mu of pa405: a sweep from 100 MHz, or a run at 2.45 GHz, fail")
+    stab_run(tmp_path / "short", "tt", 1.25, start=0.1e9, macro="pa405")
+    with pytest.raises(plots.PlotError, match="not all of 10 MHz to 10 GHz"):
+        plots.draw_mu(tmp_path / "short", ["tt"], tmp_path / "mu.png", "pa405")
+    stab_run(tmp_path / "other", "tt", 1.25, start=10e6, macro="pa405", f0=2.45e9)
+    with pytest.raises(plots.PlotError, match="outside the MICS band"):
+        plots.draw_mu(tmp_path / "other", ["tt"], tmp_path / "mu.png", "pa405")
 
 
 def test_table_header_and_fields(tmp_path):
@@ -219,14 +361,69 @@ def test_table_header_and_fields(tmp_path):
         plots.read_table(tmp_path / "absent.csv", plots.SPECTRUM_HEADER)
 
 
+def sweep_row(available, pout, source):
+    return (f"{available},{available - 0.2},{pout},{pout - available},3,22,25,45,40,"
+            + "0.5," * 12 + f"0.5,m1_vds_peak,{source}\n")
+
+
+def records(out, macro="pa", curve=True):
+    """A records folder of one corner, tt, as signoff sim leaves it for the model bench."""
+    netlists = out / "netlists"
+    netlists.mkdir(parents=True)
+    if macro == "pa":
+        (netlists / "pa_core.spice").write_text("* pa_core, extracted by the project\n.subckt pa_core a\n")
+    else:
+        for name in ("pa_bias", "pa_decap", "pa405_imatch", "pa405_driver", "pa405_stage", "pa405_omatch"):
+            (netlists / f"{name}.schematic.spice").write_text(f".subckt {name} a\n")
+    (netlists / "sg13g2_inv_1.spice").write_text("* sg13g2_inv_1, extracted by Magic\n")
+    folder = out / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "sweep.csv").write_text(",".join(plots.SWEEP_HEADER) + "\n" + sweep_row(-13, 5, "sweep")
+                                      + sweep_row(-10, 7.5, "sweep") + sweep_row(-7, 9.3, "rated"))
+    if curve:
+        (folder / "model_curve.csv").write_text(",".join(plots.CURVE_HEADER) + "\n-13,5,18,3,30\n-10,7.5,17.5,4,38\n")
+
+
 def test_drive_missing_model_curve_fails(tmp_path):
     print("drive: a corner without model_curve.csv fails")
-    folder = tmp_path / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "sweep.csv").write_text(",".join(plots.SWEEP_HEADER) + "\n-7,-7.2,10,17,3,22,25,45,40,"
-                                       + "0.5," * 12 + "0.5,m1_vds_peak,rated\n")
+    records(tmp_path, curve=False)
     with pytest.raises(plots.PlotError, match="model_curve.csv"):
         plots.draw_drive(tmp_path, ["tt"], tmp_path / "drive.png")
+
+
+def test_drive_of_the_variant_from_its_records(tmp_path, monkeypatch):
+    print("drive of pa405: schematic leaves named in the title, the transistor points as the sweep gives them")
+    records(tmp_path, macro="pa405")
+    saved = {}
+
+    def keep(figure, title, caption, path):
+        power = figure.axes[0]
+        saved.update(title=title, caption=caption, points=[line.get_ydata().tolist() for line in power.lines])
+
+    monkeypatch.setattr(plots, "save", keep)
+    plots.draw_drive(tmp_path, ["tt"], tmp_path / "drive.png", "pa405")
+    assert saved["title"] == "Drive sweep: transistors (schematic) and the fitted model"
+    assert saved["caption"].startswith(f"model bench runs of signoff/pa405.toml in {tmp_path}, tt")
+    assert saved["points"][0] == pytest.approx([5, 7.5])
+    assert saved["points"][1] == pytest.approx([9.3])
+    assert saved["points"][2] == pytest.approx([5, 7.5])
+    plt.close("all")
+
+
+def test_drive_of_the_other_macro_fails(tmp_path):
+    print("drive: records of the 2.4 GHz macro drawn as pa405 fail, and a folder without netlists fails")
+    records(tmp_path)
+    with pytest.raises(plots.PlotError, match="simulate pa, not pa405"):
+        plots.draw_drive(tmp_path, ["tt"], tmp_path / "drive.png", "pa405")
+    with pytest.raises(plots.PlotError, match="netlists: no such folder"):
+        plots.draw_drive(tmp_path / "spec", ["tt"], tmp_path / "drive.png", "pa405")
+
+
+def test_spectrum_of_a_macro_without_a_mask_fails(tmp_path):
+    print("spectrum: pa405 has no mask set yet, so its spectrum is not drawn")
+    offsets = np.arange(-5e6, 5e6 + 1, 1e5)
+    with pytest.raises(plots.PlotError, match="no relative mask is set for the records of pa405"):
+        plots.draw_spectrum(spectrum_file(tmp_path / "a.csv", offsets), "tt", tmp_path / "s.png", "pa405")
 
 
 def spectrum_file(path, offsets, carrier=0.0, peak=0.0):
