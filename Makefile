@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness plots package replicas bondwires
+.PHONY: all netlist test signoff crossings clean layout layout-png extract records ruggedness ruggedness405 plots plots405 package replicas bondwires
 
 all: netlist extract
 	signoff sim signoff/pa.toml pa --corner tt
@@ -139,17 +139,49 @@ plots: records
 	$(PYTHON) scripts/plots.py drive build/records doc/drive_sweep.png --corners tt,ss_hot
 	$(PYTHON) scripts/plots.py spectrum build/records/spectrum_tt.csv doc/spectrum.png --corner tt
 
-# Run outside CI, recorded in doc/ruggedness.rst. Three sweeps, because --at
-# sweeps every combination and only 2:1 is overdriven at each phase.
-RUGGED := signoff sim benches/ruggedness.toml rugged --corner ff_cold --at code=7 --samples 0 -j 2
+# Plots of pa405 beside those of the 2.4 GHz macro, each run at code 4 as
+# above. A missed row also makes signoff sim exit 1, so every sweep goes on
+# past it and plots.py stops on a run that left no figures. The drive sweep
+# and spectrum of pa405 come from its records: plots.py drive --macro pa405
+# takes the --out folder of its model bench.
+PLOT405_FREQ := 402e6,402.5e6,403e6,403.5e6,404e6,404.5e6,405e6
+
+plots405: netlist
+	rm -rf build/plots/pa405
+	signoff sim signoff/pa405.toml pa --corner tt,ss_hot $(PLOT_AT) --at vdd=$(PLOT_SUPPLY) -j $(PLOT_JOBS) \
+		--out build/plots/pa405/supply || echo "plots405: signoff sim pa exited non-zero"
+	$(PYTHON) scripts/plots.py supply build/plots/pa405/supply doc/pa405_pout_supply.png --macro pa405 \
+		--corners tt,ss_hot --vdd $(PLOT_SUPPLY)
+	signoff sim benches/plots_pa405.toml band --corner tt $(PLOT_AT) --at freq=$(PLOT405_FREQ) -j $(PLOT_JOBS) \
+		--out build/plots/pa405/band || echo "plots405: signoff sim band exited non-zero"
+	$(PYTHON) scripts/plots.py band build/plots/pa405/band doc/pa405_band.png --macro pa405 --corner tt \
+		--freq $(PLOT405_FREQ)
+	signoff sim signoff/pa405.toml stab --corner $(PLOT_STAB) $(PLOT_AT) -j $(PLOT_JOBS) \
+		--out build/plots/pa405/stab || echo "plots405: signoff sim stab exited non-zero"
+	$(PYTHON) scripts/plots.py mu build/plots/pa405/stab doc/pa405_mu.png --macro pa405 --corners $(PLOT_STAB)
+
+# Run outside CI, recorded in doc/ruggedness.rst. Three sweeps for each macro,
+# because --at sweeps every combination and only 2:1 is overdriven at each phase.
 PHASES := 0,45,90,135,180,225,270,315
+RUGGED_AT := --corner ff_cold --at code=7 --samples 0 -j 2
+
+define rugged_sweep
+signoff sim $(1) rugged $(RUGGED_AT) --at gamma=0.333333,0.5 --at phase=$(PHASES) --at overdrive_db=0 --out $(2)/rated
+signoff sim $(1) rugged $(RUGGED_AT) --at gamma=0 --at phase=0 --at overdrive_db=0,3 --out $(2)/matched
+signoff sim $(1) rugged $(RUGGED_AT) --at gamma=0.333333 --at phase=$(PHASES) --at overdrive_db=3 --out $(2)/overdrive
+endef
 
 ruggedness: netlist extract
 	rm -rf build/ruggedness
-	$(RUGGED) --at gamma=0.333333,0.5 --at phase=$(PHASES) --at overdrive_db=0 --out build/ruggedness/rated
-	$(RUGGED) --at gamma=0 --at phase=0 --at overdrive_db=0,3 --out build/ruggedness/matched
-	$(RUGGED) --at gamma=0.333333 --at phase=$(PHASES) --at overdrive_db=3 --out build/ruggedness/overdrive
-	$(PYTHON) scripts/ruggedness.py build/ruggedness doc/ruggedness.rst
+	$(call rugged_sweep,benches/ruggedness.toml,build/ruggedness/pa)
+	$(call rugged_sweep,benches/ruggedness_pa405.toml,build/ruggedness/pa405)
+	$(PYTHON) scripts/ruggedness.py doc/ruggedness.rst build/ruggedness/pa build/ruggedness/pa405
+
+# The sweep of pa405 alone; the page keeps the section of the 2.4 GHz macro
+ruggedness405: netlist
+	rm -rf build/ruggedness/pa405
+	$(call rugged_sweep,benches/ruggedness_pa405.toml,build/ruggedness/pa405)
+	$(PYTHON) scripts/ruggedness.py doc/ruggedness.rst build/ruggedness/pa405
 
 # Run outside CI, recorded in doc/package.rst. signoff sim exits 1 for a
 # missed row as well as for a failed run. A miss belongs in the page, and

@@ -190,14 +190,16 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 
 `make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER` (`signoff/pa405.toml` for the variant), and on the schematic with `--schematic`. `make layout` draws the core into `build/layout/pa_core.gds`, `make layout-png` redraws `doc/layout.png` from it, and `make crossings` runs the blocks' shortest benches of both macros at the crossings of the ranges.
 
-Four longer runs stay outside CI, and each writes what it finds into `doc/`, misses included:
+Six longer runs stay outside CI, and each writes what it finds into `doc/`, misses included:
 
 | Target | What it runs | Writes |
 | --- | --- | --- |
 | `make records` | the model bench at the five corners, then 10,000-symbol O-QPSK records through each corner's model | `doc/records.rst` |
-| `make ruggedness` | the rugged bench at ff_cold and code 7 into VSWR 2:1 and 3:1 at eight phases, and 3 dB above rated drive | `doc/ruggedness.rst` |
+| `make ruggedness` | the rugged bench of each macro at ff_cold and code 7 into VSWR 2:1 and 3:1 at eight phases, and 3 dB above rated drive | `doc/ruggedness.rst`, a section for each macro |
+| `make ruggedness405` | the same sweep of pa405 alone | its section of `doc/ruggedness.rst`, keeping the other |
 | `make package` | the stab bench at ff_cold and ss_cold and the pa bench at ss_hot and ff_cold, at bias codes 4 and 7, with each ground bondwire at 0.1, 0.25, 0.5 and 1 nH | `doc/package.rst` |
 | `make plots` | `make records`, then the pa bench against supply, the band bench and the stab bench | the datasheet's PNG plots |
+| `make plots405` | the pa bench of pa405 against supply, its band bench across 402 to 405 MHz and its stab bench | `doc/pa405_pout_supply.png`, `doc/pa405_band.png`, `doc/pa405_mu.png` |
 
 ## Layout of the repository
 
@@ -207,7 +209,7 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `spice/` | pa_core (the leaves), pa_top (core, coils, wiring resistance), pa_coil, pa405_core and pa405_top of the variant, and pa405_coil (the bondwire package of pa405, written by `scripts/bondwires.py`) |
 | `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
 | `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK records, the spectrum and ACPR code, and the records page script |
-| `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots, the ruggedness and package page scripts with their common post.log reader, and the bondwire generator of pa405 |
+| `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots, the ruggedness and package page scripts with their common post.log reader and the reader of a run's macro and netlist, and the bondwire generator of pa405 |
 | `benches/` | one ngspice deck per bench, the variant includes with each macro in its package, the model bench's command, the package model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
 | `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge, the GDS fix-up and the bondwire generator, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
@@ -226,8 +228,8 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 8 ps | stress peaks of M1 to M4 |
 | core_iq | pa_core alone in signoff/pa_core.toml: enable at 50 ns, RF off | iq_pa_ma |
 | model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (8 ps step, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and 200-symbol O-QPSK records through it. P1dB is taken 1 dB below the peak gain. Where the sweep reaches the stress limit first, p1db_out_dbm is the output power at that limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc, oqpsk_mask_margin_db and the band-limited record's |
-| band | `benches/plots.toml`, outside CI: the pa bench at a set frequency | pout_dbm, gain_db, de_pct |
-| rugged | `benches/ruggedness.toml`, outside CI: the pa bench at code 7 into a set load reflection and drive | stress peaks, delivered power |
+| band | `benches/plots.toml` and `benches/plots_pa405.toml`, outside CI: the pa bench at a set frequency | pout_dbm, gain_db, de_pct |
+| rugged | `benches/ruggedness.toml` and `benches/ruggedness_pa405.toml`, outside CI: the pa bench at code 7 into a set load reflection and drive | stress peaks, delivered power, and the run's bias_code, f0_mhz, drive_periods and window_periods |
 
 Both settling figures use a band of 5% around the mean of the last 2% of the record, timed from the enable edge. A current that ends below its floor reads the whole run of 400 ns, so that a bias cell stuck at zero fails. The floor of the vdd_pa current is a quarter of the design stage current of the run's code and corner, and that of the vdd current is 0.1 mA, against about 1.4 mA that the driver and the bias cell draw at tt.
 
