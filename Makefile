@@ -146,7 +146,7 @@ plots: records
 # takes the --out folder of its model bench.
 PLOT405_FREQ := 402e6,402.5e6,403e6,403.5e6,404e6,404.5e6,405e6
 
-plots405: netlist
+plots405: netlist extract
 	rm -rf build/plots/pa405
 	signoff sim signoff/pa405.toml pa --corner tt,ss_hot $(PLOT_AT) --at vdd=$(PLOT_SUPPLY) -j $(PLOT_JOBS) \
 		--out build/plots/pa405/supply || echo "plots405: signoff sim pa exited non-zero"
@@ -178,7 +178,7 @@ ruggedness: netlist extract
 	$(PYTHON) scripts/ruggedness.py doc/ruggedness.rst build/ruggedness/pa build/ruggedness/pa405
 
 # The sweep of pa405 alone; the page keeps the section of the 2.4 GHz macro
-ruggedness405: netlist
+ruggedness405: netlist extract
 	rm -rf build/ruggedness/pa405
 	$(call rugged_sweep,benches/ruggedness_pa405.toml,build/ruggedness/pa405)
 	$(PYTHON) scripts/ruggedness.py doc/ruggedness.rst build/ruggedness/pa405
