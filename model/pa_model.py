@@ -18,6 +18,15 @@ def amplitude_to_dbm(amplitude):
     return 10 * np.log10(np.asarray(amplitude, dtype=float) ** 2 / 1e-3)
 
 
+# Bounds of the fit. A sweep that ends before the gain expansion is complete
+# fixes only its onset, so the expansion is capped at 20 dB and its centre
+# then lies above the sweep. The AM-PM terms stay within half a turn, with
+# their centres within 20 dB of the fit range.
+EXPANSION_LIMIT = 10.0
+PHASE_LIMIT_DEG = 180.0
+PHASE_CENTRE_SPAN = 10.0
+
+
 class NoCompression(ValueError):
     """The gain does not fall 1 dB below its peak inside the fit range."""
 
@@ -73,22 +82,25 @@ class AmAm:
 
 @dataclass
 class AmPm:
-    """phi(a) = phi_x u / (1 + u) + phi_c v / (1 + v), u = (a/a_x)^2, v = (a/a_c)^2
+    """phi(a) = phi_bump 4u / (1 + u)^2 + phi_step v / (1 + v), u = (a/a_bump)^2, v = (a/a_step)^2
 
-    Degrees from small signal. The first term follows the bias shift of the
-    gain expansion, the second the compression, and at tt and ss_hot they
-    differ in sign. Where the compression turns the phase only gently, the fit
-    puts a_c far above the sweep and the second term acts as (phi_c/a_c^2) a^2,
-    so the model holds only inside fit_range."""
-    phi_expand: float
-    a_expand: float
-    phi_compress: float
-    a_compress: float
+    Degrees from small signal. The bump turns the phase and gives it back, as
+    the class-AB bias shift does between the gain expansion and saturation,
+    and reaches phi_bump at a = a_bump. The step is a lasting turn. Either
+    may take either sign. Two steps of opposite sign and nearly equal size
+    would also make a bump, but only with huge, cancelling terms, which is
+    why the bump has a term of its own. Where the compression turns the phase
+    only gently, the fit puts a_step far above the sweep and the second term
+    acts as (phi_step/a_step^2) a^2, so the model holds only inside fit_range."""
+    phi_bump: float
+    a_bump: float
+    phi_step: float
+    a_step: float
 
     def __call__(self, a):
-        u = (np.abs(a) / self.a_expand) ** 2
-        v = (np.abs(a) / self.a_compress) ** 2
-        return self.phi_expand * u / (1 + u) + self.phi_compress * v / (1 + v)
+        u = (np.abs(a) / self.a_bump) ** 2
+        v = (np.abs(a) / self.a_step) ** 2
+        return self.phi_bump * 4 * u / (1 + u) ** 2 + self.phi_step * v / (1 + v)
 
 
 @dataclass
@@ -166,6 +178,19 @@ class PaModel:
         return model
 
 
+def best_fit(residual, starts, bounds):
+    """Least-squares result of the lowest cost over the starts, the first of equals."""
+    best = None
+    for start in starts:
+        # trial steps far out overflow, and the solver steps back from them
+        with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
+            result = least_squares(residual, start, bounds=bounds, method="trf", x_scale="jac",
+                                   max_nfev=20000)
+        if best is None or result.cost < best.cost:
+            best = result
+    return best
+
+
 def fit(available_dbm, pout_dbm, phase_deg, pdc_pa_w):
     """Fit the model to a drive sweep of transistor runs."""
     available_dbm, pout_dbm, phase_deg, pdc_pa_w = (
@@ -182,7 +207,7 @@ def fit(available_dbm, pout_dbm, phase_deg, pdc_pa_w):
     b = dbm_to_amplitude(pout_dbm)
     gain_db = pout_dbm - available_dbm
 
-    # AM-AM in dB of gain, started from the lowest level and the peak
+    # AM-AM in dB of gain, from several starts about the lowest level and the peak
     def am_am_of(x):
         return AmAm(*np.exp(x))
 
@@ -190,9 +215,11 @@ def fit(available_dbm, pout_dbm, phase_deg, pdc_pa_w):
         return 20 * np.log10(am_am_of(x)(a) / a) - gain_db
 
     peak = np.argmax(gain_db)
-    start = np.log([10 ** (gain_db[0] / 20), 10 ** ((gain_db[peak] - gain_db[0]) / 20) + 0.2,
-                    a[peak] / 2, 1.5 * b[-1], 2.0])
-    am_am_fit = least_squares(gain_error, start, method="lm", max_nfev=20000)
+    expansion = 10 ** ((gain_db[peak] - gain_db[0]) / 20) + 0.2
+    starts = [[10 ** (gain_db[0] / 20), min(k, EXPANSION_LIMIT / 1.01), centre, 1.5 * b[-1], 2.0]
+              for k in (expansion, 3.0, 8.0) for centre in (a[peak] / 2, a[peak], a[-1])]
+    upper = [np.inf, np.log(EXPANSION_LIMIT), np.inf, np.inf, np.inf]
+    am_am_fit = best_fit(gain_error, np.log(starts), ([-np.inf] * 5, upper))
     am_am = am_am_of(am_am_fit.x)
 
     # AM-PM from the lowest level's phase
@@ -204,8 +231,14 @@ def fit(available_dbm, pout_dbm, phase_deg, pdc_pa_w):
     def phase_error(x):
         return am_pm_of(x)(a) - am_pm_of(x)(a[0]) - relative
 
-    start = [relative[peak] + 10.0, np.log(a[peak]), -10.0, np.log(a[-1])]
-    am_pm_fit = least_squares(phase_error, start, method="lm", max_nfev=20000)
+    low, high = np.log(a[0] / PHASE_CENTRE_SPAN), np.log(a[-1] * PHASE_CENTRE_SPAN)
+    extremes = [relative[np.argmax(np.abs(relative))], -relative[-1]]
+    starts = [[np.clip(bump, -PHASE_LIMIT_DEG / 2, PHASE_LIMIT_DEG / 2), np.log(bump_centre),
+               np.clip(relative[-1], -PHASE_LIMIT_DEG / 2, PHASE_LIMIT_DEG / 2), np.log(step_centre)]
+              for bump in extremes for bump_centre in (2 * a[0], a[peak], a[-1])
+              for step_centre in (2 * a[0], a[peak], a[-1])]
+    bounds = ([-PHASE_LIMIT_DEG, low, -PHASE_LIMIT_DEG, low], [PHASE_LIMIT_DEG, high, PHASE_LIMIT_DEG, high])
+    am_pm_fit = best_fit(phase_error, starts, bounds)
     am_pm = am_pm_of(am_pm_fit.x)
 
     # supply power, linear in its coefficients

@@ -15,9 +15,9 @@ from pa_model import AmAm, AmPm, PaModel, Supply  # noqa: E402
 LEVELS = np.array([-25.0, -20.0, -16.0, -13.0, -11.0, -9.0, -8.0, -5.5, -4.0])
 
 
-def known_model(expansion=2.5, phi_expand=9.0, phi_compress=-15.0):
+def known_model(expansion=2.5, phi_bump=9.0, phi_step=-15.0):
     return PaModel(AmAm(gain=9.5, expansion=expansion, a_expand=0.01, b_sat=0.1, knee=1.3),
-                   AmPm(phi_expand, 0.004, phi_compress, 0.01),
+                   AmPm(phi_bump, 0.004, phi_step, 0.01),
                    Supply(2.5e-3, 0.12, 0.9),
                    (float(pa_model.dbm_to_amplitude(LEVELS[0])), float(pa_model.dbm_to_amplitude(LEVELS[-1]))))
 
@@ -129,13 +129,22 @@ def test_p1db_beyond_the_sweep_fails():
 
 def test_amplify_rotates_by_am_pm_with_its_sign():
     for phi in (12.0, -12.0):
-        model = known_model(phi_expand=phi, phi_compress=0.0)
+        model = known_model(phi_bump=phi, phi_step=0.0)
         a = pa_model.dbm_to_amplitude(-7.0) * np.exp(1j * np.radians(30.0))
         b = model.amplify(np.array([a]))[0]
         expected = 30.0 + float(model.am_pm(abs(a)))
-        print(f"phi_expand {phi}: output at {np.degrees(np.angle(b)):.3f}, expect {expected:.3f} degrees")
+        print(f"phi_bump {phi}: output at {np.degrees(np.angle(b)):.3f}, expect {expected:.3f} degrees")
         assert np.degrees(np.angle(b)) == pytest.approx(expected, abs=1e-9)
         assert abs(b) == pytest.approx(float(model.am_am(abs(a))))
+
+
+def test_am_pm_bump_and_step_known_values():
+    # the bump is phi_bump at a_bump, the step half of phi_step at a_step
+    am_pm = AmPm(12.0, 0.01, -5.0, 0.02)
+    found = am_pm(np.array([0.0, 0.01, 0.02, -0.02]))
+    expected = [0.0, 12.0 - 5.0 * 0.25 / 1.25, 12.0 * 16 / 25 - 2.5, 12.0 * 16 / 25 - 2.5]
+    print(f"AM-PM at 0, a_bump, a_step and -a_step: {np.round(found, 4)}, expect {np.round(expected, 4)}")
+    assert found == pytest.approx(expected, abs=1e-12)
 
 
 def test_drain_efficiency_is_output_over_supply():
@@ -155,6 +164,36 @@ def test_fit_recovers_a_known_model_at_a_level_left_out():
     shape = np.diff(model.am_pm(a))[0]
     assert shape == pytest.approx(np.diff(truth.am_pm(a))[0], abs=0.1)
     assert model.drain_efficiency(-7.0) == pytest.approx(truth.drain_efficiency(-7.0), rel=1e-3)
+    assert model.fit["gain_rms_db"] < 0.01
+
+
+def test_fit_of_two_cancelling_steps_is_a_bounded_bump():
+    # two steps of 1500 degrees a percent apart make a bump of about 7 degrees
+    truth = known_model()
+    levels, pout, _, supply = sweep_of(truth)
+    a = pa_model.dbm_to_amplitude(levels)
+    u, v = (a / 0.0100) ** 2, (a / 0.0101) ** 2
+    phase = 1500.0 * u / (1 + u) - 1500.0 * v / (1 + v)
+    model = pa_model.fit(levels, pout, phase, supply)
+    fitted = model.am_pm(a) - model.am_pm(a[0])
+    error = np.abs(fitted - (phase - phase[0])).max()
+    print(f"bump of {np.ptp(phase):.2f} degrees: fitted {model.am_pm}, worst error {error:.4f} degrees")
+    assert error < 0.05
+    assert abs(model.am_pm.phi_bump) <= pa_model.PHASE_LIMIT_DEG
+    assert abs(model.am_pm.phi_step) <= pa_model.PHASE_LIMIT_DEG
+    for centre in (model.am_pm.a_bump, model.am_pm.a_step):
+        assert a[0] / pa_model.PHASE_CENTRE_SPAN * 0.999 <= centre <= a[-1] * pa_model.PHASE_CENTRE_SPAN * 1.001
+
+
+def test_fit_caps_an_expansion_that_goes_on_above_the_sweep():
+    # a gain that rises as a^2 through the sweep: only the onset of the expansion shows
+    truth = known_model()
+    truth.am_am.expansion, truth.am_am.a_expand = 1e4, 3.0
+    model = pa_model.fit(*sweep_of(truth))
+    worst = max(abs(float(model.pout_dbm(level) - truth.pout_dbm(level))) for level in (-22.0, -14.5, -7.0))
+    print(f"truth expands by 80 dB around +40 dBm; fitted {model.am_am}, worst error {worst:.4f} dB")
+    assert model.am_am.expansion <= pa_model.EXPANSION_LIMIT
+    assert worst < 0.02
     assert model.fit["gain_rms_db"] < 0.01
 
 
