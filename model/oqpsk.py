@@ -46,19 +46,19 @@ def modulate(chips, samples_per_chip):
     return in_phase + 1j * quadrature
 
 
-def band_limit_taps(sample_rate):
-    """Linear-phase low-pass FIR: Blackman-windowed sinc with its -6 dB edge at BAND_EDGE."""
-    half = int(round(FILTER_CHIPS * sample_rate / CHIP_RATE / 2))
-    if BAND_EDGE >= sample_rate / 2 or half < 2:
+def band_limit_taps(sample_rate, chip_rate=CHIP_RATE, edge=BAND_EDGE):
+    """Linear-phase low-pass FIR: Blackman-windowed sinc, FILTER_CHIPS chips long, with its -6 dB edge at edge."""
+    half = int(round(FILTER_CHIPS * sample_rate / chip_rate / 2))
+    if edge >= sample_rate / 2 or half < 2:
         raise ValueError("sample rate too low for the band-limit filter")
     time = np.arange(-half, half + 1) / sample_rate
-    taps = np.sinc(2 * BAND_EDGE * time) * np.blackman(2 * half + 1)
+    taps = np.sinc(2 * edge * time) * np.blackman(2 * half + 1)
     return taps / taps.sum()
 
 
-def band_limit(envelope, sample_rate):
+def band_limit(envelope, sample_rate, chip_rate=CHIP_RATE, edge=BAND_EDGE):
     """Filter a circular record with zero delay."""
-    taps = band_limit_taps(sample_rate)
+    taps = band_limit_taps(sample_rate, chip_rate, edge)
     if envelope.size < taps.size:
         raise ValueError("record shorter than the band-limit filter")
     kernel = np.zeros(envelope.size)

@@ -1,4 +1,4 @@
-"""Spectrum, adjacent-channel power and transmit mask"""
+"""Spectrum, adjacent-channel power and transmit masks"""
 
 import numpy as np
 
@@ -106,6 +106,24 @@ def acpr(freq, density, offset=CHANNEL_OFFSET, width=CHANNEL_WIDTH):
             raise ValueError(f"no power at all in the channel at {centre:g} Hz")
         ratios.append(float(10 * np.log10(power / carrier)))
     return tuple(ratios)
+
+
+def out_of_channel(freq, density, half_width):
+    """Power beyond half_width on either side of the carrier against the whole spectrum, in dBc."""
+    freq, density, width = _grid(freq, density)
+    _positive(half_width, "half_width")
+    low, high = freq[0] - width / 2, freq[-1] + width / 2
+    if not (low < -half_width - width and half_width + width < high):
+        raise ValueError(f"spectrum of {low:g} to {high:g} Hz does not reach a bin beyond +-{half_width:g} Hz")
+    total = band_power(freq, density, low, high)
+    if not total > 0:
+        raise ValueError("spectrum holds no power")
+
+    # add the two sides, each from its own bins, so that a small share is not lost to rounding
+    outside = band_power(freq, density, low, -half_width) + band_power(freq, density, half_width, high)
+    if not outside > 0:
+        raise ValueError(f"no power at all beyond +-{half_width:g} Hz")
+    return float(10 * np.log10(outside / total))
 
 
 def worst(lower, upper):

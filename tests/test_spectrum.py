@@ -210,3 +210,102 @@ def test_worst_rejects(lower, upper):
     print(f"worst of {lower} and {upper} must fail")
     with pytest.raises(ValueError):
         spectrum.worst(lower, upper)
+
+
+# Out-of-channel power and the MICS limit
+
+MICS_RATE = 1.6e6
+MICS_LENGTH = 2 ** 17
+MICS_BIN = MICS_RATE / spectrum.segment_length(MICS_RATE, 3e3)
+
+
+def mics_psd(*pairs):
+    return spectrum.psd(tones(*pairs, rate=MICS_RATE, length=MICS_LENGTH), MICS_RATE, 3e3)
+
+
+def test_mics_grid():
+    print("a 3 kHz RBW at 1.6 MHz takes a Hann segment of 800 samples, on a 2 kHz grid")
+    assert spectrum.segment_length(MICS_RATE, 3e3) == 800
+    assert MICS_BIN == 2e3
+
+
+@pytest.mark.parametrize("offset", [0.0, 100e3, -100e3, 101.3e3, 146e3, -146e3])
+def test_tone_inside_the_channel_leaves_nothing_outside(offset):
+    print(f"a tone at {offset / 1e3:+.1f} kHz puts only window leakage beyond 150 kHz")
+    found = spectrum.out_of_channel(*mics_psd((offset, 0.3)), 150e3)
+    print(f"  {found:.1f} dBc")
+    assert found < -80
+
+
+@pytest.mark.parametrize("inside, outside", [(120e3, -170e3), (-120e3, 170e3), (20e3, 154e3)])
+@pytest.mark.parametrize("ratio_db", [-20.0, 0.0])
+def test_tone_pair_across_the_edge(inside, outside, ratio_db):
+    ratio = 10 ** (ratio_db / 10)
+    expected = db(ratio / (1 + ratio))
+    found = spectrum.out_of_channel(*mics_psd((inside, 1.0), (outside, ratio)), 150e3)
+    print(f"tones at {inside / 1e3:+.0f} and {outside / 1e3:+.0f} kHz, {ratio_db} dB apart: "
+          f"{found:.4f} dBc, expect {expected:.4f}")
+    assert found == pytest.approx(expected, abs=0.005)
+
+
+def test_out_of_channel_of_a_flat_density_counts_part_bins():
+    print("a flat density from -400 to 400 kHz has 5/8 of its power beyond +-150 kHz")
+    freq = np.arange(-200, 200) * 2e3 + 1e3
+    found = spectrum.out_of_channel(freq, np.full(freq.size, 3e-6), 150e3)
+    assert found == pytest.approx(db(5 / 8), abs=1e-9)
+    print(f"  {found:.4f} dBc; a 149 kHz edge leaves a little more outside")
+    assert spectrum.out_of_channel(freq, np.full(freq.size, 3e-6), 149e3) == pytest.approx(db(502 / 800), abs=1e-9)
+
+
+def known_density(**spurs):
+    """Density 1 at the carrier falling to 1e-6, with spurs as offset_khz=level_db."""
+    freq = np.arange(-200, 201) * 2e3
+    density = np.maximum(1 - np.abs(freq) / 60e3, 1e-6)
+    for key, level in spurs.items():
+        offset = float(key.replace("m", "-").lstrip("f")) * 1e3
+        density[np.argmin(np.abs(freq - offset))] = 10 ** (level / 10)
+    return freq, density
+
+
+@pytest.mark.parametrize("spurs, margin", [
+    ({"f200": -30.0}, 10.0),
+    ({"f200": -30.0, "fm300": -40.0}, 10.0),
+    ({"f200": -40.0, "fm300": -30.0}, 10.0),
+    ({"fm152": -12.0, "f300": -26.0}, -8.0),
+    ({"f152": -26.0, "fm300": -12.0}, -8.0),
+    ({"f148": -3.0, "f160": -25.0}, 5.0),
+])
+def test_margin_of_a_known_density(spurs, margin):
+    print(f"spurs {spurs} beyond a peak of 0 dB leave {margin} dB to the limit of -20 dB")
+    found = spectrum.mask_margin(*known_density(**spurs), 150e3, -20.0)
+    assert found == pytest.approx(margin, abs=1e-9)
+
+
+def test_margin_of_a_spur_in_a_record():
+    print("a spur 30 dB under a tone, at -210 kHz, leaves 10 dB in a 3 kHz RBW")
+    found = spectrum.mask_margin(*mics_psd((0.0, 1.0), (-105 * MICS_BIN, 1e-3)), 150e3, -20.0)
+    assert found == pytest.approx(10.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("freq, density, reason", [
+    (np.array([]), np.array([]), "an empty spectrum"),
+    (GOOD_FREQ, np.where(GOOD_FREQ == 0, np.nan, 1.0), "a NaN in the density"),
+    (GOOD_FREQ, GOOD_DENSITY[:-1], "one bin too few in the density"),
+    (GOOD_FREQ[::-1], GOOD_DENSITY, "falling frequencies"),
+    (GOOD_FREQ, -GOOD_DENSITY, "a negative density"),
+    (np.arange(-70, 71) * 2e3, np.ones(141), "a spectrum that ends at 140 kHz"),
+    (np.arange(-75, 76) * 2e3, np.ones(151), "a spectrum whose last bins straddle the edge"),
+    (GOOD_FREQ, np.zeros(GOOD_FREQ.size), "a spectrum with no power"),
+    (GOOD_FREQ, np.where(np.abs(GOOD_FREQ) > 0.1e6, 0.0, 1.0), "no power beyond the edge"),
+])
+def test_out_of_channel_rejects(freq, density, reason):
+    print(f"out-of-channel power of {reason} must fail")
+    with pytest.raises(ValueError):
+        spectrum.out_of_channel(freq, density, 150e3)
+
+
+@pytest.mark.parametrize("half_width", [0.0, -150e3, np.nan, np.inf])
+def test_out_of_channel_rejects_a_bad_channel(half_width):
+    print(f"a channel half width of {half_width} must fail")
+    with pytest.raises(ValueError):
+        spectrum.out_of_channel(GOOD_FREQ, GOOD_DENSITY, half_width)
