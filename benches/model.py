@@ -43,7 +43,15 @@ TRAN = re.compile(r"^(tran \S+ \S+ 0 )(\S+)$", re.M)
 SOURCE = re.compile(r"^(vsrc src 0 dc 0 sin\(0 )([0-9.eE+-]+)( .*)$", re.M)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
+EXTRACTED = re.compile(r"^\* (\S+), extracted\b", re.M)
 RECORD_SEED = 1
+
+# The kit's standard cells come with their own layout in every configuration,
+# so they do not tell how the macro's cells are given
+KIT_CELL = re.compile(r"sg13g2_", re.I)
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
 
 
 def source_amplitude(available_dbm):
@@ -61,6 +69,42 @@ def read_includes(text, folder, provided):
         return read_includes(body, path.parent, provided)
 
     return INCLUDE.sub(include, text)
+
+
+def netlist_kind(text):
+    """'extracted' where the netlist gives every cell of the macro extracted, 'schematic' where it gives none.
+
+    A cell is extracted where a header line "* NAME, extracted" names it."""
+    cells = [name for name in dict.fromkeys(SUBCKT.findall(text)) if not KIT_CELL.match(name)]
+    if not cells:
+        raise ValueError("the netlist defines no cell of the macro")
+    extracted = set(EXTRACTED.findall(text))
+    drawn = [name for name in cells if name in extracted]
+    if not drawn:
+        return "schematic"
+    if len(drawn) == len(cells):
+        return "extracted"
+    return f"extracted {', '.join(drawn)}, schematic {', '.join(c for c in cells if c not in extracted)}"
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 403.5e6 or 2.45g."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def header_param(path, name):
+    """Value of .param name in the header or the files that it includes, defined exactly once."""
+    pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", re.M | re.I)
+    header = Path(path).read_text()
+    includes = [Path(path).parent / match.strip('"') for match in INCLUDE.findall(header)]
+    texts = [header] + [include.read_text() for include in includes]
+    values = [value for text in texts for value in pattern.findall(text)]
+    if len(values) != 1:
+        raise ValueError(f"{path}: {len(values)} definitions of .param {name} in the header and its includes")
+    return spice_number(values[0])
 
 
 def drive_deck(template, available_dbm, header, netlist):
@@ -311,6 +355,12 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     template = (ROOT / "benches" / "pa.spice").read_text()
 
+    # name the netlist and the record of the macro's carrier before any run
+    kind = netlist_kind(Path(netlist).read_text())
+    f0 = header_param(header, "f0")
+    record = records.record_for(f0)
+    print(f"model: {kind} netlist, f0 {f0 / 1e6:g} MHz, short {record.key} records", file=sys.stderr)
+
     # run the sweep up to the stress limit, and the rated check
     processes = Processes()
 
@@ -338,9 +388,7 @@ def main():
     sweep = [figures[level] for level in fitted]
     model = pa_model.fit(fitted, [f["pout_dbm"] for f in sweep], [f["phase_deg"] for f in sweep],
                          [1e-3 * f["pdc_pa_mw"] for f in sweep])
-    extracted = re.search(r"^\* pa_core, extracted", Path(netlist).read_text(), re.M)
-    netlist_kind = "extracted" if extracted else "schematic"
-    model.save(folder / "model.json", corner=corner, netlist=netlist_kind)
+    model.save(folder / "model.json", corner=corner, netlist=kind, f0_hz=f0)
     write_curve(folder / "model_curve.csv", model, fitted[0], fitted[-1])
 
     # compare at rated drive
@@ -369,9 +417,9 @@ def main():
     post.report("fit_phase_rms_deg", model.fit["phase_rms_deg"])
     post.report("fit_supply_rms_pct", model.fit["supply_rms_pct"])
 
-    # short O-QPSK records through the model
-    for name, value in records.short_record_figures(model, RECORD_SEED).items():
-        post.report(f"oqpsk_{name}", value)
+    # short records of the carrier's band through the model
+    for name, value in records.short_record_figures(model, RECORD_SEED, record).items():
+        post.report(f"{record.key}_{name}", value)
 
 
 if __name__ == "__main__":

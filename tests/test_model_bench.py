@@ -1,6 +1,7 @@
 """Model bench: decks, drive sweep and stress limit"""
 
 import csv
+import json
 import re
 import sys
 import threading
@@ -353,7 +354,15 @@ def test_sweep_table_carries_the_stress_peaks(tmp_path):
 
 # Whole bench on synthetic runs
 
-def synthetic_bench(tmp_path, monkeypatch, truth, stress_of):
+def header(tmp_path, variant):
+    """A header like signoff's, with a kit line and the configuration's variant include."""
+    path = tmp_path / "header.spice"
+    path.write_text(f'* tt\n.lib /opt/pdk/models.lib mos_tt\n.param vdd=1.2\n'
+                    f'.include "{ROOT / "benches" / variant}"\n')
+    return path
+
+
+def synthetic_bench(tmp_path, monkeypatch, truth, stress_of, variant="variant_pa.spice"):
     """Run the model bench's main on runs drawn from a known model, with M3's Vgs peak from stress_of."""
     def simulate(folder, deck, level, processes):
         a = pa_model.dbm_to_amplitude(level)
@@ -367,7 +376,7 @@ def synthetic_bench(tmp_path, monkeypatch, truth, stress_of):
 
     monkeypatch.setattr(model, "simulate", simulate)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path, variant)))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     model.main()
@@ -415,3 +424,93 @@ def test_bench_with_five_levels_under_the_limit_fails(tmp_path, monkeypatch):
     with pytest.raises(model.SweepError, match="the fit needs 6"):
         synthetic_bench(tmp_path, monkeypatch, late_compression(), lambda level: 1.6 if level >= -11 else 1.0)
     assert "over_limit" in (tmp_path / "sweep.csv").read_text()
+
+
+@pytest.mark.parametrize("variant, key, f0", [("variant_pa.spice", "oqpsk", 2.45e9),
+                                              ("variant_pa405.spice", "mics", 403.5e6)])
+def test_bench_takes_the_record_of_its_carrier(tmp_path, monkeypatch, capsys, variant, key, f0):
+    synthetic_bench(tmp_path, monkeypatch, late_compression(), lambda level: 1.6 + 0.06 * level, variant)
+    figures = printed(capsys.readouterr().out)
+    short = sorted(name for name in figures if name.startswith(("oqpsk_", "mics_")))
+    print(f"{variant}: {short}")
+    names = {"oqpsk": ["acpr_lower_dbc", "acpr_upper_dbc", "acpr_dbc", "mask_margin_db"],
+             "mics": ["out_of_channel_dbc", "margin_db"]}[key]
+    expected = [f"{key}_{name}" for name in names] + [f"{key}_bl_{name}" for name in names]
+    assert short == sorted(expected + [f"{key}_bl_above_fit_pct"])
+    saved = json.loads((tmp_path / "model.json").read_text())
+    assert (saved["f0_hz"], saved["netlist"], saved["corner"]) == (f0, "schematic", "tt")
+
+
+def test_bench_refuses_a_carrier_in_no_band(tmp_path, monkeypatch):
+    variant = tmp_path / "variant_odd.spice"
+    variant.write_text(".param f0 = 915e6\n")
+    print("a carrier at 915 MHz has no record: the bench fails before any run")
+    with pytest.raises(ValueError, match="915"):
+        synthetic_bench(tmp_path, monkeypatch, late_compression(), lambda level: 1.2, variant)
+    assert not (tmp_path / "sweep.csv").exists()
+
+
+# Netlist kind and carrier
+
+INVERTER = "* sg13g2_inv_1, extracted by Magic\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends sg13g2_inv_1\n"
+LEAVES = ("pa405_imatch", "pa405_driver", "pa405_stage", "pa405_omatch", "pa_bias", "pa_decap")
+
+
+def leaves(extracted=()):
+    return "".join((f"* {cell}, extracted by the project\n" if cell in extracted else f"** sch_path: {cell}.sch\n")
+                   + f".subckt {cell} a b\n.ends\n" for cell in LEAVES)
+
+
+@pytest.mark.parametrize("text, kind", [
+    ("* The cells of bench model\n* pa_core, extracted by the project\n* pa_core\n.subckt pa_core a b\n.ends\n"
+     + INVERTER, "extracted"),
+    (INVERTER + "* pa405_core, extracted by the project\n.subckt pa405_core a b\n.ends\n", "extracted"),
+    (INVERTER + leaves(), "schematic"),
+    (leaves() + INVERTER, "schematic"),
+    (INVERTER + leaves(LEAVES), "extracted"),
+    (INVERTER + leaves(("pa405_stage",)),
+     "extracted pa405_stage, schematic pa405_imatch, pa405_driver, pa405_omatch, pa_bias, pa_decap"),
+])
+def test_netlist_kind(text, kind):
+    found = model.netlist_kind(text)
+    print(f"netlist kind: {found}")
+    assert found == kind
+
+
+@pytest.mark.parametrize("text", ["", INVERTER, "* pa_core, extracted by the project\n"])
+def test_netlist_kind_refuses_a_netlist_without_the_macro(text):
+    print(f"a netlist with no cell of the macro must fail: {text!r}")
+    with pytest.raises(ValueError):
+        model.netlist_kind(text)
+
+
+@pytest.mark.parametrize("variant, f0", [("variant_pa.spice", 2.45e9), ("variant_pa405.spice", 403.5e6)])
+def test_header_param_reads_the_variant_include(tmp_path, variant, f0):
+    value = model.header_param(header(tmp_path, variant), "f0")
+    print(f"{variant}: f0 {value:g} Hz")
+    assert value == f0
+
+
+@pytest.mark.parametrize("text, value", [("2.45g", 2.45e9), ("403.5MEG", 403.5e6), ("-7", -7.0), ("40p", 40e-12),
+                                         (".5e3", 500.0)])
+def test_spice_number(text, value):
+    assert model.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("body", ["", ".param f0 = 2.45e9\n.param f0 = 403.5e6\n", ".param f0 = {fc}\n",
+                                  ".param f0 = 403.5x6\n"])
+def test_header_param_refuses_a_missing_twice_or_garbled_value(tmp_path, body):
+    (tmp_path / "variant.spice").write_text(body)
+    path = tmp_path / "header.spice"
+    path.write_text('.include "variant.spice"\n')
+    print(f"variant include {body!r} must fail")
+    with pytest.raises(ValueError):
+        model.header_param(path, "f0")
+
+
+def test_header_param_refuses_a_missing_include(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text('.include "absent.spice"\n')
+    print("an include that is not there must fail")
+    with pytest.raises(OSError):
+        model.header_param(path, "f0")
