@@ -113,10 +113,15 @@ replicas: netlist build/netlist/pa_core.spice
 clean:
 	rm -rf build
 
-# Long O-QPSK records through the model fitted at each corner
+# Long records through the model fitted at each corner, O-QPSK for the
+# 2.45 GHz macro and MICS for pa405. The model bench runs three ngspice at
+# once, so pa405 takes its corners one at a time. Its runs go beside
+# build/records, not under it, because records.py and plots.py read every
+# run below their folder.
 records: netlist extract
 	signoff sim signoff/pa.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 3 --out build/records
-	$(PYTHON) model/records.py build/records doc/records.rst
+	signoff sim signoff/pa405.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1 --out build/records_pa405
+	$(PYTHON) model/records.py build/records build/records_pa405 doc/records.rst
 
 # Datasheet plots in doc/; drive_sweep and spectrum come from make records
 # The stab runs go on past signoff's exit code, which is also 1 for a missed
