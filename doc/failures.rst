@@ -353,3 +353,12 @@ The benches take the macro from a variant include that the configuration names. 
 Cause: not found. ngspice's ``.if`` handling is unreliable in a deck of this size with the kit's libraries.
 
 Fix: each variant include defines dut itself. ``benches/macros.spice`` holds a second dut that instantiates both tops, which only leads signoff to the cells of either configuration, and ngspice ignores it as a redefinition because the include comes first in every run deck.
+
+pa405: model parameters that ran away on the variant's sweep
+------------------------------------------------------------
+
+The model bench's first runs on pa405 (schematic leaves, five corners) met both model rows, but several fits did not read as their equations. At ff_hot the gain expansion came out as a factor of 14 million, centred at 48 sqrt(W), and at tt and ff_cold the two AM-PM terms came out near +1530 and -1530 degrees, and +3580 and -3590 degrees, with centres 1% apart. The 2.45 GHz fit at ss_hot on the extracted core had the same pair of terms near +1690 and -1670 degrees. Refitted from the sweep's figures rounded to six digits, the tt terms moved by 150 degrees.
+
+Cause: the variant's tanks of loaded Q 3 to 5 compress sharply, so at ff_hot the sweep ends at the stress limit before the expansion is complete and only its onset, a rise as the square of the amplitude, is fixed by the data. The phase rises with the expansion and falls again within the same few dB, which two saturating terms can only follow as a small difference of two huge ones.
+
+Fix: the expansion is capped at 20 dB, and the AM-PM is a bump that turns the phase and gives it back, plus a step, each within 180 degrees and centred within 20 dB of the fit range. The fit starts from several points within those bounds, and every parameter now lies inside its bounds. Refitted with both forms from the sweeps of ``make records`` (the extracted core at 2.45 GHz, the schematic leaves on pa405), the phase residual fell at every corner of both macros (from 0.98 to 0.23 degrees rms at ff_hot at 2.45 GHz, and from 0.13 to 0.10 degrees at ss_cold on pa405). The model's output power at rated drive moved by 0.006 dB at most and its P1dB by 0.011 dB at most. The AM-PM at rated drive moved by up to 0.96 degree (2.45 GHz, ff_hot, from 9.84 to 8.88 degrees), and with it the band-limited O-QPSK record's mask margin by up to 0.5 dB.

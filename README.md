@@ -63,7 +63,7 @@ The model of compression and efficiency (`model/pa_model.py`) is fitted at each 
 | O-QPSK ACPR at 5 MHz, constant / band-limited, model (dBc) | -40.0 / -69.3 | -40.0 / -72.4 | -40.0 / -71.7 | -40.0 / -70.5 | -40.0 / -70.2 | |
 | Margin to the relative PSD mask, constant / band-limited, model (dB) | 15.8 / 44.4 | 15.8 / 44.4 | 15.8 / 45.2 | 15.8 / 44.3 | 15.8 / 45.9 | |
 
-These ACPR and mask figures come from the 200-symbol records of CI. The 10,000-symbol records of `make records` are in `doc/records.rst`. The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
+These ACPR and mask figures come from the 200-symbol records of CI. The 10,000-symbol records of `make records` are in `doc/records.rst`. The model's AM-PM has since become a bump and a step, with a bounded fit (`doc/failures.rst`, "pa405: model parameters that ran away on the variant's sweep"). Run at the five corners on commit e36ae9f, on the same circuit, the model bench gives the same transistor figures and an AM-PM at rated drive of 14.66, 15.64, 17.53, 8.88 and 10.28 degrees, in the order of the table. The model's output power and P1dB moved by 0.011 dB at most, and the band-limited record's mask margin by 0.5 dB at most (ff_hot). The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
 
 The bias code scales the stage current by (4 + code)/8 of its code-4 value. Every code is stable at every corner with the package model. The table gives codes 0, 4 and 7 at the corners of least gain (ss_cold), least output power (ss_hot) and most gain and stress (ff_hot), from the same CI run (stab bench for the current, S21 and mu, pa bench at rated drive for the rest). The datasheet has all five corners.
 
@@ -86,7 +86,6 @@ What stays pending, in `signoff/pending`:
 | Item | Why |
 | --- | --- |
 | `pa405_core_layout` | The core of pa405 is not drawn yet, so the rows that the specification states on the extracted core (pout_slow_hot, drain_efficiency, second_harmonic) judge the schematic leaves in `signoff/pa405.toml`. |
-| `pa405:spec:model_agreement`, `pa405:spec:p1db_output` | The model bench does not run for pa405 yet; the model is fitted at 2.45 GHz only. |
 | `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.511 V, 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
 
 The second harmonic is a stretch row that is missed at every corner, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run on the extracted core of this circuit with `make crossings` on commit 940eb26 (`doc/crossings.rst`). Every row holds there, mu included, except M1's gate-drain peak across the enable edge at ff_wcs_cold and code 7 (1.511 V), which is listed above. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
@@ -124,6 +123,22 @@ pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz b
 | Least mu over 30 mismatch samples | ff_hot, code 7 | 1.0005 (at 10 MHz) | every sample above 1 (project) |
 
 The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.038 or more. The driver tank sits 4.3% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.9 to 4.9.
+
+The model bench fits the same model to pa405's own drive sweep, and CI holds it to the locked model_agreement row and the project's p1db_output row. The figures below come from `signoff sim signoff/pa405.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1` on commit e36ae9f, on the schematic leaves of the circuit above, with the model's own figures marked. The sweep ends at the first level where a stress peak reaches 1.5 V: -4 dBm at tt (M4 Vds) and ff_cold (M1 Vgd), and -5.5 dBm at ff_hot (M1 Vgd, 1.53 V). At the slow corners it runs to +2 dBm under the limit.
+
+| Figure, schematic | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Model against transistors, output power at rated drive (dB) | 0.048 | 0.055 | 0.067 | 0.171 | 0.093 | at most 0.5 |
+| Output power, model / transistors (dBm) | 9.37 / 9.32 | 6.63 / 6.58 | 6.93 / 6.86 | 9.70 / 9.87 | 10.34 / 10.25 |  |
+| Drain efficiency, model / transistors (%) | 50.6 / 50.4 | 38.8 / 39.1 | 39.8 / 40.2 | 46.3 / 47.3 | 49.9 / 49.5 |  |
+| Output power at 1 dB compression (dBm) | 9.09 | 6.61 | 6.73 | 10.04 | 10.49 | at least 5 (project) |
+| Levels in the fit, and the top one (dBm) | 8, -5.5 | 12, +2 | 12, +2 | 7, -8 | 8, -5.5 |  |
+| Gain residual of the fit, rms (dB) | 0.066 | 0.061 | 0.062 | 0.027 | 0.052 |  |
+| AM-PM at rated drive from -25 dBm, model (degrees) | 5.9 | 7.2 | 7.8 | 4.8 | 4.8 |  |
+| MICS record of 320,000 chips, band-limited: out-of-channel power / spectrum margin, model (dBc / dB) | -58.7 / 38.0 | -59.6 / 39.0 | -60.9 / 40.1 | -50.9 / 30.5 | -53.3 / 32.8 |  |
+| Its samples above the fit range (%) | 5.66 | 0.00 | 0.00 | 85.88 | 5.66 |  |
+
+At ff_hot the fit ends at -8 dBm, so the model reaches rated drive by extrapolation, and 86% of the band-limited record's samples lie above its fit range. Its gain does not fall 1 dB below the peak inside that range, so the compression point there is read on the transistor runs between rated drive and the stress limit, at -6.6 dBm available. The MICS records are half-sine O-QPSK at 100 kchip/s (seed 1), run through each corner's model by `model/records.py` as `make records` does, and `doc/records.rst` states how the out-of-channel power and the margin to the limit 20 dB under the peak density are read. The constant-envelope record gives -31.1 dBc and 10.9 dB at every corner, since it passes the model unchanged in shape.
 
 ## Supply, pad and wiring models
 
@@ -194,7 +209,7 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 
 | Target | What it runs | Writes |
 | --- | --- | --- |
-| `make records` | the model bench at the five corners, then 10,000-symbol O-QPSK records through each corner's model | `doc/records.rst` |
+| `make records` | the model bench of both macros at the five corners, then 10,000-symbol O-QPSK records through each corner's 2.45 GHz model and 320,000-chip MICS records through each corner's pa405 model | `doc/records.rst` |
 | `make ruggedness` | the rugged bench at ff_cold and code 7 into VSWR 2:1 and 3:1 at eight phases, and 3 dB above rated drive | `doc/ruggedness.rst` |
 | `make package` | the stab bench at ff_cold and ss_cold and the pa bench at ss_hot and ff_cold, at bias codes 4 and 7, with each ground bondwire at 0.1, 0.25, 0.5 and 1 nH | `doc/package.rst` |
 | `make plots` | `make records`, then the pa bench against supply, the band bench and the stab bench | the datasheet's PNG plots |
@@ -206,11 +221,11 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | `xschem/` | the leaf cells: pa_imatch, pa_driver, pa_stage, pa_omatch, pa_bias, pa_decap, and pa405_imatch, pa405_driver, pa405_stage, pa405_omatch of the 405 MHz variant |
 | `spice/` | pa_core (the leaves), pa_top (core, coils, wiring resistance), pa_coil, pa405_core and pa405_top of the variant, and pa405_coil (the bondwire package of pa405, written by `scripts/bondwires.py`) |
 | `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
-| `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK records, the spectrum and ACPR code, and the records page script |
+| `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK and MICS records, the spectrum, ACPR and out-of-channel code, and the records page script |
 | `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots, the ruggedness and package page scripts with their common post.log reader, and the bondwire generator of pa405 |
 | `benches/` | one ngspice deck per bench, the variant includes with each macro in its package, the model bench's command, the package model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
 | `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge, the GDS fix-up and the bondwire generator, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the model, the O-QPSK, MICS and spectrum code, the plots, the merge, the GDS fix-up and the bondwire generator, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design note, the design review table, the log of design failures, the crossings, the records and the ruggedness sweep |
 
 ## Benches
@@ -225,7 +240,7 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
 | pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 8 ps | stress peaks of M1 to M4 |
 | core_iq | pa_core alone in signoff/pa_core.toml: enable at 50 ns, RF off | iq_pa_ma |
-| model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (8 ps step, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and 200-symbol O-QPSK records through it. P1dB is taken 1 dB below the peak gain. Where the sweep reaches the stress limit first, p1db_out_dbm is the output power at that limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc, oqpsk_mask_margin_db and the band-limited record's |
+| model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (the variant include's model step, 8 ps at 2.45 GHz and 40 ps for pa405, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and short records through it, chosen by the f0 of the variant include (200 O-QPSK symbols at 2.45 GHz, 6400 MICS chips for pa405). P1dB is taken 1 dB below the peak gain. Where the sweep reaches the stress limit first, p1db_out_dbm is the output power at that limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc and oqpsk_mask_margin_db (2.45 GHz) or mics_out_of_channel_dbc and mics_margin_db (pa405), and the band-limited record's |
 | band | `benches/plots.toml`, outside CI: the pa bench at a set frequency | pout_dbm, gain_db, de_pct |
 | rugged | `benches/ruggedness.toml`, outside CI: the pa bench at code 7 into a set load reflection and drive | stress peaks, delivered power |
 
