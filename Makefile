@@ -48,10 +48,12 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout: build/layout/pa_core.gds build/netlist/pa_core.spice
 
-build/layout/pa_core.gds: layout/pa_core.tcl layout/pa_bias.tcl layout/fix_gds.py
-	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null
-	$(PYTHON_KLAYOUT) layout/fix_gds.py build/layout/pa_core_magic.gds $@
+# Each core's Magic views go in a folder of its own, since both place cells
+# of the same names
+build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/pa_bias.tcl layout/fix_gds.py
+	rm -rf build/layout/$*
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	$(PYTHON_KLAYOUT) layout/fix_gds.py build/layout/$*/$*_magic.gds $@
 
 # Magic's netlist has a device for every finger; the merged one runs the
 # transients in about the schematic's time

@@ -28,165 +28,7 @@ set decap_damp {w 30 l 30 nx 8 ny 1}
 # edge on Metal3 where the block puts its stubs.
 set bias_size {228 150}
 
-# Typical sheet resistance in ohm per square, from the SG13G2 interconnect
-# technology file of the PDK (sg13g2_typ, CONDUCTOR RPSQ)
-set sheet {m5 0.088 m6 0.018 m7 0.011}
-
-# Painting helpers, on the 5 nm grid
-proc um {args} {lmap value $args {format %.3fum [expr {round($value * 200) / 200.0}]}}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[um $x1 $y1 $x2 $y2]
-    paint $layer
-}
-
-# Magic's generators put a new cell near the box, not always by its
-# lower-left corner, so each cell is moved to its place after it is made.
-proc place {name device x y params} {
-    box values {*}[um $x $y $x $y]
-    magic::gencell sg13g2::$device $name {*}$params
-    return [moveto $name $x $y]
-}
-
-proc moveto {name x y} {
-    select cell $name
-    move to {*}[um $x $y]
-    set bbox [box values]
-    select clear
-    return $bbox
-}
-
-# Via stack filling a rectangle with as many cuts as fit on every level
-proc stack {name bottom top x1 y1 x2 y2} {
-    set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
-    set cut {0.19 0.19 0.19 0.19 0.42 0.90}
-    set space {0.29 0.29 0.29 0.29 0.42 1.06}
-    set margin {0.1 0.1 0.1 0.1 0.84 1.0}
-    set nx {}
-    set ny {}
-    for {set level [lsearch $metals $bottom]} {$level < [lsearch $metals $top]} {incr level} {
-        set pitch [expr {[lindex $cut $level] + [lindex $space $level]}]
-        foreach size [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] count {nx ny} {
-            set cuts [expr {int(($size - [lindex $margin $level] + [lindex $space $level]) / $pitch)}]
-            lappend $count [expr {max(1, $cuts)}]
-        }
-    }
-    set bbox [place $name via $x1 $y1 [list metalbot $bottom metaltop $top nxcuts $nx nycuts $ny]]
-    lassign $bbox bx1 by1 bx2 by2
-    select cell $name
-    move to {*}[um [expr {($x1 + $x2 - $bx2 + $bx1) / 2}] [expr {($y1 + $y2 - $by2 + $by1) / 2}]]
-    select clear
-}
-
-# Metal of one or more layers, with its squares counted on a high-current net
-set straps {}
-proc strap {net layers x1 y1 x2 y2 {direction ""}} {
-    foreach layer $layers {rect $layer $x1 $y1 $x2 $y2}
-    if {$direction eq ""} return
-    set width [expr {abs($x2 - $x1)}]
-    set height [expr {abs($y2 - $y1)}]
-    if {$direction eq "x"} {
-        lappend ::straps [list $net $layers [expr {$width / $height}]]
-    } else {
-        lappend ::straps [list $net $layers [expr {$height / $width}]]
-    }
-}
-
-proc pin {net layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make
-}
-
-proc probe {net layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $net c $layer
-}
-
-# Substrate tie with contacts along its length
-proc tie {x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-}
-
-# Metal1 shield in strips of at most 20 um with a spine at each end, since
-# Metal1 wider than 30 um would need slits (Slt.c)
-proc shield {x1 y1 x2 y2} {
-    for {set y $y1} {$y2 - $y >= 1} {set y [expr {$y + 21}]} {
-        rect m1 $x1 $y $x2 [expr {min($y + 20, $y2)}]
-    }
-    rect m1 $x1 $y1 [expr {$x1 + 3}] $y2
-    rect m1 [expr {$x2 - 3}] $y1 $x2 $y2
-}
-
-# Source and drain strips of a MOS cell: run every other Metal2 strip to y.
-# Strip k sits at 0.15 um + k gate pitches (l plus 0.38 um) from the left edge.
-proc fingers {bbox params parity y} {
-    lassign $bbox x1 y1 x2 y2
-    set pitch [expr {[dict get $params l] + 0.38}]
-    for {set k $parity} {$k <= [dict get $params nf]} {incr k 2} {
-        set x [expr {$x1 + 0.15 + $k * $pitch}]
-        if {$y < $y1} {
-            rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y1 + 0.5}]
-        } else {
-            rect m2 [expr {$x - 0.1}] [expr {$y2 - 0.5}] [expr {$x + 0.1}] $y
-        }
-    }
-}
-
-# Gate strap of a MOS cell (bottom or top, 0.07 um inside the cell) carried
-# on Metal1 to x
-proc gate {bbox side x} {
-    lassign $bbox x1 y1 x2 y2
-    if {$side eq "bottom"} {set y [expr {$y1 + 0.07}]} else {set y [expr {$y2 - 0.23}]}
-    if {$x < $x1} {
-        rect m1 $x $y [expr {$x1 + 0.3}] [expr {$y + 0.16}]
-    } else {
-        rect m1 [expr {$x2 - 0.3}] $y $x [expr {$y + 0.16}]
-    }
-    return [expr {$y + 0.08}]
-}
-
-# Vertical line from a channel track up or down to y, with a via to the
-# Metal4 track, which is drawn at the end across all its drops
-set spans {}
-set drops 0
-proc drop {net layer x y} {
-    global track spans
-    set track_y [dict get $track $net]
-    rect $layer [expr {$x - 0.4}] [expr {min($y, $track_y - 0.4)}] [expr {$x + 0.4}] [expr {max($y, $track_y + 0.4)}]
-    stack drop[incr ::drops] [string map {m metal} $layer] metal4 [expr {$x - 0.4}] [expr {$track_y - 0.4}] [expr {$x + 0.4}] [expr {$track_y + 0.4}]
-    extend $net $x
-}
-
-proc extend {net x} {
-    global spans
-    set span [list $x $x]
-    if {[dict exists $spans $net]} {set span [dict get $spans $net]}
-    dict set spans $net [list [expr {min([lindex $span 0], $x)}] [expr {max([lindex $span 1], $x)}]]
-}
-
-# Poly resistor placed with the centre of one end pad (top or bottom) at y;
-# the pads sit 1.21 um inside the cell's box
-proc resistor {name params x end y} {
-    lassign [place $name rppd $x 0 [dict merge $params {bar 0}]] x1 y1 x2 y2
-    if {$end eq "top"} {set y [expr {$y + 1.21 - $y2 + $y1}]} else {set y [expr {$y - 1.21}]}
-    return [moveto $name $x1 $y]
-}
-
-# TopVia2 stacks joining a strap to the top plates of one row of a capacitor
-# array, one stack a column, inset 2 um from the plate edges
-proc plates {name box columns y1 y2} {
-    lassign $box x1 bottom x2
-    set pitch [expr {($x2 - $x1 + 0.6) / $columns}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set left [expr {$x1 + $column * $pitch}]
-        stack $name$column metal6 metal7 [expr {$left + 2}] $y1 [expr {$left + $pitch - 2.6}] $y2
-    }
-}
-
-set layout_dir [file dirname [file normalize [info script]]]
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
 drc off
 snap internal
 cellname rename (UNNAMED) pa_core
@@ -204,84 +46,21 @@ set core_top 277
 set decap_x 240
 set vdd_x 45
 
-# Power stage rows, bottom to top: lc bus, M2, d1, M1, vss bus, M1, d1, M2, lc bus
+# Power stage rows at the upper right, the replica and its cascode at their end
 set stage_x 285
 set stage_y 187.5
 set bus 9.5
-set row_fingers [expr {$stage_fingers / $stage_rows}]
-set stage_cell [dict merge $stage_nmos [list nf $row_fingers conn_gates 1 viagate 0]]
-set replica_cell [dict merge $stage_nmos [list nf $replica_fingers conn_gates 1 viagate 0]]
+set stage [draw_stage $stage_x $stage_y]
+dict with stage {}
 set clamp_cell [dict merge $clamp_nmos {conn_gates 1 viagate 0}]
 
-set m2a [place m2a sg13_lv_nmos $stage_x [expr {$stage_y + $bus + 0.3}] $stage_cell]
-set d1_a [expr {[lindex $m2a 3] + 0.1}]
-set m1a [place m1a sg13_lv_nmos $stage_x [expr {$d1_a + 1.7}] $stage_cell]
-set vss_y [expr {[lindex $m1a 3] + 0.3}]
-set m1b [place m1b sg13_lv_nmos $stage_x [expr {$vss_y + $bus + 0.3}] $stage_cell]
-set d1_b [expr {[lindex $m1b 3] + 0.1}]
-set m2b [place m2b sg13_lv_nmos $stage_x [expr {$d1_b + 1.7}] $stage_cell]
-set lc_b [expr {[lindex $m2b 3] + 0.3}]
-set stage_top [expr {$lc_b + $bus}]
-set stage_right [lindex $m1a 2]
-
-# Replica of M1 and its cascode at the end of the lower rows
-set rep_x [expr {$stage_right + 1.0}]
-set rep_pa [place rep_pa sg13_lv_nmos $rep_x [lindex $m1a 1] $replica_cell]
-set rep_cas [place rep_cas sg13_lv_nmos $rep_x [lindex $m2a 1] $replica_cell]
-set rep_right [lindex $rep_pa 2]
-
-# Sources and drains: odd strips are drains, even strips sources
-fingers $m2a $stage_cell 1 [expr {$stage_y + $bus}]
-fingers $m2a $stage_cell 0 $d1_a
-fingers $m1a $stage_cell 1 [expr {$d1_a + 1.6}]
-fingers $m1a $stage_cell 0 $vss_y
-fingers $m1b $stage_cell 0 [expr {$vss_y + $bus}]
-fingers $m1b $stage_cell 1 $d1_b
-fingers $m2b $stage_cell 0 [expr {$d1_b + 1.6}]
-fingers $m2b $stage_cell 1 $lc_b
-fingers $rep_pa $replica_cell 0 $vss_y
-fingers $rep_pa $replica_cell 1 [expr {$d1_a + 1.6}]
-fingers $rep_cas $replica_cell 0 $d1_a
-fingers $rep_cas $replica_cell 1 [expr {$stage_y + $bus - 1.5}]
-
-# Buses: vss_pa from Metal2 up, d1 on Metal2 and Metal3, lc up to TopMetal2
-foreach layer {m2 m3 m4 m5} {rect $layer $stage_x $vss_y $stage_right [expr {$vss_y + $bus}]}
-stack vss_bus metal2 metal7 $stage_x $vss_y $stage_right [expr {$vss_y + $bus}]
-foreach y [list $d1_a $d1_b] name {d1_a d1_b} {
-    stack ${name}_bus metal2 metal3 $stage_x $y $stage_right [expr {$y + 1.6}]
-    rect m2 $stage_x $y $stage_right [expr {$y + 1.6}]
-    rect m3 [expr {$stage_x - 1.2}] $y $stage_right [expr {$y + 1.6}]
-}
-foreach y [list $stage_y $lc_b] name {lc_a lc_b} {
-    stack ${name}_bus metal2 metal7 $stage_x $y $stage_right [expr {$y + $bus}]
-    foreach layer {m2 m3 m4 m5} {rect $layer $stage_x $y $stage_right [expr {$y + $bus}]}
-}
-
-# Stage tie and replica source to the vss rail. The tie's Metal1 must never
-# reach the vss_pa bus above it, because Magic's extraction makes every
-# substrate-tapped net one. The replica's source is vss in pa_bias.
-set tie_top [expr {$vss_y + $bus - 2}]
-tie [expr {$stage_x + 0.5}] [expr {$vss_y + 2}] [expr {$rep_right - 0.5}] $tie_top
-rect m2 [expr {$stage_right + 0.5}] $vss_y $rep_right [expr {$vss_y + 4}]
-stack rep_vss metal1 metal2 [expr {$stage_right + 0.5}] [expr {$vss_y + 2}] $rep_right [expr {$vss_y + 4}]
+# Stage tie to the vss rail
 set tie_x [expr {[lindex $rail_gap 0] - 3}]
 rect m1 [expr {$tie_x - 0.5}] [expr {$tie_top - 1}] [expr {$stage_x + 1}] $tie_top
 rect m1 [expr {$tie_x - 0.5}] [lindex $vss_rail 0] [expr {$tie_x + 0.5}] $tie_top
 stack tie_vss metal1 metal6 [expr {$tie_x - 3}] [lindex $vss_rail 0] [expr {$tie_x + 3}] [lindex $vss_rail 1]
 
-# Replica nets: rep_mid in the d1 row, vrep_pa and rep_top down Metal3
-# lines beside the rows
-set rep_mid_x1 [expr {[lindex $rep_pa 0] - 0.05}]
-rect m2 $rep_mid_x1 $d1_a [expr {$rep_right + 0.05}] [expr {$d1_a + 1.6}]
-set vrep_pa_x [expr {$rep_right + 1.2}]
-set rep_top_x [expr {$vrep_pa_x + 1.6}]
-set rep_drain_y [expr {$stage_y + $bus - 2.3}]
-rect m2 $rep_mid_x1 $rep_drain_y [expr {$rep_top_x + 0.8}] [expr {$rep_drain_y + 0.8}]
-stack rep_top_drain metal2 metal3 $rep_top_x $rep_drain_y [expr {$rep_top_x + 0.8}] [expr {$rep_drain_y + 0.8}]
-drop rep_top m3 [expr {$rep_top_x + 0.4}] [expr {$rep_drain_y + 0.4}]
-set y [gate $rep_pa bottom [expr {$vrep_pa_x + 0.8}]]
-stack vrep_pa_gate metal1 metal3 $vrep_pa_x [expr {$y - 0.4}] [expr {$vrep_pa_x + 0.8}] [expr {$y + 0.4}]
-drop vrep_pa m3 [expr {$vrep_pa_x + 0.4}] [expr {$y + 0.4}]
+# Replica cascode gate on the lower M2 gate strap, both on vcas
 gate $m2a bottom [expr {$rep_x + 0.3}]
 
 # Gates and d1 joined on the left: d1 on Metal3, vcas and g1 on Metal2
@@ -504,44 +283,11 @@ rect m7 [expr {$x1 + 2}] [expr {$y1 + 3}] $core_right [expr {$y2 - 3}]
 strap rfout {m7} [expr {($x1 + $x2) / 2}] [expr {$y1 + 3}] $core_right [expr {$y2 - 3}] x
 pin rfout m7 [expr {$core_right - 2}] [expr {$y1 + 3}] $core_right [expr {$y2 - 3}]
 
-# Decoupling: vdd_damp row, vdd row and three vdd_pa rows; each column's
-# vdd_pa plates tied up to the vss_pa rail
-set damp_box [place decap_damp cap_cmim $decap_x 0 $decap_damp]
-set vdd_box [place decap_vdd cap_cmim $decap_x [expr {[lindex $damp_box 3] + 1}] $decap_vdd]
-set pa_box [place decap_pa cap_cmim $decap_x [expr {[lindex $vdd_box 3] + 1}] $decap_pa]
-set decap_right [lindex $pa_box 2]
-set decap_top [lindex $pa_box 3]
-set columns [dict get $decap_pa nx]
-set pitch [expr {($decap_right - $decap_x + 0.6) / $columns}]
-for {set column 0} {$column < $columns} {incr column} {
-    set x [expr {$decap_x + $column * $pitch + ($pitch - 0.6) / 2}]
-    rect m5 [expr {$x - 2.5}] [expr {$decap_top - 1}] [expr {$x + 2.5}] [lindex $vss_rail 0]
-    stack decap_vss_pa$column metal5 metal6 [expr {$x - 2.5}] [expr {$decap_top + 1.7}] [expr {$x + 2.5}] [lindex $vss_rail 0]
-    rect m6 [expr {$x - 2.5}] [expr {$decap_top + 1.7}] [expr {$x + 2.5}] [lindex $vss_rail 1]
-}
-
-# vdd and vdd_damp plates to vss: a Metal5 strip between their rows, then
-# TopMetal1 up the left of the array and over the bias block to the vss rail
-set strip_x [expr {$decap_x - 11}]
-set strip_y [expr {[lindex $vdd_box 1] - 0.5}]
-set over_y 125
-rect m5 $strip_x [expr {$strip_y - 1}] $decap_right [expr {$strip_y + 1}]
-stack decap_vss metal5 metal6 $strip_x [expr {$strip_y - 4}] [expr {$strip_x + 8}] [expr {$strip_y + 4}]
-rect m6 $strip_x [expr {$strip_y - 4}] [expr {$strip_x + 8}] [expr {$over_y + 10}]
-rect m6 [expr {[lindex $rail_gap 0] - 10}] $over_y [expr {$strip_x + 8}] [expr {$over_y + 10}]
-rect m6 [expr {[lindex $rail_gap 0] - 10}] $over_y [lindex $rail_gap 0] [lindex $vss_rail 0]
-
-# Straps on the top plates: vdd_pa to its pin beside lc, vdd and vdd_damp to R_DAMP
-set y [expr {$decap_top - 31.2}]
-rect m7 $decap_x [expr {$y + 4}] $core_right [expr {$decap_top - 4}]
-plates decap_pa $pa_box $columns [expr {$y + 4}] [expr {$decap_top - 4}]
-pin vdd_pa m7 [expr {$core_right - 4}] [expr {$y + 4}] $core_right [expr {$rf_y - 3.5}]
-lassign $vdd_box x1 y1 x2 y2
-rect m7 [expr {$decap_x - 37}] [expr {$y1 + 4}] [expr {$x2 - 2}] [expr {$y2 - 4}]
-plates decap_vdd $vdd_box $columns [expr {$y1 + 4}] [expr {$y2 - 4}]
-lassign $damp_box x1 y1 x2 y2
-rect m7 [expr {$decap_x - 20}] [expr {$y1 + 4}] [expr {$x2 - 2}] [expr {$y2 - 4}]
-plates decap_damp $damp_box $columns [expr {$y1 + 4}] [expr {$y2 - 4}]
+# Decoupling, its vdd_pa strap on to the pin beside lc
+set decap [draw_decap $decap_x]
+dict with decap {}
+rect m7 $decap_right [lindex $vdd_pa_strap 0] $core_right [lindex $vdd_pa_strap 1]
+pin vdd_pa m7 [expr {$core_right - 4}] [lindex $vdd_pa_strap 0] $core_right [expr {$rf_y - 3.5}]
 
 # Metal1 shields on vss_pa under lc, lo1, rfout and vdd_pa, so that those
 # nets see vss_pa instead of the substrate. Keep every shield clear of the
@@ -572,14 +318,6 @@ stack shield_co metal1 metal5 [expr {$x1 + 3}] [expr {$vss_top + 1}] [expr {$x2 
 shield [expr {$decap_right + 0.7}] [expr {$decap_top - 28}] $core_right $rf_y
 stack shield_vdd_pa metal1 metal7 [expr {$decap_right + 2}] [lindex $vss_rail 0] [expr {$core_right - 12}] [lindex $vss_rail 1]
 
-# R_DAMP from vdd to vdd_damp, left of the decoupling
-lassign [resistor rdamp $rdamp [expr {$decap_x - 37}] bottom 13.21] x1 y1 x2 y2
-rect m2 [expr {$x1 + 1.5}] [expr {$y2 - 1.3}] [expr {$x1 + 4.5}] [expr {$y2 + 3}]
-stack rdamp_vdd metal2 metal7 [expr {$x1 + 1}] [expr {$y2 + 0.5}] [expr {$x1 + 5}] [expr {$y2 + 4.5}]
-rect m2 [expr {$x2 - 4.5}] [expr {$y1 - 3}] [expr {$x2 - 1.5}] [expr {$y1 + 1.3}]
-stack rdamp_damp metal2 metal7 [expr {$x2 - 5}] [expr {$y1 - 4.5}] [expr {$x2 - 1}] [expr {$y1 - 0.5}]
-rect m7 $x1 [expr {$y2 + 0.5}] [expr {$x1 + 6}] [lindex $vdd_rail 1]
-
 # Rails: vss on both top metals from its pin to the driver, vss_pa on
 # TopMetal1 (TopMetal2 too right of the vdd column), vdd on both
 set driver_tap [expr {($m5_x1 + $driver_right) / 2}]
@@ -597,46 +335,8 @@ pin ld m7 $driver_x [expr {$core_top - 2}] $driver_right $core_top
 pin vss_pa m7 $column_x [expr {$core_top - 2}] $column_right $core_top
 
 # Bias block in its reserved area
-source [file join $layout_dir pa_bias.tcl]
-set bias_taps {}
-set block_stubs [draw_bias_block]
-load pa_core
-getcell bias_block child 0 0 parent 0 0
-identify bias
-select cell bias
-lassign [box values] - - block_right block_top
-select clear
-
-# Check the block against its reserved area
-if {$block_right > [lindex $bias_size 0] || $block_top > [lindex $bias_size 1]} {
-    error "bias_block reaches $block_right x $block_top um, over its reserved $bias_size"
-}
-
-# Bias nets: Metal3 up from the stubs to the channel tracks, vss to its
-# rail, and vdd to its rail, which runs on left to meet it
-foreach {net x width} $block_stubs {
-    set half [expr {$width / 2.0}]
-    if {$net eq "vdd"} {
-        rect m3 [expr {$x - $half}] $block_top [expr {$x + $half}] [lindex $vdd_rail 1]
-        stack stub_vdd metal3 metal7 [expr {$x - $half}] [lindex $vdd_rail 0] [expr {$x + $half}] [lindex $vdd_rail 1]
-        foreach layer {m6 m7} {rect $layer [expr {$x - $half}] [lindex $vdd_rail 0] $vdd_x [lindex $vdd_rail 1]}
-    } elseif {$net eq "vss"} {
-        rect m3 [expr {$x - $half}] $block_top [expr {$x + $half}] [lindex $vss_rail 1]
-        stack stub_vss metal3 metal6 [expr {$x - $half}] [lindex $vss_rail 0] [expr {$x + $half}] [lindex $vss_rail 1]
-    } else {
-        drop $net m3 $x $block_top
-        dict set bias_taps $net $x
-    }
-}
-foreach net {pd bias_code0 bias_code1 bias_code2} {
-    extend $net 0.4
-    set y [dict get $track $net]
-    pin $net m4 0 [expr {$y - 0.4}] 1 [expr {$y + 0.4}]
-}
-dict for {net span} $spans {
-    set y [dict get $track $net]
-    rect m4 [expr {[lindex $span 0] - 0.4}] [expr {$y - 0.4}] [expr {[lindex $span 1] + 0.4}] [expr {$y + 0.4}]
-}
+set bias_taps [place_bias_block pa_core $bias_size]
+draw_tracks
 
 # Inner nets probed by the benches
 probe g1 m3 [expr {$g1_x - 2}] [expr {$g1_y - 0.4}] [expr {$g1_x - 1}] [expr {$g1_y + 0.4}]
@@ -649,29 +349,9 @@ foreach net {gclamp vrep_pa vrep_drv} {
     probe $net m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
 }
 
-# Squares and resistance of the high-current nets and of vss from the
-# driver to its pin, TopMetal and Metal5 only
-foreach net {vss vss_pa lc lo1 rfout} {
-    set squares 0
-    set ohms 0
-    foreach entry $straps {
-        lassign $entry name layers count
-        if {$name ne $net} continue
-        set conductance 0
-        foreach layer $layers {set conductance [expr {$conductance + 1.0 / [dict get $sheet $layer]}]}
-        set squares [expr {$squares + $count}]
-        set ohms [expr {$ohms + $count / $conductance}]
-    }
-    puts [format "squares %-6s %6.2f  resistance %.4f ohm" $net $squares $ohms]
-}
+# Squares of the high-current nets and of vss from the driver to its pin
+print_squares {vss vss_pa lc lo1 rfout}
 
-# Write the layout; fix_gds.py adds EXTBlock to it
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "pa_core %.1f x %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-select clear
-file mkdir build/layout
-cd build/layout
-writeall force
-gds write pa_core_magic.gds
+# Write the layout
+write_core pa_core
 quit -noprompt
