@@ -46,7 +46,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYER_PROPS := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/pa_core.gds build/netlist/pa_core.spice
+layout: build/layout/pa_core.gds build/netlist/pa_core.spice build/layout/pa405_core.gds build/netlist/pa405_core.spice
 
 # Each core's Magic views go in a folder of its own, since both place cells
 # of the same names
@@ -57,7 +57,7 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/pa_bias.tcl layout/fix_
 
 # Magic's netlist has a device for every finger; the merged one runs the
 # transients in about the schematic's time
-extract: build/extracted/pa_core_merged.spice
+extract: build/extracted/pa_core_merged.spice build/extracted/pa405_core_merged.spice
 
 build/extracted/pa_core.spice: build/layout/pa_core.gds build/netlist/pa_core.spice
 	signoff extract signoff/pa_core.toml pa_core
@@ -66,10 +66,18 @@ build/extracted/pa_core.spice: build/layout/pa_core.gds build/netlist/pa_core.sp
 build/extracted/pa_core_merged.spice: build/extracted/pa_core.spice scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $< $@
 
-layout-png: build/layout/pa_core.gds
-	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/layout.png -rd size=900 -rd lyp=$(LAYER_PROPS)
+build/extracted/pa405_core.spice: build/layout/pa405_core.gds build/netlist/pa405_core.spice
+	signoff extract signoff/pa405_core.toml pa405_core
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
-test: netlist
+build/extracted/pa405_core_merged.spice: build/extracted/pa405_core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
+layout-png: build/layout/pa_core.gds build/layout/pa405_core.gds
+	klayout -zz -r layout/png.py -rd gds=build/layout/pa_core.gds -rd png=doc/layout.png -rd size=900 -rd lyp=$(LAYER_PROPS)
+	klayout -zz -r layout/png.py -rd gds=build/layout/pa405_core.gds -rd png=doc/layout_pa405.png -rd size=900 -rd lyp=$(LAYER_PROPS)
+
+test: netlist layout
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 	$(MAKE) signoff
 

@@ -64,6 +64,30 @@ proc strap {net layers x1 y1 x2 y2 {direction ""}} {
     }
 }
 
+# Squares of a strap drawn in pieces, counted once
+proc tally {net layers squares} {
+    lappend ::straps [list $net $layers $squares]
+}
+
+# Strips of at most 28 um with 2 um between them, filling a rectangle that
+# is wider than the slit rule (Slt.c) allows, along x or y. Returns the
+# strips' spans across the rectangle.
+proc bars {layers x1 y1 x2 y2 direction} {
+    if {$direction eq "x"} {lassign [list $y1 $y2] low high} else {lassign [list $x1 $x2] low high}
+    set count [expr {int(ceil(($high - $low + 2) / 30.0))}]
+    set width [expr {($high - $low - 2.0 * ($count - 1)) / $count}]
+    set spans {}
+    for {set index 0} {$index < $count} {incr index} {
+        set a [expr {$low + $index * ($width + 2)}]
+        set b [expr {$a + $width}]
+        lappend spans [list $a $b]
+        foreach layer $layers {
+            if {$direction eq "x"} {rect $layer $x1 $a $x2 $b} else {rect $layer $a $y1 $b $y2}
+        }
+    }
+    return $spans
+}
+
 proc pin {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $net c $layer
@@ -155,6 +179,22 @@ proc plates {name box columns y1 y2} {
     for {set column 0} {$column < $columns} {incr column} {
         set left [expr {$x1 + $column * $pitch}]
         stack $name$column metal6 metal7 [expr {$left + 2}] $y1 [expr {$left + $pitch - 2.6}] $y2
+    }
+}
+
+# The same stacks under vertical strips, each clipped to the strips over it
+proc plates_under {name box columns spans y1 y2} {
+    lassign $box x1 bottom x2
+    set pitch [expr {($x2 - $x1 + 0.6) / $columns}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set left [expr {$x1 + $column * $pitch + 2}]
+        set right [expr {$x1 + ($column + 1) * $pitch - 2.6}]
+        set index 0
+        foreach span $spans {
+            set a [expr {max($left, [lindex $span 0])}]
+            set b [expr {min($right, [lindex $span 1])}]
+            if {$b - $a >= 3} {stack $name${column}_[incr index] metal6 metal7 $a $y1 $b $y2}
+        }
     }
 }
 
