@@ -62,7 +62,9 @@ set die_vdd_pa = "xdut.die_vdd_pa"
 
 * Name the schematic's devices and replica nodes for the replica deck. The
 * device vectors are whole expressions, because ngspice reads $name[ids]
-* as an element of a list.
+* as an element of a list. They hold on the schematic alone (--schematic),
+* since the extracted core numbers its devices and prefixes the bias
+* cell's nets with xbias_.
 set stage_ids = "@n.xdut.xtop.xcore.xstage.xm1.nsg13_lv_nmos[ids]"
 set stage_replica_ids = "@n.xdut.xtop.xcore.xbias.xmn_rep_pa.nsg13_lv_nmos[ids]"
 set driver_ids = "@n.xdut.xtop.xcore.xdriver.xm3.nsg13_lv_nmos[ids]"

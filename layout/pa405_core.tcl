@@ -193,19 +193,21 @@ set middle [expr {([lindex $cdc_boxes 1 0] + [lindex $cdc_boxes 1 2]) / 2}]
 tally rfout {m7} [expr {($core_right - $middle) / ($rfout_y2 - $rfout_y1 - 2 * ([llength $strips] - 1))}]
 pin rfout m7 [expr {$core_right - 2}] $rfout_y1 $core_right $rfout_y2
 
-# RF ground of g2 west of C6: four plates to vss_pa, strapped on
-# TopMetal2 to C6's bottom plate, which leaves its west side on a tab
+# RF ground of g2 west of C6: four plates to vss_pa, strapped over their
+# lower row on TopMetal2 to C6's bottom plate, which leaves its west side
+# on a tab
 set cg2_box [place cg2 cap_cmim 326 214 $cg2]
 lassign $cg2_box x1 y1 x2 y2
-set g2_strap [list [expr {$block_y + 4}] [expr {$block_y + 30}]]
+set g2_strap [list [expr {$y1 + 4}] [expr {$y1 + 30}]]
 plates cg2 $cg2_box 2 {*}$g2_strap
-set tab_x [expr {$x2 + 0.7}]
+set tab_x [expr {[lindex $cfb_box 0] - 5.5}]
+set tab_left [expr {$tab_x + 0.34}]
 set tab_right [expr {[lindex $cfb_box 0] - 0.84}]
-rect m5 $tab_x [expr {$g2_y - 0.5}] [expr {[lindex $cfb_box 0] + 1}] [expr {$block_y + 32}]
-stack g2_tab metal5 metal7 [expr {$x2 + 0.84}] [lindex $g2_strap 0] $tab_right [lindex $g2_strap 1]
+rect m5 $tab_x [expr {$y1 + 2}] [expr {[lindex $cfb_box 0] + 1}] [expr {$block_y + 32}]
+stack g2_tab metal5 metal7 $tab_left [lindex $g2_strap 0] $tab_right [lindex $g2_strap 1]
 rect m7 [expr {$x1 + 2}] [lindex $g2_strap 0] $tab_right [lindex $g2_strap 1]
-stack g2_line metal3 metal5 [expr {$x2 + 0.84}] [expr {$g2_y - 0.5}] $tab_right [expr {$g2_y + 0.5}]
-rect m3 [expr {$x2 + 0.84}] [expr {$g2_y - 0.4}] [expr {$g2_x + 0.8}] [expr {$g2_y + 0.4}]
+stack g2_line metal3 metal5 $tab_left [expr {$g2_y - 0.5}] $tab_right [expr {$g2_y + 0.5}]
+rect m3 $tab_left [expr {$g2_y - 0.4}] [expr {$g2_x + 0.8}] [expr {$g2_y + 0.4}]
 
 # Bottom plates of the g2 ground down to the vss_pa rail on TopMetal1
 rect m5 $x1 [expr {$y1 - 6}] $x2 [expr {$y1 + 1}]
