@@ -246,8 +246,8 @@ cell and package of the 2.45 GHz macro. The published 405 MHz amplifier
 (Section 6.4 of the reference) was one common-source stage with an off-chip
 bias-T, 2.4 nH at the gate and 24.6 nH of on-chip load, measured at 8 dBm and
 40.7% drain efficiency from 1.4 V. Four things changed, and the figures below
-come from ``signoff run signoff/pa405.toml`` on the schematic leaves (the
-variant's core is not drawn yet).
+come from ``signoff run signoff/pa405.toml`` on the schematic leaves, before
+the variant's core was drawn.
 
 Two stages remain. A single stage needs 600 to 900 ohm at its gate, and a
 step-up match from 50 ohm to that level takes 60 to 80 nH, which no bondwire

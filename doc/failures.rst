@@ -353,3 +353,37 @@ The benches take the macro from a variant include that the configuration names. 
 Cause: not found. ngspice's ``.if`` handling is unreliable in a deck of this size with the kit's libraries.
 
 Fix: each variant include defines dut itself. ``benches/macros.spice`` holds a second dut that instantiates both tops, which only leads signoff to the cells of either configuration, and ngspice ignores it as a redefinition because the include comes first in every run deck.
+
+pa405 core: lc shorted to vss_pa at the joiner
+----------------------------------------------
+
+The first extraction of the drawn pa405 core failed LVS, and ``signoff extract`` reported the ports lc and vss_pa as shorted.
+
+Cause: the vss_pa strap from the stage's source bus to its east pin passes under the lc joiner on TopMetal1 alone, but its TopMetal2 began at the joiner's east edge, and Magic merges shapes that abut.
+
+Fix: the strap stays on TopMetal1 alone for 2 um past the joiner, and its TopMetal2 starts there.
+
+pa405 core: g3 shorted to vss
+-----------------------------
+
+The next extraction merged the driver gate g3 into vss.
+
+Cause: the Metal5 tab that takes g3 from XC7's bottom plate overlapped the Metal5 run that carries the driver's vss west past the gap in the ground rail.
+
+Fix: the driver's vss tap starts 2 um further east.
+
+pa405 core: DRC errors in the first drawing
+-------------------------------------------
+
+The first matched drawing had DRC errors in the kit's KLayout deck: Slt.c on TopMetal1 and TopMetal2 where straps were over 30 um on both axes (the stage tank's lc strap, the lc drop from the stage to it, the output block's lc and rfout straps, and the straps over the input block, XC7 and the driver tank), M5.f where g2's tab came 0.5 um from the Metal5 of g2's ground plates, V1.b where the stage tie's via stack overlapped the replica source's vias, and TM1.b where the term stack came within 1.64 um of the input block's top plates and where the ld riser reached into the gap between the driver tank's plates.
+
+Fix: wide straps are drawn as strips of at most 28 um with 2 um between them, each with its own stacks to the plates below, the tab keeps 0.7 um of space, the tie's stack sits above the replica's, the input block moved up 4 um, and the ld riser stops on TopMetal1 below the tank and goes on on TopMetal2.
+
+pa405 core: vss rail widened into TM2.bR
+----------------------------------------
+
+The first drawing printed 0.36 ohm for vss from the driver to its pin. With the rail widened to 7 um, DRC failed TM2.bR, which asks 5 um of space beside a TopMetal2 line over 5 um wide for a run of over 50 um, against the TopMetal2 of the vdd rail 2 um above it. With the vdd rail on TopMetal1 alone, LVS then found pa_decap's vdd plates and R_DAMP on a net of their own.
+
+Cause: R_DAMP's riser to the vdd rail is on TopMetal2, and it had met the rail's TopMetal2, not its TopMetal1.
+
+Fix: a TopVia2 stack where the riser crosses the vdd rail. The channel tracks moved 4 um down, the vss rail is 10.5 um tall, and vss prints 0.18 ohm.

@@ -2,7 +2,7 @@
 
 nahcascode-pa is a 2.4 GHz class-AB power amplifier hard macro on IHP SG13G2 for the transmitter of a battery-powered implant radio. It delivers at least 5 dBm into 50 ohm at a rated drive of -7 dBm, from a rail of 1.08 to 1.32 V. The design carries the two-stage cascode amplifier of Power Amplifiers and Antennas for Implantable Biomedical Transceivers (S. M. Abdelsayed, McMaster University, 2006), Section 6.3, down from 1.4 V to a sagging cell. Every device is sg13_lv MOS, cap_cmim or rppd, and the four coils are lumped models with a Q of 10, kept off the core. The core is drawn in Magic and every sign-off row runs on its extraction.
 
-A variant, pa405, serves the 402 to 405 MHz MICS implant band with the same pins, bias cell, decoupling cell and package, and is held to the same rows at 403.5 MHz. Its coils are bondwires, modelled with their coupling in the package, and its core is judged on its schematic leaves until it is drawn (see the results below and "pa405 package").
+A variant, pa405, serves the 402 to 405 MHz MICS implant band with the same pins, bias cell, decoupling cell and package, and is held to the same rows at 403.5 MHz. Its coils are bondwires, modelled with their coupling in the package, and its core is drawn and judged on its extraction as well (see the results below, "pa405 layout" and "pa405 package").
 
 ```
                                  Ld ─ vdd                        Lc ─ vdd_pa
@@ -85,7 +85,6 @@ What stays pending, in `signoff/pending`:
 
 | Item | Why |
 | --- | --- |
-| `pa405_core_layout` | The core of pa405 is not drawn yet, so the rows that the specification states on the extracted core (pout_slow_hot, drain_efficiency, second_harmonic) judge the schematic leaves in `signoff/pa405.toml`. |
 | `pa405:spec:model_agreement`, `pa405:spec:p1db_output` | The model bench does not run for pa405 yet; the model is fitted at 2.45 GHz only. |
 | `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.511 V, 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
 
@@ -97,7 +96,7 @@ The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against
 
 ### pa405, the 405 MHz variant
 
-pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below), and its core is not drawn yet, so every figure here comes from the schematic leaves (pa405_imatch, pa405_driver, pa405_stage, pa405_omatch with the shared pa_bias and pa_decap), from the CI run of commit 056c9bf, at code 4 unless a row says otherwise. It ended `SIGNOFF OPEN`, 51 of 53 rows met, with the two model rows pending. A run of `signoff run signoff/pa405.toml` alone on the same circuit (commit 1fd3c42) gave the same figures in 116 s of wall time and 775 s of CPU on 8 cores. The planted fault (g2's RF ground at the 2.45 GHz value) was caught by `pout_slow_hot` at 3.64 dBm.
+pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below). `signoff/pa405.toml` now runs on the extracted core, whose figures at three corners are in "pa405 layout". The tables here come from the schematic leaves (pa405_imatch, pa405_driver, pa405_stage, pa405_omatch with the shared pa_bias and pa_decap), from the CI run of commit 056c9bf before the core was drawn, at code 4 unless a row says otherwise. It ended `SIGNOFF OPEN`, 51 of 53 rows met, with the two model rows pending. A run of `signoff run signoff/pa405.toml` alone on the same circuit (commit 1fd3c42) gave the same figures in 116 s of wall time and 775 s of CPU on 8 cores. The planted fault (g2's RF ground at the 2.45 GHz value) was caught by `pout_slow_hot` at 3.64 dBm.
 
 | Figure, schematic | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -145,7 +144,7 @@ The RF source and the load return to the bench ground. The pad capacitors return
 
 ![pa_core layout](doc/layout.png)
 
-pa_core is 519.3 by 277.0 um (143,850 um2). `layout/pa_core.tcl` draws it with the kit's Magic device generators, and `layout/pa_bias.tcl` draws the bias cell that it places at the lower left. The power stage sits at the upper right, with M1 and M2 in two mirrored rows of 80 fingers around the vss_pa source bus and the M1 replica with its cascode at the end of the lower rows, in the same finger width, length and orientation. The driver and input match are at the upper left, the output match at the right, and pa_decap fills the lower right. The M1 replica and its cascode have 8 fingers each, and the lc joiner lies over the replica's lines to the bias cell. In the bias cell, the gm-setting pair is drawn in M1's unit finger, right of the capacitors, in two mirrored rows around a routing channel of their own. Each row holds 4 of MN_REF1's 8 fingers in two islands, at a quarter and three quarters of 64 of MN_REF2's 128, with a dummy at each end, and the cascodes follow with MN_CAS1's 4 fingers split around MN_CAS2's 4. The pMOS mirror is interleaved ABBA in one diffusion, 16 fingers of 5.2 um for each side with a dummy at each end, in a second pMOS row over a routing channel of its own. The code legs (MP_LEG_FIX at 9 fingers, MP_LEG0, MP_LEG1 and MP_LEG2 at 2, 4 and 8) and the driver leg at 20 sit beside it with the same finger and orientation. The cascode of the M1 replica feeds rep_top back to the code legs on a track of its own, and the driver replica (2 fingers each) stays in the bias cell. R_DAMP lies below the pair.
+pa_core is 519.3 by 277.0 um (143,850 um2). `layout/pa_core.tcl` draws it with the kit's Magic device generators, through the painting procedures of `layout/paint.tcl`, and `layout/pa_bias.tcl` draws the bias cell that it places at the lower left. The power stage sits at the upper right, with M1 and M2 in two mirrored rows of 80 fingers around the vss_pa source bus and the M1 replica with its cascode at the end of the lower rows, in the same finger width, length and orientation. The driver and input match are at the upper left, the output match at the right, and pa_decap fills the lower right. The M1 replica and its cascode have 8 fingers each, and the lc joiner lies over the replica's lines to the bias cell. In the bias cell, the gm-setting pair is drawn in M1's unit finger, right of the capacitors, in two mirrored rows around a routing channel of their own. Each row holds 4 of MN_REF1's 8 fingers in two islands, at a quarter and three quarters of 64 of MN_REF2's 128, with a dummy at each end, and the cascodes follow with MN_CAS1's 4 fingers split around MN_CAS2's 4. The pMOS mirror is interleaved ABBA in one diffusion, 16 fingers of 5.2 um for each side with a dummy at each end, in a second pMOS row over a routing channel of its own. The code legs (MP_LEG_FIX at 9 fingers, MP_LEG0, MP_LEG1 and MP_LEG2 at 2, 4 and 8) and the driver leg at 20 sit beside it with the same finger and orientation. The cascode of the M1 replica feeds rep_top back to the code legs on a track of its own, and the driver replica (2 fingers each) stays in the bias cell. R_DAMP lies below the pair.
 
 The ground rail under the RF chain is split by a 4 um gap: vss runs left of it, from the driver to the vss pin at the left edge, and vss_pa right of it, over the decoupling and up the stage column to the vss_pa pin at the top edge. vss alone taps the substrate. The substrate tie under the stage's source bus has a Metal1 line of its own to the vss part of the rail, and the M1 replica's source lands on that line, because the replica returns to vss in pa_bias. Metal1 shields on vss_pa lie under the lc buses, the joiner, the output match and the vdd_pa strap, in strips of at most 20 um, so that the output nets see vss_pa rather than the substrate.
 
@@ -162,6 +161,47 @@ The stage source, vss_pa, vss and the drain to rfout path run on TopMetal1 and T
 Every coil terminal (lg1, lg2, ld, lc, lo1), rfin, rfout, the supplies, both grounds, pd and the code bits are labelled pins at the core edge, and the nets that the benches probe (g1, d1, d3, vcas, gclamp, vrep_pa, vrep_drv) are labelled in the top cell.
 
 Magic extracts each finger as a device, 723 MOS in all. `scripts/merge_fingers.py` merges each device's fingers (widths, finger counts and junction areas summed, every capacitor kept) into 85 MOS, six of them merged dummies, and signoff matches the merged netlist with the schematic before it simulates it. On the core of commit 838f321, whose Magic netlist held 472 MOS, one pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist. With the coils as they were before the retune for the extraction (Ld 7.9 nH, Lc 2.8 nH), the merged netlist gave 9.77 dBm and 45.0% drain efficiency at tt and Magic's 9.53 dBm and 42.1%. At ss_hot, with the 0.1 ohm on lo1 added, they gave 6.82 and 6.49 dBm, 36.2% and 33.3%. The difference is the MOS model's outer fringe capacitance, which the kit divides by the finger count, so Magic's netlist counts it on every finger and the merged netlist once per device, as the schematic does.
+
+### pa405 layout
+
+![pa405_core layout](doc/layout_pa405.png)
+
+pa405_core is 770.0 by 405.0 um (311,850 um2). `layout/pa405_core.tcl` draws it through the same procedures of `layout/paint.tcl` as pa_core, which place the power stage rows with the M1 replica and its cascode, the bias cell and the pa_decap arrays in both cores. `make layout-png` writes the picture above.
+
+The bias cell and the decoupling lie along the bottom as in pa_core, with the channel and the rails above them. The input match (the 44 pF DC block, XC7 and the 50 ohm termination) fills the west. The driver tank (two plates of 53.4 um) lies under the north pins between ld_top and ld, with the pads ld_1 and ld_2 between them, and the driver sits below it on the rails. The power stage stands over the stage tank (four plates of 67.7 um), which lies on the south pins between lc and lc_top. Each tank's circulating current therefore closes between its own two pins and never crosses a ground rail. The output block (C6 and the DC block of six 66.67 um plates) lies above the stage and leads east to rfout, and the four 6 pF plates of g2's RF ground lie west of it. A vdd_pa spine on TopMetal1 runs up the east edge from lc_top to the vdd_pa supply pin, and the rfout and vss_pa pins cross it on TopMetal2. Every capacitor over 30 um a side is one drawn device, because the script raises the Magic generator's 30 um limit to the 75 um that the kit's rules allow. Straps wider than 30 um are drawn as strips of at most 28 um, as the slit rule requires.
+
+vss alone taps the substrate. The substrate tie under the stage reaches vss on a Metal4 line under the vss_pa rail. vss_pa reaches the stage sources on metal alone, east to its pin under the lc joiner on TopMetal1, and down a column to the rail that the decoupling and g2's ground share. The script prints the squares of these nets like pa_core's:
+
+| Net | Squares | Resistance (ohm) |
+| --- | --- | --- |
+| vss, driver tap to the pin | 22.89 | 0.180 |
+| vss_pa, stage source bus to the pin | 9.36 | 0.100 |
+| ld, driver tank to the pin | 3.71 | 0.041 |
+| lc, drain buses and stage tank to the pin | 7.32 | 0.075 |
+| rfout, output block to the pin | 2.31 | 0.025 |
+
+`spice/pa405_top.spice` carries 0.18 ohm on vss and the 0.1 ohm floor on the others. vss runs from the driver along the rails to its pin on the west edge, so it stays above 0.1 ohm, as in pa_core. Every pad of the table in "pa405 pins" is a labelled pin on its edge, vdd and vdd_pa on both of theirs, and g1, g2, g3, d1, d3, vcas, gclamp, vrep_pa and vrep_drv are labelled in the top cell. `tests/test_pin_order.py` reads the pin labels from `build/layout/pa405_core.gds` and checks the order on each edge against that table, and `make test` draws both cores before pytest runs. Magic extracts 875 MOS, which `scripts/merge_fingers.py` merges into 85.
+
+`signoff/pa405_core.toml` judges the core alone. Its last run ended `SIGNOFF PASS`, with zero DRC errors, an LVS match, the quiescent current at 1.014 to 1.019 of the design value at tt, ss_hot and ff_cold (limit 0.5 to 2), and the layout fault caught by LVS. `signoff/pa405.toml` lists the merged extraction as the core of every bench. The figures below come from `signoff sim signoff/pa405.toml BENCH --corner CORNER --at code=4 --samples 0` on the extracted core of commit 492bf04, beside the schematic figures of the table above. No other corner or bench has been run on the extraction yet. `signoff run signoff/pa405.toml`, which CI runs, covers them all.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+| --- | --- | --- | --- | --- |
+| Output power, extracted / schematic (dBm) | 9.42 / 9.32 | 6.68 / 6.61 | 10.41 / 10.22 | at least 5 |
+| Drain efficiency, extracted / schematic (%) | 50.9 / 50.3 | 39.2 / 39.3 | 51.0 / 49.1 | at least 22 |
+| Second harmonic, extracted (dBc) | -20.4 | -19.3 | -16.7 | at most -30 (stretch) |
+| Total supply power, extracted (mW) | 23.8 | 16.9 | 29.9 | at most 36 at tt |
+| Peak Vds of M2, extracted / schematic (V) | 1.18 / 1.19 | 0.94 / 0.95 | 1.36 / 1.36 | at most 1.5 (project) |
+| Highest stress peak at rated drive, extracted (V) | 1.36 (M4 Vds) | 1.26 (M4 Vds) | 1.36 (M2 Vds) | at most 1.5 (project) |
+| Quiescent current of M1, extracted (mA) | 1.67 | 1.42 | 1.91 |  |
+
+| Figure, extracted | Corner | Value | Schematic |
+| --- | --- | --- | --- |
+| Least mu, 10 MHz to 10 GHz (stab) | ff_cold | 1.0005 at 10 MHz | 1.0005 |
+| Driver tank centre and loaded Q (stab) | ff_cold | 421.5 MHz, 3.95 | 422 MHz, 3.90 |
+| S21 at 403.5 MHz (stab) | ff_cold | 14.70 dB | 14.32 dB |
+| Settling of the vdd_pa / vdd current after enable (startup) | ss_cold | 112.3 / 144.8 ns | 98.0 / 131.9 ns |
+
+Magic's capacitance adds 162 fF on ld, 93 fF on g1, 172 fF on g2 and 447 fF on lc, of which 178 fF lie between lc and rfout in the output block. That is small against the 8.5 pF of the driver tank, and the extracted core gives slightly more output than the schematic, as pa_core does.
 
 ## Ports
 
@@ -180,7 +220,7 @@ Magic extracts each finger as a device, 723 MOS in all. `scripts/merge_fingers.p
 
 You need ngspice 45 with the kit's OSDI models, xschem, Magic, KLayout with its Python module, the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the amplifier at the typical corner (netlists the schematics, draws and extracts the core, and prints the pa bench's figures on the extraction, then those of pa405 on its schematic leaves):
+Run the amplifier at the typical corner (netlists the schematics, draws and extracts both cores, and prints the pa bench's figures on the extraction of each macro):
 
     make
 
@@ -188,7 +228,7 @@ Run the tests and the whole sign-off on every configuration in `signoff/`:
 
     make test
 
-`make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER` (`signoff/pa405.toml` for the variant), and on the schematic with `--schematic`. `make layout` draws the core into `build/layout/pa_core.gds`, `make layout-png` redraws `doc/layout.png` from it, and `make crossings` runs the blocks' shortest benches of both macros at the crossings of the ranges.
+`make test` prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. One bench at one corner runs with `signoff sim signoff/pa.toml BENCH --corner CORNER` (`signoff/pa405.toml` for the variant), and on the schematic with `--schematic`. `make layout` draws both cores into `build/layout/pa_core.gds` and `build/layout/pa405_core.gds`, `make extract` extracts them, `make layout-png` redraws `doc/layout.png` and `doc/layout_pa405.png` from them, and `make crossings` runs the blocks' shortest benches of both macros at the crossings of the ranges.
 
 Four longer runs stay outside CI, and each writes what it finds into `doc/`, misses included:
 
@@ -205,12 +245,12 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | --- | --- |
 | `xschem/` | the leaf cells: pa_imatch, pa_driver, pa_stage, pa_omatch, pa_bias, pa_decap, and pa405_imatch, pa405_driver, pa405_stage, pa405_omatch of the 405 MHz variant |
 | `spice/` | pa_core (the leaves), pa_top (core, coils, wiring resistance), pa_coil, pa405_core and pa405_top of the variant, and pa405_coil (the bondwire package of pa405, written by `scripts/bondwires.py`) |
-| `layout/` | the Magic scripts of the core and its bias cell, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
+| `layout/` | the Magic scripts of both cores and of the bias cell, the painting procedures that the core scripts share, the GDS fix-up that adds EXTBlock to rppd, and the PNG script |
 | `model/` | the amplifier model (AM-AM, AM-PM, supply power), the O-QPSK records, the spectrum and ACPR code, and the records page script |
 | `scripts/` | the finger merge for Magic's extracted netlist, the datasheet plots, the ruggedness and package page scripts with their common post.log reader, and the bondwire generator of pa405 |
 | `benches/` | one ngspice deck per bench, the variant includes with each macro in its package, the model bench's command, the package model, the measurement code, and the configurations of the crossings, the plots and the ruggedness sweep |
-| `signoff/` | the sign-off configurations (the amplifier and the drawn core), the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge, the GDS fix-up and the bondwire generator, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (each macro and each drawn core), the locked limits and the pending list |
+| `tests/` | tests of the measurement code, the model, the O-QPSK and spectrum code, the plots, the merge, the GDS fix-up, the bondwire generator and the pin order of the drawn pa405 core, hand-written netlists in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design note, the design review table, the log of design failures, the crossings, the records and the ruggedness sweep |
 
 ## Benches
@@ -224,7 +264,7 @@ Four longer runs stay outside CI, and each writes what it finds into `doc/`, mis
 | startup | enable at 50 ns, RF off, 400 ns | settle_ns (vdd_pa current), settle_vdd_ns (vdd current), iq_final_ma, gate_error_mv |
 | pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
 | pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 8 ps | stress peaks of M1 to M4 |
-| core_iq | pa_core alone in signoff/pa_core.toml: enable at 50 ns, RF off | iq_pa_ma |
+| core_iq | pa_core alone in signoff/pa_core.toml, and pa405_core alone in signoff/pa405_core.toml: enable at 50 ns, RF off | iq_pa_ma |
 | model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (8 ps step, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and 200-symbol O-QPSK records through it. P1dB is taken 1 dB below the peak gain. Where the sweep reaches the stress limit first, p1db_out_dbm is the output power at that limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc, oqpsk_mask_margin_db and the band-limited record's |
 | band | `benches/plots.toml`, outside CI: the pa bench at a set frequency | pout_dbm, gain_db, de_pct |
 | rugged | `benches/ruggedness.toml`, outside CI: the pa bench at code 7 into a set load reflection and drive | stress peaks, delivered power |
@@ -241,7 +281,7 @@ The row bias_settling_vdd holds the vdd current to 200 ns at every corner. `sign
 
 ### Variant include
 
-The decks take every number that depends on the macro, the macro itself and the names of the inner nodes that they probe from a variant include: `benches/variant_pa.spice` for the 2.45 GHz macro and `benches/variant_pa405.spice` for pa405. It is named under `[spice] include` in `signoff/pa.toml` and `signoff/pa405.toml` and, for core_iq, in `signoff/pa_core.toml`, and the configurations in `benches/` inherit it from the configuration that they include. signoff places it ahead of the deck, so its control block runs first. The model bench reads it through `$SIGNOFF_HEADER`, which carries it too.
+The decks take every number that depends on the macro, the macro itself and the names of the inner nodes that they probe from a variant include: `benches/variant_pa.spice` for the 2.45 GHz macro and `benches/variant_pa405.spice` for pa405. It is named under `[spice] include` in `signoff/pa.toml` and `signoff/pa405.toml` and, for core_iq, in `signoff/pa_core.toml` and `signoff/pa405_core.toml`, and the configurations in `benches/` inherit it from the configuration that they include. signoff places it ahead of the deck, so its control block runs first. The model bench reads it through `$SIGNOFF_HEADER`, which carries it too.
 
 | Parameter | pa | pa405 | Used by |
 | --- | --- | --- | --- |
@@ -288,10 +328,11 @@ The drive decks write f0, drive_periods and window_periods beside bias_code, and
 | --- | --- | --- |
 | `tests/faults/no_startup.patch` | removes the start-up device MN_KICK from the bias cell, in the schematic and the layout | row bias_settling |
 | `tests/faults/late_vcas_on_enable.patch` | delays vcas on enable as on disable and releases the gate clamps on pd alone, in the schematic and the layout | row stress_pdedge_m2_vds |
-| `tests/faults/stage_source_via.patch` | stops the via stack over the stage source bus at Metal5 | LVS of pa_core |
+| `tests/faults/stage_source_via.patch` | stops the via stack over the stage source bus at Metal5, in the stage procedure that both cores share | LVS of pa_core |
 | `tests/faults/no_vcas_rf_ground.patch` | leaves out the four 1 pF RF-ground capacitors of vcas in pa_stage, in the schematic and the layout | row p1db_output_slow_hot (the model's 1 dB compression point at ss_hot, where the fault shows first; p1db_output holds every corner) |
 | `tests/faults/merged_grounds.patch` | joins vss_pa to vss inside the core, by a TopMetal1 strap across the gap in the ground rail and a ptap1 in pa_core, which signoff's LVS reads as a wire | row stability_mu with the package model |
-| `tests/faults/pa405_vcas_rf_ground.patch` | leaves the RF ground of M2's gate node g2 in pa405_stage at the 2.45 GHz value, four 1 pF cap_cmim in place of four 6 pF (signoff/pa405.toml) | row pout_slow_hot of pa405 (3.64 dBm against 6.61 dBm) |
+| `tests/faults/pa405_vcas_rf_ground.patch` | leaves the RF ground of M2's gate node g2 in pa405_stage at the 2.45 GHz value, four 1 pF cap_cmim in place of four 6 pF, in the schematic and the layout (signoff/pa405.toml) | row pout_slow_hot of pa405 (3.74 dBm against 6.68 dBm, extracted) |
+| `tests/faults/pa405_replica_gate.patch` | joins the gate of the M1 replica's cascode to the lower M2 gate strap, as pa_core is drawn, which makes vcas and g2 one net in pa405 (signoff/pa405_core.toml) | LVS of pa405_core |
 
 On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the core of this release it falls below 5 dBm at two corners, to 4.48 dBm at ss_hot against 6.09 dBm without the fault, in the CI run of ef5082e. The same run gave 2.00 V across M2 at ff_cold under the late-vcas fault, 400 ns of settling at every corner under the start-up fault, and a least mu of 0.912 at ff_hot under the merged-ground fault, below 1 at every corner. The vcas fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
 
