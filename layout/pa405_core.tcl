@@ -17,8 +17,9 @@ set decap_pa {w 30 l 30 nx 8 ny 3}
 set decap_vdd {w 30 l 30 nx 8 ny 1}
 set decap_damp {w 30 l 30 nx 8 ny 1}
 
-# Capacitors over 30 um a side. Magic's generator clips cap_cmim at 30 um
-# unless its limits are raised; the kit allows up to 75 um (MIM.g).
+# Capacitors over 30 um a side, one drawn device each. Magic's generator
+# clips cap_cmim at 30 um unless its limits are raised, while the kit's rules
+# allow 5625 um2 per device (MIM.g).
 set large {wmax 75 lmax 75}
 set cblock [dict merge $large {w 70 l 70 nx 3 ny 2}]
 set cterm [dict merge $large {w 36.5 l 36.5}]
@@ -29,7 +30,6 @@ set cfb [dict merge $large {w 63.25 l 63.25}]
 set cstage [dict merge $large {w 67.7 l 67.7 nx 2 ny 2}]
 set cdc [dict merge $large {w 66.67 l 66.67 ny 2}]
 set cdc_columns 3
-set strip 0
 
 # Bias block: reserved area at the origin, as in pa_core
 set bias_size {228 150}
@@ -66,8 +66,9 @@ set stage [draw_stage $stage_x $stage_y]
 dict with stage {}
 set clamp_cell [dict merge $clamp_nmos {conn_gates 1 viagate 0}]
 
-# Stage tie to vss on a Metal4 line under the vss_pa rail. The tie reaches
-# vss on metal, because a source fed only through the substrate is open.
+# Stage tie to vss on a Metal4 line under the vss_pa rail. The replica's
+# source lands on the tie and must reach vss on metal, because LVS reads a
+# source fed only through the substrate as open.
 set tie_line {168.5 172}
 set tie_x [expr {$stage_right + 1.2}]
 stack tie_up metal1 metal4 $tie_x [expr {$vss_y + 4.5}] [expr {$tie_x + 3}] $tie_top
@@ -166,6 +167,7 @@ for {set column 0} {$column < $cdc_columns} {incr column} {
 }
 set block_right [lindex $cdc_boxes end 2]
 set block_top [lindex $cdc_boxes 0 3]
+set strip 0
 set lc_y1 [expr {$block_y + 2}]
 set lc_y2 [expr {$block_y + 62}]
 set strips [bars {m7} [expr {[lindex $cfb_box 0] + 2}] $lc_y1 [expr {$block_right - 2}] $lc_y2 x]
@@ -226,7 +228,6 @@ drop vcas m2 $x [expr {$y1 + 1.4}]
 # on the bottom plates out to the spine and over to the decoupling
 set tank_box [place tank cap_cmim 600 4 $cstage]
 lassign $tank_box x1 y1 x2 y2
-set tank_top $y2
 rect m5 [expr {$x1 - 6}] 0.5 [expr {$spine_x + 4}] [expr {$y1 + 1}]
 rect m5 [expr {$x1 - 6}] 0.5 $x1 $y2
 rect m5 $x2 0.5 [expr {$spine_x + 4}] $y2
