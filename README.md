@@ -182,24 +182,19 @@ vss alone taps the substrate. The substrate tie under the stage reaches vss on a
 
 `spice/pa405_top.spice` carries 0.18 ohm on vss and the 0.1 ohm floor on the others. vss runs from the driver along the rails to its pin on the west edge, so it stays above 0.1 ohm, as in pa_core. Every pad of the table in "pa405 pins" is a labelled pin on its edge, vdd and vdd_pa on both of theirs, and g1, g2, g3, d1, d3, vcas, gclamp, vrep_pa and vrep_drv are labelled in the top cell. `tests/test_pin_order.py` reads the pin labels from `build/layout/pa405_core.gds` and checks the order on each edge against that table, and `make test` draws both cores before pytest runs. Magic extracts 875 MOS, which `scripts/merge_fingers.py` merges into 85.
 
-`signoff/pa405_core.toml` judges the core alone. Its last run ended `SIGNOFF PASS`, with zero DRC errors, an LVS match, the quiescent current at 1.014 to 1.019 of the design value at tt, ss_hot and ff_cold (limit 0.5 to 2), and the layout fault caught by LVS. `signoff/pa405.toml` lists the merged extraction as the core of every bench. The figures below come from `signoff sim signoff/pa405.toml BENCH --corner CORNER --at code=4 --samples 0` on the extracted core of commit 492bf04, beside the schematic figures of the table above. No other corner or bench has been run on the extraction yet. `signoff run signoff/pa405.toml`, which CI runs, covers them all.
+`signoff/pa405_core.toml` judges the core alone. Its last run ended `SIGNOFF PASS`, with zero DRC errors, an LVS match, the quiescent current at 1.014 to 1.019 of the design value at tt, ss_hot and ff_cold (limit 0.5 to 2), and the layout fault caught by LVS. `signoff/pa405.toml` lists the merged extraction as the core of every bench. `signoff run -j 2 signoff/pa405.toml --only faults` on commit 5eb583a ran every row on the extracted core as the clean reference of its fault: 51 of the 53 rows were met, the two model rows stay pending, and the fault was caught at 3.74 dBm. The table gives its figures at code 4 beside the schematic's of the table above.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-| --- | --- | --- | --- | --- |
-| Output power, extracted / schematic (dBm) | 9.42 / 9.32 | 6.68 / 6.61 | 10.41 / 10.22 | at least 5 |
-| Drain efficiency, extracted / schematic (%) | 50.9 / 50.3 | 39.2 / 39.3 | 51.0 / 49.1 | at least 22 |
-| Second harmonic, extracted (dBc) | -20.4 | -19.3 | -16.7 | at most -30 (stretch) |
-| Total supply power, extracted (mW) | 23.8 | 16.9 | 29.9 | at most 36 at tt |
-| Peak Vds of M2, extracted / schematic (V) | 1.18 / 1.19 | 0.94 / 0.95 | 1.36 / 1.36 | at most 1.5 (project) |
-| Highest stress peak at rated drive, extracted (V) | 1.36 (M4 Vds) | 1.26 (M4 Vds) | 1.36 (M2 Vds) | at most 1.5 (project) |
-| Quiescent current of M1, extracted (mA) | 1.67 | 1.42 | 1.91 |  |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output power, extracted / schematic (dBm) | 9.42 / 9.32 | 6.68 / 6.61 | 6.97 / 6.89 | 10.02 / 9.84 | 10.41 / 10.22 | at least 5 |
+| Drain efficiency, extracted / schematic (%) | 50.9 / 50.3 | 39.2 / 39.3 | 40.3 / 40.4 | 48.7 / 46.9 | 51.0 / 49.1 | at least 22 |
+| Second harmonic, extracted (dBc) | -20.4 | -19.3 | -19.8 | -16.5 | -16.7 | at most -30 (stretch) |
+| Least mu, 10 MHz to 10 GHz, extracted | 1.0006 | 1.0007 | 1.0007 | 1.0005 | 1.0005 | above 1 |
+| Settling of the vdd_pa / vdd current after enable, extracted (ns) | 71.5 / 79.2 | 112.1 / 144.4 | 112.3 / 144.8 | 52.0 / 50.2 | 48.2 / 45.2 | at most 200 (vdd: project) |
+| Peak Vds of M2, rated drive / across pd edges, extracted (V) | 1.18 / 1.20 | 0.94 / 0.96 | 1.01 / 1.02 | 1.26 / 1.31 | 1.36 / 1.41 | at most 1.5 (project) |
+| Highest stress peak, codes 0, 4 and 7 and pd edges, extracted (V) | 1.36 (M4 Vds) | 1.26 (M4 Vds) | 1.28 (M4 Vds) | 1.46 (M1 Vgd, code 0) | 1.41 (M2 Vds) | at most 1.5 (project) |
 
-| Figure, extracted | Corner | Value | Schematic |
-| --- | --- | --- | --- |
-| Least mu, 10 MHz to 10 GHz (stab) | ff_cold | 1.0005 at 10 MHz | 1.0005 |
-| Driver tank centre and loaded Q (stab) | ff_cold | 421.5 MHz, 3.95 | 422 MHz, 3.90 |
-| S21 at 403.5 MHz (stab) | ff_cold | 14.70 dB | 14.32 dB |
-| Settling of the vdd_pa / vdd current after enable (startup) | ss_cold | 112.3 / 144.8 ns | 98.0 / 131.9 ns |
+The same run gave 0.139 uA of power-down current at ff_hot, 30 of 30 Monte Carlo samples at 4 dBm or more, 6.15 dBm at ss_hot and code 0, a least mu of 1.0005 at codes 0 and 7 and over 30 mismatch samples at ff_hot and code 7, 23.8 mW of supply power at tt and at most 0.06 dB of input mismatch loss. The stab bench at ff_cold (`signoff sim signoff/pa405.toml stab --corner ff_cold --at code=4 --samples 0` on commit 492bf04, the same core) puts the driver tank at 421.5 MHz with a loaded Q of 3.95 (422 MHz and 3.90 on the schematic) and S21 at 14.70 dB (14.32 dB).
 
 Magic's capacitance adds 162 fF on ld, 93 fF on g1, 172 fF on g2 and 447 fF on lc, of which 178 fF lie between lc and rfout in the output block. That is small against the 8.5 pF of the driver tank, and the extracted core gives slightly more output than the schematic, as pa_core does.
 
