@@ -295,7 +295,10 @@ def compression(model, runs, end, limit=STRESS_LIMIT_V):
     """p1db_in_dbm, p1db_out_dbm and p1db_at_stress_limit of a fitted sweep.
 
     runs holds the figures of every level run up to end, the first level at
-    or over the stress limit (None where the whole sweep stays under it)."""
+    or over the stress limit (None where the whole sweep stays under it).
+    Where the model does not compress within its fit, the point is read on
+    the transistor runs past the fit's top, the rated level among them, and
+    at the stress limit, 1 dB below the model's peak gain."""
     try:
         p1db = model.p1db_dbm()
     except pa_model.NoCompression as error:
@@ -312,15 +315,24 @@ def compression(model, runs, end, limit=STRESS_LIMIT_V):
     under = {**runs[max(below)], "available_dbm": max(below)}
     level, pout = stress_limit_point(under, {**runs[end], "available_dbm": end}, limit)
 
-    # look for compression between the fit and the stress limit, on the transistor runs
+    # look for compression past the fit, on the transistor runs up to the stress limit
     threshold = model.gain_peak_db() - 1
-    gain_under, gain_limit = float(under["gain_db"]), pout - level
-    if gain_limit <= threshold:
-        if gain_under <= threshold:
+    fit_top = float(pa_model.amplitude_to_dbm(model.fit_range[1]))
+    fitted = [other for other in below if other <= fit_top + 1e-9]
+    if not fitted:
+        raise SweepError(f"no run at or below the top of the fit, {fit_top:g} dBm")
+    past = [max(fitted)] + sorted(other for other in below if other > fit_top + 1e-9)
+    points = [(float(other), float(runs[other]["gain_db"])) for other in past]
+    points.append((level, pout - level))
+    for index, (at, gain) in enumerate(points):
+        if gain > threshold:
+            continue
+        if index == 0:
             raise SweepError(f"the transistors are 1 dB below the model's peak gain at "
-                             f"{under['available_dbm']:g} dBm, and the model is not")
-        share = (gain_under - threshold) / (gain_under - gain_limit)
-        p1db = float(under["available_dbm"]) + share * (level - float(under["available_dbm"]))
+                             f"{at:g} dBm, inside the fit, and the model is not")
+        start, gain_start = points[index - 1]
+        share = (gain_start - threshold) / (gain_start - gain)
+        p1db = start + share * (at - start)
         return {"p1db_in_dbm": p1db, "p1db_out_dbm": p1db + threshold, "p1db_at_stress_limit": 0.0}
     return {"p1db_in_dbm": level, "p1db_out_dbm": pout, "p1db_at_stress_limit": 1.0}
 

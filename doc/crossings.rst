@@ -3,7 +3,7 @@ Crossings of the ranges
 
 The five sign-off corners pair slow process with low supply and fast process with high supply, and they take the passives from the same side as the transistors. The four runs below cross those pairings, once each, outside CI. They run the shortest bench of each block: pa for the driver, stage and matching networks, startup for the bias cell, pdown for power-down, pdedge for the enable and disable sequence, and stab for stability, the driver tank and the supply impedance.
 
-You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. They were run three times: first on the schematic (transistors with estimated wire loads) at commit 846e854, before the core was drawn, then on the extracted core of commit 7caaccc after Ld and Lc were retuned for the extraction, both with the single ground, then on the extracted core with the split ground and the package model, and last on the extracted core with the gm-holding bias cell, the circuit of the CI run in the README. The 405 MHz variant ran once, on its schematic leaves, through ``benches/crossings_pa405.toml``.
+You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. They were run three times: first on the schematic (transistors with estimated wire loads) at commit 846e854, before the core was drawn, then on the extracted core of commit 7caaccc after Ld and Lc were retuned for the extraction, both with the single ground, then on the extracted core with the split ground and the package model, and last on the extracted core with the gm-holding bias cell, the circuit of the CI run in the README. The 405 MHz variant ran twice through ``benches/crossings_pa405.toml``, first on its schematic leaves and then on its extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -497,3 +497,92 @@ The variant's crossings ran with ``make crossings``, which runs the same benches
      - 
 
 Every row holds at every crossing of the variant, and mu is above 1 at each of them. The lowest output power is at ss_bcs_hot (5.85 dBm, 0.76 dB below ss_hot), where the bcs capacitors move both bondwire tanks about 4.6% above 403.5 MHz while the slow transistors at 1.08 V give the least gain. The highest stress is M4's drain to source at ss_1v32_cold (1.45 V), where the worst-case capacitors move the driver tank low and its swing rises with the 1.32 V supply. The second harmonic is the stretch row, missed as at the sign-off corners.
+
+pa405 on the extracted core
+---------------------------
+
+The same runs were repeated on the extracted core of pa405 (Magic's capacitance-only extraction of ``layout/pa405_core.tcl`` with each device's fingers merged, in pa405_top with the drawn wiring resistance and the bondwire package), on commit 0f544e1, with the commands of the ``make crossings`` lines for the variant, at code 4 for pa, startup and stab and code 7 for pdown and pdedge, without mismatch samples. The 2.45 GHz crossings above were not rerun, because pa_core's drawing is unchanged by the shared painting file (KLayout XOR of the two GDS files).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v32_cold
+     - ff_1v08_hot
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - Limit
+   * - Output power (dBm)
+     - 10.29
+     - 7.76
+     - 6.20
+     - 10.55
+     - at least 5
+   * - Drain efficiency (%)
+     - 47.8
+     - 45.7
+     - 38.6
+     - 49.0
+     - at least 22
+   * - Total supply power (mW)
+     - 29.2
+     - 20.1
+     - 16.8
+     - 30.1
+     - 
+   * - Second harmonic (dBc)
+     - -20.6
+     - -16.6
+     - -15.7
+     - -21.0
+     - at most -30 (stretch)
+   * - Quiescent current of M1 (mA)
+     - 1.51
+     - 2.06
+     - 1.75
+     - 1.52
+     - 
+   * - Highest stress peak at rated drive (V)
+     - 1.44 (M4 Vds)
+     - 1.22 (M4 Vds)
+     - 1.24 (M4 Vds)
+     - 1.45 (M1 Vgd)
+     - at most 1.5
+   * - Highest stress peak across pd edges, code 7 (V)
+     - 1.44 (M4 Vds)
+     - 1.22 (M4 Vds)
+     - 1.24 (M4 Vds)
+     - 1.43 (M1 Vgd)
+     - at most 1.5
+   * - Settling of the vdd_pa / vdd current (ns)
+     - 92.1 / 103.4
+     - 66.9 / 75.7
+     - 92.4 / 119.6
+     - 74.2 / 69.7
+     - at most 200
+   * - Power-down current, code 7 (uA)
+     - 0.061
+     - 0.118
+     - 0.017
+     - 0.073
+     - at most 1
+   * - Least mu, 10 MHz to 10 GHz
+     - 1.0007
+     - 1.0005
+     - 1.0005
+     - 1.0007
+     - above 1
+   * - S21 at 403.5 MHz (dB)
+     - 14.02
+     - 13.65
+     - 11.70
+     - 13.98
+     - 
+   * - Driver tank centre (MHz), loaded Q
+     - 385, 4.95
+     - 421, 3.98
+     - 422, 3.99
+     - 385, 4.92
+     - 
+
+Every row holds at every crossing on the extracted core as well, and mu is above 1 at each of them. The extraction adds 0.02 to 0.35 dB of output power over the schematic, the lowest being 6.20 dBm at ss_bcs_hot, and the highest stress peak is 1.45 V, M1's gate to drain at ff_wcs_cold at rated drive. The vdd current settles in 119.6 ns at ss_bcs_hot at most, against 105.1 ns on the schematic. The second harmonic is the stretch row, missed as on the schematic.

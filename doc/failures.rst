@@ -396,3 +396,12 @@ The first drawing printed 0.36 ohm for vss from the driver to its pin. With the 
 Cause: R_DAMP's riser to the vdd rail is on TopMetal2, and it had met the rail's TopMetal2, not its TopMetal1.
 
 Fix: a TopVia2 stack where the riser crosses the vdd rail. The channel tracks moved 4 um down, the vss rail is 10.5 um tall, and vss prints 0.18 ohm.
+
+pa405: model bench without a compression point at ff_hot on the drawn core
+--------------------------------------------------------------------------
+
+The model bench on the extracted pa405 core at ff_hot stopped with "the transistors are 1 dB below the model's peak gain at -7 dBm, and the model is not", so model_agreement and p1db_output had no figure there. The sweep ended at the stress limit at -5.5 dBm (M1 Vgd 1.530 V), the fit reached -8 dBm, and the transistors' gain fell from 17.55 dB at -8 dBm to 17.05 dB at the rated -7 dBm, past the model's peak less 1 dB.
+
+Cause: where the model does not compress within its fit, the bench looked for the 1 dB point only between the last run under the stress limit and the limit itself. The rated run at -7 dBm lies past the fit's top but stays out of the fit, so a crossing before it had no interval to fall in.
+
+Fix: the bench reads the point on every transistor run past the fit's top, the rated one among them, and at the stress limit, and takes the first crossing. A crossing at the fit's top still fails, because the model would then compress too.

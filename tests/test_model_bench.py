@@ -281,7 +281,9 @@ class Compressed:
 
 
 class Uncompressed:
-    """A fitted model stand-in whose gain stays within 1 dB of its 17 dB peak"""
+    """A model stand-in fitted up to -4 dBm whose gain stays within 1 dB of its 17 dB peak"""
+
+    fit_range = (pa_model.dbm_to_amplitude(-25.0), pa_model.dbm_to_amplitude(-4.0))
 
     def p1db_dbm(self):
         raise pa_model.NoCompression("gain stays within 1 dB of its peak up to -2.00 dBm")
@@ -327,12 +329,32 @@ def test_neither_compression_nor_stress_limit_fails():
         model.compression(Uncompressed(), limit_runs(16.4), None)
 
 
-def test_transistors_compressed_below_the_fit_end_fail():
+def test_transistors_compressed_inside_the_fit_fail():
+    runs = limit_runs(14.0)
+    runs[-4.0]["gain_db"] = 15.9
+    print("transistors 1 dB below the model's peak at the last fitted level: no figure")
+    with pytest.raises(model.SweepError, match="inside the fit"):
+        model.compression(Uncompressed(), runs, 0.0)
+
+
+def test_compression_at_a_run_past_the_fit():
+    # gain 16.7 dB at -4 dBm (fitted) and 15.9 dB at -2 dBm (past the fit): 16 dB at -2.25 dBm
     runs = limit_runs(14.0)
     runs[-2.0]["gain_db"] = 15.9
-    print("transistors 1 dB below the model's peak at the last fitted level: no figure")
-    with pytest.raises(model.SweepError):
-        model.compression(Uncompressed(), runs, 0.0)
+    point = model.compression(Uncompressed(), runs, 0.0)
+    print(f"compression between the fit's top and the next run: {point}")
+    assert point["p1db_at_stress_limit"] == 0.0
+    assert point["p1db_in_dbm"] == pytest.approx(-2.25, abs=1e-9)
+    assert point["p1db_out_dbm"] == pytest.approx(13.75, abs=1e-9)
+
+
+def test_compression_takes_the_first_crossing():
+    # both the run at -2 dBm and the stress limit lie under 16 dB: the first crossing counts
+    runs = limit_runs(13.0)
+    runs[-2.0]["gain_db"] = 15.9
+    point = model.compression(Uncompressed(), runs, 0.0)
+    print(f"two levels under the threshold: {point}")
+    assert point["p1db_in_dbm"] == pytest.approx(-2.25, abs=1e-9)
 
 
 # Sweep table

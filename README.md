@@ -277,7 +277,7 @@ Six longer runs stay outside CI, and each writes what it finds into `doc/`, miss
 | pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
 | pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 8 ps | stress peaks of M1 to M4 |
 | core_iq | pa_core alone in signoff/pa_core.toml, and pa405_core alone in signoff/pa405_core.toml: enable at 50 ns, RF off | iq_pa_ma |
-| model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (the variant include's model step, 8 ps at 2.45 GHz and 40 ps for pa405, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and short records through it, chosen by the f0 of the variant include (200 O-QPSK symbols at 2.45 GHz, 6400 MICS chips for pa405). P1dB is taken 1 dB below the peak gain. Where the sweep reaches the stress limit first, p1db_out_dbm is the output power at that limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc and oqpsk_mask_margin_db (2.45 GHz) or mics_out_of_channel_dbc and mics_margin_db (pa405), and the band-limited record's |
+| model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (the variant include's model step, 8 ps at 2.45 GHz and 40 ps for pa405, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and short records through it, chosen by the f0 of the variant include (200 O-QPSK symbols at 2.45 GHz, 6400 MICS chips for pa405). P1dB is taken 1 dB below the peak gain. Where the model does not compress within its fit, the point is read between the transistor runs past the fit's top (the rated level among them) and the stress limit, and where the gain stays within 1 dB up to that limit, p1db_out_dbm is the output power at the limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc and oqpsk_mask_margin_db (2.45 GHz) or mics_out_of_channel_dbc and mics_margin_db (pa405), and the band-limited record's |
 | band | `benches/plots.toml` and `benches/plots_pa405.toml`, outside CI: the pa bench at a set frequency | pout_dbm, gain_db, de_pct |
 | rugged | `benches/ruggedness.toml` and `benches/ruggedness_pa405.toml`, outside CI: the pa bench at code 7 into a set load reflection and drive | stress peaks, delivered power, and the run's bias_code, f0_mhz, drive_periods and window_periods |
 
