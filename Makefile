@@ -161,7 +161,7 @@ plots: records
 # takes the --out folder of its model bench.
 PLOT405_FREQ := 402e6,402.5e6,403e6,403.5e6,404e6,404.5e6,405e6
 
-plots405: netlist extract
+plots405: records
 	rm -rf build/plots/pa405
 	signoff sim signoff/pa405.toml pa --corner tt,ss_hot $(PLOT_AT) --at vdd=$(PLOT_SUPPLY) -j $(PLOT_JOBS) \
 		--out build/plots/pa405/supply || echo "plots405: signoff sim pa exited non-zero"
@@ -174,6 +174,8 @@ plots405: netlist extract
 	signoff sim signoff/pa405.toml stab --corner $(PLOT_STAB) $(PLOT_AT) -j $(PLOT_JOBS) \
 		--out build/plots/pa405/stab || echo "plots405: signoff sim stab exited non-zero"
 	$(PYTHON) scripts/plots.py mu build/plots/pa405/stab doc/pa405_mu.png --macro pa405 --corners $(PLOT_STAB)
+	$(PYTHON) scripts/plots.py drive build/records_pa405 doc/pa405_drive_sweep.png --macro pa405 --corners tt,ss_hot
+	$(PYTHON) scripts/plots.py spectrum build/records_pa405/spectrum_tt.csv doc/pa405_spectrum.png --macro pa405 --corner tt
 
 # Run outside CI, recorded in doc/ruggedness.rst. Three sweeps for each macro,
 # because --at sweeps every combination and only 2:1 is overdriven at each phase.

@@ -52,10 +52,12 @@ class Mask:
     record: str
     offset_hz: float
     level_db: float
+    rbw_hz: float
 
 
-# Relative mask of each macro's band-limited records
-MASKS = {"pa": Mask("O-QPSK", 3.5e6, -20.0)}
+# Relative mask of each macro's band-limited records; the MICS one is the
+# project's reading of the 300 kHz channel in model/records.py
+MASKS = {"pa": Mask("O-QPSK", 3.5e6, -20.0, 100e3), "pa405": Mask("MICS", 150e3, -20.0, 3e3)}
 
 # Bias code of every run that make plots narrows its sweeps to
 CODE = "4"
@@ -476,9 +478,10 @@ def draw_spectrum(csv_path, corner, path, macro="pa"):
     # A record without negative frequencies is read as absolute, around
     # the macro's f0.
     offset = freq - variant_f0(macro) if freq.min() > 0 else freq
+    scale, unit = (1e6, "MHz") if mask.offset_hz >= 1e6 else (1e3, "kHz")
     if offset[0] > -mask.offset_hz or offset[-1] < mask.offset_hz:
-        raise PlotError(f"{csv_path}: record of {offset[0] / 1e6:.2f} to {offset[-1] / 1e6:.2f} MHz "
-                        f"does not reach the mask at +-{mask.offset_hz / 1e6:g} MHz")
+        raise PlotError(f"{csv_path}: record of {offset[0] / scale:.2f} to {offset[-1] / scale:.2f} {unit} "
+                        f"does not reach the mask at +-{mask.offset_hz / scale:g} {unit}")
     traces = {}
     for name in ("input_db", "output_db"):
         trace = np.array([row[name] for row in rows])
@@ -489,20 +492,20 @@ def draw_spectrum(csv_path, corner, path, macro="pa"):
         print(f"plots: spectrum {name}: highest {trace[outside].max():.2f} dB beyond the mask edge")
 
     figure, axes = new_figure()
-    axes.plot(offset / 1e6, traces["input_db"], color="0.5", linewidth=1, label="input")
-    axes.plot(offset / 1e6, traces["output_db"], color="tab:blue", linewidth=1, label="output")
-    span = np.abs(offset).max() / 1e6
-    edge = mask.offset_hz / 1e6
+    axes.plot(offset / scale, traces["input_db"], color="0.5", linewidth=1, label="input")
+    axes.plot(offset / scale, traces["output_db"], color="tab:blue", linewidth=1, label="output")
+    span = np.abs(offset).max() / scale
+    edge = mask.offset_hz / scale
     level = mask.level_db
     axes.plot([-span, -edge, -edge, edge, edge, span], [level, level, 0, 0, level, level],
               color="tab:red", linewidth=1, linestyle="--", label="mask")
-    axes.set_xlabel("Offset from carrier (MHz)", fontsize=9)
-    axes.set_ylabel("Relative density (dB, 100 kHz RBW)", fontsize=9)
+    axes.set_xlabel(f"Offset from carrier ({unit})", fontsize=9)
+    axes.set_ylabel(f"Relative density (dB, {mask.rbw_hz / 1e3:g} kHz RBW)", fontsize=9)
     axes.legend(fontsize=8)
     style(axes)
     save(figure, f"Band-limited {mask.record} spectrum against the relative mask, model",
          f"{csv_path} from the records of {macro}, {corner}, model\n"
-         f"mask {level:g} dB beyond +-{edge:g} MHz", path)
+         f"mask {level:g} dB beyond +-{edge:g} {unit}", path)
 
 
 def main():

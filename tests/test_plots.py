@@ -420,14 +420,24 @@ def test_drive_of_the_other_macro_fails(tmp_path):
 
 
 def test_spectrum_of_a_macro_without_a_mask_fails(tmp_path):
-    print("spectrum: pa405 has no mask set yet, so its spectrum is not drawn")
+    print("spectrum: a macro with no mask set is not drawn")
     offsets = np.arange(-5e6, 5e6 + 1, 1e5)
-    with pytest.raises(plots.PlotError, match="no relative mask is set for the records of pa405"):
-        plots.draw_spectrum(spectrum_file(tmp_path / "a.csv", offsets), "tt", tmp_path / "s.png", "pa405")
+    with pytest.raises(plots.PlotError, match="no relative mask is set for the records of pa_none"):
+        plots.draw_spectrum(spectrum_file(tmp_path / "a.csv", offsets), "tt", tmp_path / "s.png", "pa_none")
 
 
-def spectrum_file(path, offsets, carrier=0.0, peak=0.0):
-    density = np.where(np.abs(offsets) <= 1e6, peak, -30.0)
+def test_spectrum_of_pa405_against_its_channel(tmp_path, capsys):
+    print("spectrum: pa405 draws in kHz around 403.5 MHz; a record short of +-150 kHz fails")
+    offsets = np.arange(-400e3, 400e3 + 1, 1e3)
+    png = tmp_path / "spectrum.png"
+    plots.draw_spectrum(spectrum_file(tmp_path / "a.csv", offsets, carrier=403.5e6, edge=100e3), "tt", png, "pa405")
+    assert "highest -30.00 dB beyond the mask edge" in capsys.readouterr().out
+    with pytest.raises(plots.PlotError, match="does not reach the mask at \\+-150 kHz"):
+        plots.draw_spectrum(spectrum_file(tmp_path / "b.csv", offsets / 4, carrier=403.5e6), "tt", png, "pa405")
+
+
+def spectrum_file(path, offsets, carrier=0.0, peak=0.0, edge=1e6):
+    density = np.where(np.abs(offsets) <= edge, peak, -30.0)
     lines = ["freq_hz,input_db,output_db"]
     lines += [f"{carrier + f:.0f},{d},{d}" for f, d in zip(offsets, density)]
     path.write_text("\n".join(lines) + "\n")

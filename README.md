@@ -95,49 +95,52 @@ The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against
 
 ### pa405, the 405 MHz variant
 
-pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below). `signoff/pa405.toml` now runs on the extracted core, whose figures at three corners are in "pa405 layout". The tables here come from the schematic leaves (pa405_imatch, pa405_driver, pa405_stage, pa405_omatch with the shared pa_bias and pa_decap), from the CI run of commit 056c9bf before the core was drawn, at code 4 unless a row says otherwise. It ended `SIGNOFF OPEN`, 51 of 53 rows met, with the two model rows pending. A run of `signoff run signoff/pa405.toml` alone on the same circuit (commit 1fd3c42) gave the same figures in 116 s of wall time and 775 s of CPU on 8 cores. The planted fault (g2's RF ground at the 2.45 GHz value) was caught by `pout_slow_hot` at 3.64 dBm.
+pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below). Every row runs on the extracted core: Magic's capacitance-only extraction of the drawn pa405_core with each device's fingers merged, in pa405_top with the drawn wiring resistance, reached through the bondwire package. The extracted figures come from `signoff run signoff/pa405.toml` on commit 6783ebe, which ended `SIGNOFF PASS` with 53 of 53 rows met and the planted fault caught (pout_slow_hot at 3.74 dBm with g2's RF ground at the 2.45 GHz value), in 232 s of wall time and 1534 s of CPU on 8 cores. The schematic figures come from the CI run of commit 056c9bf, on the leaves pa405_imatch, pa405_driver, pa405_stage and pa405_omatch with the shared pa_bias and pa_decap, before the core was drawn. Code 4 unless a row says otherwise.
 
-| Figure, schematic | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Output power (dBm) | 9.32 | 6.61 | 6.89 | 9.84 | 10.22 | at least 5 |
-| Drain efficiency (%) | 50.3 | 39.3 | 40.4 | 46.9 | 49.1 | at least 22 (30 at tt, stretch) |
-| Second harmonic (dBc) | -19.6 | -19.0 | -19.5 | -15.8 | -15.9 | at most -30 (stretch) |
-| Total supply power (mW) | 23.6 | 16.7 | 16.7 | 29.8 | 29.8 | at most 36 at tt |
-| Transducer gain (dB) | 16.32 | 13.61 | 13.89 | 16.84 | 17.22 |  |
-| Quiescent current of M1 (mA) | 1.66 | 1.41 | 1.22 | 2.16 | 1.89 |  |
-| S21 at 403.5 MHz, small signal (dB) | 14.15 | 11.39 | 11.35 | 14.46 | 14.32 |  |
-| Least mu, 10 MHz to 10 GHz, codes 0 / 4 / 7 | 1.0006 / 1.0006 / 1.0006 | 1.0007 / 1.0007 / 1.0007 | 1.0007 / 1.0007 / 1.0007 | 1.0005 / 1.0005 / 1.0005 | 1.0005 / 1.0005 / 1.0005 | above 1 |
-| Frequency of least mu at code 4 (GHz) | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |  |
-| Driver tank centre (MHz) and loaded Q | 403, 4.40 | 386, 4.92 | 386, 4.90 | 422, 3.91 | 422, 3.90 |  |
-| Settling of the vdd_pa / vdd current after enable (ns) | 63.7 / 73.0 | 97.3 / 131.0 | 98.0 / 131.9 | 45.6 / 46.6 | 42.7 / 42.5 | at most 200 (vdd: project) |
-| Peak Vds of M2, rated drive / across pd edges (V) | 1.19 / 1.21 | 0.95 / 0.96 | 1.02 / 1.03 | 1.26 / 1.31 | 1.36 / 1.41 | at most 1.5 (project) |
-| Highest stress peak, codes 0, 4 and 7 and pd edges (V) | 1.37 (M4 Vds) | 1.27 (M4 Vds) | 1.29 (M4 Vds) | 1.46 (M1 Vgd) | 1.41 (M2 Vds) | at most 1.5 (project) |
-| Input mismatch loss, rated / 6 dB below (dB) | 0.03 / 0.02 | 0.03 / 0.02 | 0.03 / 0.02 | 0.05 / 0.04 | 0.05 / 0.04 | at most 1 (project) |
-| Output power at code 0 / 7 (dBm) | 8.87 / 9.52 | 6.06 / 6.85 | 6.45 / 7.09 | 9.16 / 10.17 | 9.54 / 10.52 | at least 5 at ss_hot, code 0 (project) |
+| Output power, extracted / schematic (dBm) | 9.42 / 9.32 | 6.68 / 6.61 | 6.97 / 6.89 | 10.02 / 9.84 | 10.41 / 10.22 | at least 5 |
+| Drain efficiency, extracted / schematic (%) | 50.9 / 50.3 | 39.2 / 39.3 | 40.3 / 40.4 | 48.7 / 46.9 | 51.0 / 49.1 | at least 22 (30 at tt, stretch) |
+| Second harmonic, extracted / schematic (dBc) | -20.4 / -19.6 | -19.3 / -19.0 | -19.8 / -19.5 | -16.5 / -15.8 | -16.7 / -15.9 | at most -30 (stretch) |
+| Total supply power, extracted (mW) | 23.8 | 16.9 | 16.9 | 29.8 | 29.9 | at most 36 at tt |
+| Transducer gain, extracted (dB) | 16.42 | 13.68 | 13.97 | 17.02 | 17.41 |  |
+| PAE over all supply power, extracted (%) | 35.9 | 26.3 | 28.3 | 33.0 | 36.1 |  |
+| S21 at 403.5 MHz, small signal, extracted / schematic (dB) | 14.35 / 14.15 | 11.36 / 11.39 | 11.36 / 11.35 | 14.82 / 14.46 | 14.70 / 14.32 |  |
+| Quiescent current of M1 and M2, extracted (mA) | 1.67 | 1.42 | 1.23 | 2.18 | 1.91 |  |
+| Least mu, 10 MHz to 10 GHz, codes 0 / 4 / 7, extracted | 1.0006 / 1.0006 / 1.0006 | 1.0007 / 1.0007 / 1.0007 | 1.0007 / 1.0007 / 1.0007 | 1.0005 / 1.0005 / 1.0005 | 1.0005 / 1.0005 / 1.0005 | above 1 |
+| Driver tank centre (MHz) and loaded Q, extracted | 402, 4.45 | 385, 4.95 | 385, 4.93 | 422, 3.97 | 422, 3.95 |  |
+| Settling of the vdd_pa / vdd current after enable, extracted / schematic (ns) | 71.5 / 79.2, 63.7 / 73.0 | 112.1 / 144.4, 97.3 / 131.0 | 112.3 / 144.8, 98.0 / 131.9 | 52.0 / 50.2, 45.6 / 46.6 | 48.2 / 45.2, 42.7 / 42.5 | at most 200 (vdd: project) |
+| Peak Vds of M2, rated drive / across pd edges at code 7, extracted (V) | 1.18 / 1.20 | 0.94 / 0.96 | 1.01 / 1.02 | 1.26 / 1.31 | 1.36 / 1.41 | at most 1.5 (project) |
+| Peak Vds of M2 at rated drive, schematic (V) | 1.19 | 0.95 | 1.02 | 1.26 | 1.36 |  |
+| Highest stress peak, codes 0, 4 and 7 / across pd edges, extracted (V) | 1.36 (M4 Vds) / 1.36 (M4 Vds) | 1.26 (M4 Vds) / 1.26 (M4 Vds) | 1.28 (M4 Vds) / 1.28 (M4 Vds) | 1.46 (M1 Vgd, code 0) / 1.45 (M1 Vgd) | 1.39 (M2 Vds) / 1.41 (M2 Vds) | at most 1.5 (project) |
+| Input mismatch loss, rated / 6 dB below, extracted (dB) | 0.04 / 0.04 | 0.04 / 0.04 | 0.04 / 0.03 | 0.06 / 0.06 | 0.06 / 0.06 | at most 1 (project) |
+| Output power at code 0 / 7, extracted (dBm) | 9.03 / 9.60 | 6.15 / 6.91 | 6.56 / 7.15 | 9.39 / 10.30 | 9.85 / 10.65 | at least 5 at ss_hot, code 0 (project) |
+| Peak supply impedance at the die, vdd / vdd_pa, extracted (ohm) | 22.6 / 60.4 | 21.2 / 60.4 | 21.2 / 60.7 | 24.4 / 59.6 | 24.4 / 60.3 |  |
+| Load at the M2 drain at f0, extracted (ohm) | 44.8 - j3.0 | 38.5 - j14.8 | 38.6 - j14.6 | 42.9 + j10.4 | 42.9 + j10.4 |  |
 
-| Figure, schematic | Condition | Value | Limit |
+| Figure, extracted | Condition | Value | Limit |
 | --- | --- | --- | --- |
-| Power-down current, vdd and vdd_pa | ff_hot, code 7 | 0.065 uA | at most 1 uA |
-| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C | 30 of 30 at 4 dBm or more (6.26 to 8.28 dBm) | at least 28 of 30 |
+| Power-down current, vdd and vdd_pa | ff_hot, code 7 | 0.139 uA | at most 1 uA |
+| Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C | 30 of 30 at 4 dBm or more (6.39 to 8.40 dBm) | at least 28 of 30 |
 | Least mu over 30 mismatch samples | ff_hot, code 7 | 1.0005 (at 10 MHz) | every sample above 1 (project) |
+| Quiescent current on pa405_core alone, over its design value | tt, ss_hot, ff_cold (`signoff/pa405_core.toml`) | 1.014 to 1.019 | 0.5 to 2 (project) |
 
-The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.038 or more. The driver tank sits 4.3% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.9 to 4.9.
+The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu on the extracted core is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.033 or more. The driver tank sits 4.6% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.95 to 4.95. The extraction adds 0.07 to 0.19 dB of output power to the schematic's and moves no tank by more than 1 MHz. The highest stress peak, 1.46 V on M1's gate to drain at ff_hot and code 0, holds the 1.5 V rating with less than the 50 mV of margin that the design aimed at.
 
-The model bench fits the same model to pa405's own drive sweep, and CI holds it to the locked model_agreement row and the project's p1db_output row. The figures below come from `signoff sim signoff/pa405.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1` on commit e36ae9f, on the schematic leaves of the circuit above, with the model's own figures marked. The sweep ends at the first level where a stress peak reaches 1.5 V: -4 dBm at tt (M4 Vds) and ff_cold (M1 Vgd), and -5.5 dBm at ff_hot (M1 Vgd, 1.53 V). At the slow corners it runs to +2 dBm under the limit.
+The model bench fits the same model to pa405's own drive sweep on the extracted core, and CI holds it to the locked model_agreement row and the project's p1db_output row. The figures below come from the same run. The sweep ends at the first level where a stress peak reaches 1.5 V: -2 dBm at tt, -4 dBm at ff_cold and -5.5 dBm at ff_hot, while at the slow corners it runs to +2 dBm under the limit.
 
-| Figure, schematic | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
+| Figure, extracted | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Model against transistors, output power at rated drive (dB) | 0.048 | 0.055 | 0.067 | 0.171 | 0.093 | at most 0.5 |
-| Output power, model / transistors (dBm) | 9.37 / 9.32 | 6.63 / 6.58 | 6.93 / 6.86 | 9.70 / 9.87 | 10.34 / 10.25 |  |
-| Drain efficiency, model / transistors (%) | 50.6 / 50.4 | 38.8 / 39.1 | 39.8 / 40.2 | 46.3 / 47.3 | 49.9 / 49.5 |  |
-| Output power at 1 dB compression (dBm) | 9.09 | 6.61 | 6.73 | 10.04 | 10.49 | at least 5 (project) |
-| Levels in the fit, and the top one (dBm) | 8, -5.5 | 12, +2 | 12, +2 | 7, -8 | 8, -5.5 |  |
-| Gain residual of the fit, rms (dB) | 0.066 | 0.061 | 0.062 | 0.027 | 0.052 |  |
-| AM-PM at rated drive from -25 dBm, model (degrees) | 5.9 | 7.2 | 7.8 | 4.8 | 4.8 |  |
-| MICS record of 320,000 chips, band-limited: out-of-channel power / spectrum margin, model (dBc / dB) | -58.7 / 38.0 | -59.6 / 39.0 | -60.9 / 40.1 | -50.9 / 30.5 | -53.3 / 32.8 |  |
-| Its samples above the fit range (%) | 5.66 | 0.00 | 0.00 | 85.88 | 5.66 |  |
+| Model against transistors, output power at rated drive (dB) | 0.099 | 0.063 | 0.069 | 0.166 | 0.082 | at most 0.5 |
+| Output power, model / transistors (dBm) | 9.51 / 9.41 | 6.71 / 6.64 | 7.01 / 6.94 | 9.88 / 10.05 | 10.52 / 10.43 |  |
+| Drain efficiency, model / transistors (%) | 51.1 / 50.9 | 38.7 / 39.0 | 39.7 / 40.1 | 48.2 / 49.1 | 51.7 / 51.4 |  |
+| Output power at 1 dB compression (dBm) | 9.16 | 6.66 | 6.77 | 10.03 | 10.50 | at least 5 (project) |
+| Levels in the fit, and the top one (dBm) | 9, -4 | 12, +2 | 12, +2 | 7, -8 | 8, -5.5 |  |
+| AM-PM at rated drive from -25 dBm, model (degrees) | 6.3 | 7.5 | 8.1 | 4.6 | 4.5 |  |
+| MICS record of 320,000 chips, band-limited: out-of-channel power / spectrum margin, model (dBc / dB) | -60.6 / 39.3 | -59.6 / 39.0 | -61.2 / 40.3 | -52.6 / 32.3 | -54.7 / 34.2 |  |
+| Its samples above the fit range (%) | 0.00 | 0.00 | 0.00 | 85.88 | 5.66 |  |
 
-At ff_hot the fit ends at -8 dBm, so the model reaches rated drive by extrapolation, and 86% of the band-limited record's samples lie above its fit range. Its gain does not fall 1 dB below the peak inside that range, so the compression point there is read on the transistor runs between rated drive and the stress limit, at -6.6 dBm available. The MICS records are half-sine O-QPSK at 100 kchip/s (seed 1), run through each corner's model by `model/records.py` as `make records` does, and `doc/records.rst` states how the out-of-channel power and the margin to the limit 20 dB under the peak density are read. The constant-envelope record gives -31.1 dBc and 10.9 dB at every corner, since it passes the model unchanged in shape.
+At ff_hot the fit ends at -8 dBm, one level under rated drive, because the next level of the sweep (-5.5 dBm) takes M1's gate-drain peak to 1.53 V. The model therefore reaches rated drive by extrapolation there, and 86% of the band-limited record's samples lie above its fit range. Its gain does not fall 1 dB below the peak inside the fit, so the compression point is read on the transistor runs past the fit's top, at -7.0 dBm available. The MICS records are half-sine O-QPSK at 100 kchip/s (seed 1), run through each corner's model by `make records` (the model benches of `build/records_pa405` on commit 6783ebe, extracted), and `doc/records.rst` states how the out-of-channel power and the margin to the limit 20 dB under the peak density are read. The constant-envelope record gives -31.1 dBc and 10.9 dB at every corner, since it passes the model unchanged in shape.
 
 ## Supply, pad and wiring models
 
@@ -197,19 +200,7 @@ vss alone taps the substrate. The substrate tie under the stage reaches vss on a
 
 `spice/pa405_top.spice` carries 0.18 ohm on vss and the 0.1 ohm floor on the others. vss runs from the driver along the rails to its pin on the west edge, so it stays above 0.1 ohm, as in pa_core. Every pad of the table in "pa405 pins" is a labelled pin on its edge, vdd and vdd_pa on both of theirs, and g1, g2, g3, d1, d3, vcas, gclamp, vrep_pa and vrep_drv are labelled in the top cell. `tests/test_pin_order.py` reads the pin labels from `build/layout/pa405_core.gds` and checks the order on each edge against that table, and `make test` draws both cores before pytest runs. Magic extracts 875 MOS, which `scripts/merge_fingers.py` merges into 85.
 
-`signoff/pa405_core.toml` judges the core alone. Its last run ended `SIGNOFF PASS`, with zero DRC errors, an LVS match, the quiescent current at 1.014 to 1.019 of the design value at tt, ss_hot and ff_cold (limit 0.5 to 2), and the layout fault caught by LVS. `signoff/pa405.toml` lists the merged extraction as the core of every bench. `signoff run -j 2 signoff/pa405.toml --only faults` on commit 5eb583a ran every row on the extracted core as the clean reference of its fault: 51 of the 53 rows were met, the two model rows stay pending, and the fault was caught at 3.74 dBm. The table gives its figures at code 4 beside the schematic's of the table above.
-
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
-| --- | --- | --- | --- | --- | --- | --- |
-| Output power, extracted / schematic (dBm) | 9.42 / 9.32 | 6.68 / 6.61 | 6.97 / 6.89 | 10.02 / 9.84 | 10.41 / 10.22 | at least 5 |
-| Drain efficiency, extracted / schematic (%) | 50.9 / 50.3 | 39.2 / 39.3 | 40.3 / 40.4 | 48.7 / 46.9 | 51.0 / 49.1 | at least 22 |
-| Second harmonic, extracted (dBc) | -20.4 | -19.3 | -19.8 | -16.5 | -16.7 | at most -30 (stretch) |
-| Least mu, 10 MHz to 10 GHz, extracted | 1.0006 | 1.0007 | 1.0007 | 1.0005 | 1.0005 | above 1 |
-| Settling of the vdd_pa / vdd current after enable, extracted (ns) | 71.5 / 79.2 | 112.1 / 144.4 | 112.3 / 144.8 | 52.0 / 50.2 | 48.2 / 45.2 | at most 200 (vdd: project) |
-| Peak Vds of M2, rated drive / across pd edges, extracted (V) | 1.18 / 1.20 | 0.94 / 0.96 | 1.01 / 1.02 | 1.26 / 1.31 | 1.36 / 1.41 | at most 1.5 (project) |
-| Highest stress peak, codes 0, 4 and 7 and pd edges, extracted (V) | 1.36 (M4 Vds) | 1.26 (M4 Vds) | 1.28 (M4 Vds) | 1.46 (M1 Vgd, code 0) | 1.41 (M2 Vds) | at most 1.5 (project) |
-
-The same run gave 0.139 uA of power-down current at ff_hot, 30 of 30 Monte Carlo samples at 4 dBm or more, 6.15 dBm at ss_hot and code 0, a least mu of 1.0005 at codes 0 and 7 and over 30 mismatch samples at ff_hot and code 7, 23.8 mW of supply power at tt and at most 0.06 dB of input mismatch loss. The stab bench at ff_cold (`signoff sim signoff/pa405.toml stab --corner ff_cold --at code=4 --samples 0` on commit 492bf04, the same core) puts the driver tank at 421.5 MHz with a loaded Q of 3.95 (422 MHz and 3.90 on the schematic) and S21 at 14.70 dB (14.32 dB).
+`signoff/pa405_core.toml` judges the core alone. Its last run ended `SIGNOFF PASS`, with zero DRC errors, an LVS match, the quiescent current at 1.014 to 1.019 of the design value at tt, ss_hot and ff_cold (limit 0.5 to 2), and the layout fault caught by LVS. `signoff/pa405.toml` lists the merged extraction as the core of every bench, and the results of the variant above come from it.
 
 Magic's capacitance adds 162 fF on ld, 93 fF on g1, 172 fF on g2 and 447 fF on lc, of which 178 fF lie between lc and rfout in the output block. That is small against the 8.5 pF of the driver tank, and the extracted core gives slightly more output than the schematic, as pa_core does.
 
