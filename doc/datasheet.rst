@@ -10,15 +10,17 @@ low-pass output match. An on-chip constant-gm bias cell sets the currents
 through replica mirrors, and pd and a 3-bit code are pins. The power stage and
 the output match return to a ground pin of their own, vss_pa, apart from the
 vss of the input and driver. The four coils (Lg, Ld, Lc, Lo) are lumped, with a
-Q of 10, and sit outside the drawn core, which is 519.3 by 277.0 um.
+Q of 10, and sit outside the drawn core, which is 519.3 by 277.0 um. The
+405 MHz variant, pa405, has a section of its own at the end of this page.
 
 Every transistor figure on this page comes from the extracted core: Magic's
 capacitance-only extraction of pa_core with each device's fingers merged, in
 pa_top with the coils, the wiring resistors and the pad and package models
 below. Unless a line names another run, the figures come from the CI run of
 ``.ci/run`` on a clean clone of commit ef5082e, whose circuit and layout are those
-of this release. Model figures come from the model bench of the same run and
-say so.
+of this release. Model figures come from the model bench runs of ``make
+records`` on commit e36ae9f, on the same extracted core with the model's
+present AM-PM form, and say so.
 
 Pins
 ----
@@ -196,7 +198,7 @@ Slow corners take the worst-case resistors and capacitors, fast ones the best.
      - dB
      - stab bench
    * - Output power at 1 dB compression
-     - 6.09 (ss_hot)
+     - 6.08 (ss_hot)
      - 9.02
      - 10.51 (ff_cold)
      - dBm
@@ -208,9 +210,9 @@ Slow corners take the worst-case resistors and capacitors, fast ones the best.
      - dBm
      - model
    * - AM-PM at rated drive, from -25 dBm
-     - 9.8 (ff_hot)
-     - 14.9
-     - 17.6 (ss_cold)
+     - 8.9 (ff_hot)
+     - 14.7
+     - 17.5 (ss_cold)
      - degrees
      - model
    * - Model against transistors, output power
@@ -425,23 +427,23 @@ so the model passes it unchanged: ACPR at 5 MHz offset is -40.0 dBc and the
 margin to the relative transmit mask (-20 dB beyond 3.5 MHz, 100 kHz
 resolution) is 15.9 dB at every corner, both set by the half-sine chips alone.
 A band-limited variant (peak-to-average 2.13 dB) shows what the compression
-and AM-PM add. Its ACPR is -69.3 dBc at worst (tt) and its mask margin 44.3 dB
+and AM-PM add. Its ACPR is -69.3 dBc at worst (tt) and its mask margin 43.7 dB
 at least (ff_hot). These figures are the 10,000-symbol records of ``make
-records`` on commit 940eb26, the circuit of this release, and
+records`` on commit e36ae9f, the circuit of this release, and
 ``doc/records.rst`` has them with their method.
 
 Ruggedness
 ----------
 
 At ff_cold and code 7, every peak stays at or below 1.5 V only with a matched
-load, up to 3 dB above rated drive (M2 at 1.13 V drain to source at rated
-drive and 1.15 V at -4 dBm). A load of VSWR 2:1 takes M2 past 1.5 V at three
-of eight phases, up to 1.60 V at 90 degrees, and 3:1 at five, up to 1.81 V at
-135 degrees, so you must keep the load matched, for example with an
-attenuator or isolator between the macro and an antenna that tissue can
-detune. The sweep and every case, misses included, are in
-``doc/ruggedness.rst`` (``make ruggedness``, extracted core with the package
-model, commit ef5082e).
+load, up to 3 dB above rated drive (M2 at 1.25 V drain to source at rated
+drive and 1.35 V at -4 dBm, M1's gate to drain at 1.30 and 1.41 V). A load of
+VSWR 2:1 takes M2 past 1.5 V at three of eight phases, up to 1.60 V at 90
+degrees, and 3:1 at five, up to 1.81 V at 135 degrees, so you must keep the
+load matched, for example with an attenuator or isolator between the macro and
+an antenna that tissue can detune. The sweep and every case, misses included,
+are in ``doc/ruggedness.rst`` (``make ruggedness``, extracted core with the
+package model, commit b031cbc, whose pa_core is that of this release).
 
 Plots
 -----
@@ -480,3 +482,298 @@ Plots
 .. figure:: layout.png
 
    The drawn core, 519.3 by 277.0 um (``make layout-png``).
+
+pa405, the 405 MHz variant
+--------------------------
+
+pa405 serves the MICS band (402 to 405 MHz) for an implant that only
+transmits. It takes -7 dBm from a 50 ohm source at 403.5 MHz and delivers at
+least 5 dBm into 50 ohm from the same rail of 1.08 to 1.32 V, over 0 to 70 C
+and the process corners. It keeps the pins, the bias cell, the decoupling cell
+and the two grounds of the 2.4 GHz macro. The input is a 44 pF DC block into a
+50 ohm rppd termination, coupled to the driver gate through 2 pF. The driver
+(M3 and M4, 120 um each) and the power stage (M1 and M2, 400 um each) are
+cascoded, and each drives a tank of a bondwire coil with a cap_cmim across it,
+held to a loaded Q of 5 or less. M2's gate sits on a node of its own, fed from
+vcas through 590 ohm, with 24 pF to vss_pa and 6 pF from the drain, so that it
+follows about a fifth of the drain swing. A 40 pF DC block leads to rfout. The
+drawn core is 770.0 by 405.0 um.
+
+Every transistor figure of this section comes from the extracted core:
+Magic's capacitance-only extraction of pa405_core with each device's fingers
+merged, in pa405_top with the drawn wiring resistance, reached through the
+bondwire package below. Unless a line names another run, the figures come from
+``signoff run signoff/pa405.toml`` on commit 6783ebe, whose circuit and layout
+are those of this release, which ended ``SIGNOFF PASS`` with every row met.
+Model figures come from the model bench of the same run and say so.
+
+Pins and pad order
+~~~~~~~~~~~~~~~~~~
+
+The pins have the functions of the 2.4 GHz macro's, and the coil pins replace
+lg1, lg2, ld, lc and lo1. The package model couples the bondwires by the
+positions below, which are the drawn ones, so the pads of the package must keep
+them. Positions count from the top on the west and east edges, from the left on
+the north edge and from the right on the south edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Pins in order
+   * - West
+     - vdd, rfin, vss, pd, bias_code0, bias_code1, bias_code2
+   * - North
+     - vdd (ld_top, the supply end of Ld), ld_1, ld_2, ld
+   * - East
+     - vdd_pa, rfout, vss_pa
+   * - South
+     - vdd_pa (lc_top, the supply end of Lc), lc
+
+ld_1 and ld_2 land the inner pads of Ld. Nothing on the die joins them, and
+each carries two bondwire loops.
+
+Bondwire coils and package
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both coils are 25 um gold bondwires from die pad to die pad, so the tank
+current closes on the die. A loop is taken as 1 nH and 0.08 ohm per mm, with
+60 fF per pad, and the loops of one coil couple with k = 0.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Loops
+     - Inductance at 403.5 MHz
+     - Q at 403.5 MHz
+     - Tank capacitor across it
+   * - Ld, vdd to ld
+     - three of 3.5 mm (ld_top to ld_1, ld_1 to ld_2, ld_2 to ld)
+     - 16.97 nH
+     - 50
+     - 8.6 pF, with about 220 ohm of rppd
+   * - Lc, vdd_pa to lc
+     - one of 4.5 mm (lc_top to lc)
+     - 4.51 nH
+     - 32
+     - 27.5 pF
+
+The rows assume the supply and ground bondwires of the 2.4 GHz macro (1 nH and
+0.1 ohm per supply, 0.5 nH and 0.05 ohm per ground), coupled to their
+neighbours on the same edge by k = 0.3, 0.1 and 0.03 at one, two and three or
+more pad positions, and the RF pad model of the 2.4 GHz macro. A loop of
+another length moves its tank's centre by half the relative change in
+inductance, in the other direction.
+
+Electrical characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At rated drive, 403.5 MHz, 50 ohm load and code 4, extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - Unit
+   * - Output power
+     - 9.42
+     - 6.68
+     - 6.97
+     - 10.02
+     - 10.41
+     - dBm
+   * - Transducer gain
+     - 16.42
+     - 13.68
+     - 13.97
+     - 17.02
+     - 17.41
+     - dB
+   * - Drain efficiency (power stage)
+     - 50.9
+     - 39.2
+     - 40.3
+     - 48.7
+     - 51.0
+     - %
+   * - PAE over all supply power
+     - 35.9
+     - 26.3
+     - 28.3
+     - 33.0
+     - 36.1
+     - %
+   * - Total supply power
+     - 23.8
+     - 16.9
+     - 16.9
+     - 29.8
+     - 29.9
+     - mW
+   * - Quiescent current of M1 and M2
+     - 1.67
+     - 1.42
+     - 1.23
+     - 2.18
+     - 1.91
+     - mA
+   * - Second harmonic
+     - -20.4
+     - -19.3
+     - -19.8
+     - -16.5
+     - -16.7
+     - dBc
+   * - Third harmonic
+     - -28.9
+     - -33.3
+     - -31.7
+     - -31.2
+     - -30.0
+     - dBc
+   * - Input mismatch loss
+     - 0.04
+     - 0.04
+     - 0.04
+     - 0.06
+     - 0.06
+     - dB
+   * - S21 at 403.5 MHz, small signal
+     - 14.35
+     - 11.36
+     - 11.36
+     - 14.82
+     - 14.70
+     - dB
+   * - Least Edwards-Sinsky mu, 10 MHz to 10 GHz, codes 0, 4 and 7
+     - 1.0006
+     - 1.0007
+     - 1.0007
+     - 1.0005
+     - 1.0005
+     -
+   * - Driver tank centre, loaded Q
+     - 402, 4.45
+     - 385, 4.95
+     - 385, 4.93
+     - 422, 3.97
+     - 422, 3.95
+     - MHz, -
+   * - Output power at 1 dB compression (model)
+     - 9.16
+     - 6.66
+     - 6.77
+     - 10.03
+     - 10.50
+     - dBm
+   * - AM-PM at rated drive, from -25 dBm (model)
+     - 6.3
+     - 7.5
+     - 8.1
+     - 4.6
+     - 4.5
+     - degrees
+   * - Model against transistors, output power
+     - 0.099
+     - 0.063
+     - 0.069
+     - 0.166
+     - 0.082
+     - dB
+   * - Highest stress peak, codes 0, 4 and 7 and pd edges
+     - 1.36 (M4 Vds)
+     - 1.26 (M4 Vds)
+     - 1.28 (M4 Vds)
+     - 1.46 (M1 Vgd)
+     - 1.41 (M2 Vds)
+     - V
+
+The output power at code 0 and 7 runs from 6.15 and 6.91 dBm at ss_hot to
+9.85 and 10.65 dBm at ff_cold, and every code is stable at every corner. The
+least mu lies at 10 MHz, the low end of the sweep, where the tanks are far
+below resonance and the output DC block makes the port nearly lossless. From
+100 MHz up it is 1.025 or more, and from 1 GHz up 1.033 or more. Across the
+band at tt the output power stays within 0.01 dB of 9.42 dBm from 402 to
+405 MHz (band bench, ``make plots405`` on commit 6783ebe). With 30 samples of
+process and mismatch at 1.08 V and 70 C, 30 of 30 gave 4 dBm or more, from
+6.39 to 8.40 dBm, and over 30 mismatch samples at ff_hot and code 7 every
+least mu is 1.0005. The highest stress peak, 1.46 V on M1's gate to drain at
+ff_hot and code 0, holds the 1.5 V rating with about 40 mV to spare.
+
+Power-down takes 0.139 uA from vdd and vdd_pa at ff_hot (code 7, pd held for
+1 us). After enable the vdd_pa current settles to 5% in 48.2 ns (ff_cold) to
+112.3 ns (ss_cold) and the vdd current in 45.2 ns (ff_cold) to 144.8 ns
+(ss_cold). Across the crossings of the ranges (``doc/crossings.rst``, extracted
+core, commit 0f544e1) every row holds, with 6.20 dBm at ss_bcs_hot the lowest
+output power and 1.45 V the highest stress peak.
+
+At ff_hot the model's fit ends at -8 dBm, because the next level of the sweep
+takes M1's gate-drain peak to 1.53 V, so the model reaches rated drive by
+extrapolation there. Its error at rated drive is 0.166 dB.
+
+MICS records
+~~~~~~~~~~~~
+
+The model runs O-QPSK with half-sine chips (MSK) at 100 kchip/s, a record of
+320,000 chips at a mean available power of -7 dBm. Its main lobe ends at
+75 kHz. The constant-envelope record passes the model unchanged in shape, with
+-31.1 dBc of power outside the 300 kHz channel and 10.9 dB of margin to the
+limit 20 dB under the peak density (3 kHz resolution). A band-limited record
+(peak-to-average 2.23 dB) shows what the compression and AM-PM add: -52.6 dBc
+outside the channel at worst (ff_hot) and a margin of 32.3 dB at least
+(ff_hot). At ff_hot 86% of its samples lie above the model's fit range. These
+are the records of ``make records`` on commit 6783ebe, and
+``doc/records.rst`` has them with their method.
+
+Ruggedness
+~~~~~~~~~~
+
+At ff_cold and code 7, every peak stays at or below 1.5 V only into a matched
+load at rated drive, where M2 reaches 1.39 V drain to source. A load of VSWR
+2:1 takes M2 past 1.5 V at four of eight phases, up to 1.75 V at 45 degrees,
+and 3:1 at four, up to 1.94 V at 45 degrees. 3 dB over rated drive into 50 ohm
+takes M1's gate to drain to 1.55 V and M4 and M2 just past 1.5 V. M2 starts
+higher at rated drive than in the 2.4 GHz macro (1.39 V against 1.25 V), so
+pa405 has less margin. You must keep its load matched and its drive at -7 dBm
+or below. ``doc/ruggedness.rst`` has every case (``make ruggedness405``,
+extracted core, commit 6783ebe).
+
+Plots
+~~~~~
+
+.. figure:: pa405_drive_sweep.png
+
+   Output power, gain, drain efficiency and PAE against available input power
+   at tt and ss_hot, extracted, with the fitted model as lines (model bench of
+   ``make records``, commit 6783ebe).
+
+.. figure:: pa405_pout_supply.png
+
+   Output power and drain efficiency against supply at tt and at ss 70 C,
+   extracted (``make plots405``, commit 6783ebe).
+
+.. figure:: pa405_band.png
+
+   Output power and gain across 402 to 405 MHz at tt, extracted (band bench,
+   ``make plots405``, commit 6783ebe).
+
+.. figure:: pa405_mu.png
+
+   Edwards-Sinsky mu from 10 MHz to 10 GHz at the five corners, extracted,
+   with the package model (stab bench, ``make plots405``, commit 6783ebe).
+
+.. figure:: pa405_spectrum.png
+
+   Spectrum of the band-limited MICS record at the input and at the output of
+   the tt model, against the 300 kHz channel (``make records``, commit
+   6783ebe, model).
+
+.. figure:: layout_pa405.png
+
+   The drawn core, 770.0 by 405.0 um (``make layout-png``).

@@ -246,8 +246,8 @@ cell and package of the 2.45 GHz macro. The published 405 MHz amplifier
 (Section 6.4 of the reference) was one common-source stage with an off-chip
 bias-T, 2.4 nH at the gate and 24.6 nH of on-chip load, measured at 8 dBm and
 40.7% drain efficiency from 1.4 V. Four things changed, and the figures below
-come from ``signoff run signoff/pa405.toml`` on the schematic leaves, before
-the variant's core was drawn.
+come from ``signoff run signoff/pa405.toml`` on the extracted core (commit
+6783ebe), with the schematic leaves' figures in parentheses.
 
 Two stages remain. A single stage needs 600 to 900 ohm at its gate, and a
 step-up match from 50 ohm to that level takes 60 to 80 nH, which no bondwire
@@ -269,10 +269,11 @@ DC and a tank of Q 4 removes the harmonics that lower the 2.45 GHz drain peak,
 so a fixed cascode gate would put M2 near 1.6 V at ff_cold. M2's gate sits on its
 own node, fed from vcas through 590 ohm, with 24 pF to vss_pa and 6 pF from the
 drain, so it follows about 20% of the drain swing and M1 takes the rest. M2's
-peak at ff_cold is 1.36 V at rated drive and 1.41 V across the pd edges.
+peak at ff_cold is 1.36 V at rated drive and 1.41 V across the pd edges (1.36
+and 1.41 V).
 
-The supply is lower. From 1.08 V at ss_hot the variant delivers 6.61 dBm at
-39.3% drain efficiency, and at tt 9.32 dBm at 50.3% from 1.2 V, for 23.6 mW in
-all. The coupling capacitor into M1's gate is 3 pF, not the 10 pF first
+The supply is lower. From 1.08 V at ss_hot the variant delivers 6.68 dBm at
+39.2% drain efficiency (6.61 dBm, 39.3%), and at tt 9.42 dBm at 50.9% from
+1.2 V (9.32 dBm, 50.3%), for 23.8 mW in all. The coupling capacitor into M1's gate is 3 pF, not the 10 pF first
 planned, because the bias cell charges it through Rg2 on enable and 10 pF took
 the start-up past 200 ns.

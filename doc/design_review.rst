@@ -76,7 +76,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - At ff_cold and code 7, a 3:1 load mismatch drives M2 to 1.90 V drain to source, and 3 dB of overdrive to 1.54 V. Nothing states what the macro survives.
      - medium
      - A recorded make target sweeps VSWR 2:1 and 3:1 over eight phases and 3 dB of overdrive, and the datasheet states what holds at 1.5 V.
-     - ``make ruggedness`` on the extracted core with the package model (commit 23380fd), recorded in doc/ruggedness.rst: every peak stays at 1.5 V only into a matched load, up to 3 dB over rated drive (M2 at 1.41 V). VSWR 2:1 takes M2 to 1.67 V (phase 90 degrees) and 3:1 to 1.85 V (phase 135 degrees) drain to source, and the datasheet states the limit. Before the split ground the same sweep gave 1.82 V and 2.03 V. Two changes were tried on copies of the schematic netlist of that earlier circuit at ff_cold and code 7, and neither was adopted. An ideal vcas of 1.45 V left the 2:1 peak at 1.89 V, and 1.6 V took M1's Vgd and M2's Vgs to 1.53 V. An M2 gate of its own, fed from vcas through 5 kohm with 0.65 pF to vss, brought the worst 2:1 peak from 1.88 to 1.52 V (now M1's Vgd) for about 0.7 dB of output power. It still misses 1.5 V, and it lets the cascode gate move at f0 as the planted vcas fault does, which lowered the compression point at ss_hot there
+     - ``make ruggedness`` on the extracted core with the package model (commit 23380fd), recorded in doc/ruggedness.rst: every peak stays at 1.5 V only into a matched load, up to 3 dB over rated drive (M2 at 1.41 V). VSWR 2:1 takes M2 to 1.67 V (phase 90 degrees) and 3:1 to 1.85 V (phase 135 degrees) drain to source, and the datasheet states the limit. Before the split ground the same sweep gave 1.82 V and 2.03 V. Two changes were tried on copies of the schematic netlist of that earlier circuit at ff_cold and code 7, and neither was adopted. An ideal vcas of 1.45 V left the 2:1 peak at 1.89 V, and 1.6 V took M1's Vgd and M2's Vgs to 1.53 V. An M2 gate of its own, fed from vcas through 5 kohm with 0.65 pF to vss, brought the worst 2:1 peak from 1.88 to 1.52 V (now M1's Vgd) for about 0.7 dB of output power. It still misses 1.5 V, and it lets the cascode gate move at f0 as the planted vcas fault does, which lowered the compression point at ss_hot there. Rerun with the gm-holding bias cell (``make ruggedness``, commit b031cbc, the pa_core of this release): the matched load holds up to 3 dB over rated drive (M2 at 1.35 V), and VSWR 2:1 takes M2 to 1.60 V (90 degrees) and 3:1 to 1.81 V (135 degrees). pa405 (``make ruggedness405``, extracted core, commit 6783ebe) holds 1.5 V only into a matched load at rated drive (M2 at 1.39 V); 2:1 takes M2 to 1.75 V and 3:1 to 1.94 V (both at 45 degrees), and the datasheet states both limits
    * - R14
      - A series 2 f0 trap at the drain would take all of Cd and remove H2 and H3 components that pull the drain peak down, so M2 would rise to about 1.55 V at ff_cold.
      - high
@@ -106,26 +106,26 @@ The faults below were found in the plan before any circuit existed, by reading a
      - The 405 MHz variant's driver tank, a 4.5 nH bondwire loaded only by Rg2 and its own loss, has a loaded Q near 21. The worst-case capacitors put it 4.7% low at ss_hot, and the output falls about 3 dB, below 5 dBm.
      - high
      - Every tank of the variant keeps a loaded Q of 5 or less, with coils of up to three bondwire loops in series, and the supply power at tt is budgeted to 30 mW. Ld is three 3.5 mm loops (16.97 nH at 403.5 MHz), damped by an rppd of about 220 ohm across it, and M3 is 120 um at about 4.5 mA. Lc is one 4.5 mm loop, loaded by the 50 ohm load line to a Q near 3.5.
-     - stab bench at the five corners (driver tank 386 MHz with a loaded Q of 4.92 at ss_hot, 422 MHz and 3.91 at ff_hot), pa bench at ss_hot (6.61 dBm) and every corner, mc bench (30 of 30 samples, 6.26 to 8.28 dBm), supply power 23.6 mW at tt, all from ``signoff run signoff/pa405.toml`` on the schematic leaves; the first cut's Q of 5.2 to 5.4 is in doc/failures.rst
+     - stab bench at the five corners (driver tank 386 MHz with a loaded Q of 4.92 at ss_hot, 422 MHz and 3.91 at ff_hot), pa bench at ss_hot (6.61 dBm) and every corner, mc bench (30 of 30 samples, 6.26 to 8.28 dBm), supply power 23.6 mW at tt, all from ``signoff run signoff/pa405.toml`` on the schematic leaves; the first cut's Q of 5.2 to 5.4 is in doc/failures.rst; on the extracted core, ``signoff run signoff/pa405.toml`` on commit 6783ebe: driver tank 385 MHz and 4.95 at ss_hot, 422 MHz and 3.97 at ff_hot, 6.68 dBm at ss_hot, 30 of 30 samples (6.39 to 8.40 dBm), 23.8 mW at tt
    * - R20
      - With both tank capacitors of the variant returned to ground, the 50 to 80 mA circulating at f0 would cross the decoupling and the package, and put about 80 mV on vss in series with a 0.14 V input.
      - high
      - Each tank capacitor sits across its own coil (driver drain to vdd in pa405_driver, stage drain to vdd_pa in pa405_omatch), and every coil runs pad to pad on the die in the package model.
-     - stab bench supply impedance at the die (peak 23.1 ohm on vdd and 60.3 ohm on vdd_pa, near 0.95 and 0.71 GHz, 4.2 and 4.6 ohm at f0, tt) and mu with the package model and the bondwire coupling at the five corners; pa bench at every corner, all from ``signoff run signoff/pa405.toml`` on the schematic leaves
+     - stab bench supply impedance at the die (peak 23.1 ohm on vdd and 60.3 ohm on vdd_pa, near 0.95 and 0.71 GHz, 4.2 and 4.6 ohm at f0, tt) and mu with the package model and the bondwire coupling at the five corners; pa bench at every corner, all from ``signoff run signoff/pa405.toml`` on the schematic leaves; on the extracted core (same command, commit 6783ebe) the peaks are 22.6 ohm on vdd and 60.4 ohm on vdd_pa at tt, and mu stays above 1 at every corner and code. The drawn core puts each tank capacitor between its coil's two pins (``layout/pa405_core.tcl``, README "pa405 layout")
    * - R21
      - A 50 ohm input termination to vrep_drv needs an RF ground of about 80 pF there and a 40 pF DC block, which the driver replica charges in about 600 ns on enable. The startup bench reads only the vdd_pa current, so it would pass.
      - high
      - A DC block of 44 pF at rfin, then a 50 ohm rppd to vss, the gate coupled from there through 2 pF and fed from vrep_drv through 5.2 kohm. The startup bench prints the settling of the vdd current beside vdd_pa's, with the project row ``bias_settling_vdd`` for both macros. Ccpl was cut from 10 pF to 3 pF, because the bias cell charges it through Rg2 (doc/failures.rst).
-     - startup bench at every corner (vdd_pa current within 5% at 98.0 ns at most, vdd current at 131.9 ns at most, ss_cold), pdedge bench at every corner, input mismatch at most 0.05 dB, all from ``signoff run signoff/pa405.toml`` on the schematic leaves
+     - startup bench at every corner (vdd_pa current within 5% at 98.0 ns at most, vdd current at 131.9 ns at most, ss_cold), pdedge bench at every corner, input mismatch at most 0.05 dB, all from ``signoff run signoff/pa405.toml`` on the schematic leaves; on the extracted core (same command, commit 6783ebe) the vdd_pa current settles in 112.3 ns and the vdd current in 144.8 ns at most (ss_cold), and the input mismatch is 0.06 dB at most
    * - R22
      - The bondwire's small DC drop and a drain tank of Q 4, which removes the harmonics that lower the 2.45 GHz drain peak, would put M2 near 1.58 to 1.65 V at ff_cold.
      - high
      - M2's gate follows about 20% of the drain swing through its own node g2 (590 ohm from vcas, 24 pF to vss_pa and 6 pF from the drain), and M4 stays on the quiet vcas.
-     - rows ``stress_pa_m2_vds`` and ``stress_pdedge_m2_vds`` at ff_cold (1.36 and 1.41 V), stab bench mu at every corner, from ``signoff run signoff/pa405.toml`` on the schematic leaves; the planted fault ``tests/faults/pa405_vcas_rf_ground.patch`` (g2's RF ground at 4 pF) takes ``pout_slow_hot`` to 3.64 dBm
+     - rows ``stress_pa_m2_vds`` and ``stress_pdedge_m2_vds`` at ff_cold (1.36 and 1.41 V), stab bench mu at every corner, from ``signoff run signoff/pa405.toml`` on the schematic leaves; the planted fault ``tests/faults/pa405_vcas_rf_ground.patch`` (g2's RF ground at 4 pF) takes ``pout_slow_hot`` to 3.64 dBm on the schematic; on the extracted core (commit 6783ebe) M2 peaks at 1.36 and 1.41 V at ff_cold, and the fault, which now changes the schematic and the drawn core alike, takes ``pout_slow_hot`` to 3.74 dBm
    * - R23
      - A second configuration with 120-period records at 403.5 MHz would cost six times the 2.45 GHz transient and take CI to 36 to 50 minutes.
      - medium
-     - The variant's pa record is 30 periods at a 20 ps step, settled to 0.01 dB: the output power read over periods 20 to 30 lies 0.008 dB above that over periods 50 to 60 at tt and 0.005 dB at ss_hot, in runs of the CI run deck with a 60-period record outside CI, and ``signoff run signoff/pa405.toml`` was timed before the configuration was committed: 116 s of wall time and 775 s of CPU on 8 cores.
+     - The variant's pa record is 30 periods at a 20 ps step, settled to 0.01 dB: the output power read over periods 20 to 30 lies 0.008 dB above that over periods 50 to 60 at tt and 0.005 dB at ss_hot, in runs of the CI run deck with a 60-period record outside CI, and ``signoff run signoff/pa405.toml`` was timed before the configuration was committed: 116 s of wall time and 775 s of CPU on 8 cores. On the merged extraction of the drawn core, with the model bench added, ``signoff run signoff/pa405.toml`` took 232 s of wall time and 1534 s of CPU (commit 6783ebe).
      - CI wall time in the closing note and in the README
    * - R24
      - Code 4, ss_cold against ff_hot. A gm held at 1/R_REF still moves 1.6 dB with the rppd corner, and M1's replica ran at about 0.49 V of drain while M1's drain sits at vdd less M2's Vgs, so M1 ran 12 to 25% above 80 times its replica. Together about 3 dB on the power stage alone.
