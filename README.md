@@ -51,19 +51,19 @@ The extracted figures come from the CI run of `.ci/run` on a clean clone of comm
 | Largest ground inductance per pin at which every figure of the package sweep holds | `make package` at codes 4 and 7, extracted, commit 940eb26 | 0.5 nH | |
 | Quiescent current on pa_core alone, over its design value | tt, ss_hot, ff_cold (signoff/pa_core.toml) | 1.000 (1.40 to 1.87 mA) | 0.5 to 2 (project) |
 
-The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to the drive levels of the transistors from -25 dBm available up to the last level below the stress limit, with the rated -7 dBm left out and run on its own. The sweep ends at the first level where a stress peak of M1 to M4 reaches 1.5 V (0 dBm at four corners and -2 dBm at ff_hot, with M3's gate-source peak leading at tt and the slow corners and M1's gate-drain peak at the fast ones), so ten levels up to -2 dBm enter the fit at four corners and nine up to -4 dBm at ff_hot. P1dB is read 1 dB below the peak of the gain curve, and it lies below the stress limit at every corner. The figures below come from the model bench of the same CI run.
+The model of compression and efficiency (`model/pa_model.py`) is fitted at each corner to the drive levels of the transistors from -25 dBm available up to the last level below the stress limit, with the rated -7 dBm left out and run on its own. The sweep ends at the first level where a stress peak of M1 to M4 reaches 1.5 V (0 dBm at four corners and -2 dBm at ff_hot, with M3's gate-source peak leading at tt and the slow corners and M1's gate-drain peak at the fast ones), so ten levels up to -2 dBm enter the fit at four corners and nine up to -4 dBm at ff_hot. P1dB is read 1 dB below the peak of the gain curve, and it lies below the stress limit at every corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| Model against transistors, output power at rated drive (dB) | 0.061 | 0.031 | 0.028 | 0.043 | 0.035 | at most 0.5 |
-| Output power, model / transistors (dBm) | 9.28 / 9.22 | 6.08 / 6.05 | 6.84 / 6.81 | 10.28 / 10.24 | 10.83 / 10.79 |  |
+| Model against transistors, output power at rated drive (dB) | 0.061 | 0.031 | 0.028 | 0.038 | 0.035 | at most 0.5 |
+| Output power, model / transistors (dBm) | 9.28 / 9.22 | 6.08 / 6.05 | 6.84 / 6.81 | 10.27 / 10.24 | 10.83 / 10.79 |  |
 | Drain efficiency, model / transistors (%) | 41.5 / 41.5 | 32.2 / 32.3 | 35.0 / 35.2 | 42.7 / 42.8 | 44.9 / 45.0 |  |
-| Output power at 1 dB compression, model (dBm) | 9.02 | 6.09 | 6.69 | 10.05 | 10.51 | at least 5 (project) |
-| AM-PM at rated drive from -25 dBm, model (degrees) | 14.9 | 15.7 | 17.6 | 9.8 | 10.8 |  |
-| O-QPSK ACPR at 5 MHz, constant / band-limited, model (dBc) | -40.0 / -69.3 | -40.0 / -72.4 | -40.0 / -71.7 | -40.0 / -70.5 | -40.0 / -70.2 | |
-| Margin to the relative PSD mask, constant / band-limited, model (dB) | 15.8 / 44.4 | 15.8 / 44.4 | 15.8 / 45.2 | 15.8 / 44.3 | 15.8 / 45.9 | |
+| Output power at 1 dB compression, model (dBm) | 9.02 | 6.08 | 6.69 | 10.04 | 10.51 | at least 5 (project) |
+| AM-PM at rated drive from -25 dBm, model (degrees) | 14.7 | 15.6 | 17.5 | 8.9 | 10.3 |  |
+| O-QPSK ACPR at 5 MHz, constant / band-limited, model (dBc) | -40.0 / -69.4 | -40.0 / -72.4 | -40.0 / -71.7 | -40.0 / -70.3 | -40.0 / -70.1 | |
+| Margin to the relative PSD mask, constant / band-limited, model (dB) | 15.8 / 44.5 | 15.8 / 44.4 | 15.8 / 45.3 | 15.8 / 43.8 | 15.8 / 45.4 | |
 
-These ACPR and mask figures come from the 200-symbol records of CI. The 10,000-symbol records of `make records` are in `doc/records.rst`. The model's AM-PM has since become a bump and a step, with a bounded fit (`doc/failures.rst`, "pa405: model parameters that ran away on the variant's sweep"). Run at the five corners on commit e36ae9f, on the same circuit, the model bench gives the same transistor figures and an AM-PM at rated drive of 14.66, 15.64, 17.53, 8.88 and 10.28 degrees, in the order of the table. The model's output power and P1dB moved by 0.011 dB at most, and the band-limited record's mask margin by 0.5 dB at most (ff_hot). The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
+These ACPR and mask figures come from the 200-symbol records of the model bench. The 10,000-symbol records of `make records` are in `doc/records.rst`. The model's AM-PM is a bump and a step, with a bounded fit (`doc/failures.rst`, "pa405: model parameters that ran away on the variant's sweep"), so the model rows of this table come from the model bench runs of `make records` on commit e36ae9f, on the same extracted core, which gave the same transistor figures as the CI run of ef5082e. Against the earlier form, the model's output power and P1dB moved by 0.011 dB at most, the AM-PM at rated drive by up to 0.96 degree (ff_hot), and the band-limited record's mask margin by 0.5 dB at most. The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` says what changed from the published design and why.
 
 The bias code scales the stage current by (4 + code)/8 of its code-4 value. Every code is stable at every corner with the package model. The table gives codes 0, 4 and 7 at the corners of least gain (ss_cold), least output power (ss_hot) and most gain and stress (ff_hot), from the same CI run (stab bench for the current, S21 and mu, pa bench at rated drive for the rest). The datasheet has all five corners.
 
@@ -240,7 +240,7 @@ Six longer runs stay outside CI, and each writes what it finds into `doc/`, miss
 | `make ruggedness405` | the same sweep of pa405 alone | its section of `doc/ruggedness.rst`, keeping the other |
 | `make package` | the stab bench at ff_cold and ss_cold and the pa bench at ss_hot and ff_cold, at bias codes 4 and 7, with each ground bondwire at 0.1, 0.25, 0.5 and 1 nH | `doc/package.rst` |
 | `make plots` | `make records`, then the pa bench against supply, the band bench and the stab bench | the datasheet's PNG plots |
-| `make plots405` | the pa bench of pa405 against supply, its band bench across 402 to 405 MHz and its stab bench | `doc/pa405_pout_supply.png`, `doc/pa405_band.png`, `doc/pa405_mu.png` |
+| `make plots405` | `make records`, then the pa bench of pa405 against supply, its band bench across 402 to 405 MHz and its stab bench | `doc/pa405_pout_supply.png`, `doc/pa405_band.png`, `doc/pa405_mu.png`, and from the records `doc/pa405_drive_sweep.png` and `doc/pa405_spectrum.png` |
 
 ## Layout of the repository
 
