@@ -412,7 +412,7 @@ Every other row holds at every crossing, and mu is above 1 at each of them (1.02
 pa405 on the schematic
 ----------------------
 
-The variant's crossings ran with ``make crossings``, which runs the same benches through ``benches/crossings_pa405.toml``, on the schematic leaves of the circuit of commit 1fd3c42, at code 4 for pa, startup and stab and code 7 for pdown and pdedge, without mismatch samples. Its core is not drawn yet.
+The variant's crossings ran with ``make crossings``, which runs the same benches through ``benches/crossings_pa405.toml``, on the schematic leaves of the circuit of commit 1fd3c42, at code 4 for pa, startup and stab and code 7 for pdown and pdedge, without mismatch samples. Its core was not drawn then.
 
 .. list-table::
    :header-rows: 1
