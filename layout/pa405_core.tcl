@@ -121,37 +121,11 @@ strap lc {m6 m7} $stage_x $stage_y $joiner_x [expr {$stage_y + $bus}]
 strap lc {m6 m7} $stage_x $lc_b $joiner_x $stage_top
 strap lc {m7} $joiner_x $stage_y $joiner_right $stage_top y
 
-# Coupling capacitor: ld on the top plate, g1 on the bottom plate
+# Coupling capacitor: ld on the top plate, g1 on the bottom plate, with
+# Rg2 and M1's gate clamp along g1 under the column
 set g1_y [expr {$vss_y + $bus / 2}]
 set ccpl_box [place ccpl cap_cmim 540 [expr {$rf_y + 2.5}] $ccpl]
-lassign $ccpl_box x1 y1 x2 y2
-rect m5 [expr {$x2 - 1}] [expr {$g1_y - 0.7}] [expr {$x2 + 2.4}] [expr {$g1_y + 0.7}]
-stack g1_ccpl metal3 metal5 [expr {$x2 + 0.4}] [expr {$g1_y - 0.5}] [expr {$x2 + 2.2}] [expr {$g1_y + 0.5}]
-rect m3 [expr {$x2 + 0.4}] [expr {$g1_y - 0.4}] [expr {$g1_x + 0.8}] [expr {$g1_y + 0.4}]
-stack g1_joiner metal2 metal3 $g1_x [expr {$g1_y - 0.4}] [expr {$g1_x + 0.8}] [expr {$g1_y + 0.4}]
-
-# Gate feed Rg2 from vrep_pa, under the column
-set rg2_box [resistor rg2 $rg2 [expr {$column_x + 3}] top $g1_y]
-lassign $rg2_box x1 y1 x2 y2
-set x [expr {($x1 + $x2) / 2}]
-stack g1_rg2 metal2 metal3 [expr {$x - 0.4}] [expr {$g1_y - 0.4}] [expr {$x + 0.4}] [expr {$g1_y + 0.4}]
-drop vrep_pa m2 $x [expr {$y1 + 1.4}]
-
-# Gate clamp of M1: drain to g1, source to the vss_pa column, gate gclamp
-set clamp_box [place clamp sg13_lv_nmos [expr {[lindex $rg2_box 2] + 1.5}] 0 $clamp_cell]
-lassign $clamp_box x1 y1 x2 y2
-set clamp_box [moveto clamp $x1 [expr {$g1_y - 1.2 - $y2 + $y1}]]
-lassign $clamp_box x1 y1 x2 y2
-fingers $clamp_box $clamp_cell 1 [expr {$g1_y + 0.4}]
-set x [expr {$x1 + 0.15 + [dict get $clamp_cell l] + 0.38}]
-stack g1_clamp metal2 metal3 [expr {$x - 0.4}] [expr {$g1_y - 0.4}] [expr {$x + 0.4}] [expr {$g1_y + 0.4}]
-fingers $clamp_box $clamp_cell 0 [expr {$y1 - 1.5}]
-rect m2 $x1 [expr {$y1 - 3.2}] $x2 [expr {$y1 - 1}]
-stack clamp_vss metal2 metal7 [expr {$x1 - 0.5}] [expr {$y1 - 3.2}] [expr {$x2 + 0.5}] [expr {$y1 - 1}]
-set clamp_gate_x [expr {$x2 + 1.2}]
-set y [gate $clamp_box top [expr {$clamp_gate_x + 0.8}]]
-stack gclamp_stage metal1 metal2 $clamp_gate_x [expr {$y - 0.4}] [expr {$clamp_gate_x + 0.8}] [expr {$y + 0.4}]
-drop gclamp m2 [expr {$clamp_gate_x + 0.4}] [expr {$y + 0.4}]
+lassign [draw_stage_gate $ccpl_box $g1_x $g1_y [expr {$column_x + 3}]] rg2_box clamp_box
 
 # Output block above the stage: C6 from lc to g2, then the Cdc columns.
 # lc runs on a strap over their lower plates, rfout from the bottom plates
@@ -246,56 +220,17 @@ strap vdd_pa {m6} $spine_x 0 $core_right $core_top
 pin vdd_pa m6 [expr {$spine_x + 4}] 0 [expr {$core_right - 4}] 2
 pin vdd_pa m6 [expr {$core_right - 2}] [expr {$core_top - 10}] $core_right [expr {$core_top - 2}]
 
-# Driver rows, bottom to top: vss bus over a tie, M3, d3, M4, ld bus;
-# the clamp M5 beside M4 and Rg1 above it
+# Driver rows, the clamp M5 beside M4 and Rg1 above it; the vss bus on
+# Metal5 west past the gap in the rail, and down to the rail on both top
+# metals
 set driver_x 250
 set driver_y [expr {$rf_y + 4.5}]
-set driver_cell [dict merge $driver_nmos {conn_gates 1 viagate 0}]
-set m3 [place m3 sg13_lv_nmos $driver_x [expr {$driver_y + 2.8}] $driver_cell]
-set d3_y [expr {[lindex $m3 3] + 0.1}]
-set m4 [place m4 sg13_lv_nmos $driver_x [expr {$d3_y + 1.1}] $driver_cell]
-set ld_y [expr {[lindex $m4 3] + 0.3}]
-set m5 [place m5 sg13_lv_nmos [expr {$driver_x - 3.5}] [lindex $m4 1] $clamp_cell]
-lassign $m5 m5_x1 m5_y1 m5_x2 m5_y2
-set driver_right [lindex $m3 2]
-
-fingers $m3 $driver_cell 0 [expr {$driver_y + 2.5}]
-fingers $m3 $driver_cell 1 $d3_y
-fingers $m4 $driver_cell 0 [expr {$d3_y + 1}]
-fingers $m4 $driver_cell 1 $ld_y
-fingers $m5 $clamp_cell 0 [expr {$driver_y + 2.5}]
-fingers $m5 $clamp_cell 1 [expr {$m5_y2 + 0.8}]
-rect m2 $driver_x $d3_y $driver_right [expr {$d3_y + 1}]
-
-# Driver vss: the bus over its tie, on Metal5 west past the gap in the
-# rail, and down to the rail on both top metals
-foreach layer {m1 m2} {rect $layer [expr {$m5_x1 - 0.3}] $driver_y $driver_right [expr {$driver_y + 2.5}]}
-tie [expr {$m5_x1 - 0.2}] [expr {$driver_y + 0.4}] [expr {$driver_right - 0.1}] [expr {$driver_y + 2.1}]
-stack driver_vss metal1 metal5 [expr {$m5_x1 - 0.3}] $driver_y $driver_right [expr {$driver_y + 2.5}]
+set driver [draw_driver $driver_x $driver_y g3]
+dict with driver {}
 set driver_tap [expr {[lindex $rail_gap 0] - 14}]
 rect m5 $driver_tap $driver_y $driver_right [expr {$driver_y + 2.5}]
 stack driver_rail metal5 metal7 $driver_tap $driver_y [lindex $rail_gap 0] [expr {$driver_y + 2.5}]
 strap vss {m6 m7} $driver_tap [lindex $vss_rail 0] [lindex $rail_gap 0] [expr {$driver_y + 2.5}] y
-
-stack ld_bus metal2 metal7 $driver_x $ld_y $driver_right [expr {$ld_y + 2.5}]
-rect m2 $driver_x $ld_y $driver_right [expr {$ld_y + 2.5}]
-
-# Driver gates: g3 and gclamp to the left, vcas to the right
-set g3_x [expr {$m5_x1 - 2.9}]
-set gclamp_x [expr {$m5_x1 - 1.5}]
-set g3_y [gate $m3 bottom $g3_x]
-set g3_top [expr {$m5_y2 + 0.3}]
-rect m2 [expr {$g3_x - 3}] $g3_top [expr {$m5_x1 + 0.76}] [expr {$g3_top + 0.5}]
-stack g3_gate metal1 metal3 $g3_x [expr {$g3_y - 0.4}] [expr {$g3_x + 0.8}] [expr {$g3_y + 0.4}]
-stack g3_clamp metal2 metal3 $g3_x [expr {$g3_top - 0.15}] [expr {$g3_x + 0.8}] [expr {$g3_top + 0.65}]
-rect m3 $g3_x [expr {$g3_y - 0.4}] [expr {$g3_x + 0.8}] [expr {$g3_top + 0.65}]
-set y [gate $m5 bottom $gclamp_x]
-stack gclamp_driver metal1 metal3 $gclamp_x [expr {$y - 0.4}] [expr {$gclamp_x + 0.8}] [expr {$y + 0.4}]
-drop gclamp m3 [expr {$gclamp_x + 0.4}] [expr {$y + 0.4}]
-set vcas_driver_x [expr {$driver_right + 1.2}]
-set y [gate $m4 bottom [expr {$vcas_driver_x + 0.8}]]
-stack vcas_driver metal1 metal3 $vcas_driver_x [expr {$y - 0.4}] [expr {$vcas_driver_x + 0.8}] [expr {$y + 0.4}]
-drop vcas m3 [expr {$vcas_driver_x + 0.4}] [expr {$y + 0.4}]
 
 # Rg1 from vrep_drv, standing on the g3 strap; vrep_drv comes down beside it
 lassign [resistor rg1 $rg1 [expr {$g3_x - 6.5}] bottom [expr {$g3_top + 0.25}]] x1 y1 x2 y2

@@ -96,37 +96,11 @@ strap lc {m6 m7} $stage_x $stage_y $joiner_x [expr {$stage_y + $bus}]
 strap lc {m6 m7} $stage_x $lc_b $joiner_x $stage_top x
 strap lc {m6 m7} $joiner_x $stage_y $joiner_right $stage_top
 
-# Coupling capacitor: ld on the top plate, g1 on the bottom plate
+# Coupling capacitor: ld on the top plate, g1 on the bottom plate, with
+# Rg2 and M1's gate clamp along g1
 set g1_y [expr {$vss_y + $bus / 2}]
 set ccpl_box [place ccpl cap_cmim [expr {$column_x - 29}] [expr {$g1_y - 27.3}] $ccpl]
-lassign $ccpl_box x1 y1 x2 y2
-rect m5 [expr {$x2 - 1}] [expr {$g1_y - 0.7}] [expr {$x2 + 2.4}] [expr {$g1_y + 0.7}]
-stack g1_ccpl metal3 metal5 [expr {$x2 + 0.4}] [expr {$g1_y - 0.5}] [expr {$x2 + 2.2}] [expr {$g1_y + 0.5}]
-rect m3 [expr {$x2 + 0.4}] [expr {$g1_y - 0.4}] [expr {$g1_x + 0.8}] [expr {$g1_y + 0.4}]
-stack g1_joiner metal2 metal3 $g1_x [expr {$g1_y - 0.4}] [expr {$g1_x + 0.8}] [expr {$g1_y + 0.4}]
-
-# Gate feed Rg2 from vrep_pa
-set rg2_box [resistor rg2 $rg2 [expr {$column_x + 3}] top $g1_y]
-lassign $rg2_box x1 y1 x2 y2
-set x [expr {($x1 + $x2) / 2}]
-stack g1_rg2 metal2 metal3 [expr {$x - 0.4}] [expr {$g1_y - 0.4}] [expr {$x + 0.4}] [expr {$g1_y + 0.4}]
-drop vrep_pa m2 $x [expr {$y1 + 1.4}]
-
-# Gate clamp of M1: drain to g1, source to the vss_pa column, gate gclamp
-set clamp_box [place clamp sg13_lv_nmos [expr {[lindex $rg2_box 2] + 1.5}] 0 $clamp_cell]
-lassign $clamp_box x1 y1 x2 y2
-set clamp_box [moveto clamp $x1 [expr {$g1_y - 1.2 - $y2 + $y1}]]
-lassign $clamp_box x1 y1 x2 y2
-fingers $clamp_box $clamp_cell 1 [expr {$g1_y + 0.4}]
-set x [expr {$x1 + 0.15 + [dict get $clamp_cell l] + 0.38}]
-stack g1_clamp metal2 metal3 [expr {$x - 0.4}] [expr {$g1_y - 0.4}] [expr {$x + 0.4}] [expr {$g1_y + 0.4}]
-fingers $clamp_box $clamp_cell 0 [expr {$y1 - 1.5}]
-rect m2 $x1 [expr {$y1 - 3.2}] $x2 [expr {$y1 - 1}]
-stack clamp_vss metal2 metal7 [expr {$x1 - 0.5}] [expr {$y1 - 3.2}] [expr {$x2 + 0.5}] [expr {$y1 - 1}]
-set clamp_gate_x [expr {$x2 + 1.2}]
-set y [gate $clamp_box top [expr {$clamp_gate_x + 0.8}]]
-stack gclamp_stage metal1 metal2 $clamp_gate_x [expr {$y - 0.4}] [expr {$clamp_gate_x + 0.8}] [expr {$y + 0.4}]
-drop gclamp m2 [expr {$clamp_gate_x + 0.4}] [expr {$y + 0.4}]
+lassign [draw_stage_gate $ccpl_box $g1_x $g1_y [expr {$column_x + 3}]] rg2_box clamp_box
 
 # Cascode gate RF ground: two columns left of Ccpl, strapped on TopMetal2
 # and brought to the vcas joiner on a Metal3 line under Ccpl
@@ -145,52 +119,14 @@ set x [expr {([lindex $vcas_a 0] + [lindex $vcas_a 2]) / 2}]
 rect m5 [expr {$x - 3}] [lindex $vss_rail 0] [expr {$x + 3}] [expr {$rf_y + 3}]
 stack vcas_vss metal5 metal6 [expr {$x - 3}] [lindex $vss_rail 0] [expr {$x + 3}] [lindex $vss_rail 1]
 
-# Driver rows, bottom to top: vss bus over a tie, M3, d3, M4, ld bus;
-# the clamp M5 beside M4 and Rg1 left of both
+# Driver rows, the clamp M5 beside M4 and Rg1 left of both; the vss bus
+# down to the rail on Metal5
 set driver_x 110
 set driver_y [expr {$rf_y + 4.5}]
-set driver_cell [dict merge $driver_nmos {conn_gates 1 viagate 0}]
-set m3 [place m3 sg13_lv_nmos $driver_x [expr {$driver_y + 2.8}] $driver_cell]
-set d3_y [expr {[lindex $m3 3] + 0.1}]
-set m4 [place m4 sg13_lv_nmos $driver_x [expr {$d3_y + 1.1}] $driver_cell]
-set ld_y [expr {[lindex $m4 3] + 0.3}]
-set m5 [place m5 sg13_lv_nmos [expr {$driver_x - 3.5}] [lindex $m4 1] $clamp_cell]
-lassign $m5 m5_x1 m5_y1 m5_x2 m5_y2
-set driver_right [lindex $m3 2]
-
-fingers $m3 $driver_cell 0 [expr {$driver_y + 2.5}]
-fingers $m3 $driver_cell 1 $d3_y
-fingers $m4 $driver_cell 0 [expr {$d3_y + 1}]
-fingers $m4 $driver_cell 1 $ld_y
-fingers $m5 $clamp_cell 0 [expr {$driver_y + 2.5}]
-fingers $m5 $clamp_cell 1 [expr {$m5_y2 + 0.8}]
-rect m2 $driver_x $d3_y $driver_right [expr {$d3_y + 1}]
-
-foreach layer {m1 m2} {rect $layer [expr {$m5_x1 - 0.3}] $driver_y $driver_right [expr {$driver_y + 2.5}]}
-tie [expr {$m5_x1 - 0.2}] [expr {$driver_y + 0.4}] [expr {$driver_right - 0.1}] [expr {$driver_y + 2.1}]
-stack driver_vss metal1 metal5 [expr {$m5_x1 - 0.3}] $driver_y $driver_right [expr {$driver_y + 2.5}]
+set driver [draw_driver $driver_x $driver_y lg2]
+dict with driver {}
 rect m5 [expr {$m5_x1 - 0.3}] [lindex $vss_rail 0] $driver_right [expr {$driver_y + 2.5}]
 stack driver_rail metal5 metal6 [expr {$m5_x1 - 0.3}] [lindex $vss_rail 0] $driver_right [lindex $vss_rail 1]
-
-stack ld_bus metal2 metal7 $driver_x $ld_y $driver_right [expr {$ld_y + 2.5}]
-rect m2 $driver_x $ld_y $driver_right [expr {$ld_y + 2.5}]
-
-# Driver gates: lg2 and gclamp to the left, vcas to the right
-set lg2_x [expr {$m5_x1 - 2.9}]
-set gclamp_x [expr {$m5_x1 - 1.5}]
-set lg2_y [gate $m3 bottom $lg2_x]
-set lg2_top [expr {$m5_y2 + 0.3}]
-rect m2 [expr {$lg2_x - 3}] $lg2_top [expr {$m5_x1 + 0.76}] [expr {$lg2_top + 0.5}]
-stack lg2_gate metal1 metal3 $lg2_x [expr {$lg2_y - 0.4}] [expr {$lg2_x + 0.8}] [expr {$lg2_y + 0.4}]
-stack lg2_clamp metal2 metal3 $lg2_x [expr {$lg2_top - 0.15}] [expr {$lg2_x + 0.8}] [expr {$lg2_top + 0.65}]
-rect m3 $lg2_x [expr {$lg2_y - 0.4}] [expr {$lg2_x + 0.8}] [expr {$lg2_top + 0.65}]
-set y [gate $m5 bottom $gclamp_x]
-stack gclamp_driver metal1 metal3 $gclamp_x [expr {$y - 0.4}] [expr {$gclamp_x + 0.8}] [expr {$y + 0.4}]
-drop gclamp m3 [expr {$gclamp_x + 0.4}] [expr {$y + 0.4}]
-set vcas_driver_x [expr {$driver_right + 1.2}]
-set y [gate $m4 bottom [expr {$vcas_driver_x + 0.8}]]
-stack vcas_driver metal1 metal3 $vcas_driver_x [expr {$y - 0.4}] [expr {$vcas_driver_x + 0.8}] [expr {$y + 0.4}]
-drop vcas m3 [expr {$vcas_driver_x + 0.4}] [expr {$y + 0.4}]
 
 # Rg1 from vrep_drv, its upper end on the lg2 strap
 lassign [resistor rg1 $rg1 [expr {$lg2_x - 6.5}] top [expr {$lg2_top + 0.25}]] x1 y1 x2 y2

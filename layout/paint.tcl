@@ -279,6 +279,96 @@ proc draw_stage {stage_x stage_y} {
         rep_x $rep_x rep_right $rep_right tie_top $tie_top vrep_pa_x $vrep_pa_x rep_top_x $rep_top_x]
 }
 
+# Driver rows with x y at the lower left, bottom to top: vss bus over a
+# tie, M3, d3, M4, ld bus, with the clamp M5 beside M4. The gate net of M3
+# (gate) and gclamp leave on the left, vcas on the right. The vss bus is
+# drawn up to Metal5; the core takes it on to its rail. Returns the rows'
+# coordinates.
+proc draw_driver {driver_x driver_y gate} {
+    global driver_nmos clamp_cell
+    set driver_cell [dict merge $driver_nmos {conn_gates 1 viagate 0}]
+    set m3 [place m3 sg13_lv_nmos $driver_x [expr {$driver_y + 2.8}] $driver_cell]
+    set d3_y [expr {[lindex $m3 3] + 0.1}]
+    set m4 [place m4 sg13_lv_nmos $driver_x [expr {$d3_y + 1.1}] $driver_cell]
+    set ld_y [expr {[lindex $m4 3] + 0.3}]
+    set m5 [place m5 sg13_lv_nmos [expr {$driver_x - 3.5}] [lindex $m4 1] $clamp_cell]
+    lassign $m5 m5_x1 m5_y1 m5_x2 m5_y2
+    set driver_right [lindex $m3 2]
+
+    # Sources and drains
+    fingers $m3 $driver_cell 0 [expr {$driver_y + 2.5}]
+    fingers $m3 $driver_cell 1 $d3_y
+    fingers $m4 $driver_cell 0 [expr {$d3_y + 1}]
+    fingers $m4 $driver_cell 1 $ld_y
+    fingers $m5 $clamp_cell 0 [expr {$driver_y + 2.5}]
+    fingers $m5 $clamp_cell 1 [expr {$m5_y2 + 0.8}]
+    rect m2 $driver_x $d3_y $driver_right [expr {$d3_y + 1}]
+
+    # vss bus over its tie, ld bus
+    foreach layer {m1 m2} {rect $layer [expr {$m5_x1 - 0.3}] $driver_y $driver_right [expr {$driver_y + 2.5}]}
+    tie [expr {$m5_x1 - 0.2}] [expr {$driver_y + 0.4}] [expr {$driver_right - 0.1}] [expr {$driver_y + 2.1}]
+    stack driver_vss metal1 metal5 [expr {$m5_x1 - 0.3}] $driver_y $driver_right [expr {$driver_y + 2.5}]
+    stack ld_bus metal2 metal7 $driver_x $ld_y $driver_right [expr {$ld_y + 2.5}]
+    rect m2 $driver_x $ld_y $driver_right [expr {$ld_y + 2.5}]
+
+    # Gates: the driver gate and gclamp to the left, vcas to the right
+    set gate_x [expr {$m5_x1 - 2.9}]
+    set gclamp_x [expr {$m5_x1 - 1.5}]
+    set gate_y [gate $m3 bottom $gate_x]
+    set gate_top [expr {$m5_y2 + 0.3}]
+    rect m2 [expr {$gate_x - 3}] $gate_top [expr {$m5_x1 + 0.76}] [expr {$gate_top + 0.5}]
+    stack ${gate}_gate metal1 metal3 $gate_x [expr {$gate_y - 0.4}] [expr {$gate_x + 0.8}] [expr {$gate_y + 0.4}]
+    stack ${gate}_clamp metal2 metal3 $gate_x [expr {$gate_top - 0.15}] [expr {$gate_x + 0.8}] [expr {$gate_top + 0.65}]
+    rect m3 $gate_x [expr {$gate_y - 0.4}] [expr {$gate_x + 0.8}] [expr {$gate_top + 0.65}]
+    set y [gate $m5 bottom $gclamp_x]
+    stack gclamp_driver metal1 metal3 $gclamp_x [expr {$y - 0.4}] [expr {$gclamp_x + 0.8}] [expr {$y + 0.4}]
+    drop gclamp m3 [expr {$gclamp_x + 0.4}] [expr {$y + 0.4}]
+    set vcas_driver_x [expr {$driver_right + 1.2}]
+    set y [gate $m4 bottom [expr {$vcas_driver_x + 0.8}]]
+    stack vcas_driver metal1 metal3 $vcas_driver_x [expr {$y - 0.4}] [expr {$vcas_driver_x + 0.8}] [expr {$y + 0.4}]
+    drop vcas m3 [expr {$vcas_driver_x + 0.4}] [expr {$y + 0.4}]
+
+    return [dict create m3 $m3 m4 $m4 m5 $m5 m5_x1 $m5_x1 m5_y1 $m5_y1 m5_x2 $m5_x2 m5_y2 $m5_y2 \
+        driver_right $driver_right d3_y $d3_y ld_y $ld_y ${gate}_x $gate_x ${gate}_y $gate_y \
+        ${gate}_top $gate_top gclamp_x $gclamp_x vcas_driver_x $vcas_driver_x]
+}
+
+# M1's gate network along the line g1_y from Ccpl's bottom plate to the
+# joiner at g1_x: Rg2 from vrep_pa, then the gate clamp with its source down
+# to the vss_pa column. Returns the boxes of Rg2 and the clamp.
+proc draw_stage_gate {ccpl_box g1_x g1_y rg2_x} {
+    global rg2 clamp_cell
+    lassign $ccpl_box x1 y1 x2 y2
+    rect m5 [expr {$x2 - 1}] [expr {$g1_y - 0.7}] [expr {$x2 + 2.4}] [expr {$g1_y + 0.7}]
+    stack g1_ccpl metal3 metal5 [expr {$x2 + 0.4}] [expr {$g1_y - 0.5}] [expr {$x2 + 2.2}] [expr {$g1_y + 0.5}]
+    rect m3 [expr {$x2 + 0.4}] [expr {$g1_y - 0.4}] [expr {$g1_x + 0.8}] [expr {$g1_y + 0.4}]
+    stack g1_joiner metal2 metal3 $g1_x [expr {$g1_y - 0.4}] [expr {$g1_x + 0.8}] [expr {$g1_y + 0.4}]
+
+    # Gate feed Rg2 from vrep_pa
+    set rg2_box [resistor rg2 $rg2 $rg2_x top $g1_y]
+    lassign $rg2_box x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    stack g1_rg2 metal2 metal3 [expr {$x - 0.4}] [expr {$g1_y - 0.4}] [expr {$x + 0.4}] [expr {$g1_y + 0.4}]
+    drop vrep_pa m2 $x [expr {$y1 + 1.4}]
+
+    # Gate clamp of M1: drain to g1, source to the vss_pa column, gate gclamp
+    set clamp_box [place clamp sg13_lv_nmos [expr {[lindex $rg2_box 2] + 1.5}] 0 $clamp_cell]
+    lassign $clamp_box x1 y1 x2 y2
+    set clamp_box [moveto clamp $x1 [expr {$g1_y - 1.2 - $y2 + $y1}]]
+    lassign $clamp_box x1 y1 x2 y2
+    fingers $clamp_box $clamp_cell 1 [expr {$g1_y + 0.4}]
+    set x [expr {$x1 + 0.15 + [dict get $clamp_cell l] + 0.38}]
+    stack g1_clamp metal2 metal3 [expr {$x - 0.4}] [expr {$g1_y - 0.4}] [expr {$x + 0.4}] [expr {$g1_y + 0.4}]
+    fingers $clamp_box $clamp_cell 0 [expr {$y1 - 1.5}]
+    rect m2 $x1 [expr {$y1 - 3.2}] $x2 [expr {$y1 - 1}]
+    stack clamp_vss metal2 metal7 [expr {$x1 - 0.5}] [expr {$y1 - 3.2}] [expr {$x2 + 0.5}] [expr {$y1 - 1}]
+    set clamp_gate_x [expr {$x2 + 1.2}]
+    set y [gate $clamp_box top [expr {$clamp_gate_x + 0.8}]]
+    stack gclamp_stage metal1 metal2 $clamp_gate_x [expr {$y - 0.4}] [expr {$clamp_gate_x + 0.8}] [expr {$y + 0.4}]
+    drop gclamp m2 [expr {$clamp_gate_x + 0.4}] [expr {$y + 0.4}]
+    return [list $rg2_box $clamp_box]
+}
+
 # pa_decap with its lower left at x 0: vdd_damp row, vdd row and three
 # vdd_pa rows, R_DAMP left of them, the vdd_pa plates tied up to the vss_pa
 # rail and the vdd and vdd_damp plates to the vss rail. Returns the arrays'
