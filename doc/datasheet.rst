@@ -505,7 +505,8 @@ merged, in pa405_top with the drawn wiring resistance, reached through the
 bondwire package below. Unless a line names another run, the figures come from
 ``signoff run signoff/pa405.toml`` on commit 6783ebe, whose circuit and layout
 are those of this release, which ended ``SIGNOFF PASS`` with every row met.
-Model figures come from the model bench of the same run and say so.
+The CI run of commit 4439f37 gave the same figures. Model figures come from
+the model bench of the same run and say so.
 
 Pins and pad order
 ~~~~~~~~~~~~~~~~~~

@@ -79,7 +79,7 @@ The bias code scales the stage current by (4 + code)/8 of its code-4 value. Ever
 | ff_hot | 4 | 2.14 | 15.47 | 1.024 | 10.24 | 42.7 | 1.36 (M1 Vgd) |
 | ff_hot | 7 | 2.93 | 17.11 | 1.024 | 10.45 | 42.9 | 1.33 (M1 Vgd) |
 
-The closing CI run, `.ci/run` on a clean clone of commit 056c9bf with a copy of the shared documents beside it and an empty HOME, exited 0 in 966 s (16 min 6 s) on 8 cores, with both macros. pytest passed 566 tests. `signoff/pa.toml` ended `SIGNOFF PASS`: all 54 gating rows passed (the stretch rows are printed), in 596 s, and all four planted faults were caught, in 318 s. It reproduced every 2.45 GHz figure of the tables above, which come from the CI run of ef5082e on the same circuit. `signoff/pa405.toml` ended `SIGNOFF OPEN`, 51 of 53 rows met, with the variant's two model rows pending, and its fault caught. `signoff/pa_core.toml` ended `SIGNOFF PASS`, with zero DRC errors, an LVS match, its quiescent-current row at 0.99995 to 1.00003 of the design value (limit 0.5 to 2), and the layout fault caught. The three configurations run side by side. The vcas fault now reruns the model's sweep at ss_hot alone (row p1db_output_slow_hot), where it was caught at 4.48 dBm, in place of five corners. The CI run of ef5082e, with one macro, took 1833 s.
+The closing CI run, `.ci/run` on a clean clone of commit 4439f37 with a copy of the shared documents beside it and an empty HOME, exited 0 in 1347 s (22 min 27 s) on 8 cores, with both macros drawn. pytest passed 713 tests. `signoff/pa.toml` ended `SIGNOFF PASS`: all 54 gating rows passed (the stretch rows are printed), in 872 s, and all four planted faults were caught, in 393 s. It reproduced every 2.45 GHz transistor figure of the tables above, which come from the CI run of ef5082e on the same circuit, and the model rows of the bench runs of e36ae9f. `signoff/pa405.toml` ended `SIGNOFF PASS` on the extracted core: 53 of 53 rows in 431 s, with every figure of its tables, and its fault caught at 3.74 dBm. `signoff/pa_core.toml` and `signoff/pa405_core.toml` ended `SIGNOFF PASS`, each with zero DRC errors, an LVS match, its quiescent-current row (0.99995 to 1.00003 and 1.014 to 1.019 of the design value, limit 0.5 to 2) and its layout fault caught by LVS. The four configurations run side by side. The CI run of 056c9bf, with pa405 on its schematic leaves and without its model bench, took 966 s.
 
 What stays pending, in `signoff/pending`:
 
@@ -95,7 +95,7 @@ The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against
 
 ### pa405, the 405 MHz variant
 
-pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below). Every row runs on the extracted core: Magic's capacitance-only extraction of the drawn pa405_core with each device's fingers merged, in pa405_top with the drawn wiring resistance, reached through the bondwire package. The extracted figures come from `signoff run signoff/pa405.toml` on commit 6783ebe, which ended `SIGNOFF PASS` with 53 of 53 rows met and the planted fault caught (pout_slow_hot at 3.74 dBm with g2's RF ground at the 2.45 GHz value), in 232 s of wall time and 1534 s of CPU on 8 cores. The schematic figures come from the CI run of commit 056c9bf, on the leaves pa405_imatch, pa405_driver, pa405_stage and pa405_omatch with the shared pa_bias and pa_decap, before the core was drawn. Code 4 unless a row says otherwise.
+pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below). Every row runs on the extracted core: Magic's capacitance-only extraction of the drawn pa405_core with each device's fingers merged, in pa405_top with the drawn wiring resistance, reached through the bondwire package. The extracted figures come from `signoff run signoff/pa405.toml` on commit 6783ebe, which ended `SIGNOFF PASS` with 53 of 53 rows met and the planted fault caught (pout_slow_hot at 3.74 dBm with g2's RF ground at the 2.45 GHz value), in 232 s of wall time and 1534 s of CPU on 8 cores, and the closing CI run of 4439f37 gave the same figures. The schematic figures come from the CI run of commit 056c9bf, on the leaves pa405_imatch, pa405_driver, pa405_stage and pa405_omatch with the shared pa_bias and pa_decap, before the core was drawn. Code 4 unless a row says otherwise.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -337,7 +337,7 @@ The drive decks write f0, drive_periods and window_periods beside bias_code, and
 | `tests/faults/pa405_vcas_rf_ground.patch` | leaves the RF ground of M2's gate node g2 in pa405_stage at the 2.45 GHz value, four 1 pF cap_cmim in place of four 6 pF, in the schematic and the layout (signoff/pa405.toml) | row pout_slow_hot of pa405 (3.74 dBm against 6.68 dBm, extracted) |
 | `tests/faults/pa405_replica_gate.patch` | joins the gate of the M1 replica's cascode to the lower M2 gate strap, as pa_core is drawn, which makes vcas and g2 one net in pa405 (signoff/pa405_core.toml) | LVS of pa405_core |
 
-On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the core of this release it falls below 5 dBm at two corners, to 4.48 dBm at ss_hot against 6.09 dBm without the fault, in the CI run of ef5082e. The same run gave 2.00 V across M2 at ff_cold under the late-vcas fault, 400 ns of settling at every corner under the start-up fault, and a least mu of 0.912 at ff_hot under the merged-ground fault, below 1 at every corner. The vcas fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
+On the core before the split ground, vcas swung 0.23 V at f0 without its RF ground in place of 0.03 V (ss_hot, rated drive, extracted), and the model's output power at 1 dB compression fell at ss_hot from 7.09 to 3.32 dBm. On the core of this release it falls to 4.48 dBm at ss_hot, against 6.08 dBm without the fault, in the CI run of 4439f37, which reruns the model at ss_hot alone for this fault. The same run gave 2.00 V across M2 at ff_cold under the late-vcas fault, 400 ns of settling at every corner under the start-up fault, and a least mu of 0.912 at ff_hot under the merged-ground fault, below 1 at every corner. The vcas fault was first a cut to a tenth (two 0.2 pF capacitors). On the extracted core that moved the same figure only to 6.06 dBm, which the row does not catch, so the planted fault leaves the capacitors out.
 
 ## pa405 package
 
