@@ -205,6 +205,12 @@ def peak_abs(time, values, start=None, stop=None):
     return float(np.max(np.abs(trace)))
 
 
+def peak_to_peak(time, values, start, stop):
+    """Largest minus least value of a trace over start..stop."""
+    _, trace = _window(time, values, start, stop)
+    return float(np.max(trace) - np.min(trace))
+
+
 def worst_peak(time, traces, start=None, stop=None):
     """Name and peak magnitude of the trace in a dict with the largest peak."""
     if not traces:

@@ -33,6 +33,11 @@ SETTLE_RUN_NS = 400.0
 SETTLE_VDD_FLOOR = 0.1e-3
 GATE_ERROR_AT = 200e-9
 
+# Ripple left on the settled bias, read over the end of the record. The slow
+# corners still creep by about 0.5% at the 200 ns settling deadline, and are
+# flat to 0.01% from 300 ns after enable.
+RIPPLE_WINDOW = 100e-9
+
 PDOWN_WINDOW = 200e-9
 
 CORE_IQ_WINDOW = (300e-9, 350e-9)
@@ -274,21 +279,30 @@ def drain_load(z_file, f0):
 
 
 def startup(wave, corner):
-    """Settling of the vdd_pa and vdd currents after enable, and the M1 gate error at 200 ns."""
+    """Settling of the vdd_pa and vdd currents after enable, the M1 gate error at 200 ns,
+    and the ripple left on vrep_pa and the vdd_pa current at the end of the record."""
     code = run_code(wave)
     design = stage_current.design_current(code, corner)
-    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "i(vdd)", "m1_gate"])
+    time, vectors = measure.read_wrdata(wave, ["i(vdd_pa)", "i(vdd)", "m1_gate", "vrep_pa"])
     report("bias_code", code)
     current = -vectors["i(vdd_pa)"]
     gate = vectors["m1_gate"]
     tail = time[-1] - 20e-9
-    report("iq_final_ma", 1e3 * measure.average(time, current, tail, time[-1]))
+    final = measure.average(time, current, tail, time[-1])
+    report("iq_final_ma", 1e3 * final)
     report("settle_ns", measure.settle_time(time, current, ENABLE_TIME, SETTLE_BAND,
                                             SETTLE_FLOOR * design, SETTLE_RUN_NS))
     report("settle_vdd_ns", measure.settle_time(time, -vectors["i(vdd)"], ENABLE_TIME, SETTLE_BAND,
                                                 SETTLE_VDD_FLOOR, SETTLE_RUN_NS))
     final_gate = measure.average(time, gate, tail, time[-1])
     report("gate_error_mv", 1e3 * (np.interp(ENABLE_TIME + GATE_ERROR_AT, time, gate) - final_gate))
+
+    # Take the current ripple against the settle floor where the cell is
+    # stuck, which the settling rows fail already, to keep it finite.
+    window = (time[-1] - RIPPLE_WINDOW, time[-1])
+    report("vrep_pa_ripple_mv", 1e3 * measure.peak_to_peak(time, vectors["vrep_pa"], *window))
+    reference = max(abs(final), SETTLE_FLOOR * design)
+    report("iq_ripple_pct", 100 * measure.peak_to_peak(time, current, *window) / reference)
 
 
 def powerdown(wave):

@@ -6,15 +6,15 @@ import numbers
 # schematic of the gm-holding bias cell (`make replicas`, five corners and
 # four crossings). They follow the bias cell and change with it.
 CODE4_MA = {
-    "tt": 1.6412,
+    "tt": 1.6411,
     "ss_hot": 1.3989,
     "ss_cold": 1.2084,
-    "ff_hot": 2.1386,
+    "ff_hot": 2.1385,
     "ff_cold": 1.8727,
-    "ss_1v32_cold": 1.4831,
+    "ss_1v32_cold": 1.3137,
     "ff_1v08_hot": 2.0265,
     "ss_bcs_hot": 1.7189,
-    "ff_wcs_cold": 1.4955,
+    "ff_wcs_cold": 1.4922,
 }
 
 CODES = range(8)

@@ -37,14 +37,15 @@ set wr_singlescale
 set wr_vecnames
 
 * run 400 ns past the enable edge
-save i(vdd) i(vdd_pa) v($m1_gate) v($vcas) v($gclamp)
+save i(vdd) i(vdd_pa) v($m1_gate) v($vcas) v($gclamp) v($vrep_pa)
 tran 0.1n 450n 0 0.5n
 
 * record the bias nodes and the bias code of this run
 let m1_gate = v($m1_gate)
 let vcas = v($vcas)
 let gclamp = v($gclamp)
+let vrep_pa = v($vrep_pa)
 let bias_code = code_value + 0 * time
-wrdata startup_wave.txt i(vdd) i(vdd_pa) m1_gate vcas gclamp bias_code
+wrdata startup_wave.txt i(vdd) i(vdd_pa) m1_gate vcas gclamp vrep_pa bias_code
 .endc
 .end

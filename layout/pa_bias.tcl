@@ -191,6 +191,15 @@ proc bias::mos {row name w l nf stripes gates} {
         set x [snap [expr {$x0 + $i * $pitch}]]
         # Pad narrow strips out to the Metal2 minimum area
         rect m2 [expr {$x - 0.1}] [expr {$mid - 0.36}] [expr {$x + 0.1}] [expr {$mid + 0.36}]
+        # and, below 0.5 um of width, their Metal1 too, away from the gate
+        # contacts
+        if {$w < 0.5} {
+            if {[dict get $contacts topc]} {
+                rect m1 [expr {$x - 0.15}] [expr {$mid - 0.3}] [expr {$x + 0.15}] $mid
+            } else {
+                rect m1 [expr {$x - 0.15}] $mid [expr {$x + 0.15}] [expr {$mid + 0.3}]
+            }
+        }
         via $x $mid metal2 $stripe_top
         drop $channel [lindex $stripes $i] $x $mid $wire
     }
@@ -388,7 +397,8 @@ proc draw_bias_block {} {
     bias::nmos MN_KICK 2 0.13 1 {pgate vss} kick
     bias::nmos MN_SENSE 2.5 0.13 1 {kick vss} running
     bias::nmos MN_KICK_HOLD 0.5 0.13 1 {kick vss} pdi
-    bias::nmos MN_RUN_LOAD 0.5 8 1 {running vss} en
+    bias::nmos MN_RUN_LOAD 0.3 14 1 {running vss} en
+    bias::nmos MN_RUN_HOLD 0.5 0.13 1 {running vss} pdi
 
     # Place the mirror legs of the cascode bias, the start-up and the driver
     # boost in one diffusion with a dummy at each end. The seventh finger of

@@ -135,6 +135,26 @@ def test_peak_abs_over_window():
     assert measure.peak_abs(time, values, start=6e-9) == pytest.approx(0.9)
 
 
+def test_peak_to_peak_of_offset_sine():
+    time = np.linspace(0, 100e-9, 2001)
+    values = 0.5 + 2e-3 * np.sin(2 * np.pi * 50e6 * time)
+    assert measure.peak_to_peak(time, values, 0, 100e-9) == pytest.approx(4e-3, rel=1e-3)
+
+
+def test_peak_to_peak_over_window_only():
+    time = np.linspace(0, 10e-9, 101)
+    values = np.where(time < 5e-9, -1.7, 0.9) + np.where(time > 8e-9, 0.1, 0.0)
+    assert measure.peak_to_peak(time, values, 6e-9, 10e-9) == pytest.approx(0.1)
+    assert measure.peak_to_peak(time, values, 0, 7e-9) == pytest.approx(2.6)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 5e-9), (6e-9, 11e-9), (5e-9, 4e-9)])
+def test_peak_to_peak_rejects_bad_window(start, stop):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        measure.peak_to_peak(time, np.zeros_like(time), start, stop)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_peak_in_either_order(order):
     time = np.linspace(0, 1e-9, 11)

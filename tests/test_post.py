@@ -450,12 +450,18 @@ def test_drain_load_at_another_f0(tmp_path, capsys):
     assert got["zdrain_x_ohm"] == pytest.approx(-11.0, abs=0.01)
 
 
-def startup_wave(path, final, tau=20e-9, code=4, vdd_final=1.4e-3, vdd_tau=30e-9, drop=()):
+def startup_wave(path, final, tau=20e-9, code=4, vdd_final=1.4e-3, vdd_tau=30e-9, drop=(),
+                 ripple=0.0, ripple_span=(0.0, 1.0)):
+    """Exponential settling after enable, with a 50 MHz ripple of the given share
+    of the final value on vrep_pa and the vdd_pa current within ripple_span."""
     time = np.linspace(0, 450e-9, 9001)
     enabled = np.clip(time - post.ENABLE_TIME, 0, None)
+    inside = (time >= ripple_span[0]) & (time < ripple_span[1])
+    wobble = 1 + np.where(inside, ripple / 2 * np.sin(2 * np.pi * 50e6 * time), 0.0)
     vectors = {"i(vdd)": -vdd_final * (1 - np.exp(-enabled / vdd_tau)),
-               "i(vdd_pa)": -final * (1 - np.exp(-enabled / tau)),
+               "i(vdd_pa)": -final * (1 - np.exp(-enabled / tau)) * wobble,
                "m1_gate": 0.5 * (1 - np.exp(-enabled / tau)),
+               "vrep_pa": 0.5 * (1 - np.exp(-enabled / tau)) * wobble,
                "bias_code": np.full_like(time, code)}
     write(path, "time", time, {name: value for name, value in vectors.items() if name not in drop})
     return path
@@ -519,7 +525,7 @@ def test_startup_vdd_ringing_reads_late(tmp_path, capsys, table):
     assert figures(capsys)["settle_vdd_ns"] > 390
 
 
-@pytest.mark.parametrize("column", ["i(vdd)", "i(vdd_pa)", "m1_gate"])
+@pytest.mark.parametrize("column", ["i(vdd)", "i(vdd_pa)", "m1_gate", "vrep_pa"])
 def test_startup_missing_column_fails(tmp_path, table, column):
     print(f"startup: a wave without {column} must fail")
     with pytest.raises(KeyError, match=column.replace("(", r"\(").replace(")", r"\)")):
@@ -542,6 +548,50 @@ def test_startup_floor_at_codes_0_and_7(tmp_path, capsys, table, code, corner, f
     assert got["bias_code"] == code
     expected = post.SETTLE_RUN_NS if stuck else 20 * np.log(20)
     assert got["settle_ns"] == pytest.approx(expected, abs=0.5)
+
+
+def test_startup_settled_bias_has_no_ripple(tmp_path, capsys, table):
+    print("startup: a bias that settles with a 20 ns time constant leaves no ripple in the last 100 ns")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3), "tt")
+    got = figures(capsys)
+    assert got["vrep_pa_ripple_mv"] == pytest.approx(0.5e3 * (np.exp(-15) - np.exp(-20)), abs=1e-4)
+    assert got["iq_ripple_pct"] == pytest.approx(100 * (np.exp(-15) - np.exp(-20)), abs=1e-4)
+
+
+@pytest.mark.parametrize("share", [0.01, 0.03])
+def test_startup_ripple_of_cycling_bias(tmp_path, capsys, table, share):
+    print(f"startup: a {100 * share:g}% ripple to the end reads {500 * share:g} mV on vrep_pa "
+          f"and {100 * share:g}% of the stage current")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3, ripple=share), "tt")
+    got = figures(capsys)
+    assert got["vrep_pa_ripple_mv"] == pytest.approx(500 * share, rel=0.01)
+    assert got["iq_ripple_pct"] == pytest.approx(100 * share, rel=0.01)
+
+
+@pytest.mark.parametrize("span, counted", [
+    ((0.0, 340e-9), False), ((0.0, 1.0), True), ((360e-9, 1.0), True), ((250e-9, 340e-9), False),
+])
+def test_startup_ripple_read_at_the_record_end(tmp_path, capsys, table, span, counted):
+    print(f"startup: a 2% ripple from {span[0] * 1e9:g} to {min(span[1], 450e-9) * 1e9:g} ns "
+          f"{'is' if counted else 'is not'} read")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 3e-3, ripple=0.02, ripple_span=span), "tt")
+    got = figures(capsys)
+    assert (got["iq_ripple_pct"] > 1.9) == counted
+    assert (got["vrep_pa_ripple_mv"] > 9.5) == counted
+    assert (got["iq_ripple_pct"] < 0.01) == (not counted)
+
+
+def test_startup_ripple_window_is_the_last_100_ns():
+    print("startup: the ripple window is the last 100 ns, 300 ns after enable in a 450 ns record")
+    assert post.RIPPLE_WINDOW == pytest.approx(100e-9)
+
+
+def test_startup_ripple_of_stuck_cell_is_finite(tmp_path, capsys, table):
+    print("startup: a cell stuck at zero reads its ripple against the settle floor")
+    post.startup(startup_wave(tmp_path / "startup_wave.txt", 0.0), "tt")
+    got = figures(capsys)
+    assert got["iq_ripple_pct"] == 0.0
+    assert got["settle_ns"] == post.SETTLE_RUN_NS
 
 
 def test_startup_unknown_corner_fails(tmp_path):

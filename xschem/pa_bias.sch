@@ -231,14 +231,24 @@ C {lab_pin.sym} 2760 0 0 0 {name=l79 sig_type=std_logic lab=pgate}
 T {4 units} 2870 -20 0 0 0.2 0.2 {}
 N 2820 30 2820 110 {lab=running}
 C {lab_pin.sym} 2820 70 0 1 {name=l80 sig_type=std_logic lab=running}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 140 0 0 {name=MN_RUN_LOAD l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 140 0 0 {name=MN_RUN_LOAD l=14u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2820 140 2850 140 {}
 C {lab_pin.sym} 2850 140 0 1 {name=l81 sig_type=std_logic lab=vss}
 N 2780 140 2760 140 {}
 C {lab_pin.sym} 2760 140 0 0 {name=l82 sig_type=std_logic lab=en}
-T {about 1 uA, well under 4 units at ss_cold} 2870 120 0 0 0.2 0.2 {}
+T {narrow and long: its gate is on vdd, so it must stay below 4 units at ss, 1.32 V, 0 C} 2870 120 0 0 0.2 0.2 {}
 N 2820 170 2820 215 {}
 C {lab_pin.sym} 2820 215 0 1 {name=l83 sig_type=std_logic lab=vss}
+N 2620 110 2620 70 {lab=running}
+N 2620 70 2820 70 {lab=running}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 140 0 0 {name=MN_RUN_HOLD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2620 140 2650 140 {}
+C {lab_pin.sym} 2650 140 0 1 {name=l277 sig_type=std_logic lab=vss}
+N 2580 140 2560 140 {}
+C {lab_pin.sym} 2560 140 0 0 {name=l278 sig_type=std_logic lab=pdi}
+T {running low in power-down} 2330 180 0 0 0.2 0.2 {}
+N 2620 170 2620 215 {}
+C {lab_pin.sym} 2620 215 0 1 {name=l279 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 -60 0 1 {name=l84 sig_type=std_logic lab=kick}
 N 3320 -60 3320 -30 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=MN_KICK_HOLD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
