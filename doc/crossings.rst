@@ -408,7 +408,7 @@ Extracted core with the gm-holding bias cell
 
 One row is missed at one crossing. At ff_wcs_cold (fast transistors, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.511 V, over the 1.5 V rating, 20 ns after pd is released. The gate clamp holds M1's gate at vss through power-down and releases about 8 ns after pd falls. The gate's mean then climbs to its bias of 0.51 V through Rg2 over about 30 ns (0.16 V at 215 ns, 0.36 V at 220 ns), while the drive reaches the gate at full swing at once, so the gate swings down to -0.58 V against 0.94 V on d1. Once the bias has settled, the peak is 1.33 V. At the five sign-off corners the same peak is 1.46 V at most (ff_hot). The case is not mended in this release and stands in ``signoff/pending``. Releasing the driver's gate clamp about 30 ns after M1's, so that the drive arrives once M1's gate has reached its bias, would remove it.
 
-Every other row holds at every crossing, and mu is above 1 at each of them (1.024 at least). The lowest output power is at ss_bcs_hot (6.15 dBm), where the bcs resistors raise the stage current but the slow transistors at 1.08 V limit the swing. The quiescent current at ss_1v32_cold (1.48 mA) is 23% above that of ss_cold (1.21 mA), the supply term of the gain spread in the failure log. These runs are ``make crossings`` on commit 940eb26, whose circuit and layout are those of the README, at code 4 for pa, startup and stab and code 7 for pdown and pdedge, without mismatch samples.
+Every other row holds at every crossing, and mu is above 1 at each of them (1.024 at least). The lowest output power is at ss_bcs_hot (6.15 dBm), where the bcs resistors raise the stage current but the slow transistors at 1.08 V limit the swing. The quiescent current at ss_1v32_cold read 1.48 mA, 23% above that of ss_cold (1.21 mA), but most of that rise came from the bias start-up, which stayed half on at ss_1v32_cold in this circuit (see the failure log). On the mended bias cell of commit a15c8c5, the stab bench at ss_1v32_cold and code 4 gives 1.314 mA and S21 12.08 dB, against 1.208 mA and 10.70 dB at ss_cold; the rest of ``make crossings`` was not rerun on it. These runs are ``make crossings`` on commit 940eb26, at code 4 for pa, startup and stab and code 7 for pdown and pdedge, without mismatch samples.
 pa405 on the schematic
 ----------------------
 

@@ -18,9 +18,11 @@ capacitance-only extraction of pa_core with each device's fingers merged, in
 pa_top with the coils, the wiring resistors and the pad and package models
 below. Unless a line names another run, the figures come from the CI run of
 ``.ci/run`` on a clean clone of commit ef5082e, whose circuit and layout are those
-of this release. Model figures come from the model bench runs of ``make
-records`` on commit e36ae9f, on the same extracted core with the model's
-present AM-PM form, and say so.
+of this release but for the bias start-up, which commit a15c8c5 mended
+(MN_RUN_LOAD and MN_RUN_HOLD, see the failure log). Figures that name a15c8c5
+come from runs on it; the others were not rerun on it. Model figures come from
+the model bench runs of ``make records`` on commit e36ae9f, on the same
+extracted core with the model's present AM-PM form, and say so.
 
 Pins
 ----
@@ -84,7 +86,8 @@ No figure was simulated above 1.32 V, and none is claimed there. The highest
 stress peak at rated drive into 50 ohm, over the five corners and codes 0, 4
 and 7, is 1.46 V (M1 Vgd, across a pd edge at code 7, ff_hot). At the crossing
 ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) M1's gate-drain peak
-reaches 1.511 V across the enable edge at code 7, over the rating, which is
+reaches 1.509 V across the enable edge at code 7 (pdedge bench, commit
+a15c8c5), over the rating, which is
 listed as open (``doc/crossings.rst``).
 
 Models that the figures assume
@@ -124,7 +127,7 @@ drain efficiency and M2's peak at ff_cold), at codes 4 and 7, holds up to
 datasheet allows. At 1 nH per pin mu falls to 0.894 at ff_cold and 0.949 at
 ss_cold (code 7), and the output power at ss_hot to 4.39 dBm (code 4).
 ``doc/package.rst`` has the sweep (``make package``, extracted core, commit
-940eb26, the circuit of this release). The other rows were run at 0.5 nH only.
+940eb26, the circuit of this release but for the bias start-up). The other rows were run at 0.5 nH only.
 
 Electrical characteristics
 --------------------------
@@ -236,7 +239,7 @@ Slow corners take the worst-case resistors and capacitors, fast ones the best.
 
 Across the band at tt, the output power runs from 9.29 dBm at 2.400 GHz to
 9.17 dBm at 2.4835 GHz (band bench, the commands of ``make plots`` on commit
-940eb26, the circuit of this release). With 30 samples of process and mismatch
+940eb26, the circuit of this release but for the bias start-up). With 30 samples of process and mismatch
 at 1.08 V and 70 C, 30 of 30 samples gave 4 dBm or more, from 5.85 to
 7.95 dBm (mc bench).
 
@@ -389,9 +392,9 @@ the quiescent current, S21 and mu; pa bench at rated drive for the rest).
 
 At code 4, S21 spans 10.70 dB (ss_cold) to 15.47 dB (ff_hot), 4.77 dB over the
 corners. The design's budget was 3 dB. The rppd corner of R_REF takes 1.45 dB of
-it, as planned, and most of the rest is the reference's own supply dependence:
-at ss and 0 C the stage current rises by 23% from 1.08 to 1.32 V
-(``doc/crossings.rst``, ``doc/failures.rst``). At code 7, S21 is 17.11 dB at
+it, as planned. At ss and 0 C the supply raises S21 by 1.38 dB from 1.08 to
+1.32 V, where the stage current rises by 8.7% (stab bench, extracted core,
+commit a15c8c5; ``doc/failures.rst``). At code 7, S21 is 17.11 dB at
 most. The stage and driver currents stay within 2.5% of 20 and 10 times their
 replicas at every corner, crossing and code (``make replicas``, schematic).
 The pd-edge stress rows run at code 7 only. One more pdedge run at code 0
@@ -411,10 +414,13 @@ pd held for 1 us, code 7).
 
 Every enable is a start-up. After pd falls, vcas comes up first and the gate
 clamps release only once an inverter sees vcas near vdd. The power-stage
-current settles to within 5% of its final value in 40.7 ns (ff_hot) to 90.9 ns
-(ss_hot), 54.6 ns at tt (startup bench, code 4). The peaks across pd edges under rated
+current settles to within 5% of its final value in 38.0 ns (ff_cold) to 95.2 ns
+(ss_hot), 57.9 ns at tt (startup bench, code 4, extracted core, commit
+a15c8c5). 300 to 400 ns after enable, vrep_pa moves by 0.0007 mV peak-to-peak
+and the stage current by 0.0017% at most, and at ss, 1.32 V and 0 C by less
+than 1e-6 mV at codes 0, 4 and 7 and in two mismatch samples (same runs). The peaks across pd edges under rated
 drive and code 7 stay within 1.5 V at every corner, at 1.46 V at most (M1 Vgd, ff_hot,
-pdedge bench). At the crossing ff_wcs_cold the same peak reaches 1.511 V, 20 ns
+pdedge bench). At the crossing ff_wcs_cold the same peak reaches 1.509 V, 20 ns
 after enable, while M1's gate recovers from its clamp (see Operating
 conditions).
 
@@ -429,7 +435,7 @@ resolution) is 15.9 dB at every corner, both set by the half-sine chips alone.
 A band-limited variant (peak-to-average 2.13 dB) shows what the compression
 and AM-PM add. Its ACPR is -69.3 dBc at worst (tt) and its mask margin 43.7 dB
 at least (ff_hot). These figures are the 10,000-symbol records of ``make
-records`` on commit e36ae9f, the circuit of this release, and
+records`` on commit e36ae9f, the circuit of this release but for the bias start-up, and
 ``doc/records.rst`` has them with their method.
 
 Ruggedness
@@ -504,7 +510,7 @@ Magic's capacitance-only extraction of pa405_core with each device's fingers
 merged, in pa405_top with the drawn wiring resistance, reached through the
 bondwire package below. Unless a line names another run, the figures come from
 ``signoff run signoff/pa405.toml`` on commit 6783ebe, whose circuit and layout
-are those of this release, which ended ``SIGNOFF PASS`` with every row met.
+are those of this release but for the bias start-up of a15c8c5, which ended ``SIGNOFF PASS`` with every row met.
 The CI run of commit 4439f37 gave the same figures. Model figures come from
 the model bench of the same run and say so.
 
@@ -708,9 +714,9 @@ least mu is 1.0005. The highest stress peak, 1.46 V on M1's gate to drain at
 ff_hot and code 0, holds the 1.5 V rating with about 40 mV to spare.
 
 Power-down takes 0.139 uA from vdd and vdd_pa at ff_hot (code 7, pd held for
-1 us). After enable the vdd_pa current settles to 5% in 48.2 ns (ff_cold) to
-112.3 ns (ss_cold) and the vdd current in 45.2 ns (ff_cold) to 144.8 ns
-(ss_cold). Across the crossings of the ranges (``doc/crossings.rst``, extracted
+1 us). After enable the vdd_pa current settles to 5% in 50.4 ns (ff_cold) to
+115.6 ns (ss_cold) and the vdd current in 47.6 ns (ff_cold) to 148.7 ns
+(ss_cold) (startup bench, code 4, extracted core, commit a15c8c5). Across the crossings of the ranges (``doc/crossings.rst``, extracted
 core, commit 0f544e1) every row holds, with 6.20 dBm at ss_bcs_hot the lowest
 output power and 1.45 V the highest stress peak.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The faults below were found in the plan before any circuit existed, by reading and hand calculation against the specification. R11 came from a second reading of the plan, R12 to R17 from a reading of the first circuit's netlists and waveforms, R18 from runs of the drawn core with a ground return in place of the ideal ground, R19 to R23 from a reading of the plans for the split ground and the 405 MHz variant, and R24 to R28 from a reading of the plan for the gain-holding bias cell. Each row gives the failing case, its severity, the fix that is in the design, and the bench or test in this repository that covers it. Benches are named as in ``signoff/pa.toml``. The pa, backoff, stab, startup and pdedge benches run at all five corners, the pdown bench at ff_hot, and the mc bench at the typical process with 1.08 V and 70 C.
+The faults below were found in the plan before any circuit existed, by reading and hand calculation against the specification. R11 came from a second reading of the plan, R12 to R17 from a reading of the first circuit's netlists and waveforms, R18 from runs of the drawn core with a ground return in place of the ideal ground, R19 to R23 from a reading of the plans for the split ground and the 405 MHz variant, R24 to R28 from a reading of the plan for the gain-holding bias cell, and R29 from runs at slow transistors, 1.32 V and 0 C. Each row gives the failing case, its severity, the fix that is in the design, and the bench or test in this repository that covers it. Benches are named as in ``signoff/pa.toml``. The pa, backoff, stab, startup and pdedge benches run at all five corners, the pdown bench at ff_hot, and the mc bench at the typical process with 1.08 V and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - Code 4, ss_cold against ff_hot. A gm held at 1/R_REF still moves 1.6 dB with the rppd corner, and M1's replica ran at about 0.49 V of drain while M1's drain sits at vdd less M2's Vgs, so M1 ran 12 to 25% above 80 times its replica. Together about 3 dB on the power stage alone.
      - high
      - The gm-setting pair is drawn in M1's unit finger with low-voltage cascodes. M1's replica (8 fingers, 20:1) sits under its own cascode on vcas, fed by a common-gate pull-up, so its drain follows d1, and M3's replica (2 fingers, 10:1) sits under a cascode likewise. The rppd term is part of the 3 dB budget of S21.
-     - ``make replicas`` (stage and driver current against 20 and 10 times their replicas at the five corners and four crossings, codes 0, 4 and 7); stab bench S21 at f0 at the five corners. The stage and driver copy their replicas within 2.5% everywhere, but S21 at code 4 spans 10.70 dB (ss_cold) to 15.47 dB (ff_hot), 4.77 dB against the 3 dB budget, mostly from the reference's own supply dependence (doc/failures.rst, doc/crossings.rst).
+     - ``make replicas`` (stage and driver current against 20 and 10 times their replicas at the five corners and four crossings, codes 0, 4 and 7); stab bench S21 at f0 at the five corners. The stage and driver copy their replicas within 2.5% everywhere, but S21 at code 4 spans 10.70 dB (ss_cold) to 15.47 dB (ff_hot), 4.77 dB against the 3 dB budget; at ss and 0 C the supply adds 1.38 dB from 1.08 to 1.32 V (doc/failures.rst).
    * - R25
      - ff_hot, code 7, a part one sigma high. A minimum-length pair of one finger has a sigma of 7.6 mV against a defining drop of about 55 mV, so S21 moves about 1.3 dB per sigma against about 0.6 dB of mu margin, and no run judged mu with mismatch.
      - high
@@ -152,3 +152,8 @@ The faults below were found in the plan before any circuit existed, by reading a
      - low
      - The code-7 gain cap is met by the lower stage current of the gm-holding cell (S21 at code 7 is 17.11 dB at most, against 18.5 dB), and the full code range 0 to 7 is kept. M1's gate-drain peak at code 0 and ff_hot is now 1.408 V.
      - pa bench at codes 0 and 7 (rows ``stress_pa_*_codes_0_7``) and at code 4, pdedge bench at code 7 (rows ``stress_pdedge_*``); one pdedge run at code 0 outside CI (ff_hot and ff_cold, 1.46 V on M1's gate to drain at both)
+   * - R29
+     - ss, 1.32 V, 0 C: MN_RUN_LOAD outpulled MP_RUN, so the kick stayed half on and the bias oscillated near 50 MHz.
+     - medium
+     - MN_RUN_LOAD 0.3 by 14 um; MN_RUN_HOLD holds running low in power-down.
+     - rows ``bias_ripple_*`` (startup bench)

@@ -314,7 +314,7 @@ Gain spread of 4.8 dB against a budget of 3 dB
 
 With the gm-holding bias cell, S21 at 2.45 GHz and code 4 (stab bench, extracted core, package model) runs from 10.70 dB at ss_cold to 15.47 dB at ff_hot, a spread of 4.77 dB over the five corners against the 3 dB budget of the plan. The rows that the budget protects hold: S21 at code 7 is 17.11 dB at most, under the 18.5 dB cap, and mu is above 1 at every corner and code.
 
-Cause: the crossings separate the terms. The rppd corner of R_REF accounts for 1.45 dB (ss_hot against ss_bcs_hot, 10.87 and 12.32 dB), as planned. The supply accounts for more than the budget allows. At ss and 0 C, S21 rises by 2.70 dB from 1.08 V (ss_cold) to 1.32 V (ss_1v32_cold), because the stage current rises from 1.208 to 1.483 mA. In the replica bench on the schematic, the two sides of the reference carry 65.0 and 65.2 uA at 1.08 V but 78.2 and 72.8 uA at 1.32 V. At 1.32 V the diode side of the pMOS mirror has 0.58 V across it and the side that feeds MN_REF1 0.75 V (0.56 and 0.52 V at 1.08 V), and the drain of MN_REF2 rises from 0.127 to 0.171 V behind a cascode of minimum length, so the mirror ratio and the pair's drain voltages move with vdd. The stage and driver copy the reference within 2.5% at every corner, so the spread is the reference's own.
+Cause: the crossings separate the terms. The rppd corner of R_REF accounts for 1.45 dB (ss_hot against ss_bcs_hot, 10.87 and 12.32 dB), as planned. The supply accounts for more than the budget allows. At ss and 0 C, S21 rises by 2.70 dB from 1.08 V (ss_cold) to 1.32 V (ss_1v32_cold), because the stage current rises from 1.208 to 1.483 mA. (Later runs showed that the start-up kick stayed half on at ss_1v32_cold, see "Bias start-up held on at slow transistors, 1.32 V and 0 C" below; on the mended cell the rise is 1.208 to 1.314 mA and 1.38 dB, and the replica figures of this paragraph were taken with the kick half on.) In the replica bench on the schematic, the two sides of the reference carry 65.0 and 65.2 uA at 1.08 V but 78.2 and 72.8 uA at 1.32 V. At 1.32 V the diode side of the pMOS mirror has 0.58 V across it and the side that feeds MN_REF1 0.75 V (0.56 and 0.52 V at 1.08 V), and the drain of MN_REF2 rises from 0.127 to 0.171 V behind a cascode of minimum length, so the mirror ratio and the pair's drain voltages move with vdd. The stage and driver copy the reference within 2.5% at every corner, so the spread is the reference's own.
 
 Fix: not in this release. A pMOS mirror with a cascode of its own, or MN_CAS1 and MN_CAS2 at a longer channel, would hold both sides of the reference at one current over the supply range. The datasheet states the spread.
 
@@ -405,3 +405,14 @@ The model bench on the extracted pa405 core at ff_hot stopped with "the transist
 Cause: where the model does not compress within its fit, the bench looked for the 1 dB point only between the last run under the stress limit and the limit itself. The rated run at -7 dBm lies past the fit's top but stays out of the fit, so a crossing before it had no interval to fall in.
 
 Fix: the bench reads the point on every transistor run past the fit's top, the rated one among them, and at the stress limit, and takes the first crossing. A crossing at the fit's top still fails, because the model would then compress too.
+
+Bias start-up held on at slow transistors, 1.32 V and 0 C
+---------------------------------------------------------
+
+At ss, 1.32 V and 0 C (the crossing ss_1v32_cold) the start-up of pa_bias never released. The gate of MN_KICK stayed at 0.40 to 0.49 V and swung near 50 MHz, and with the RF input quiet vrep_pa kept 3.5, 5.2 and 6.1 mV peak-to-peak at codes 0, 4 and 7 and the vdd_pa current 2.05 to 2.70% (startup bench read over the last 100 ns, extracted pa core, the circuit of commit 0268e3d); two mismatch samples gave up to 10.4 mV and 5.1% in an earlier, longer window of the same records. pa405 gave the same. The 5% settling rows held, so no bench read it.
+
+Cause: MN_RUN_LOAD (0.5 by 8 um) has its gate on en, that is on vdd, so its current grows with the supply, while MP_RUN's four units follow the reference, which is lowest at slow, cold transistors. At 1.32 V the load won, running sat near 0.52 V, and MN_SENSE could not hold the kick off. The half-on kick raised the mirror current and running, which lowered the kick again, and the loop oscillated.
+
+Attempts: MN_RUN_LOAD at 0.5 by 24 um released the kick (running 1.27 V), but its large gate and a running node that floated in power-down slowed the start: pa405 settled at ss_hot in 136.2 / 168.6 ns (vdd_pa / vdd, extracted) against 112.1 / 144.4 ns. On the pa405 schematic at ss_hot and code 4, 0.3 by 14 um gave 111.4 ns, and with a reset of running in power-down 101.6 ns (97.8 ns with the old load).
+
+Fix: MN_RUN_LOAD at 0.3 by 14 um and MN_RUN_HOLD (0.5 by 0.13 um, gate pdi), which holds running at vss in power-down, in the schematic and the layout; the layout procedure pads the Metal1 of strips narrower than 0.5 um to the area rule. The rows ``bias_ripple_*`` hold the peak-to-peak of vrep_pa and of the vdd_pa current to 0.5 mV and 0.5% at every corner and at ss_cold with 1.32 V at codes 0, 4 and 7 and in two mismatch samples. On commit a15c8c5 (extracted, startup bench) the ripple there is below 1e-6 mV on pa and 4.4e-4 mV on pa405, at the five corners it is 0.0019 mV at most, and the settling at code 4 is at most 95.2 / 106.0 ns for pa and 115.6 / 148.7 ns for pa405.

@@ -16,7 +16,7 @@ The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the li
 
 ## Results
 
-The extracted figures come from the CI run of `.ci/run` on a clean clone of commit ef5082e on 2026-12-23, with an empty HOME. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils and wiring resistors, reached through the package and pad models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C --at code=4` on commit 6c80f3f, whose schematics and pa deck are those of ef5082e, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates.
+The extracted figures come from the CI run of `.ci/run` on a clean clone of commit ef5082e on 2026-12-23, with an empty HOME. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils and wiring resistors, reached through the package and pad models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C --at code=4` on commit 6c80f3f, whose schematics and pa deck are those of ef5082e, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates. Commit a15c8c5 changed only the bias start-up (MN_RUN_LOAD and MN_RUN_HOLD in pa_bias, see `doc/failures.rst`); rows that name it come from runs on it, and the other figures were not rerun on it.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -36,7 +36,7 @@ The extracted figures come from the CI run of `.ci/run` on a clean clone of comm
 | Total supply power, extracted (mW) | 22.8 | 14.3 | 15.5 | 28.1 | 30.1 | at most 36 at tt |
 | Quiescent current of M1 and M2, extracted (mA) | 1.64 | 1.40 | 1.21 | 2.14 | 1.87 |  |
 | Least mu, 0.1 to 10 GHz, extracted (at GHz) | 1.029 (0.10) | 1.034 (0.10) | 1.034 (0.10) | 1.024 (0.10) | 1.024 (0.10) | above 1 |
-| Bias settling to 5% after enable, extracted (ns) | 54.6 | 90.9 | 89.4 | 40.7 | 53.2 | at most 200 |
+| Bias settling to 5% after enable, extracted, startup bench on the circuit of a15c8c5 (ns) | 57.9 | 95.2 | 93.5 | 42.9 | 38.0 | at most 200 |
 | Input mismatch loss, rated / 6 dB below, extracted (dB) | 0.04 / 0.03 | 0.00 / 0.01 | 0.01 / 0.01 | 0.16 / 0.13 | 0.15 / 0.13 | at most 1 (project) |
 | Driver tank centre (GHz) and loaded Q, extracted | 2.52, 2.46 | 2.54, 2.57 | 2.50, 2.55 | 2.52, 2.30 | 2.50, 2.31 |  |
 | Peak supply impedance at the die, vdd / vdd_pa, extracted (ohm) | 25.9 / 35.4 | 24.2 / 36.3 | 23.9 / 36.4 | 28.7 / 34.1 | 28.3 / 34.3 |  |
@@ -85,13 +85,13 @@ What stays pending, in `signoff/pending`:
 
 | Item | Why |
 | --- | --- |
-| `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.511 V, 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
+| `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.509 V on commit a15c8c5 (1.511 V before it), 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
 
-The second harmonic is a stretch row that is missed at every corner, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run on the extracted core of this circuit with `make crossings` on commit 940eb26 (`doc/crossings.rst`). Every row holds there, mu included, except M1's gate-drain peak across the enable edge at ff_wcs_cold and code 7 (1.511 V), which is listed above. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
+The second harmonic is a stretch row that is missed at every corner, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run on the extracted core with `make crossings` on commit 940eb26, before the bias start-up was mended in a15c8c5 (`doc/crossings.rst`). Every row holds there, mu included, except M1's gate-drain peak across the enable edge at ff_wcs_cold and code 7 (1.511 V, and 1.509 V in a pdedge run on a15c8c5), which is listed above. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
 
-The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against a design budget of 3 dB. The rppd corner of R_REF accounts for 1.45 dB, and most of the rest is the bias reference's own supply dependence, which raises the stage current by 23% from 1.08 to 1.32 V at ss and 0 C. No row of the specification is missed by it, since mu holds at every code and corner and S21 at code 7 stays at 17.11 dB at most. `doc/failures.rst` has the analysis and the remedy for a next release.
+The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against a design budget of 3 dB. The rppd corner of R_REF accounts for 1.45 dB. At ss and 0 C the supply raises S21 by 1.38 dB from 1.08 to 1.32 V (10.70 to 12.08 dB, stab bench on the extracted core of a15c8c5), where the stage current rises by 8.7% (1.208 to 1.314 mA). No row of the specification is missed by it, since mu holds at every code and corner and S21 at code 7 stays at 17.11 dB at most. `doc/failures.rst` has the analysis and the remedy for a next release.
 
-`make replicas` prints the stage and driver currents against 20 and 10 times their replicas on the schematic, at the five corners, the four crossings and codes 0, 4 and 7. The ratios run from 1.008 to 1.024 for the stage and 1.004 to 1.007 for the driver.
+`make replicas` prints the stage and driver currents against 20 and 10 times their replicas on the schematic, at the five corners, the four crossings and codes 0, 4 and 7. On commit a15c8c5 the ratios run from 1.008 to 1.024 for the stage and 1.0035 to 1.0067 for the driver.
 
 ### pa405, the 405 MHz variant
 
@@ -109,7 +109,7 @@ pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz b
 | Quiescent current of M1 and M2, extracted (mA) | 1.67 | 1.42 | 1.23 | 2.18 | 1.91 |  |
 | Least mu, 10 MHz to 10 GHz, codes 0 / 4 / 7, extracted | 1.0006 / 1.0006 / 1.0006 | 1.0007 / 1.0007 / 1.0007 | 1.0007 / 1.0007 / 1.0007 | 1.0005 / 1.0005 / 1.0005 | 1.0005 / 1.0005 / 1.0005 | above 1 |
 | Driver tank centre (MHz) and loaded Q, extracted | 402, 4.45 | 385, 4.95 | 385, 4.93 | 422, 3.97 | 422, 3.95 |  |
-| Settling of the vdd_pa / vdd current after enable, extracted / schematic (ns) | 71.5 / 79.2, 63.7 / 73.0 | 112.1 / 144.4, 97.3 / 131.0 | 112.3 / 144.8, 98.0 / 131.9 | 52.0 / 50.2, 45.6 / 46.6 | 48.2 / 45.2, 42.7 / 42.5 | at most 200 (vdd: project) |
+| Settling of the vdd_pa / vdd current after enable, extracted / schematic, startup bench on the circuit of a15c8c5 (ns) | 74.3 / 82.3, 66.7 / 76.4 | 115.5 / 147.9, 101.6 / 135.4 | 115.6 / 148.7, 102.2 / 137.6 | 54.0 / 52.4, 49.8 / 51.4 | 50.4 / 47.6, 45.8 / 46.3 | at most 200 (vdd: project) |
 | Peak Vds of M2, rated drive / across pd edges at code 7, extracted (V) | 1.18 / 1.20 | 0.94 / 0.96 | 1.01 / 1.02 | 1.26 / 1.31 | 1.36 / 1.41 | at most 1.5 (project) |
 | Peak Vds of M2 at rated drive, schematic (V) | 1.19 | 0.95 | 1.02 | 1.26 | 1.36 |  |
 | Highest stress peak, codes 0, 4 and 7 / across pd edges, extracted (V) | 1.36 (M4 Vds) / 1.36 (M4 Vds) | 1.26 (M4 Vds) / 1.26 (M4 Vds) | 1.28 (M4 Vds) / 1.28 (M4 Vds) | 1.46 (M1 Vgd, code 0) / 1.45 (M1 Vgd) | 1.39 (M2 Vds) / 1.41 (M2 Vds) | at most 1.5 (project) |
@@ -264,7 +264,7 @@ Six longer runs stay outside CI, and each writes what it finds into `doc/`, miss
 | backoff | the same 6 dB below rated drive | gain_db, mismatch_db |
 | mc | pa at 1.08 V and 70 C, 30 samples of mismatch plus global process draws | above_4dbm, pout_dbm |
 | stab | S-parameters from 0.1 to 10 GHz at the quiescent point (no mu where the stage current lies outside half to twice its design value in `benches/stage_current.py`), and S21 at f0; the driver tank from the M3 gate to its drain; the supply impedance at the die and the load at the M2 drain, each from a 1 A test current | mu_min, s21_db, iq_pa_ma, tank_f0_ghz, tank_q, zvdd_peak_ohm, zvdd_pa_peak_ohm, zdrain_r_ohm, zdrain_x_ohm |
-| startup | enable at 50 ns, RF off, 400 ns | settle_ns (vdd_pa current), settle_vdd_ns (vdd current), iq_final_ma, gate_error_mv |
+| startup | enable at 50 ns, RF off, 400 ns | settle_ns (vdd_pa current), settle_vdd_ns (vdd current), iq_final_ma, gate_error_mv, and the peak-to-peak of vrep_pa (vrep_pa_ripple_mv) and of the vdd_pa current in percent of its final value (iq_ripple_pct) over the last 100 ns |
 | pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
 | pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 8 ps | stress peaks of M1 to M4 |
 | core_iq | pa_core alone in signoff/pa_core.toml, and pa405_core alone in signoff/pa405_core.toml: enable at 50 ns, RF off | iq_pa_ma |
@@ -274,13 +274,15 @@ Six longer runs stay outside CI, and each writes what it finds into `doc/`, miss
 
 Both settling figures use a band of 5% around the mean of the last 2% of the record, timed from the enable edge. A current that ends below its floor reads the whole run of 400 ns, so that a bias cell stuck at zero fails. The floor of the vdd_pa current is a quarter of the design stage current of the run's code and corner, and that of the vdd current is 0.1 mA, against about 1.4 mA that the driver and the bias cell draw at tt.
 
-The row bias_settling_vdd holds the vdd current to 200 ns at every corner. `signoff sim signoff/pa.toml startup --corner C --at code=4 --samples 0` on commit 3485ac8 gave these figures on the extracted core, beside settle_ns of the same runs:
+The row bias_settling_vdd holds the vdd current to 200 ns at every corner. `signoff sim signoff/pa.toml startup --corner C --at code=4 --samples 0` gave these figures on the extracted core, beside settle_ns of the same runs, on the circuit of commit a15c8c5 for the settling rows and on commit 3485ac8 for the final vdd current:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| settle_vdd_ns, vdd current (ns) | 68.6 | 100.7 | 100.6 | 54.9 | 51.4 | at most 200 (project) |
-| settle_ns, vdd_pa current (ns) | 54.6 | 90.9 | 89.4 | 40.7 | 53.2 | at most 200 |
+| settle_vdd_ns, vdd current (ns) | 68.5 | 105.8 | 106.0 | 53.7 | 51.6 | at most 200 (project) |
+| settle_ns, vdd_pa current (ns) | 57.9 | 95.2 | 93.5 | 42.9 | 38.0 | at most 200 |
 | Final vdd current (mA) | 1.41 | 1.20 | 1.05 | 1.82 | 1.61 | |
+
+The project's rows bias_ripple_vrep_pa and bias_ripple_current hold the peak-to-peak of vrep_pa to 0.5 mV and of the vdd_pa current to 0.5% of its final value over the last 100 ns of the record, at every corner, and at ss_cold with 1.32 V at codes 0, 4 and 7 and in two mismatch samples, where the start-up once stayed half on (`doc/failures.rst`). On the circuit of a15c8c5 the highest figures are 0.0007 mV and 0.0017% for pa and 0.0019 mV and 0.0055% for pa405, both at ss_hot (startup bench, extracted).
 
 ### Variant include
 
