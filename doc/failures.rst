@@ -422,6 +422,6 @@ pa405_core: core_iq at ff_cold does not finish
 
 In the CI run of commit a15c8c5, ``signoff run signoff/pa405_core.toml`` gave no core_iq figure at ff_cold: ngspice had not finished after 30 minutes, while tt and ss_hot took about 2 minutes each. Its log shows a singular matrix at the operating point at net_12_9_1_56, a node of the vcas delay resistors, then dynamic gmin stepping, and the transient did not end.
 
-Cause: not yet found. An earlier run of this configuration on the 0.5 by 24 um trial of MN_RUN_LOAD finished core_iq at every corner.
+Cause: the simulator, not the circuit. The deck that signoff writes for that case, rerun outside CI and cut to 45 ns, took 198 transient Newton iterations and 100 time points with and without MN_RUN_HOLD. With the device, the operating point met a singular pivot, and ngspice's default solver, Sparse 1.3, reordered the matrix to a fill-in of 183,115 entries against 1,426 without it, so that factoring took 84.0 s instead of 0.28 s (ngspice ``rusage all``). Cut to 60 ns, across the enable edge, where the steps shrink to a few picoseconds, the deck took 395 s with the device and 22 s without it.
 
-Fix: none yet. The case must be reproduced against commit 0268e3d and the 24 um trial before the change lands.
+Fix: the core configurations ``signoff/pa405_core.toml`` and ``signoff/pa_core.toml`` run ngspice with its KLU solver (``.option klu``). The same ff_cold deck then ran the whole 350 ns in 62 s (1,403 time points, 1.9076 mA stage current), and at tt KLU and Sparse gave the same mean current over the last 50 ns, 1.66801300 mA. The circuit was not changed. The core benches run no ``.noise``, which KLU breaks.
