@@ -3,7 +3,9 @@ Crossings of the ranges
 
 The five sign-off corners pair slow process with low supply and fast process with high supply, and they take the passives from the same side as the transistors. The four runs below cross those pairings, once each, outside CI. They run the shortest bench of each block: pa for the driver, stage and matching networks, startup for the bias cell, pdown for power-down, pdedge for the enable and disable sequence, and stab for stability, the driver tank and the supply impedance.
 
-You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. They were run three times: first on the schematic (transistors with estimated wire loads) at commit 846e854, before the core was drawn, then on the extracted core of commit 7caaccc after Ld and Lc were retuned for the extraction, both with the single ground, then on the extracted core with the split ground and the package model, and last on the extracted core with the gm-holding bias cell, the circuit of the CI run in the README. The 405 MHz variant ran twice through ``benches/crossings_pa405.toml``, first on its schematic leaves and then on its extracted core.
+You can repeat them with ``make crossings``, which runs ``signoff sim benches/crossings.toml pa startup stab pdown pdedge`` at the four corners that ``benches/crossings.toml`` adds to the sign-off configuration. They were run four times: first on the schematic (transistors with estimated wire loads) at commit 846e854, before the core was drawn, then on the extracted core of commit 7caaccc after Ld and Lc were retuned for the extraction, both with the single ground, then on the extracted core with the split ground and the package model, and last on the extracted core with the gm-holding bias cell, the circuit of the CI run in the README. The 405 MHz variant ran twice through ``benches/crossings_pa405.toml``, first on its schematic leaves and then on its extracted core.
+
+The startup bench runs with the RF input quiet. The pdown bench reads the current 1 us after pd is asserted, as the mean of the last 200 ns. At ff_hot the current has not settled by then and settles higher (see the datasheet), and at the crossings it was not followed further.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +85,7 @@ Schematic, before the drawing
      - 1.15 (M3 Vgs)
      - 1.34 (M2 Vds)
      - at most 1.5 (project)
-   * - Bias settling after enable (ns)
+   * - Bias settling after enable, RF input quiet (ns)
      - 103.3
      - 67.7
      - 80.0
@@ -95,7 +97,7 @@ Schematic, before the drawing
      - 3.23
      - 3.09
      -
-   * - Power-down current (uA)
+   * - Power-down current, 1 us after pd (uA)
      - 0.035
      - 0.042
      - 0.005
@@ -176,7 +178,7 @@ Extracted core
      - 1.16 (M3 Vgs)
      - 1.40 (M1 Vgd)
      - at most 1.5 (project)
-   * - Bias settling after enable (ns)
+   * - Bias settling after enable, RF input quiet (ns)
      - 109.9
      - 73.7
      - 91.4
@@ -188,7 +190,7 @@ Extracted core
      - 3.23
      - 3.09
      -
-   * - Power-down current (uA)
+   * - Power-down current, 1 us after pd (uA)
      - 0.050
      - 0.092
      - 0.009
@@ -269,7 +271,7 @@ Extracted core with the split ground and the package model
      - 1.17 (M3 Vgs)
      - 1.33 (M4 Vgd)
      - at most 1.5 (project)
-   * - Bias settling after enable (ns)
+   * - Bias settling after enable, RF input quiet (ns)
      - 109.7
      - 73.5
      - 91.2
@@ -281,7 +283,7 @@ Extracted core with the split ground and the package model
      - 3.22
      - 3.08
      -
-   * - Power-down current (uA)
+   * - Power-down current, 1 us after pd (uA)
      - 0.050
      - 0.092
      - 0.009
@@ -363,7 +365,7 @@ Extracted core with the gm-holding bias cell
      - 1.11 (M3 Vgs)
      - **1.51 (M1 Vgd), missed**
      - at most 1.5 (project)
-   * - Bias settling after enable (ns)
+   * - Bias settling after enable, RF input quiet (ns)
      - 71.1
      - 56.2
      - 79.1
@@ -381,7 +383,7 @@ Extracted core with the gm-holding bias cell
      - 12.32
      - 13.36
      - 
-   * - Power-down current, code 7 (uA)
+   * - Power-down current, code 7, 1 us after pd (uA)
      - 0.061
      - 0.108
      - 0.016
@@ -465,13 +467,13 @@ The variant's crossings ran with ``make crossings``, which runs the same benches
      - 1.24 (M4 Vds)
      - 1.42 (M1 Vgd)
      - at most 1.5
-   * - Settling of the vdd_pa / vdd current (ns)
+   * - Settling of the vdd_pa / vdd current, RF input quiet (ns)
      - 88.3 / 97.4
      - 57.9 / 67.9
      - 76.6 / 105.1
      - 67.6 / 66.9
      - at most 200
-   * - Power-down current, code 7 (uA)
+   * - Power-down current, code 7, 1 us after pd (uA)
      - 0.037
      - 0.058
      - 0.007
@@ -554,13 +556,13 @@ The same runs were repeated on the extracted core of pa405 (Magic's capacitance-
      - 1.24 (M4 Vds)
      - 1.43 (M1 Vgd)
      - at most 1.5
-   * - Settling of the vdd_pa / vdd current (ns)
+   * - Settling of the vdd_pa / vdd current, RF input quiet (ns)
      - 92.1 / 103.4
      - 66.9 / 75.7
      - 92.4 / 119.6
      - 74.2 / 69.7
      - at most 200
-   * - Power-down current, code 7 (uA)
+   * - Power-down current, code 7, 1 us after pd (uA)
      - 0.061
      - 0.118
      - 0.017
@@ -585,4 +587,4 @@ The same runs were repeated on the extracted core of pa405 (Magic's capacitance-
      - 385, 4.92
      - 
 
-Every row holds at every crossing on the extracted core as well, and mu is above 1 at each of them. The extraction adds 0.02 to 0.35 dB of output power over the schematic, the lowest being 6.20 dBm at ss_bcs_hot, and the highest stress peak is 1.45 V, M1's gate to drain at ff_wcs_cold at rated drive. The vdd current settles in 119.6 ns at ss_bcs_hot at most, against 105.1 ns on the schematic. The second harmonic is the stretch row, missed as on the schematic.
+Every row holds at every crossing on the extracted core as well, and mu is above 1 at each of them. The extraction adds 0.02 to 0.35 dB of output power over the schematic, the lowest being 6.20 dBm at ss_bcs_hot, and the highest stress peak is 1.45 V, M1's gate to drain at ff_wcs_cold at rated drive. With the RF input quiet, the vdd current settles in 119.6 ns at ss_bcs_hot at most, against 105.1 ns on the schematic. The second harmonic is the stretch row, missed as on the schematic.

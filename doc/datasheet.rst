@@ -87,8 +87,9 @@ stress peak at rated drive into 50 ohm, over the five corners and codes 0, 4
 and 7, is 1.46 V (M1 Vgd, across a pd edge at code 7, ff_hot). At the crossing
 ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) M1's gate-drain peak
 reaches 1.509 V across the enable edge at code 7 (pdedge bench, commit
-a15c8c5), over the rating, which is
-listed as open (``doc/crossings.rst``).
+a15c8c5), over the rating, which is listed as open (``doc/crossings.rst``).
+The crossings are the four of that page, and fast transistors with worst-case
+passives at 1.32 V and 70 C were not run for this macro.
 
 Models that the figures assume
 ------------------------------
@@ -396,7 +397,8 @@ it, as planned. At ss and 0 C the supply raises S21 by 1.38 dB from 1.08 to
 1.32 V, where the stage current rises by 8.7% (stab bench, extracted core,
 commit a15c8c5; ``doc/failures.rst``). At code 7, S21 is 17.11 dB at
 most. The stage and driver currents stay within 2.5% of 20 and 10 times their
-replicas at every corner, crossing and code (``make replicas``, schematic).
+replicas at the five corners, the four crossings and codes 0, 4 and 7
+(``make replicas``, schematic).
 The pd-edge stress rows run at code 7 only. One more pdedge run at code 0
 (``signoff sim signoff/pa.toml pdedge --at code=0`` at ff_hot and ff_cold,
 commit ef5082e) gave M1's gate-drain peak at 1.46 V at both corners, against
@@ -410,13 +412,15 @@ pd high clamps the gates of M1 and M3 at once, lets vcas fall at least 50 ns
 later, and holds the beta multiplier at zero current with its start-up
 disarmed. In power-down, vdd and vdd_pa together draw 0.128 uA at ff_hot
 (fast, 1.32 V, 70 C), the corner that the specification names (pdown bench,
-pd held for 1 us, code 7).
+code 7). That figure is read 1 us after pd is asserted, as the mean of the
+last 200 ns, before the current has settled, and the settled current is
+higher.
 
 Every enable is a start-up. After pd falls, vcas comes up first and the gate
 clamps release only once an inverter sees vcas near vdd. The power-stage
 current settles to within 5% of its final value in 38.0 ns (ff_cold) to 95.2 ns
-(ss_hot), 57.9 ns at tt (startup bench, code 4, extracted core, commit
-a15c8c5). 300 to 400 ns after enable, vrep_pa moves by 0.0007 mV peak-to-peak
+(ss_hot), 57.9 ns at tt, with the RF input quiet (startup bench, code 4,
+extracted core, commit a15c8c5). 300 to 400 ns after enable, vrep_pa moves by 0.0007 mV peak-to-peak
 and the stage current by 0.0017% at most, and at ss, 1.32 V and 0 C by less
 than 1e-6 mV at codes 0, 4 and 7 and in two mismatch samples (same runs). The peaks across pd edges under rated
 drive and code 7 stay within 1.5 V at every corner, at 1.46 V at most (M1 Vgd, ff_hot,
@@ -710,15 +714,24 @@ band at tt the output power stays within 0.01 dB of 9.42 dBm from 402 to
 405 MHz (band bench, ``make plots405`` on commit 6783ebe). With 30 samples of
 process and mismatch at 1.08 V and 70 C, 30 of 30 gave 4 dBm or more, from
 6.39 to 8.40 dBm, and over 30 mismatch samples at ff_hot and code 7 every
-least mu is 1.0005. The highest stress peak, 1.46 V on M1's gate to drain at
-ff_hot and code 0, holds the 1.5 V rating with about 40 mV to spare.
+least mu is 1.0005. Over the five sign-off corners the highest stress peak,
+1.46 V on M1's gate to drain at ff_hot and code 0, holds the 1.5 V rating with
+about 40 mV to spare.
 
-Power-down takes 0.139 uA from vdd and vdd_pa at ff_hot (code 7, pd held for
-1 us). After enable the vdd_pa current settles to 5% in 50.4 ns (ff_cold) to
-115.6 ns (ss_cold) and the vdd current in 47.6 ns (ff_cold) to 148.7 ns
-(ss_cold) (startup bench, code 4, extracted core, commit a15c8c5). Across the crossings of the ranges (``doc/crossings.rst``, extracted
-core, commit 0f544e1) every row holds, with 6.20 dBm at ss_bcs_hot the lowest
-output power and 1.45 V the highest stress peak.
+The crossings of pa405 are the four listed in ``doc/crossings.rst``
+(ss_1v32_cold, ff_1v08_hot, ss_bcs_hot and ff_wcs_cold). Across them every row
+holds on the extracted core (commit 0f544e1), with 6.20 dBm at ss_bcs_hot the
+lowest output power and 1.45 V the highest stress peak. At fast transistors,
+1.32 V and 70 C with worst-case passives, M1's gate-drain peak at rated drive
+exceeds the 1.5 V rating at codes 0 and 4 (failing). ``make crossings`` does
+not run that case, and it stands in ``signoff/pending``.
+
+Power-down takes 0.139 uA from vdd and vdd_pa at ff_hot (code 7), read 1 us
+after pd is asserted, before the current has settled. The settled current is
+higher. With the RF input quiet, the vdd_pa current settles to 5% after enable
+in 50.4 ns (ff_cold) to 115.6 ns (ss_cold) and the vdd current in 47.6 ns
+(ff_cold) to 148.7 ns (ss_cold) (startup bench, code 4, extracted core, commit
+a15c8c5).
 
 At ff_hot the model's fit ends at -8 dBm, because the next level of the sweep
 takes M1's gate-drain peak to 1.53 V, so the model reaches rated drive by

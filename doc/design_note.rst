@@ -193,11 +193,11 @@ low-voltage cascodes that hold both drains near 0.2 V, so the gm of M1 follows
 fingers, 20:1) and M3 (2 fingers, 10:1) sit under cascodes on vcas, fed by
 common-gate pull-ups, so that each runs at the drain voltage of the device that
 it copies. The stage and driver currents then stay within 2.5% of 20 and 10
-times their replicas at every corner, crossing and code (``make replicas``,
-schematic). The start-up senses current rather than a gate voltage, because
-with cascodes in the pair a gate can sit high while no current flows, and
-ngspice's S-parameter analysis found that zero-current state as its own
-operating point.
+times their replicas at the five corners, the four crossings and codes 0, 4
+and 7 (``make replicas``, schematic). The start-up senses current rather than a
+gate voltage, because with cascodes in the pair a gate can sit high while no
+current flows, and ngspice's S-parameter analysis found that zero-current state
+as its own operating point.
 
 Coils, decoupling and supply pins
 ---------------------------------

@@ -31,7 +31,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - A settling figure passes a bias cell that never starts, because a trace stuck at leakage never leaves its own band.
      - high
      - The startup bench reports the run length (400 ns) when the final current is below 25% of the design quiescent current (3 mA). A planted fault removes the start-up device and must fail ``bias_settling``.
-     - startup bench, and the fault ``tests/faults/no_startup.patch``, which fails ``bias_settling`` at four corners (at ff_hot leakage alone starts the reference in about 95 ns). The settling tests in ``tests/test_measure.py`` and ``tests/test_post.py`` cover the stuck case.
+     - startup bench, and the fault ``tests/faults/no_startup.patch``, which fails ``bias_settling`` at four corners (at ff_hot, with the RF input quiet, leakage alone starts the reference in about 95 ns). The settling tests in ``tests/test_measure.py`` and ``tests/test_post.py`` cover the stuck case.
    * - R5
      - An ungated start-up injects at least 2 uA into the pd clamp for as long as pd is high, against 1 uA at ff_hot.
      - high
@@ -90,7 +90,7 @@ The faults below were found in the plan before any circuit existed, by reading a
    * - R16
      - Magic extracts each finger as a device, so the core's MOS become about 470 and a pa transient runs 5 to 7 times longer, which would take CI past 30 minutes.
      - medium
-     - ``scripts/merge_fingers.py`` merges each device's parallel fingers in Magic's netlist (widths, finger counts and junction areas summed, every capacitor kept), and signoff takes that netlist through ``extracted`` after matching it with the schematic. One pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist.
+     - ``scripts/merge_fingers.py`` merges each device's parallel fingers in Magic's netlist (widths, finger counts and junction areas summed, every capacitor kept), and signoff takes that netlist through ``extracted`` after matching it with the schematic. One pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist (commit 838f321). The release is tuned and judged on the merged netlist, because the kit models a multi-finger device as one instance with ng fingers. Magic's per-finger netlist is not a simulation view of this release, and on it the 2.45 GHz macro fails the output-power and drain-efficiency rows at the slow corners.
      - ``tests/test_merge_fingers.py``; CI wall time in the README
    * - R17
      - A damping resistor on vdd_pa would carry 37 to 63% of Lc's f0 current, while vdd, which holds the vcas switch, rings at 75 to 127 ohm near 1 GHz.
@@ -116,7 +116,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - A 50 ohm input termination to vrep_drv needs an RF ground of about 80 pF there and a 40 pF DC block, which the driver replica charges in about 600 ns on enable. The startup bench reads only the vdd_pa current, so it would pass.
      - high
      - A DC block of 44 pF at rfin, then a 50 ohm rppd to vss, the gate coupled from there through 2 pF and fed from vrep_drv through 5.2 kohm. The startup bench prints the settling of the vdd current beside vdd_pa's, with the project row ``bias_settling_vdd`` for both macros. Ccpl was cut from 10 pF to 3 pF, because the bias cell charges it through Rg2 (doc/failures.rst).
-     - startup bench at every corner (vdd_pa current within 5% at 98.0 ns at most, vdd current at 131.9 ns at most, ss_cold), pdedge bench at every corner, input mismatch at most 0.05 dB, all from ``signoff run signoff/pa405.toml`` on the schematic leaves; on the extracted core (same command, commit 6783ebe) the vdd_pa current settles in 112.3 ns and the vdd current in 144.8 ns at most (ss_cold), and the input mismatch is 0.06 dB at most
+     - startup bench at every corner with the RF input quiet (vdd_pa current within 5% at 98.0 ns at most, vdd current at 131.9 ns at most, ss_cold), pdedge bench at every corner, input mismatch at most 0.05 dB, all from ``signoff run signoff/pa405.toml`` on the schematic leaves; on the extracted core (same command, commit 6783ebe) the vdd_pa current settles in 112.3 ns and the vdd current in 144.8 ns at most (ss_cold), and the input mismatch is 0.06 dB at most
    * - R22
      - The bondwire's small DC drop and a drain tank of Q 4, which removes the harmonics that lower the 2.45 GHz drain peak, would put M2 near 1.58 to 1.65 V at ff_cold.
      - high

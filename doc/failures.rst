@@ -415,7 +415,7 @@ Cause: MN_RUN_LOAD (0.5 by 8 um) has its gate on en, that is on vdd, so its curr
 
 Attempts: MN_RUN_LOAD at 0.5 by 24 um released the kick (running 1.27 V), but its large gate and a running node that floated in power-down slowed the start: pa405 settled at ss_hot in 136.2 / 168.6 ns (vdd_pa / vdd, extracted) against 112.1 / 144.4 ns. On the pa405 schematic at ss_hot and code 4, 0.3 by 14 um gave 111.4 ns, and with a reset of running in power-down 101.6 ns (97.8 ns with the old load).
 
-Fix: MN_RUN_LOAD at 0.3 by 14 um and MN_RUN_HOLD (0.5 by 0.13 um, gate pdi), which holds running at vss in power-down, in the schematic and the layout; the layout procedure pads the Metal1 of strips narrower than 0.5 um to the area rule. The rows ``bias_ripple_*`` hold the peak-to-peak of vrep_pa and of the vdd_pa current to 0.5 mV and 0.5% at every corner and at ss_cold with 1.32 V at codes 0, 4 and 7 and in two mismatch samples. On commit a15c8c5 (extracted, startup bench) the ripple there is below 1e-6 mV on pa and 4.4e-4 mV on pa405, at the five corners it is 0.0019 mV at most, and the settling at code 4 is at most 95.2 / 106.0 ns for pa and 115.6 / 148.7 ns for pa405.
+Fix: MN_RUN_LOAD at 0.3 by 14 um and MN_RUN_HOLD (0.5 by 0.13 um, gate pdi), which holds running at vss in power-down, in the schematic and the layout; the layout procedure pads the Metal1 of strips narrower than 0.5 um to the area rule. The rows ``bias_ripple_*`` hold the peak-to-peak of vrep_pa and of the vdd_pa current to 0.5 mV and 0.5% at every corner and at ss_cold with 1.32 V at codes 0, 4 and 7 and in two mismatch samples. On commit a15c8c5 (extracted, startup bench) the ripple there is below 1e-6 mV on pa and 4.4e-4 mV on pa405, at the five corners it is 0.0019 mV at most, and the settling at code 4, with the RF input quiet, is at most 95.2 / 106.0 ns for pa and 115.6 / 148.7 ns for pa405.
 
 pa405_core: core_iq at ff_cold does not finish
 -----------------------------------------------

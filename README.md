@@ -36,7 +36,7 @@ The extracted figures come from the CI run of `.ci/run` on a clean clone of comm
 | Total supply power, extracted (mW) | 22.8 | 14.3 | 15.5 | 28.1 | 30.1 | at most 36 at tt |
 | Quiescent current of M1 and M2, extracted (mA) | 1.64 | 1.40 | 1.21 | 2.14 | 1.87 |  |
 | Least mu, 0.1 to 10 GHz, extracted (at GHz) | 1.029 (0.10) | 1.034 (0.10) | 1.034 (0.10) | 1.024 (0.10) | 1.024 (0.10) | above 1 |
-| Bias settling to 5% after enable, extracted, startup bench on the circuit of a15c8c5 (ns) | 57.9 | 95.2 | 93.5 | 42.9 | 38.0 | at most 200 |
+| Bias settling to 5% after enable, RF input quiet, extracted, startup bench on the circuit of a15c8c5 (ns) | 57.9 | 95.2 | 93.5 | 42.9 | 38.0 | at most 200 |
 | Input mismatch loss, rated / 6 dB below, extracted (dB) | 0.04 / 0.03 | 0.00 / 0.01 | 0.01 / 0.01 | 0.16 / 0.13 | 0.15 / 0.13 | at most 1 (project) |
 | Driver tank centre (GHz) and loaded Q, extracted | 2.52, 2.46 | 2.54, 2.57 | 2.50, 2.55 | 2.52, 2.30 | 2.50, 2.31 |  |
 | Peak supply impedance at the die, vdd / vdd_pa, extracted (ohm) | 25.9 / 35.4 | 24.2 / 36.3 | 23.9 / 36.4 | 28.7 / 34.1 | 28.3 / 34.3 |  |
@@ -44,7 +44,7 @@ The extracted figures come from the CI run of `.ci/run` on a clean clone of comm
 
 | Figure | Condition | Value | Limit |
 | --- | --- | --- | --- |
-| Power-down current, vdd and vdd_pa | ff_hot, code 7, pd held 1 us, extracted | 0.128 uA | at most 1 uA |
+| Power-down current, vdd and vdd_pa | ff_hot, code 7, read 1 us after pd is asserted (mean of the last 200 ns), extracted | 0.128 uA, before the current has settled (the settled current is higher) | at most 1 uA |
 | Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C, extracted | 30 of 30 at 4 dBm or more (5.85 to 7.95 dBm) | at least 28 of 30 |
 | Least mu over 30 mismatch samples | ff_hot, code 7, extracted | 1.0049 | every sample above 1 (project) |
 | Highest stress peak of any of M1 to M4 | every corner, codes 0, 4 and 7 (pa bench) and code 7 (pdedge bench), extracted | 1.46 V (M1 Vgd, pdedge, ff_hot) | at most 1.5 V (project) |
@@ -86,8 +86,9 @@ What stays pending, in `signoff/pending`:
 | Item | Why |
 | --- | --- |
 | `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.509 V on commit a15c8c5 (1.511 V before it), 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
+| `crossing_pa405_ff_wcs_hot_m1_vgd` | At fast transistors, 1.32 V and 70 C with worst-case passives, pa405's M1 gate-drain peak in steady state at rated drive exceeds the 1.5 V rating at codes 0 and 4 on the merged extraction. It was found in a run outside `make crossings`, whose deck and figures are not kept in the project, since `make crossings` does not run that case. It is not mended yet, and the 2.45 GHz macro was not run there. |
 
-The second harmonic is a stretch row that is missed at every corner, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, and transistors against passives of the other side) were run on the extracted core with `make crossings` on commit 940eb26, before the bias start-up was mended in a15c8c5 (`doc/crossings.rst`). Every row holds there, mu included, except M1's gate-drain peak across the enable edge at ff_wcs_cold and code 7 (1.511 V, and 1.509 V in a pdedge run on a15c8c5), which is listed above. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
+The second harmonic is a stretch row that is missed at every corner, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The four crossings listed in `doc/crossings.rst` (slow and cold at 1.32 V, fast and hot at 1.08 V, slow transistors with best-case passives at 1.08 V and 70 C, and fast transistors with worst-case passives at 1.32 V and 0 C) were run on the extracted core with `make crossings` on commit 940eb26, before the bias start-up was mended in a15c8c5 (`doc/crossings.rst`). Every row holds there, mu included, except M1's gate-drain peak across the enable edge at ff_wcs_cold and code 7 (1.511 V, and 1.509 V in a pdedge run on a15c8c5), which is listed above. Fast transistors with worst-case passives at 1.32 V and 70 C were not run for this macro. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
 
 The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against a design budget of 3 dB. The rppd corner of R_REF accounts for 1.45 dB. At ss and 0 C the supply raises S21 by 1.38 dB from 1.08 to 1.32 V (10.70 to 12.08 dB, stab bench on the extracted core of a15c8c5), where the stage current rises by 8.7% (1.208 to 1.314 mA). No row of the specification is missed by it, since mu holds at every code and corner and S21 at code 7 stays at 17.11 dB at most. `doc/failures.rst` has the analysis and the remedy for a next release.
 
@@ -109,7 +110,8 @@ pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz b
 | Quiescent current of M1 and M2, extracted (mA) | 1.67 | 1.42 | 1.23 | 2.18 | 1.91 |  |
 | Least mu, 10 MHz to 10 GHz, codes 0 / 4 / 7, extracted | 1.0006 / 1.0006 / 1.0006 | 1.0007 / 1.0007 / 1.0007 | 1.0007 / 1.0007 / 1.0007 | 1.0005 / 1.0005 / 1.0005 | 1.0005 / 1.0005 / 1.0005 | above 1 |
 | Driver tank centre (MHz) and loaded Q, extracted | 402, 4.45 | 385, 4.95 | 385, 4.93 | 422, 3.97 | 422, 3.95 |  |
-| Settling of the vdd_pa / vdd current after enable, extracted / schematic, startup bench on the circuit of a15c8c5 (ns) | 74.3 / 82.3, 66.7 / 76.4 | 115.5 / 147.9, 101.6 / 135.4 | 115.6 / 148.7, 102.2 / 137.6 | 54.0 / 52.4, 49.8 / 51.4 | 50.4 / 47.6, 45.8 / 46.3 | at most 200 (vdd: project) |
+| Settling of the vdd_pa / vdd current after enable, RF input quiet, extracted, startup bench on the circuit of a15c8c5 (ns) | 74.3 / 82.3 | 115.5 / 147.9 | 115.6 / 148.7 | 54.0 / 52.4 | 50.4 / 47.6 | at most 200 (vdd: project) |
+| Settling of the vdd_pa / vdd current after enable, RF input quiet, schematic, startup bench on the circuit of a15c8c5 (ns) | 66.7 / 76.4 | 101.6 / 135.4 | 102.2 / 137.6 | 49.8 / 51.4 | 45.8 / 46.3 |  |
 | Peak Vds of M2, rated drive / across pd edges at code 7, extracted (V) | 1.18 / 1.20 | 0.94 / 0.96 | 1.01 / 1.02 | 1.26 / 1.31 | 1.36 / 1.41 | at most 1.5 (project) |
 | Peak Vds of M2 at rated drive, schematic (V) | 1.19 | 0.95 | 1.02 | 1.26 | 1.36 |  |
 | Highest stress peak, codes 0, 4 and 7 / across pd edges, extracted (V) | 1.36 (M4 Vds) / 1.36 (M4 Vds) | 1.26 (M4 Vds) / 1.26 (M4 Vds) | 1.28 (M4 Vds) / 1.28 (M4 Vds) | 1.46 (M1 Vgd, code 0) / 1.45 (M1 Vgd) | 1.39 (M2 Vds) / 1.41 (M2 Vds) | at most 1.5 (project) |
@@ -120,12 +122,12 @@ pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz b
 
 | Figure, extracted | Condition | Value | Limit |
 | --- | --- | --- | --- |
-| Power-down current, vdd and vdd_pa | ff_hot, code 7 | 0.139 uA | at most 1 uA |
+| Power-down current, vdd and vdd_pa | ff_hot, code 7, read 1 us after pd is asserted (mean of the last 200 ns) | 0.139 uA, before the current has settled (the settled current is higher) | at most 1 uA |
 | Monte Carlo, 30 samples of process and mismatch | tt, 1.08 V, 70 C | 30 of 30 at 4 dBm or more (6.39 to 8.40 dBm) | at least 28 of 30 |
 | Least mu over 30 mismatch samples | ff_hot, code 7 | 1.0005 (at 10 MHz) | every sample above 1 (project) |
 | Quiescent current on pa405_core alone, over its design value | tt, ss_hot, ff_cold (`signoff/pa405_core.toml`) | 1.014 to 1.019 | 0.5 to 2 (project) |
 
-The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu on the extracted core is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.033 or more. The driver tank sits 4.6% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.95 to 4.95. The extraction adds 0.07 to 0.19 dB of output power to the schematic's and moves no tank by more than 1 MHz. The highest stress peak, 1.46 V on M1's gate to drain at ff_hot and code 0, holds the 1.5 V rating with less than the 50 mV of margin that the design aimed at.
+The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu on the extracted core is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.033 or more. The driver tank sits 4.6% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.95 to 4.95. The extraction adds 0.07 to 0.19 dB of output power to the schematic's and moves no tank by more than 1 MHz. Over the five sign-off corners the highest stress peak, 1.46 V on M1's gate to drain at ff_hot and code 0, holds the 1.5 V rating with less than the 50 mV of margin that the design aimed at. The crossings of pa405 are the four listed in `doc/crossings.rst`, and every row holds at them on the extracted core (commit 0f544e1). At fast transistors, 1.32 V and 70 C with worst-case passives, a case that `make crossings` does not run, M1's gate-drain peak at rated drive exceeds the 1.5 V rating at codes 0 and 4 (failing). It stands in `signoff/pending`.
 
 The model bench fits the same model to pa405's own drive sweep on the extracted core, and CI holds it to the locked model_agreement row and the project's p1db_output row. The figures below come from the same run. The sweep ends at the first level where a stress peak reaches 1.5 V: -2 dBm at tt, -4 dBm at ff_cold and -5.5 dBm at ff_hot, while at the slow corners it runs to +2 dBm under the limit.
 
@@ -178,7 +180,7 @@ The stage source, vss_pa, vss and the drain to rfout path run on TopMetal1 and T
 
 Every coil terminal (lg1, lg2, ld, lc, lo1), rfin, rfout, the supplies, both grounds, pd and the code bits are labelled pins at the core edge, and the nets that the benches probe (g1, d1, d3, vcas, gclamp, vrep_pa, vrep_drv) are labelled in the top cell.
 
-Magic extracts each finger as a device, 723 MOS in all. `scripts/merge_fingers.py` merges each device's fingers (widths, finger counts and junction areas summed, every capacitor kept) into 85 MOS, six of them merged dummies, and signoff matches the merged netlist with the schematic before it simulates it. On the core of commit 838f321, whose Magic netlist held 472 MOS, one pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist. With the coils as they were before the retune for the extraction (Ld 7.9 nH, Lc 2.8 nH), the merged netlist gave 9.77 dBm and 45.0% drain efficiency at tt and Magic's 9.53 dBm and 42.1%. At ss_hot, with the 0.1 ohm on lo1 added, they gave 6.82 and 6.49 dBm, 36.2% and 33.3%. The difference is the MOS model's outer fringe capacitance, which the kit divides by the finger count, so Magic's netlist counts it on every finger and the merged netlist once per device, as the schematic does.
+Magic extracts each finger as a device, 723 MOS in all. `scripts/merge_fingers.py` merges each device's fingers (widths, finger counts and junction areas summed, every capacitor kept) into 85 MOS, six of them merged dummies, and signoff matches the merged netlist with the schematic before it simulates it. The release is tuned and judged on the merged netlist, because the kit models a multi-finger device as one instance with ng fingers, as the schematic has it. The kit's sg13_lv model divides its outer fringe capacitance by the finger count, so an instance of ng fingers carries one finger's fringe, while Magic's netlist has one instance per finger and counts the fringe on every finger. Magic's per-finger netlist is therefore not a simulation view of this release. On it the 2.45 GHz macro fails the output-power and drain-efficiency rows at the slow corners. pa405 was not simulated on it. The merge also keeps CI within its time: on the core of commit 838f321, whose Magic netlist held 472 MOS, one pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist.
 
 ### pa405 layout
 
@@ -264,8 +266,8 @@ Six longer runs stay outside CI, and each writes what it finds into `doc/`, miss
 | backoff | the same 6 dB below rated drive | gain_db, mismatch_db |
 | mc | pa at 1.08 V and 70 C, 30 samples of mismatch plus global process draws | above_4dbm, pout_dbm |
 | stab | S-parameters from 0.1 to 10 GHz at the quiescent point (no mu where the stage current lies outside half to twice its design value in `benches/stage_current.py`), and S21 at f0; the driver tank from the M3 gate to its drain; the supply impedance at the die and the load at the M2 drain, each from a 1 A test current | mu_min, s21_db, iq_pa_ma, tank_f0_ghz, tank_q, zvdd_peak_ohm, zvdd_pa_peak_ohm, zdrain_r_ohm, zdrain_x_ohm |
-| startup | enable at 50 ns, RF off, 400 ns | settle_ns (vdd_pa current), settle_vdd_ns (vdd current), iq_final_ma, gate_error_mv, and the peak-to-peak of vrep_pa (vrep_pa_ripple_mv) and of the vdd_pa current in percent of its final value (iq_ripple_pct) over the last 100 ns |
-| pdown | pd asserted at 20 ns and held for 1 us, RF off, code 7 | idd_ua |
+| startup | enable at 50 ns, RF input quiet, 400 ns | settle_ns (vdd_pa current), settle_vdd_ns (vdd current), iq_final_ma, gate_error_mv, and the peak-to-peak of vrep_pa (vrep_pa_ripple_mv) and of the vdd_pa current in percent of its final value (iq_ripple_pct) over the last 100 ns |
+| pdown | pd asserted at 20 ns and held for 1 us, RF input quiet, code 7 | idd_ua, the mean over the last 200 ns, read before the current has settled |
 | pdedge | pd asserted at 40 ns and released at 200 ns under rated drive, code 7, at a step of at most 8 ps | stress peaks of M1 to M4 |
 | core_iq | pa_core alone in signoff/pa_core.toml, and pa405_core alone in signoff/pa405_core.toml: enable at 50 ns, RF off | iq_pa_ma |
 | model | command `benches/model.py`: the pa bench's deck at rising drive levels from -25 to +2 dBm and at rated drive (the variant include's model step, 8 ps at 2.45 GHz and 40 ps for pa405, three runs at a time), up to the first level where a stress peak of M1 to M4 reaches 1.5 V, the model fitted to the levels below it without the rated level, and short records through it, chosen by the f0 of the variant include (200 O-QPSK symbols at 2.45 GHz, 6400 MICS chips for pa405). P1dB is taken 1 dB below the peak gain. Where the model does not compress within its fit, the point is read between the transistor runs past the fit's top (the rated level among them) and the stress limit, and where the gain stays within 1 dB up to that limit, p1db_out_dbm is the output power at the limit and p1db_at_stress_limit is 1 | pout_err_db, pout_model_dbm, pout_dbm, de_model_pct, de_pct, am_pm_deg, p1db_in_dbm, p1db_out_dbm, p1db_at_stress_limit, fit_levels, fit_top_dbm, fit_stress_peak_v, fit residuals, oqpsk_acpr_dbc and oqpsk_mask_margin_db (2.45 GHz) or mics_out_of_channel_dbc and mics_margin_db (pa405), and the band-limited record's |
@@ -274,7 +276,7 @@ Six longer runs stay outside CI, and each writes what it finds into `doc/`, miss
 
 Both settling figures use a band of 5% around the mean of the last 2% of the record, timed from the enable edge. A current that ends below its floor reads the whole run of 400 ns, so that a bias cell stuck at zero fails. The floor of the vdd_pa current is a quarter of the design stage current of the run's code and corner, and that of the vdd current is 0.1 mA, against about 1.4 mA that the driver and the bias cell draw at tt.
 
-The row bias_settling_vdd holds the vdd current to 200 ns at every corner. `signoff sim signoff/pa.toml startup --corner C --at code=4 --samples 0` gave these figures on the extracted core, beside settle_ns of the same runs, on the circuit of commit a15c8c5 for the settling rows and on commit 3485ac8 for the final vdd current:
+The row bias_settling_vdd holds the vdd current to 200 ns at every corner. `signoff sim signoff/pa.toml startup --corner C --at code=4 --samples 0` gave these figures on the extracted core with the RF input quiet, beside settle_ns of the same runs, on the circuit of commit a15c8c5 for the settling rows and on commit 3485ac8 for the final vdd current:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
