@@ -723,8 +723,14 @@ The crossings of pa405 are the four listed in ``doc/crossings.rst``
 holds on the extracted core (commit 0f544e1), with 6.20 dBm at ss_bcs_hot the
 lowest output power and 1.45 V the highest stress peak. At fast transistors,
 1.32 V and 70 C with worst-case passives, M1's gate-drain peak at rated drive
-exceeds the 1.5 V rating at codes 0 and 4 (failing). ``make crossings`` does
-not run that case, and it stands in ``signoff/pending``.
+exceeds the 1.5 V rating at every code run, with 1.559, 1.526 and 1.508 V at
+codes 0, 4 and 7 (failing). The second harmonic, the stretch row that is
+missed at every corner, misses there too. The other rows of the pa bench hold,
+with 9.90 dBm and 47.1% at code 0 the lowest output power and drain
+efficiency. Only the pa bench was run there, with
+``signoff sim benches/crossing_pa405_ff_wcs_hot.toml pa --corner ff_wcs_hot --at code=0,4,7 --samples 0``
+on the extracted core of commit afc1165. ``make crossings`` does not run that
+case, and it stands in ``signoff/pending``.
 
 Power-down takes 0.139 uA from vdd and vdd_pa at ff_hot (code 7), read 1 us
 after pd is asserted, before the current has settled. The settled current is

@@ -425,3 +425,12 @@ In the CI run of commit a15c8c5, ``signoff run signoff/pa405_core.toml`` gave no
 Cause: the simulator, not the circuit. The deck that signoff writes for that case, rerun outside CI and cut to 45 ns, took 198 transient Newton iterations and 100 time points with and without MN_RUN_HOLD. With the device, the operating point met a singular pivot, and ngspice's default solver, Sparse 1.3, reordered the matrix to a fill-in of 183,115 entries against 1,426 without it, so that factoring took 84.0 s instead of 0.28 s (ngspice ``rusage all``). Cut to 60 ns, across the enable edge, where the steps shrink to a few picoseconds, the deck took 395 s with the device and 22 s without it.
 
 Fix: the core configurations ``signoff/pa405_core.toml`` and ``signoff/pa_core.toml`` run ngspice with its KLU solver (``.option klu``). The same ff_cold deck then ran the whole 350 ns in 62 s (1,403 time points, 1.9076 mA stage current), and at tt KLU and Sparse gave the same mean current over the last 50 ns, 1.66801300 mA. The circuit was not changed. The core benches run no ``.noise``, which KLU breaks.
+
+pa405: M1's gate-drain peak over 1.5 V at fast, 1.32 V, 70 C and worst-case passives
+---------------------------------------------------------------------------------------
+
+At fast transistors, 1.32 V and 70 C with worst-case resistors and capacitors, a crossing that ``make crossings`` does not run, M1's gate-drain peak at rated drive reaches 1.559, 1.526 and 1.508 V at codes 0, 4 and 7 (pa bench of ``benches/crossing_pa405_ff_wcs_hot.toml``, extracted core of commit afc1165). At ff_hot, with its best-case passives, the same peak is 1.46 V at code 0, with 9.39 dBm of output power (extracted core of commit 6783ebe, as in the README's pa405 tables). The two runs are on different commits, and ff_hot was not rerun on afc1165.
+
+Cause, from those figures alone: the worst-case passives raise the output power at code 0 from 9.39 to 9.90 dBm, so the drain swings further against M1's gate. No stab run was made at this corner, so how far each tank moves was not measured.
+
+Fix: none yet. The case stands in ``signoff/pending``.

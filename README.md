@@ -86,7 +86,7 @@ What stays pending, in `signoff/pending`:
 | Item | Why |
 | --- | --- |
 | `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.509 V on commit a15c8c5 (1.511 V before it), 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
-| `crossing_pa405_ff_wcs_hot_m1_vgd` | At fast transistors, 1.32 V and 70 C with worst-case passives, pa405's M1 gate-drain peak in steady state at rated drive exceeds the 1.5 V rating at codes 0 and 4 on the merged extraction. It was found in a run outside `make crossings`, whose deck and figures are not kept in the project, since `make crossings` does not run that case. It is not mended yet, and the 2.45 GHz macro was not run there. |
+| `crossing_pa405_ff_wcs_hot_m1_vgd` | At fast transistors, 1.32 V and 70 C with worst-case passives, pa405's M1 gate-drain peak at rated drive reaches 1.559, 1.526 and 1.508 V at codes 0, 4 and 7 on the extracted core of commit afc1165 (`benches/crossing_pa405_ff_wcs_hot.toml`, pa bench). `make crossings` does not run that case. It is not mended yet, and the 2.45 GHz macro was not run there. |
 
 The second harmonic is a stretch row that is missed at every corner, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The four crossings listed in `doc/crossings.rst` (slow and cold at 1.32 V, fast and hot at 1.08 V, slow transistors with best-case passives at 1.08 V and 70 C, and fast transistors with worst-case passives at 1.32 V and 0 C) were run on the extracted core with `make crossings` on commit 940eb26, before the bias start-up was mended in a15c8c5 (`doc/crossings.rst`). Every row holds there, mu included, except M1's gate-drain peak across the enable edge at ff_wcs_cold and code 7 (1.511 V, and 1.509 V in a pdedge run on a15c8c5), which is listed above. Fast transistors with worst-case passives at 1.32 V and 70 C were not run for this macro. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
 
@@ -127,7 +127,7 @@ pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz b
 | Least mu over 30 mismatch samples | ff_hot, code 7 | 1.0005 (at 10 MHz) | every sample above 1 (project) |
 | Quiescent current on pa405_core alone, over its design value | tt, ss_hot, ff_cold (`signoff/pa405_core.toml`) | 1.014 to 1.019 | 0.5 to 2 (project) |
 
-The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu on the extracted core is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.033 or more. The driver tank sits 4.6% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.95 to 4.95. The extraction adds 0.07 to 0.19 dB of output power to the schematic's and moves no tank by more than 1 MHz. Over the five sign-off corners the highest stress peak, 1.46 V on M1's gate to drain at ff_hot and code 0, holds the 1.5 V rating with less than the 50 mV of margin that the design aimed at. The crossings of pa405 are the four listed in `doc/crossings.rst`, and every row holds at them on the extracted core (commit 0f544e1). At fast transistors, 1.32 V and 70 C with worst-case passives, a case that `make crossings` does not run, M1's gate-drain peak at rated drive exceeds the 1.5 V rating at codes 0 and 4 (failing). It stands in `signoff/pending`.
+The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu on the extracted core is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.033 or more. The driver tank sits 4.6% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.95 to 4.95. The extraction adds 0.07 to 0.19 dB of output power to the schematic's and moves no tank by more than 1 MHz. Over the five sign-off corners the highest stress peak, 1.46 V on M1's gate to drain at ff_hot and code 0, holds the 1.5 V rating with less than the 50 mV of margin that the design aimed at. The crossings of pa405 are the four listed in `doc/crossings.rst`, and every row holds at them on the extracted core (commit 0f544e1). At fast transistors, 1.32 V and 70 C with worst-case passives, a case that `make crossings` does not run, M1's gate-drain peak at rated drive exceeds the 1.5 V rating at every code run, with 1.559, 1.526 and 1.508 V at codes 0, 4 and 7 (failing, `signoff sim benches/crossing_pa405_ff_wcs_hot.toml pa --corner ff_wcs_hot --at code=0,4,7 --samples 0` on the extracted core of commit afc1165). It stands in `signoff/pending`.
 
 The model bench fits the same model to pa405's own drive sweep on the extracted core, and CI holds it to the locked model_agreement row and the project's p1db_output row. The figures below come from the same run. The sweep ends at the first level where a stress peak reaches 1.5 V: -2 dBm at tt, -4 dBm at ff_cold and -5.5 dBm at ff_hot, while at the slow corners it runs to +2 dBm under the limit.
 
