@@ -46,7 +46,7 @@ The faults below were found in the plan before any circuit existed, by reading a
      - Capacitance-only extraction cannot see the resistance of the stage's source, vss and drain-to-rfout wiring, about 0.5 dB per ohm at ss_hot.
      - medium
      - Each of those nets is to be drawn to at most 0.1 ohm, and pa_top carries 0.1 ohm in series on each already.
-     - ``layout/pa_core.tcl`` prints the squares and resistance of vss from the driver to its pin, vss_pa, lc, lo1 and rfout (0.155, 0.053, 0.096, 0.067 and 0.009 ohm), and ``layout/pa405_core.tcl`` those of vss, vss_pa, ld, lc and rfout (0.180, 0.100, 0.041, 0.075 and 0.025 ohm). vss misses the 0.1 ohm aim in both cores, because it runs from the driver along the rails to its pin on the west edge, so ``spice/pa_top.spice`` carries 0.155 ohm and ``spice/pa405_top.spice`` 0.18 ohm on it, and 0.1 ohm on each of the others; pa bench on both extracted cores, every row met (CI run of 4439f37)
+     - ``layout/pa_core.tcl`` prints the squares and resistance of vss from the driver to its pin, vss_pa, lc, lo1 and rfout (0.155, 0.053, 0.096, 0.067 and 0.009 ohm), and ``layout/pa405_core.tcl`` those of vss, vss_pa, ld, lc and rfout (0.180, 0.100, 0.043, 0.077 and 0.028 ohm). vss misses the 0.1 ohm aim in both cores, because it runs from the driver along the rails to its pin on the west edge, so ``spice/pa_top.spice`` carries 0.155 ohm and ``spice/pa405_top.spice`` 0.18 ohm on it, and 0.1 ohm on each of the others; pa bench on both extracted cores, every row met (CI run of 4439f37)
    * - R8
      - The kit's bondpad subcircuit is empty, so no bench would load rfin or rfout with a pad.
      - medium

@@ -434,3 +434,12 @@ At fast transistors, 1.32 V and 70 C with worst-case resistors and capacitors, a
 Cause, from those figures alone: the worst-case passives raise the output power at code 0 from 9.39 to 9.90 dBm, so the drain swings further against M1's gate. No stab run was made at this corner, so how far each tank moves was not measured.
 
 Fix: none yet. The case stands in ``signoff/pending``.
+
+Both cores: space beside wide Metal5 and TopMetal2 lines (M5.f, TM2.bR)
+------------------------------------------------------------------------
+
+On the cores of commit 88b433f, the rules for space beside wide lines were broken in places that the sign-off's drc check passes. M5.f asks 0.6 um beside a Metal5 line over 10 um wide for a run of more than 10 um: pa_core broke it at 4 places and pa405_core at 5. TM2.bR asks 5 um beside a TopMetal2 line over 5 um wide for a run of more than 50 um: pa_core broke it at 1 place and pa405_core at 15. A KLayout script outside the project, which measures space and notch beside the wide part of each layer, found the same places, and it finds none on the cores drawn now. The kit's deck (``run_drc.py``, tables metaln and topmetal2, deep and flat) reports none on either drawing.
+
+Cause: the five capacitors of the bias cell stood 0.4 um apart, with their bottom plates bridged at the foot, so the gaps were 0.4 um slots between wide plates (both cores). The strips of every wide TopMetal2 strap had 2 um between them (pa405_core: the stage tank, the output block's lc and rfout straps, the driver tank and the input block). In pa_core the ld plate over Ccpl ended 2.5 um from the vss_pa column over 55 um. In pa405_core the term strip on Metal5 started 0.5 um above XC7's bottom plate over 37.7 um.
+
+Fix: the bias cell's capacitors stand 0.6 um apart; the strips of wide straps have 5 um between them (``bars`` in ``layout/paint.tcl``); the ld plate and its TopVia2 stack end 5 um short of the vss_pa column; the term strip starts 0.7 um above XC7's bottom plate. The pa405 straps print more squares: ld 3.91, lc 7.56 and rfout 2.57 (0.043, 0.077 and 0.028 ohm).

@@ -595,7 +595,9 @@ proc draw_bias_block {} {
     bias::drop main vss $x $y m5
 
     # Place the capacitors along the bottom right of the resistors and
-    # bridge their bottom plates
+    # bridge their bottom plates. The plates are over 10 um wide and run
+    # side by side for more than 10 um, so they stand 0.6 um apart (M5.f).
+    set plate_gap 0.6
     set caps {
         C_REP_PA vrep_pa 25.8
         C_REP_DRV1 vrep_drv 25.8
@@ -608,10 +610,10 @@ proc draw_bias_block {} {
     foreach {name net size} $caps {
         lassign [bias::cmim $name $size $x 0.0] x1 y1 x2 y2
         if {$x > $left} {
-            bias::rect m5 [expr {$x - 0.4}] 0 $x 2.0
+            bias::rect m5 [expr {$x - $plate_gap}] 0 $x 2.0
         }
         lappend plates $net [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.8}]
-        set x [expr {$x2 + 0.4}]
+        set x [expr {$x2 + $plate_gap}]
     }
     if {$x > $pair_x} {
         error "capacitors reach x = $x, into the pair at $pair_x"

@@ -143,12 +143,16 @@ stack rd_vdd metal2 metal6 [expr {$x - 1}] [expr {$y2 + 0.3}] [expr {$x + 1}] [e
 rect m6 $vdd_x [expr {$y2 + 0.3}] [expr {$x + 1}] [expr {$y2 + 2.3}]
 stack vdd_driver metal6 metal7 $vdd_x [expr {$y2 + 0.3}] [expr {$vdd_x + 5}] [expr {$y2 + 2.3}]
 
-# ld up to its pin and across to the top plate of Ccpl
+# ld up to its pin and across to the top plate of Ccpl. Its plate over Ccpl
+# ends 5 um short of the vss_pa column, since both are over 5 um wide and
+# run side by side for more than 50 um on TopMetal2 (TM2.bR). The TopVia2
+# stack to Ccpl's top plate ends with it, 3 um inside Ccpl's east edge.
 set ld_route [expr {$core_top - 15}]
+set ld_east [expr {$column_x - 5}]
 rect m7 $driver_x $ld_y $driver_right $core_top
-rect m7 $driver_x $ld_route [expr {$column_x - 2.5}] [expr {$ld_route + 8}]
-rect m7 [expr {$ccpl_x1 + 3}] [expr {$ccpl_y2 - 24}] [expr {$column_x - 2.5}] [expr {$ld_route + 8}]
-plates ccpl $ccpl_box 1 [expr {$ccpl_y2 - 24}] [expr {$ccpl_y2 - 4}]
+rect m7 $driver_x $ld_route $ld_east [expr {$ld_route + 8}]
+rect m7 [expr {$ccpl_x1 + 3}] [expr {$ccpl_y2 - 24}] $ld_east [expr {$ld_route + 8}]
+stack ccpl0 metal6 metal7 [expr {$ccpl_x1 + 2}] [expr {$ccpl_y2 - 24}] $ld_east [expr {$ccpl_y2 - 4}]
 
 # Input match: Cin (XC2) from lg2 to vss, then the series pair XC1, XC3
 # from rfin to lg1; pins on the left edge

@@ -69,16 +69,20 @@ proc tally {net layers squares} {
     lappend ::straps [list $net $layers $squares]
 }
 
-# Strips of at most 28 um with 2 um between them, filling a rectangle that
-# is wider than the slit rule (Slt.c) allows, along x or y. Returns the
-# strips' spans across the rectangle.
+# Strips of at most 28 um with bar_gap between them, filling a rectangle
+# that is wider than the slit rule (Slt.c) allows, along x or y. Returns
+# the strips' spans across the rectangle. The gap is 5 um, because strips
+# wider than 5 um on TopMetal2 that run side by side for more than 50 um
+# need 5 um between them (TM2.bR).
+set bar_gap 5.0
 proc bars {layers x1 y1 x2 y2 direction} {
+    global bar_gap
     if {$direction eq "x"} {lassign [list $y1 $y2] low high} else {lassign [list $x1 $x2] low high}
-    set count [expr {int(ceil(($high - $low + 2) / 30.0))}]
-    set width [expr {($high - $low - 2.0 * ($count - 1)) / $count}]
+    set count [expr {int(ceil(($high - $low + $bar_gap) / (28.0 + $bar_gap)))}]
+    set width [expr {($high - $low - $bar_gap * ($count - 1)) / $count}]
     set spans {}
     for {set index 0} {$index < $count} {incr index} {
-        set a [expr {$low + $index * ($width + 2)}]
+        set a [expr {$low + $index * ($width + $bar_gap)}]
         set b [expr {$a + $width}]
         lappend spans [list $a $b]
         foreach layer $layers {

@@ -188,7 +188,7 @@ Magic extracts each finger as a device, 723 MOS in all. `scripts/merge_fingers.p
 
 pa405_core is 770.0 by 405.0 um (311,850 um2). `layout/pa405_core.tcl` draws it through the same procedures of `layout/paint.tcl` as pa_core, which place the power stage rows with the M1 replica and its cascode, the bias cell and the pa_decap arrays in both cores. `make layout-png` writes the picture above.
 
-The bias cell and the decoupling lie along the bottom as in pa_core, with the channel and the rails above them. The input match (the 44 pF DC block, XC7 and the 50 ohm termination) fills the west. The driver tank (two plates of 53.4 um) lies under the north pins between ld_top and ld, with the pads ld_1 and ld_2 between them, and the driver sits below it on the rails. The power stage stands over the stage tank (four plates of 67.7 um), which lies on the south pins between lc and lc_top. Each tank's circulating current therefore closes between its own two pins and never crosses a ground rail. The output block (C6 and the DC block of six 66.67 um plates) lies above the stage and leads east to rfout, and the four 6 pF plates of g2's RF ground lie west of it. A vdd_pa spine on TopMetal1 runs up the east edge from lc_top to the vdd_pa supply pin, and the rfout and vss_pa pins cross it on TopMetal2. Every capacitor over 30 um a side is one drawn device, because the script raises the Magic generator's 30 um limit to the 75 um that the kit's rules allow. Straps wider than 30 um are drawn as strips of at most 28 um, as the slit rule requires.
+The bias cell and the decoupling lie along the bottom as in pa_core, with the channel and the rails above them. The input match (the 44 pF DC block, XC7 and the 50 ohm termination) fills the west. The driver tank (two plates of 53.4 um) lies under the north pins between ld_top and ld, with the pads ld_1 and ld_2 between them, and the driver sits below it on the rails. The power stage stands over the stage tank (four plates of 67.7 um), which lies on the south pins between lc and lc_top. Each tank's circulating current therefore closes between its own two pins and never crosses a ground rail. The output block (C6 and the DC block of six 66.67 um plates) lies above the stage and leads east to rfout, and the four 6 pF plates of g2's RF ground lie west of it. A vdd_pa spine on TopMetal1 runs up the east edge from lc_top to the vdd_pa supply pin, and the rfout and vss_pa pins cross it on TopMetal2. Every capacitor over 30 um a side is one drawn device, because the script raises the Magic generator's 30 um limit to the 75 um that the kit's rules allow. Straps wider than 30 um are drawn as strips of at most 28 um, as the slit rule requires, with 5 um between them, because TopMetal2 lines over 5 um wide that run side by side for more than 50 um need that much space (TM2.bR).
 
 vss alone taps the substrate. The substrate tie under the stage reaches vss on a Metal4 line under the vss_pa rail. vss_pa reaches the stage sources on metal alone, east to its pin under the lc joiner on TopMetal1, and down a column to the rail that the decoupling and g2's ground share. The script prints the squares of these nets like pa_core's:
 
@@ -196,9 +196,9 @@ vss alone taps the substrate. The substrate tie under the stage reaches vss on a
 | --- | --- | --- |
 | vss, driver tap to the pin | 22.89 | 0.180 |
 | vss_pa, stage source bus to the pin | 9.36 | 0.100 |
-| ld, driver tank to the pin | 3.71 | 0.041 |
-| lc, drain buses and stage tank to the pin | 7.32 | 0.075 |
-| rfout, output block to the pin | 2.31 | 0.025 |
+| ld, driver tank to the pin | 3.91 | 0.043 |
+| lc, drain buses and stage tank to the pin | 7.56 | 0.077 |
+| rfout, output block to the pin | 2.57 | 0.028 |
 
 `spice/pa405_top.spice` carries 0.18 ohm on vss and the 0.1 ohm floor on the others. vss runs from the driver along the rails to its pin on the west edge, so it stays above 0.1 ohm, as in pa_core. Every pad of the table in "pa405 pins" is a labelled pin on its edge, vdd and vdd_pa on both of theirs, and g1, g2, g3, d1, d3, vcas, gclamp, vrep_pa and vrep_drv are labelled in the top cell. `tests/test_pin_order.py` reads the pin labels from `build/layout/pa405_core.gds` and checks the order on each edge against that table, and `make test` draws both cores before pytest runs. Magic extracts 875 MOS, which `scripts/merge_fingers.py` merges into 85.
 
