@@ -19,8 +19,11 @@ pa_top with the coils, the wiring resistors and the pad and package models
 below. Unless a line names another run, the figures come from the CI run of
 ``.ci/run`` on a clean clone of commit ef5082e, whose circuit and layout are those
 of this release but for the bias start-up, which commit a15c8c5 mended
-(MN_RUN_LOAD and MN_RUN_HOLD, see the failure log). Figures that name a15c8c5
-come from runs on it; the others were not rerun on it. Model figures come from
+(MN_RUN_LOAD and MN_RUN_HOLD, see the failure log), and for the metal that
+commit 2da887e moved apart for the space rules beside wide lines (M5.f and
+TM2.bR, see the failure log), which changed the capacitance on any net of the
+extraction by 1.3 fF at most (ld, 53.7 to 52.4 fF). Figures that name a15c8c5
+or 2da887e come from runs on that commit; the others were not rerun on them. Model figures come from
 the model bench runs of ``make records`` on commit e36ae9f, on the same
 extracted core with the model's present AM-PM form, and say so.
 
@@ -86,8 +89,8 @@ No figure was simulated above 1.32 V, and none is claimed there. The highest
 stress peak at rated drive into 50 ohm, over the five corners and codes 0, 4
 and 7, is 1.46 V (M1 Vgd, across a pd edge at code 7, ff_hot). At the crossing
 ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) M1's gate-drain peak
-reaches 1.509 V across the enable edge at code 7 (pdedge bench, commit
-a15c8c5), over the rating, which is listed as open (``doc/crossings.rst``).
+reaches 1.509 V across the enable edge at code 7 (pdedge bench, commits
+a15c8c5 and 2da887e), over the rating, which is listed as open (``doc/crossings.rst``).
 The crossings are the four of that page, and fast transistors with worst-case
 passives at 1.32 V and 70 C were not run for this macro.
 
@@ -513,9 +516,13 @@ Every transistor figure of this section comes from the extracted core:
 Magic's capacitance-only extraction of pa405_core with each device's fingers
 merged, in pa405_top with the drawn wiring resistance, reached through the
 bondwire package below. Unless a line names another run, the figures come from
-``signoff run signoff/pa405.toml`` on commit 6783ebe, whose circuit and layout
-are those of this release but for the bias start-up of a15c8c5, which ended ``SIGNOFF PASS`` with every row met.
-The CI run of commit 4439f37 gave the same figures. Model figures come from
+``signoff run signoff/pa405.toml`` on commit 6783ebe, which ended ``SIGNOFF
+PASS`` with every row met. The CI run of commit 4439f37 gave the same figures.
+The circuit and layout of 6783ebe are those of this release but for the bias
+start-up of a15c8c5 and for the metal that 2da887e moved apart for M5.f and
+TM2.bR, which changed the capacitance on any net of the extraction by 8.0 fF
+at most (vss, 2498 fF) and that on rfout by 3.4 fF (409 fF). Figures that name
+a15c8c5 or 2da887e come from runs on that commit. Model figures come from
 the model bench of the same run and say so.
 
 Pins and pad order
@@ -723,13 +730,13 @@ The crossings of pa405 are the four listed in ``doc/crossings.rst``
 holds on the extracted core (commit 0f544e1), with 6.20 dBm at ss_bcs_hot the
 lowest output power and 1.45 V the highest stress peak. At fast transistors,
 1.32 V and 70 C with worst-case passives, M1's gate-drain peak at rated drive
-exceeds the 1.5 V rating at every code run, with 1.559, 1.526 and 1.508 V at
+exceeds the 1.5 V rating at every code run, with 1.559, 1.526 and 1.507 V at
 codes 0, 4 and 7 (failing). The second harmonic, the stretch row that is
 missed at every corner, misses there too. The other rows of the pa bench hold,
 with 9.90 dBm and 47.1% at code 0 the lowest output power and drain
 efficiency. Only the pa bench was run there, with
 ``signoff sim benches/crossing_pa405_ff_wcs_hot.toml pa --corner ff_wcs_hot --at code=0,4,7 --samples 0``
-on the extracted core of commit afc1165. ``make crossings`` does not run that
+on the extracted core of commit 2da887e. ``make crossings`` does not run that
 case, and it stands in ``signoff/pending``.
 
 Power-down takes 0.139 uA from vdd and vdd_pa at ff_hot (code 7), read 1 us

@@ -429,7 +429,7 @@ Fix: the core configurations ``signoff/pa405_core.toml`` and ``signoff/pa_core.t
 pa405: M1's gate-drain peak over 1.5 V at fast, 1.32 V, 70 C and worst-case passives
 ---------------------------------------------------------------------------------------
 
-At fast transistors, 1.32 V and 70 C with worst-case resistors and capacitors, a crossing that ``make crossings`` does not run, M1's gate-drain peak at rated drive reaches 1.559, 1.526 and 1.508 V at codes 0, 4 and 7 (pa bench of ``benches/crossing_pa405_ff_wcs_hot.toml``, extracted core of commit afc1165). At ff_hot, with its best-case passives, the same peak is 1.46 V at code 0, with 9.39 dBm of output power (extracted core of commit 6783ebe, as in the README's pa405 tables). The two runs are on different commits, and ff_hot was not rerun on afc1165.
+At fast transistors, 1.32 V and 70 C with worst-case resistors and capacitors, a crossing that ``make crossings`` does not run, M1's gate-drain peak at rated drive reaches 1.559, 1.526 and 1.507 V at codes 0, 4 and 7 (pa bench of ``benches/crossing_pa405_ff_wcs_hot.toml``, extracted core of commit 2da887e). At ff_hot, with its best-case passives, the same peak is 1.46 V at code 0, with 9.39 dBm of output power (extracted core of commit 6783ebe, as in the README's pa405 tables). The two runs are on different commits, and ff_hot was not rerun on 2da887e.
 
 Cause, from those figures alone: the worst-case passives raise the output power at code 0 from 9.39 to 9.90 dBm, so the drain swings further against M1's gate. No stab run was made at this corner, so how far each tank moves was not measured.
 

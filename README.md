@@ -16,7 +16,7 @@ The driver M3 and the power stage M1 are both cascoded, with M2 and M4 on the li
 
 ## Results
 
-The extracted figures come from the CI run of `.ci/run` on a clean clone of commit ef5082e on 2026-12-23, with an empty HOME. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils and wiring resistors, reached through the package and pad models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C --at code=4` on commit 6c80f3f, whose schematics and pa deck are those of ef5082e, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates. Commit a15c8c5 changed only the bias start-up (MN_RUN_LOAD and MN_RUN_HOLD in pa_bias, see `doc/failures.rst`); rows that name it come from runs on it, and the other figures were not rerun on it.
+The extracted figures come from the CI run of `.ci/run` on a clean clone of commit ef5082e on 2026-12-23, with an empty HOME. Every locked row ran on the extracted core: Magic's capacitance-only extraction of the drawn pa_core, with each device's fingers merged, in pa_top with the coils and wiring resistors, reached through the package and pad models below. The schematic figures come from `signoff sim signoff/pa.toml pa --schematic --corner C --at code=4` on commit 6c80f3f, whose schematics and pa deck are those of ef5082e, which simulates the leaf schematics with the kit's pre-layout MOS model and no wire-load estimates. Commit a15c8c5 changed only the bias start-up (MN_RUN_LOAD and MN_RUN_HOLD in pa_bias, see `doc/failures.rst`); rows that name it come from runs on it, and the other figures were not rerun on it. Commit 2da887e changed only the layout: it moved Metal5 and TopMetal2 apart for the space rules beside wide lines (M5.f and TM2.bR, see "Layout"), which changed the capacitance on any net of the extraction by 1.3 fF at most (ld, 53.7 to 52.4 fF). Rows that name it come from runs on it, and the other figures were not rerun on it.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -85,8 +85,8 @@ What stays pending, in `signoff/pending`:
 
 | Item | Why |
 | --- | --- |
-| `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.509 V on commit a15c8c5 (1.511 V before it), 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
-| `crossing_pa405_ff_wcs_hot_m1_vgd` | At fast transistors, 1.32 V and 70 C with worst-case passives, pa405's M1 gate-drain peak at rated drive reaches 1.559, 1.526 and 1.508 V at codes 0, 4 and 7 on the extracted core of commit afc1165 (`benches/crossing_pa405_ff_wcs_hot.toml`, pa bench). `make crossings` does not run that case. It is not mended yet, and the 2.45 GHz macro was not run there. |
+| `crossing_ff_wcs_cold_pdedge_m1_vgd` | At the crossing ff_wcs_cold (fast, 1.32 V, 0 C, worst-case passives) and code 7, M1's gate-drain peak across the pd edges reaches 1.509 V on commits a15c8c5 and 2da887e (1.511 V before a15c8c5), 20 ns after enable, while M1's gate recovers from its clamp through Rg2 and the drive already reaches it at full swing. It is not a sign-off corner, so CI does not judge it; `make crossings` found it, and `doc/crossings.rst` has the figures and the remedy. |
+| `crossing_pa405_ff_wcs_hot_m1_vgd` | At fast transistors, 1.32 V and 70 C with worst-case passives, pa405's M1 gate-drain peak at rated drive reaches 1.559, 1.526 and 1.507 V at codes 0, 4 and 7 on the extracted core of commit 2da887e (`benches/crossing_pa405_ff_wcs_hot.toml`, pa bench). `make crossings` does not run that case. It is not mended yet, and the 2.45 GHz macro was not run there. |
 
 The second harmonic is a stretch row that is missed at every corner, because a drain tank of loaded Q near 2 does not filter it, and a 2 f0 trap would raise M2's peak past 1.5 V at ff_cold. The four crossings listed in `doc/crossings.rst` (slow and cold at 1.32 V, fast and hot at 1.08 V, slow transistors with best-case passives at 1.08 V and 70 C, and fast transistors with worst-case passives at 1.32 V and 0 C) were run on the extracted core with `make crossings` on commit 940eb26, before the bias start-up was mended in a15c8c5 (`doc/crossings.rst`). Every row holds there, mu included, except M1's gate-drain peak across the enable edge at ff_wcs_cold and code 7 (1.511 V, and 1.509 V in a pdedge run on a15c8c5), which is listed above. Fast transistors with worst-case passives at 1.32 V and 70 C were not run for this macro. The ruggedness sweep (`make ruggedness`, `doc/ruggedness.rst`) is described in the datasheet.
 
@@ -96,7 +96,7 @@ The small-signal gain S21 at code 4 spans 4.77 dB over the five corners, against
 
 ### pa405, the 405 MHz variant
 
-pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below). Every row runs on the extracted core: Magic's capacitance-only extraction of the drawn pa405_core with each device's fingers merged, in pa405_top with the drawn wiring resistance, reached through the bondwire package. The extracted figures come from `signoff run signoff/pa405.toml` on commit 6783ebe, which ended `SIGNOFF PASS` with 53 of 53 rows met and the planted fault caught (pout_slow_hot at 3.74 dBm with g2's RF ground at the 2.45 GHz value), in 232 s of wall time and 1534 s of CPU on 8 cores, and the closing CI run of 4439f37 gave the same figures. The schematic figures come from the CI run of commit 056c9bf, on the leaves pa405_imatch, pa405_driver, pa405_stage and pa405_omatch with the shared pa_bias and pa_decap, before the core was drawn. Code 4 unless a row says otherwise.
+pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz by the same locked rows, at the same five corners, from `signoff/pa405.toml`. Its coils are bondwires in the package model (`spice/pa405_coil.spice`, see "pa405 package" below). Every row runs on the extracted core: Magic's capacitance-only extraction of the drawn pa405_core with each device's fingers merged, in pa405_top with the drawn wiring resistance, reached through the bondwire package. The extracted figures come from `signoff run signoff/pa405.toml` on commit 6783ebe, which ended `SIGNOFF PASS` with 53 of 53 rows met and the planted fault caught (pout_slow_hot at 3.74 dBm with g2's RF ground at the 2.45 GHz value), in 232 s of wall time and 1534 s of CPU on 8 cores, and the closing CI run of 4439f37 gave the same figures. Commit 2da887e moved Metal5 and TopMetal2 apart in this core too (see "pa405 layout"), which changed the capacitance on any net of the extraction by 8.0 fF at most (vss, 2498 fF) and that on rfout by 3.4 fF (409 fF). Rows that name it come from runs on it, and the other figures were not rerun on it. The schematic figures come from the CI run of commit 056c9bf, on the leaves pa405_imatch, pa405_driver, pa405_stage and pa405_omatch with the shared pa_bias and pa_decap, before the core was drawn. Code 4 unless a row says otherwise.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -127,7 +127,7 @@ pa405 serves the MICS implant band (402 to 405 MHz) and is judged at 403.5 MHz b
 | Least mu over 30 mismatch samples | ff_hot, code 7 | 1.0005 (at 10 MHz) | every sample above 1 (project) |
 | Quiescent current on pa405_core alone, over its design value | tt, ss_hot, ff_cold (`signoff/pa405_core.toml`) | 1.014 to 1.019 | 0.5 to 2 (project) |
 
-The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu on the extracted core is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.033 or more. The driver tank sits 4.6% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.95 to 4.95. The extraction adds 0.07 to 0.19 dB of output power to the schematic's and moves no tank by more than 1 MHz. Over the five sign-off corners the highest stress peak, 1.46 V on M1's gate to drain at ff_hot and code 0, holds the 1.5 V rating with less than the 50 mV of margin that the design aimed at. The crossings of pa405 are the four listed in `doc/crossings.rst`, and every row holds at them on the extracted core (commit 0f544e1). At fast transistors, 1.32 V and 70 C with worst-case passives, a case that `make crossings` does not run, M1's gate-drain peak at rated drive exceeds the 1.5 V rating at every code run, with 1.559, 1.526 and 1.508 V at codes 0, 4 and 7 (failing, `signoff sim benches/crossing_pa405_ff_wcs_hot.toml pa --corner ff_wcs_hot --at code=0,4,7 --samples 0` on the extracted core of commit afc1165). It stands in `signoff/pending`.
+The least mu lies at 10 MHz, the low end of the sweep, at every corner and code. There the tanks are far below resonance, the amplifier has no gain, and the output DC block makes the port nearly lossless, so mu approaches 1 from above. From 100 MHz up the least mu on the extracted core is 1.025 (ff_hot and ff_cold) to 1.030 (ss_hot and ss_cold), and from 1 GHz up it is 1.033 or more. The driver tank sits 4.6% low at the slow corners and 4.6% high at the fast ones, from the capacitor corners, as planned, with a loaded Q of 3.95 to 4.95. The extraction adds 0.07 to 0.19 dB of output power to the schematic's and moves no tank by more than 1 MHz. Over the five sign-off corners the highest stress peak, 1.46 V on M1's gate to drain at ff_hot and code 0, holds the 1.5 V rating with less than the 50 mV of margin that the design aimed at. The crossings of pa405 are the four listed in `doc/crossings.rst`, and every row holds at them on the extracted core (commit 0f544e1). At fast transistors, 1.32 V and 70 C with worst-case passives, a case that `make crossings` does not run, M1's gate-drain peak at rated drive exceeds the 1.5 V rating at every code run, with 1.559, 1.526 and 1.507 V at codes 0, 4 and 7 (failing, `signoff sim benches/crossing_pa405_ff_wcs_hot.toml pa --corner ff_wcs_hot --at code=0,4,7 --samples 0` on the extracted core of commit 2da887e). It stands in `signoff/pending`.
 
 The model bench fits the same model to pa405's own drive sweep on the extracted core, and CI holds it to the locked model_agreement row and the project's p1db_output row. The figures below come from the same run. The sweep ends at the first level where a stress peak reaches 1.5 V: -2 dBm at tt, -4 dBm at ff_cold and -5.5 dBm at ff_hot, while at the slow corners it runs to +2 dBm under the limit.
 
@@ -181,6 +181,8 @@ The stage source, vss_pa, vss and the drain to rfout path run on TopMetal1 and T
 Every coil terminal (lg1, lg2, ld, lc, lo1), rfin, rfout, the supplies, both grounds, pd and the code bits are labelled pins at the core edge, and the nets that the benches probe (g1, d1, d3, vcas, gclamp, vrep_pa, vrep_drv) are labelled in the top cell.
 
 Magic extracts each finger as a device, 723 MOS in all. `scripts/merge_fingers.py` merges each device's fingers (widths, finger counts and junction areas summed, every capacitor kept) into 85 MOS, six of them merged dummies, and signoff matches the merged netlist with the schematic before it simulates it. The release is tuned and judged on the merged netlist, because the kit models a multi-finger device as one instance with ng fingers, as the schematic has it. The kit's sg13_lv model divides its outer fringe capacitance by the finger count, so an instance of ng fingers carries one finger's fringe, while Magic's netlist has one instance per finger and counts the fringe on every finger. Magic's per-finger netlist is therefore not a simulation view of this release. On it the 2.45 GHz macro fails the output-power and drain-efficiency rows at the slow corners. pa405 was not simulated on it. The merge also keeps CI within its time: on the core of commit 838f321, whose Magic netlist held 472 MOS, one pa run at tt took 38 s on the schematic, 67 s on the merged netlist and 410 s on Magic's netlist.
+
+The sign-off's drc check runs the kit's KLayout deck on both cores. That deck does not report every place below M5.f and TM2.bR, the rules for space beside wide lines: 0.6 um beside a Metal5 line over 10 um wide for a run of more than 10 um, and 5 um beside a TopMetal2 line over 5 um wide for a run of more than 50 um (`doc/failures.rst` gives the places that it passed). So the bias cell's capacitors stand 0.6 um apart, the strips of wide straps have 5 um between them, and pa_core's ld plate over Ccpl ends 5 um short of the vss_pa column. On the cores of commit 2da887e, a KLayout script outside the project, which measures space and notch beside the wide part of Metal5 and TopMetal2, finds no place under either rule. The project has no check of its own for these two rules, so CI does not judge them beyond the kit's deck.
 
 ### pa405 layout
 
