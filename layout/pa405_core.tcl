@@ -145,7 +145,7 @@ set strip 0
 set lc_y1 [expr {$block_y + 2}]
 set lc_y2 [expr {$block_y + 62}]
 set strips [bars {m7} [expr {[lindex $cfb_box 0] + 2}] $lc_y1 [expr {$block_right - 2}] $lc_y2 x]
-tally lc {m7} [expr {($block_right - $joiner_x) / ($lc_y2 - $lc_y1 - $bar_gap * ([llength $strips] - 1))}]
+tally lc {m7} [expr {($block_right - $joiner_x) / [strips_width $strips]}]
 foreach span $strips {
     plates cfb_[incr strip] $cfb_box 1 {*}$span
     foreach box $cdc_boxes column {0 1 2} {
@@ -153,7 +153,7 @@ foreach span $strips {
     }
 }
 set strips [bars {m6 m7} $stage_x $stage_top $joiner_right $lc_y1 y]
-tally lc {m6 m7} [expr {($lc_y1 - $stage_top) / ($joiner_right - $stage_x - $bar_gap * ([llength $strips] - 1))}]
+tally lc {m6 m7} [expr {($lc_y1 - $stage_top) / [strips_width $strips]}]
 
 set rfout_y1 [expr {$block_top - 64}]
 set rfout_y2 [expr {$block_top - 2}]
@@ -166,7 +166,7 @@ foreach box [lrange $cdc_boxes 0 end-1] next [lrange $cdc_boxes 1 end] column {0
 }
 set strips [bars {m7} $first_gap $rfout_y1 $core_right $rfout_y2 x]
 set middle [expr {([lindex $cdc_boxes 1 0] + [lindex $cdc_boxes 1 2]) / 2}]
-tally rfout {m7} [expr {($core_right - $middle) / ($rfout_y2 - $rfout_y1 - $bar_gap * ([llength $strips] - 1))}]
+tally rfout {m7} [expr {($core_right - $middle) / [strips_width $strips]}]
 pin rfout m7 [expr {$core_right - 2}] $rfout_y1 $core_right $rfout_y2
 
 # RF ground of g2 west of C6: four plates to vss_pa, strapped over their
@@ -209,11 +209,11 @@ stack tank_spine metal5 metal6 [expr {$spine_x - 1.5}] [expr {$y1 + 1}] [expr {$
 stack tank_decap metal5 metal7 [expr {$x1 - 5.6}] [expr {$y2 - 24}] [expr {$x1 - 1.2}] $y2
 set strips [bars {m7} [expr {$x1 + 2}] [expr {$y1 + 2}] [expr {$x2 - 2}] [expr {$y2 - 2}] y]
 plates_under tank $tank_box 2 $strips [expr {$y1 + 2}] [expr {$y2 - 2}]
-tally lc {m7} [expr {($y2 - $y1 - 4) / ($x2 - $x1 - 4 - $bar_gap * ([llength $strips] - 1))}]
+tally lc {m7} [expr {($y2 - $y1 - 4) / [strips_width $strips]}]
 strap lc {m7} [expr {$x1 + 6}] 0 [expr {$x1 + 22}] [expr {$y1 + 2}] y
 pin lc m7 [expr {$x1 + 6}] 0 [expr {$x1 + 22}] 2
 set strips [bars {m6 m7} $stage_x [expr {$y2 - 6}] $stage_right $stage_y y]
-tally lc {m6 m7} [expr {($stage_y - $y2 + 6) / ($stage_right - $stage_x - $bar_gap * ([llength $strips] - 1))}]
+tally lc {m6 m7} [expr {($stage_y - $y2 + 6) / [strips_width $strips]}]
 
 # vdd_pa spine from the lc_top pin to the supply pin
 strap vdd_pa {m6} $spine_x 0 $core_right $core_top
@@ -256,7 +256,7 @@ set dtank_box [place dtank cap_cmim [expr {$driver_x + 2}] [expr {$core_top - 57
 lassign $dtank_box x1 y1 x2 y2
 set strips [bars {m7} [expr {$x1 + 2}] [expr {$y1 + 4}] [expr {$x2 - 2}] [expr {$y2 - 8}] x]
 foreach span $strips {plates dtank_[incr strip] $dtank_box 2 {*}$span}
-tally ld {m7} [expr {($x2 - $x1 - 4) / ($y2 - $y1 - 12 - $bar_gap * ([llength $strips] - 1))}]
+tally ld {m7} [expr {($x2 - $x1 - 4) / [strips_width $strips]}]
 strap ld {m7} [expr {$x2 - 10}] [expr {$y2 - 8}] $x2 $core_top y
 pin ld m7 [expr {$x2 - 10}] [expr {$core_top - 2}] $x2 $core_top
 foreach net {ld_1 ld_2} x [list [expr {$x1 + 35}] [expr {$x1 + 70}]] {

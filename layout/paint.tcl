@@ -69,20 +69,18 @@ proc tally {net layers squares} {
     lappend ::straps [list $net $layers $squares]
 }
 
-# Strips of at most 28 um with bar_gap between them, filling a rectangle
-# that is wider than the slit rule (Slt.c) allows, along x or y. Returns
-# the strips' spans across the rectangle. The gap is 5 um, because strips
-# wider than 5 um on TopMetal2 that run side by side for more than 50 um
-# need 5 um between them (TM2.bR).
-set bar_gap 5.0
+# Strips of at most 28 um with 5 um between them, filling a rectangle that
+# is wider than the slit rule (Slt.c) allows, along x or y. Returns the
+# strips' spans across the rectangle. The gap is the space that TM2.bR asks
+# beside TopMetal2 lines over 5 um wide running side by side for over 50 um.
 proc bars {layers x1 y1 x2 y2 direction} {
-    global bar_gap
+    set gap 5.0
     if {$direction eq "x"} {lassign [list $y1 $y2] low high} else {lassign [list $x1 $x2] low high}
-    set count [expr {int(ceil(($high - $low + $bar_gap) / (28.0 + $bar_gap)))}]
-    set width [expr {($high - $low - $bar_gap * ($count - 1)) / $count}]
+    set count [expr {int(ceil(($high - $low + $gap) / (28.0 + $gap)))}]
+    set width [expr {($high - $low - $gap * ($count - 1)) / $count}]
     set spans {}
     for {set index 0} {$index < $count} {incr index} {
-        set a [expr {$low + $index * ($width + $bar_gap)}]
+        set a [expr {$low + $index * ($width + $gap)}]
         set b [expr {$a + $width}]
         lappend spans [list $a $b]
         foreach layer $layers {
@@ -90,6 +88,14 @@ proc bars {layers x1 y1 x2 y2 direction} {
         }
     }
     return $spans
+}
+
+# Summed width of the strips that bars returns, across which a strap's
+# squares are counted
+proc strips_width {spans} {
+    set width 0
+    foreach span $spans {set width [expr {$width + [lindex $span 1] - [lindex $span 0]}]}
+    return $width
 }
 
 proc pin {net layer x1 y1 x2 y2} {
